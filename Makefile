@@ -1,0 +1,86 @@
+# akatune views and tests
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+BUILD := build
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy scipy matplotlib pytest klayout
+
+# Run the tools with a home of their own, because CI has an empty HOME and xschem needs ~/.xschem.
+TOOL_HOME := $(CURDIR)/$(BUILD)/home
+TOOL_ENV := HOME=$(TOOL_HOME) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
+
+CELLS := capunit bankswitch
+SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
+
+.PHONY: all sources views test pytest signoff lock clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: $(GDS) $(LEF) $(SPICE) $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice
+
+# set up the Python environment
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
+# write the Magic and xschem sources of every cell
+$(BUILD)/sources.stamp: $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m akatune sources --out $(BUILD) $(CELLS)
+	touch $@
+
+sources: $(BUILD)/sources.stamp
+
+$(BUILD)/magic/%.tcl $(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
+
+# draw each cell in Magic, then pin the GDS dates
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/magic/%.tcl akatune/tcl/emit.tcl
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/log $(TOOL_HOME)
+	$(TOOL_ENV) AKATUNE_CELL=$* AKATUNE_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		akatune/tcl/emit.tcl < /dev/null > $(BUILD)/log/magic_$*.log 2>&1
+	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
+	$(PYTHON) -m akatune.gdsstamp $(BUILD)/gds/$*.gds
+
+# netlist each schematic with xschem in batch mode
+$(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
+	@mkdir -p $(BUILD)/spice $(BUILD)/log $(TOOL_HOME)/.xschem
+	$(TOOL_ENV) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
+		-o $(BUILD)/spice --netlist_filename $*.spice $(BUILD)/xschem/$*.sch \
+		< /dev/null > $(BUILD)/log/xschem_$*.log 2>&1
+	test -s $@
+
+# merge the catalogue into one library of each view
+$(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice: $(GDS) $(LEF) $(SPICE)
+	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(CELLS)
+
+# copy the built views over the committed ones
+views: all
+	mkdir -p xschem magic lef
+	rm -f xschem/*.sch xschem/*.sym magic/*.tcl lef/*.lef
+	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/
+	cp $(BUILD)/magic/*.tcl magic/
+	cp $(LEF) lef/
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/akatune.toml
+
+test: pytest signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,110 @@
+"""Catalogue libraries"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import struct
+import sys
+from pathlib import Path
+
+ENDLIB = 0x04
+BGNSTR = 0x05
+ENDSTR = 0x07
+STRNAME = 0x06
+
+
+class MergeError(ValueError):
+    pass
+
+
+def records(data: bytes):
+    offset = 0
+    while offset < len(data):
+        if offset + 4 > len(data):
+            raise MergeError(f"truncated GDS record at byte {offset}")
+        length, kind = struct.unpack(">HB", data[offset:offset + 3])
+        if length < 4 or offset + length > len(data):
+            raise MergeError(f"bad GDS record length {length} at byte {offset}")
+        yield kind, data[offset:offset + length]
+        offset += length
+
+
+def merge_gds(paths) -> bytes:
+    """Join the structures of several GDS files under the first file's library header."""
+    header, body, names = b"", b"", set()
+    for index, path in enumerate(paths):
+        data = Path(path).read_bytes()
+        inside, name, seen_end = False, None, False
+        for kind, record in records(data):
+            if kind == BGNSTR:
+                inside, chunk = True, b""
+            if inside:
+                chunk += record
+                if kind == STRNAME:
+                    name = record[4:].rstrip(b"\0").decode()
+                if kind == ENDSTR:
+                    if name in names:
+                        raise MergeError(f"cell {name} is in more than one GDS file")
+                    names.add(name)
+                    body += chunk
+                    inside = False
+            elif kind == ENDLIB:
+                seen_end = True
+            elif index == 0:
+                header += record
+        if not seen_end:
+            raise MergeError(f"{path} has no ENDLIB record")
+    return header + body + struct.pack(">HBB", 4, ENDLIB, 0)
+
+
+def merge_lef(paths) -> str:
+    header, macros = None, []
+    for path in paths:
+        text = Path(path).read_text()
+        start = text.find("MACRO ")
+        end = text.rfind("END LIBRARY")
+        if start < 0 or end < 0:
+            raise MergeError(f"{path} has no MACRO or no END LIBRARY")
+        if header is None:
+            header = text[:start]
+        macros.append(text[start:end].rstrip() + "\n")
+    return header + "\n".join(macros) + "END LIBRARY\n"
+
+
+def merge_spice(paths) -> str:
+    blocks = []
+    for path in paths:
+        text = Path(path).read_text()
+        found = re.findall(r"^\.subckt .*?^\.ends\b.*?$", text, flags=re.S | re.M | re.I)
+        if not found:
+            raise MergeError(f"{path} has no subcircuit")
+        blocks.extend(found)
+    return "* akatune catalogue\n\n" + "\n\n".join(blocks) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="akatune.merge")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    try:
+        gds = merge_gds([args.build / "gds" / f"{cell}.gds" for cell in args.cells])
+        lef = merge_lef([args.build / "lef" / f"{cell}.lef" for cell in args.cells])
+        spice = merge_spice([args.build / "spice" / f"{cell}.spice" for cell in args.cells])
+    except (MergeError, OSError) as error:
+        print(f"akatune.merge: {error}", file=sys.stderr)
+        return 2
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "akatune.gds").write_bytes(gds)
+    (args.out / "akatune.lef").write_text(lef)
+    (args.out / "akatune.spice").write_text(spice)
+    print(f"merged {len(args.cells)} cells into {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

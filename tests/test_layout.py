@@ -1,0 +1,199 @@
+"""Layout core tests"""
+
+import os
+import shutil
+import struct
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from akatune import cells, cli, devices, magic
+from akatune.gdsstamp import StampError, pin_dates
+from akatune.geometry import Layout, LayoutError, Rect
+
+ROOT = Path(__file__).resolve().parents[1]
+EMIT = ROOT / "akatune" / "tcl" / "emit.tcl"
+
+
+def magicrc() -> Path:
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return path
+
+
+def draw_gds(layout: Layout, build: Path) -> bytes:
+    """Run the build's own Magic step on one layout and return the pinned GDS."""
+    for folder in ("magic", "gds", "lef"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    magic.write(layout, build / "magic")
+    env = dict(os.environ, AKATUNE_CELL=layout.name, AKATUNE_BUILD=str(build), HOME=str(build))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(EMIT)],
+                         env=env, cwd=build, stdin=subprocess.DEVNULL, capture_output=True,
+                         text=True, timeout=120)
+    gds = build / "gds" / f"{layout.name}.gds"
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert gds.is_file() and gds.stat().st_size > 0, run.stdout[-2000:]
+    return pin_dates(gds.read_bytes())
+
+
+def record(kind: int, payload: bytes, datatype: int = 2) -> bytes:
+    return struct.pack(">HBB", 4 + len(payload), kind, datatype) + payload
+
+
+def dates(created, modified) -> bytes:
+    return struct.pack(">12h", *created, *modified)
+
+
+# same call, same GDS
+
+def test_same_call_gives_same_gds(tmp_path):
+    print("drawing capunit twice, one second apart")
+    first = draw_gds(cells.capunit_layout(), tmp_path / "first")
+    time.sleep(1.1)
+    second = draw_gds(cells.capunit_layout(), tmp_path / "second")
+    assert first == second
+
+
+def test_changed_call_gives_other_gds(tmp_path):
+    first = draw_gds(cells.capunit_layout(), tmp_path / "first")
+    second = draw_gds(cells.capunit_layout(unit_w=1.6), tmp_path / "second")
+    assert first != second
+
+
+# GDS date stamps
+
+def test_stamp_copies_creation_over_modification():
+    created, modified = (70, 1, 1, 0, 0, 0), (126, 12, 19, 21, 15, 44)
+    data = (record(0x00, struct.pack(">h", 600)) + record(0x01, dates(created, modified))
+            + record(0x05, dates(created, modified)) + record(0x07, b"", 0) + record(0x04, b"", 0))
+    pinned = pin_dates(data)
+    assert pinned.count(dates(created, created)) == 2
+    assert dates(created, modified) not in pinned
+
+
+@pytest.mark.parametrize("garbled", [
+    b"",
+    b"\x00\x06\x00\x02\x00",                                  # truncated record
+    b"\x00\x02\x00\x02",                                      # length below a header
+    record(0x00, struct.pack(">h", 600)),                     # no ENDLIB
+    record(0x01, b"\x00" * 10) + record(0x04, b"", 0),        # short date record
+])
+def test_stamp_refuses_garbled_gds(garbled):
+    with pytest.raises(StampError):
+        pin_dates(garbled)
+
+
+def test_stamp_command_fails_on_missing_file(tmp_path):
+    run = subprocess.run(["python3", "-m", "akatune.gdsstamp", str(tmp_path / "none.gds")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+# bad drawing requests
+
+@pytest.mark.parametrize("device, w, l, fingers, message", [
+    ("nokit", 0.84, 0.15, 1, "unknown device"),
+    ("nfet_01v8", 0.415, 0.15, 1, "below the kit's minimum"),
+    ("nfet_01v8", 0.84, 0.145, 1, "below the kit's minimum"),
+    ("nfet_01v8", 0.84, 20.005, 1, "above the kit's maximum"),
+    ("nfet_01v8", 0.843, 0.15, 1, "off the 5 nm grid"),
+    ("nfet_01v8", 0.84, 0.15, 0, "positive integer"),
+    ("nfet_01v8", 0.84, 0.15, -2, "positive integer"),
+    ("nfet_01v8", 0.84, 0.15, 2.5, "positive integer"),
+    ("nfet_01v8", 0.84, 0.15, True, "positive integer"),
+    ("nfet_01v8", 0.84, 0.15, "4", "positive integer"),
+])
+def test_bad_transistor_is_refused(device, w, l, fingers, message):
+    with pytest.raises(LayoutError, match=message):
+        devices.mosfet(device, w, l, fingers)
+
+
+def test_smallest_transistor_is_drawn():
+    drawn = devices.mosfet("nfet_01v8", 0.42, 0.15, 1)
+    assert {"D", "S", "G"} <= set(drawn.terminals)
+
+
+@pytest.mark.parametrize("w, l", [(0.995, 1.5), (1.5, 0.995), (30.005, 1.5), ("1.5", 1.5)])
+def test_bad_mim_is_refused(w, l):
+    with pytest.raises(LayoutError):
+        devices.mim_cap(w, l)
+
+
+@pytest.mark.parametrize("bit", [-1, 8, 2.0, True])
+def test_bad_switch_bit_is_refused(bit):
+    with pytest.raises(LayoutError):
+        cells.bankswitch_layout(bit)
+
+
+@pytest.mark.parametrize("bad", [
+    lambda: cells.capunit_layout(switch_w=0.4),
+    lambda: cells.capunit_layout(unit_w=0.9),
+    lambda: devices.mosfet("nokit", 0.84, 0.15, 1).layout,
+    lambda: devices.mosfet("nfet_01v8", 0.84, 0.15, 0).layout,
+])
+def test_bad_cell_writes_nothing(tmp_path, monkeypatch, bad):
+    entry = cells.CatalogueCell("bad", bad, cells.capunit_schematic, "a bad request")
+    monkeypatch.setitem(cells.CATALOGUE, "bad", entry)
+    out = tmp_path / "build"
+    with pytest.raises(LayoutError):
+        cli.build(["capunit", "bad"], out)
+    assert not out.exists() or not any(out.rglob("*"))
+
+
+def test_unknown_cell_fails_the_command(tmp_path):
+    code = cli.main(["sources", "--out", str(tmp_path / "build"), "nokit"])
+    assert code == 2
+    assert not (tmp_path / "build").exists()
+
+
+# geometry
+
+@pytest.mark.parametrize("box", [(0, 0, 0, 100), (0, 0, 100, -5), (0, 0, 102, 100)])
+def test_bad_rectangle_is_refused(box):
+    with pytest.raises(LayoutError):
+        Rect("metal1", *box)
+
+
+def test_port_off_metal_is_refused():
+    layout = Layout("offmetal")
+    shape = layout.add("ndiff", 0, 0, 500, 500)
+    layout.port("A", shape)
+    with pytest.raises(LayoutError, match="not on metal"):
+        magic.script(layout)
+
+
+def test_port_labelled_twice_is_refused():
+    layout = Layout("twice")
+    shape = layout.add("metal1", 0, 0, 500, 500)
+    layout.port("A", shape)
+    with pytest.raises(LayoutError, match="twice"):
+        layout.port("A", shape)
+
+
+# catalogue cells
+
+@pytest.mark.parametrize("name, ports", [("capunit", ["TOP", "G", "VSS"]),
+                                         ("bankswitch", ["D", "G", "VSS"])])
+def test_cell_ports_match_schematic(name, ports):
+    entry = cells.CATALOGUE[name]
+    layout, schematic = entry.layout(), entry.schematic()
+    assert [port.name for port in layout.ports] == ports
+    assert [port.name for port in schematic.ports] == ports
+    assert layout.bbox()[:2] == (0, 0)
+
+
+def test_bank_switch_has_two_to_the_bit_fingers():
+    for bit in (0, 3, 5):
+        layout = cells.bankswitch_layout(bit)
+        gates = [r for r in layout.rects if r.layer == "poly" and r.width == 150]
+        assert len(gates) == 2 ** bit
+        (device,) = cells.bankswitch_schematic(bit).devices
+        assert dict(device.params)["mult"] == str(2 ** bit)

@@ -1,0 +1,228 @@
+"""Xschem writer tests."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from akatune.schematic import Device, Port, Schematic, SchematicError, write_schematic
+
+NFET = Device(
+    name="M1",
+    symbol="sky130_fd_pr/nfet_01v8.sym",
+    params=(
+        ("W", "0.84"),
+        ("L", "0.15"),
+        ("nf", "1"),
+        ("mult", "4"),
+        ("model", "nfet_01v8"),
+        ("spiceprefix", "X"),
+    ),
+    pins=(("D", "TOP"), ("G", "G"), ("S", "VSS"), ("B", "VSS")),
+)
+CAP = Device(
+    name="C1",
+    symbol="sky130_fd_pr/cap_mim_m3_1.sym",
+    params=(
+        ("model", "cap_mim_m3_1"),
+        ("W", "20"),
+        ("L", "10"),
+        ("MF", "1"),
+        ("spiceprefix", "X"),
+    ),
+    pins=(("c0", "TOP"), ("c1", "VSS")),
+)
+PORTS = (Port("TOP", "inout"), Port("G", "in"), Port("VSS", "inout"))
+CELL = Schematic(cell="nfet_cap", ports=PORTS, devices=(NFET, CAP))
+
+LVS_TCL = "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory"
+
+
+def kit_rcfile() -> Path:
+    # fail rather than skip when the tools are missing
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    if not rcfile.is_file():
+        pytest.fail(f"{rcfile} is missing")
+    return rcfile
+
+
+def run_xschem(root: Path, arguments: list, library: Path | None = None) -> None:
+    rcfile = kit_rcfile()
+
+    # start from an empty home
+    home = root / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, HOME=str(home))
+    if library is not None:
+        env["XSCHEM_USER_LIBRARY_PATH"] = str(library)
+
+    command = ["xschem", "-q", "-x", "--rcfile", str(rcfile), *arguments]
+    result = subprocess.run(
+        command,
+        cwd=root,
+        env=env,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    assert result.returncode == 0, f"{command} exited {result.returncode}\n{result.stdout}{result.stderr}"
+
+
+def netlist(root: Path, cell: str, library: Path | None = None) -> list:
+    run_xschem(
+        root,
+        [
+            "-n",
+            "-s",
+            "--tcl",
+            LVS_TCL,
+            "-o",
+            "build/spice",
+            "--netlist_filename",
+            f"{cell}.spice",
+            f"build/xschem/{cell}.sch",
+        ],
+        library,
+    )
+
+    # join continuation lines into whole cards
+    text = (root / "build" / "spice" / f"{cell}.spice").read_text()
+    return [line.split() for line in text.replace("\n+", " ").splitlines() if line.strip()]
+
+
+def snapshot(folder: Path) -> dict:
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def test_netlist_has_ports_in_order_and_sized_devices(tmp_path):
+    kit_rcfile()
+    written = write_schematic(CELL, tmp_path / "build" / "xschem")
+    assert [path.name for path in written] == ["nfet_cap.sch", "nfet_cap.sym"]
+
+    cards = netlist(tmp_path, "nfet_cap")
+    assert [card for card in cards if card[0] == ".subckt"] == [[".subckt", "nfet_cap", "TOP", "G", "VSS"]]
+    assert [card for card in cards if card[0] == ".ends"] == [[".ends"]]
+
+    # check device lines, one per device and no stray nets
+    devices = [card for card in cards if not card[0].startswith(("*", "."))]
+    assert devices == [
+        ["XM1", "TOP", "G", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "L=0.15", "W=0.84", "nf=1", "m=4"],
+        ["XC1", "TOP", "VSS", "sky130_fd_pr__cap_mim_m3_1", "W=20", "L=10", "m=1"],
+    ]
+
+
+def test_cell_symbol_netlists_as_subcircuit_call(tmp_path):
+    kit_rcfile()
+    folder = tmp_path / "build" / "xschem"
+    write_schematic(CELL, folder)
+
+    # find the cell symbol's pin centres
+    symbol = (folder / "nfet_cap.sym").read_text()
+    pins = {
+        name: ((float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2)
+        for x1, y1, x2, y2, name in re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) ", symbol, re.M)
+    }
+    assert list(pins) == ["TOP", "G", "VSS"]
+
+    # write a parent that ties each pin to a port of its own
+    parent_nets = {"TOP": "A", "G": "B", "VSS": "C"}
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append("C {nfet_cap.sym} 0 0 0 0 {name=x1}")
+    for index, (pin, (x, y)) in enumerate(pins.items()):
+        net = parent_nets[pin]
+        lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{index} lab={net}}}")
+        lines.append(f"C {{iopin.sym}} -300 {index * 40} 0 0 {{name=p{index} lab={net}}}")
+    (folder / "parent.sch").write_text("\n".join(lines) + "\n")
+
+    cards = netlist(tmp_path, "parent", library=folder)
+    assert ["x1", "A", "B", "C", "nfet_cap"] in cards
+    assert [".subckt", "nfet_cap", "TOP", "G", "VSS"] in cards
+
+
+def test_output_is_deterministic(tmp_path):
+    first = write_schematic(CELL, tmp_path / "first")
+    before = snapshot(tmp_path / "first")
+    write_schematic(CELL, tmp_path / "first")
+    write_schematic(CELL, tmp_path / "second")
+
+    assert snapshot(tmp_path / "first") == before
+    assert snapshot(tmp_path / "second") == before
+    for path in first:
+        text = path.read_text()
+        assert text.startswith("v {xschem version=3.4.7 file_version=1.2}\n")
+        assert str(tmp_path) not in text
+        assert os.environ.get("PDK_ROOT", "/opt/pdk") not in text
+        assert "\r" not in text
+
+
+def test_xschem_saves_the_files_unchanged(tmp_path):
+    kit_rcfile()
+    folder = tmp_path / "build" / "xschem"
+    write_schematic(CELL, folder)
+
+    # load each file into xschem and save it again
+    for name, kind in (("nfet_cap.sch", "schematic"), ("nfet_cap.sym", "symbol")):
+        saved = tmp_path / f"saved_{name}"
+        run_xschem(
+            tmp_path,
+            ["--tcl", "set undo_type memory", "--command", f"xschem saveas {saved} {kind}", str(folder / name)],
+        )
+        assert saved.read_bytes() == (folder / name).read_bytes(), name
+
+
+BAD_INPUTS = {
+    "unknown symbol": (
+        replace(CELL, devices=(replace(NFET, symbol="sky130_fd_pr/nokit.sym"), CAP)),
+        r"sky130_fd_pr/nokit\.sym is not in the kit",
+    ),
+    "missing pin": (
+        replace(CELL, devices=(replace(NFET, pins=NFET.pins[:3]), CAP)),
+        r"no net given for B of sky130_fd_pr/nfet_01v8\.sym",
+    ),
+    "pin named twice": (
+        replace(CELL, devices=(replace(NFET, pins=NFET.pins + (("D", "TOP"),)), CAP)),
+        r"pin D is named 2 times",
+    ),
+    "pin the symbol lacks": (
+        replace(CELL, devices=(NFET, replace(CAP, pins=CAP.pins + (("c2", "G"),)))),
+        r"pin 'c2' is not a pin of sky130_fd_pr/cap_mim_m3_1\.sym",
+    ),
+    "bad port direction": (
+        replace(CELL, ports=(PORTS[0], Port("G", "input"), PORTS[2])),
+        r"port G: direction 'input' is not one of in, out, inout",
+    ),
+    "port without net": (
+        replace(CELL, ports=PORTS + (Port("VDD", "inout"),)),
+        r"port VDD is not a net of any device pin",
+    ),
+    "duplicate instance name": (
+        replace(CELL, devices=(NFET, replace(CAP, name="M1"))),
+        r"duplicate instance name M1",
+    ),
+}
+
+
+@pytest.mark.parametrize("schematic, message", BAD_INPUTS.values(), ids=BAD_INPUTS.keys())
+def test_bad_input_writes_nothing(tmp_path, schematic, message):
+    fresh = tmp_path / "fresh" / "xschem"
+    with pytest.raises(SchematicError, match=message):
+        write_schematic(schematic, fresh)
+    assert not (tmp_path / "fresh").exists()
+
+    # keep an earlier good cell intact
+    existing = tmp_path / "existing"
+    write_schematic(CELL, existing)
+    before = snapshot(existing)
+    with pytest.raises(SchematicError, match=message):
+        write_schematic(schematic, existing)
+    assert snapshot(existing) == before

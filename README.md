@@ -1,0 +1,57 @@
+# akatune
+
+akatune is a Python library that draws SKY130 layout primitives and builds analog blocks from them. Its first block is a digitally tuned, injection-locked ring oscillator for an outphasing phase modulator. Every cell is described once in Python, which writes its Magic drawing script and its xschem schematic, and make builds the GDS, LEF and SPICE views from those.
+
+## Quick start
+
+On a fresh machine, two commands do all the set-up. The first builds every view of the catalogue, and the second runs the tests and the sign-off:
+
+```sh
+make
+make test
+```
+
+`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib`. `make test` runs pytest and then `signoff run signoff/akatune.toml` whole.
+
+## Tools
+
+The build uses the sky130A PDK in `$PDK_ROOT` (default `/opt/pdk`) and these tools on `PATH`:
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | drawing each cell, GDS and LEF |
+| xschem 3.4 | schematic netlists |
+| netgen, ngspice, KLayout | sign-off checks and benches |
+| `signoff` | the project's sign-off |
+
+The project needs `signoff`, the machine's sign-off command. It runs the kit's DRC and LVS, extracts parasitics, runs the benches at every corner and compares the figures with the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items listed in `signoff/pending`, which CI prints.
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| capunit | TOP, G, VSS | one 1.5 um x 1.5 um cap_mim_m3_1 unit on a 0.84/0.15 nfet_01v8 switch |
+| bankswitch | D, G, VSS | the bank's MSB switch, 32 parallel 0.84/0.15 nfet_01v8 devices |
+
+Every cell sits inside a p-tap guard ring that is strapped on metal1 and labelled VSS. You can list the catalogue with `python -m akatune cells`.
+
+## Views
+
+Python writes each source under `build/`, and make builds the rest there. Sign-off reads the built views, and compares the Magic scripts, schematics, symbols and LEF with the committed copies in `magic/`, `xschem/` and `lef/`. After a change to a drawer, run `make views` to copy the new views over the committed ones, and commit them with the change.
+
+The GDS of a cell is the same, byte for byte, on every build. Magic's `gds datestamp 0` fixes the creation date, and `akatune.gdsstamp` copies it over the modification date that Magic still takes from the clock.
+
+## Other targets
+
+| Target | Does |
+|---|---|
+| `make views` | copies the built views over the committed ones |
+| `make pytest` | runs the tests only |
+| `make signoff` | runs the sign-off only |
+| `make lock` | copies the locked specification from `../shared/lock` |
+| `make clean` | removes `build/` |
+
+## Documents
+
+- `doc/design_review.rst` is the project's review table.
+- `signoff/pending` lists every part of the plan that is not built or not met yet, with its reason.
