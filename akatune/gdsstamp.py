@@ -8,10 +8,24 @@ from pathlib import Path
 
 BGNLIB = 0x01
 BGNSTR = 0x05
+ENDLIB = 0x04
 
 
 class StampError(ValueError):
     pass
+
+
+def records(data: bytes):
+    """Yield the type and bytes of each GDS record, refusing a truncated stream."""
+    offset = 0
+    while offset < len(data):
+        if offset + 4 > len(data):
+            raise StampError(f"truncated record header at byte {offset}")
+        length, kind = struct.unpack(">HB", data[offset:offset + 3])
+        if length < 4 or offset + length > len(data):
+            raise StampError(f"bad record length {length} at byte {offset}")
+        yield offset, kind, data[offset:offset + length]
+        offset += length
 
 
 def pin_dates(data: bytes) -> bytes:
@@ -21,21 +35,13 @@ def pin_dates(data: bytes) -> bytes:
     wall clock as the modification date, so two builds of one cell differ.
     """
     out = bytearray(data)
-    offset = 0
-    while offset < len(out):
-        if offset + 4 > len(out):
-            raise StampError(f"truncated record header at byte {offset}")
-        length, kind = struct.unpack(">HB", out[offset:offset + 3])
-        if length < 4 or offset + length > len(out):
-            raise StampError(f"bad record length {length} at byte {offset}")
+    for offset, kind, record in records(data):
         if kind in (BGNLIB, BGNSTR):
-            if length != 28:
-                raise StampError(f"date record of {length} bytes at byte {offset}")
-            created = out[offset + 4:offset + 16]
-            out[offset + 16:offset + 28] = created
-        if kind == 0x04:  # ENDLIB
+            if len(record) != 28:
+                raise StampError(f"date record of {len(record)} bytes at byte {offset}")
+            out[offset + 16:offset + 28] = record[4:16]
+        if kind == ENDLIB:
             return bytes(out)
-        offset += length
     raise StampError("no ENDLIB record")
 
 

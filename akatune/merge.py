@@ -8,6 +8,8 @@ import struct
 import sys
 from pathlib import Path
 
+from .gdsstamp import StampError, records
+
 ENDLIB = 0x04
 BGNSTR = 0x05
 ENDSTR = 0x07
@@ -18,25 +20,13 @@ class MergeError(ValueError):
     pass
 
 
-def records(data: bytes):
-    offset = 0
-    while offset < len(data):
-        if offset + 4 > len(data):
-            raise MergeError(f"truncated GDS record at byte {offset}")
-        length, kind = struct.unpack(">HB", data[offset:offset + 3])
-        if length < 4 or offset + length > len(data):
-            raise MergeError(f"bad GDS record length {length} at byte {offset}")
-        yield kind, data[offset:offset + length]
-        offset += length
-
-
 def merge_gds(paths) -> bytes:
     """Join the structures of several GDS files under the first file's library header."""
     header, body, names = b"", b"", set()
     for index, path in enumerate(paths):
         data = Path(path).read_bytes()
         inside, name, seen_end = False, None, False
-        for kind, record in records(data):
+        for _, kind, record in records(data):
             if kind == BGNSTR:
                 inside, chunk = True, b""
             if inside:
@@ -94,7 +84,7 @@ def main(argv=None) -> int:
         gds = merge_gds([args.build / "gds" / f"{cell}.gds" for cell in args.cells])
         lef = merge_lef([args.build / "lef" / f"{cell}.lef" for cell in args.cells])
         spice = merge_spice([args.build / "spice" / f"{cell}.spice" for cell in args.cells])
-    except (MergeError, OSError) as error:
+    except (MergeError, StampError, OSError) as error:
         print(f"akatune.merge: {error}", file=sys.stderr)
         return 2
 

@@ -1,15 +1,15 @@
 """Layout core tests"""
 
 import os
-import shutil
 import struct
 import subprocess
 import time
 from pathlib import Path
 
 import pytest
+from conftest import kit_file
 
-from akatune import cells, cli, devices, magic
+from akatune import cells, cli, devices, magic, merge
 from akatune.gdsstamp import StampError, pin_dates
 from akatune.geometry import Layout, LayoutError, Rect
 
@@ -18,15 +18,7 @@ EMIT = ROOT / "akatune" / "tcl" / "emit.tcl"
 
 
 def magicrc() -> Path:
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
+    return kit_file("magic", "libs.tech/magic/sky130A.magicrc")
 
 
 def draw_gds(layout: Layout, build: Path) -> bytes:
@@ -197,3 +189,49 @@ def test_bank_switch_has_two_to_the_bit_fingers():
         assert len(gates) == 2 ** bit
         (device,) = cells.bankswitch_schematic(bit).devices
         assert dict(device.params)["mult"] == str(2 ** bit)
+
+
+# catalogue libraries
+
+def structure(name: str) -> bytes:
+    return (record(0x05, dates((70, 1, 1, 0, 0, 0), (70, 1, 1, 0, 0, 0))) + record(0x06, name.encode(), 6)
+            + record(0x07, b"", 0))
+
+
+def library(*names) -> bytes:
+    header = record(0x00, struct.pack(">h", 600)) + record(0x01, dates((70, 1, 1, 0, 0, 0), (70, 1, 1, 0, 0, 0)))
+    return header + b"".join(structure(name) for name in names) + record(0x04, b"", 0)
+
+
+def test_merge_joins_every_structure(tmp_path):
+    (tmp_path / "a.gds").write_bytes(library("alpha"))
+    (tmp_path / "b.gds").write_bytes(library("beta", "gamma"))
+    merged = merge.merge_gds([tmp_path / "a.gds", tmp_path / "b.gds"])
+    assert merged == library("alpha", "beta", "gamma")
+
+
+def test_merge_refuses_a_cell_in_two_files(tmp_path):
+    (tmp_path / "a.gds").write_bytes(library("alpha"))
+    (tmp_path / "b.gds").write_bytes(library("alpha"))
+    with pytest.raises(merge.MergeError, match="more than one"):
+        merge.merge_gds([tmp_path / "a.gds", tmp_path / "b.gds"])
+
+
+def test_merge_refuses_garbled_gds(tmp_path):
+    (tmp_path / "a.gds").write_bytes(library("alpha")[:-3])
+    with pytest.raises((merge.MergeError, StampError)):
+        merge.merge_gds([tmp_path / "a.gds"])
+
+
+def test_merge_refuses_lef_and_spice_without_cells(tmp_path):
+    (tmp_path / "a.lef").write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    (tmp_path / "a.spice").write_text("* nothing here\n")
+    with pytest.raises(merge.MergeError):
+        merge.merge_lef([tmp_path / "a.lef"])
+    with pytest.raises(merge.MergeError):
+        merge.merge_spice([tmp_path / "a.spice"])
+
+
+def test_merge_command_fails_on_missing_view(tmp_path):
+    assert merge.main(["--out", str(tmp_path / "lib"), "--build", str(tmp_path), "nokit"]) == 2
+    assert not (tmp_path / "lib").exists()

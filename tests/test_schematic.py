@@ -8,6 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from conftest import kit_file
 
 from akatune.schematic import Device, Port, Schematic, SchematicError, write_schematic
 
@@ -43,16 +44,7 @@ LVS_TCL = "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory"
 
 
 def kit_rcfile() -> Path:
-    # fail rather than skip when the tools are missing
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        pytest.fail(f"{rcfile} is missing")
-    return rcfile
+    return kit_file("xschem", "libs.tech/xschem/xschemrc")
 
 
 def run_xschem(root: Path, arguments: list, library: Path | None = None) -> None:

@@ -1,0 +1,297 @@
+Design review
+=============
+
+The ilro is a three-stage current-starved ring with a 6-bit switched MIM bank
+on node n1. It locks to a 10 MHz reference that enters node n2 through a
+res_xhigh_po resistor, and its code sets the phase at which it locks. The
+plan was reviewed twice before any cell was drawn, both times by reading and
+hand calculation without simulation. The findings of the first review, the
+design review of the plan, were checked against the kit's files and the
+planning trial decks, and the plan was fixed. The three cases of the second
+review were tested afterwards, one with a study deck and two by hand
+calculation.
+
+Every finding below names the test or run that covers it. Most of these run
+on cells and benches that are not built yet, and each of them stands in
+signoff/pending with its reason until it is. A test marked as not built yet
+has not been run.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With one switch for each unit capacitor, the shrunk-MSB fault cannot
+       hide the MSB. Even the weakest nfet_01v8 the kit models (0.42/20,
+       about 150 kohm) gives a unit an RC of 0.8 ns against edges of 33 to
+       55 ns on n1, and the tuning ratio stays near 1.4.
+     - high
+     - Each bit has one switch of 2^k parallel unit devices, as in the
+       thesis on outphasing time alignment, section 4.3. With one 0.42/20
+       MSB switch, code 32 runs within about 1% of code 0 and the ratio falls to
+       1.27 (planning trial msb_switch_shrunk_tt.sp at tt). The sizing code
+       states the switch resistance that hides the MSB.
+     - The msb_switch_shrunk fault, which must fail tuning_ratio, and a
+       sizing test of the hiding resistance. Neither is built yet.
+   * - 2
+     - A supply bench that searches for the trim that centres 10 MHz undoes
+       a doubled tail mirror. The ring needs only about 11 uA, so the search
+       picks a lower trim and the doubled copy draws 19 to 24 uA and passes.
+     - high
+     - The trim of each corner is chosen once on the clean design and
+       committed as a table that every bench reads. The tail is sized to at
+       least 12 uA with at most 5 uA elsewhere, so the doubled copy draws at
+       least 29 uA.
+     - The tail_ratio_doubled fault, which must fail supply_current, and the
+       test that each committed trim centres 10 MHz at code 32 within half a
+       trim step. Neither is built yet.
+   * - 3
+     - Holding all 64 codes until they settle costs 65 to 75 s for each
+       mismatch sample at the trial's speed. The 40 samples then take 22 to
+       32 min on 2 cores, and CI runs to 63 to 70 min before the extracted
+       netlist slows it further.
+     - high
+     - A coarse scan finds the lock window, and one transient steps only the
+       window codes and two on each side, outward from the centre, with
+       holds sized from ωL. Mismatch samples skip the fit's free-running
+       sweep. A bench that is too slow is made faster, never skipped.
+     - One timed lock run on the extracted ilro at tt, scaled to 40 samples
+       on 2 cores and recorded in the bench header. Not built yet, because
+       neither the ilro nor the lock bench exists.
+   * - 4
+     - The 120° phase span has little margin at an ωL of 4% of f0. With a
+       code step of 0.16 ωL the outermost locked codes sit at sin ψ = ±0.88
+       at worst (123°), and 5% less ωL gives 115°. The injection resistor is
+       516 kohm in the kit's model, not the planned 400 kohm.
+     - medium
+     - The sizing targets an ωL of at least 6% and takes the resistor value
+       from the kit's model. The planning trial ring_bank_lock_tt.sp at tt
+       locked 7% away from the reference. Edge codes are held long enough to
+       count out to 80°.
+     - A tt lock run over all eight trims and with the injection resistor 5%
+       high, and a sizing test of the code-grid arithmetic. Neither is built
+       yet.
+   * - 5
+     - A start-up time measured against the run's own final value passes a
+       reference that never starts, because zero current is within 10% of a
+       final value of zero. A fast supply ramp can also start a core that has
+       no start-up circuit.
+     - medium
+     - The bias bench ramps the supply slowly and also starts from the
+       zero-current state held by .ic. The plan measured startup_us against
+       the design current, and finding 11 replaces that with the rule under
+       `Start-up time`_, which still fails a reference that never starts.
+     - The startup_removed fault, which must fail reference_startup. Not
+       built yet.
+   * - 6
+     - If Python writes the views straight into the committed folders, CI
+       overwrites them before sign-off. The rebuilt check then compares each
+       file with itself, and stale views pass.
+     - medium
+     - Every view is generated under build/, and the rebuilt check compares
+       build/ with the committed xschem/, magic/ and lef/. ``make views``
+       copies them over when you mean to commit them.
+     - The stale_view fault in signoff/akatune.toml, a patch that changes a
+       layout drawer without regenerating the committed views and must fail
+       the rebuilt check. Built.
+   * - 7
+     - The wildcard row akatune:* in the locked open-items list lets any
+       regression be parked, and rows under other names are never checked by
+       sign-off, so they can go stale.
+     - medium
+     - The wildcard has been replaced by one row for each open item. A
+       project test fails when an unbuilt row names a cell, bench or fault
+       that the configuration already has.
+     - The narrowed list, which is built. The stale-row test is not written
+       yet.
+   * - 8
+     - A phase taken from rising edges alone differs from the FFT phase of
+       the fundamental by (D - 0.5)·180°. At 55% duty that is 9°, close to
+       the 10° limit of phase_method_gap on a correct design.
+     - medium
+     - The zero-crossing phase is taken at the centre of each high
+       half-cycle, the mean of its rising and falling crossings, which
+       matches the fundamental at any duty cycle.
+     - The phase-measurement tests on synthetic waveforms of 40%, 50% and
+       60% duty. Not built yet.
+
+Finding 8 was found while the plan was being fixed, after the review itself.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - 9
+     - REF has no stated waveform, amplitude, DC level or source resistance,
+       so a bench and a user can drive it differently. The review expected a
+       1.8 V logic clock to keep its stable phases within about 60°, against
+       nearly 180° for a 0.9 V-peak sine.
+     - medium
+     - Holds in part. The clock does not lose span in ref_waveform_tt.sp at
+       tt (173° against 144° for the sine), but it widens the lock window by
+       about 30% and leaves a 39° gap in the phase curve, so a result
+       taken with one waveform does not describe the other. REF at 0 V
+       instead of 0.9 V moves the free-running frequency by -2.4%. The
+       drive is stated under `Reference drive`_.
+     - The lock, tune and trim benches, which drive REF as stated. None is
+       built yet. The study deck ref_waveform_tt.sp is built and is not part
+       of sign-off.
+   * - 10
+     - The plan scores monotonic as 1 when the phase moves one way over a
+       contiguous window of at least 3 locked codes, and any such window
+       meets that wording. With codes 23 to 41 locked and an MSB worth
+       30 LSB, the phase steps back about 6° from code 31 to 32, yet codes
+       23 to 31 still qualify and the sample scores 1.
+     - medium
+     - Holds. One LSB of 4 fF in 0.67 pF moves f0 by 0.60%, which is
+       0.10 ωL at an ωL of 6%, and arcsin(0.10) is 5.7° at the window
+       centre. The sine run of ref_waveform_tt.sp at tt agrees, with 4.7° to
+       6.1° per code near the centre (codes 13 to 20). The figure is
+       defined under `Monotonic figure`_.
+     - The lock bench's monotonic figure, and a measurement test on a
+       synthetic phase curve that steps back 6° at code 32 and must score 0.
+       Neither is built yet.
+   * - 11
+     - The plan measures startup_us to 90% of the design current, but the
+       row reference_startup of the specification measures to within 10% of
+       the final current. On a 30 us ramp, an ff reference settling at 1.2
+       times design reaches 0.9 of design at 1.10 V (18.3 us, a pass) but
+       90% of its own final value only at 1.25 V (20.8 us, a miss). An ss
+       reference settling at 0.88 of design never reaches 0.9 of it and
+       fails however fast it starts.
+     - medium
+     - Holds. The ramp rises by 0.06 V/us, so it reaches 1.10 V at 18.3 us
+       and 1.25 V at 20.8 us, and 90% of 1.2 is 1.08 of design. The locked
+       row, not the plan, defines the figure. It is now defined under
+       `Start-up time`_, whose floor at half the design current keeps the
+       fix of finding 5.
+     - The bias bench's startup_us, the startup_removed fault, and a
+       measurement test on synthetic current traces of the three examples
+       above and of a reference that never starts. None is built yet.
+
+Rules for the lock and bias benches
+-----------------------------------
+
+Reference drive
+~~~~~~~~~~~~~~~
+
+Every bench and every user drives REF as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - Waveform
+     - sine, 10 MHz
+   * - DC level
+     - 0.9 V
+   * - Amplitude
+     - 0.9 V peak
+   * - Source resistance
+     - below 5 kohm, which moves ωL by less than 1% (benches use an ideal
+       source)
+   * - In free-running runs
+     - held at 0.9 V DC
+   * - Phase reference
+     - the rising 0.9 V crossing of REF
+
+A logic clock is not a specified input. If one is to be allowed, the lock
+bench must run phase_span a second time with a 0 to 1.8 V clock of 1 ns
+edges, and the arcsine fit must be judged on that curve as well, because its
+window and shape differ from those of the sine.
+
+Monotonic figure
+~~~~~~~~~~~~~~~~
+
+The monotonic figure is 1 when the locked codes among those the lock bench
+steps form one contiguous run of at least 3 codes, and every phase step
+between adjacent codes of that run, wrapped into (-180°, 180°], is nonzero
+and has the same sign. Otherwise it is 0, so a stray locked code outside the
+run, an unlocked code inside it or one reversed step each give 0.
+
+Start-up time
+~~~~~~~~~~~~~
+
+startup_us is the time from the start of the supply ramp, or from the start
+of the run held at zero current by .ic, after which the reference current
+stays within ±10% of its settled value. The settled value is the mean over
+the last 5 us of a run that holds 1.8 V for at least 20 us after the ramp.
+If the settled value is below half the design current from the sizing code,
+the reference has not started, and startup_us is the full length of the run,
+which is longer than 20 us. The figure is the larger of the two runs. Half
+the design current lies far outside the ±15% of reference_spread, so no
+working corner is caught by the floor.
+
+Reference waveform study
+------------------------
+
+The study deck benches/studies/ref_waveform_tt.sp is the ring of the
+planning trial ring_bank_lock_tt.sp, with its ideal bias and code sources
+and the 516 kohm res_xhigh_po injection resistor. A counter of pulse sources
+steps the code every 8 us, in one transient upward from code 24 and in
+another downward from code 23, after a first hold of 12 us. A code counts as
+locked when its period over the last 20 cycles is within 0.1% of 100 ns and
+its phase drifts by less than 1°. Phase is taken at the centre of each high
+half-cycle of n3 against the rising 0.9 V crossing of REF.
+
+The ideal bias is 1.70 uA. At 1.86 uA, where codes 31 and 32 run free at
+10.0 MHz, the sine still locked at code 63, 9.1% below the reference, so the
+slow-side edge lay beyond the code range (the same deck with the sweeps
+started at codes 32 and 31).
+
+.. list-table:: ref_waveform_tt.sp at tt
+   :header-rows: 1
+   :widths: 24 12 18 10 18 18
+
+   * - REF drive
+     - Locked codes
+     - Free-running offset of the outermost locked codes
+     - Phase span
+     - Step near the centre (codes 13 to 20)
+     - Largest step
+   * - sine, 0.9 V DC, 0.9 V peak
+     - 8 to 30
+     - +7.2%, -7.9%
+     - 144°
+     - 4.7° to 6.1°
+     - 14.0° (codes 11 to 12)
+   * - clock, 0 to 1.8 V, 1 ns edges
+     - 6 to 36
+     - +9.1%, -10.6%
+     - 173°
+     - 2.9° to 3.7°
+     - 38.9° (codes 33 to 34)
+
+The first unlocked codes run free at +8.2% and -8.5% for the sine and at
++10.1% and -11.1% for the clock. With REF held at 0 V instead of 0.9 V, code
+17 runs free at 9.726 MHz instead of 9.967 MHz.
+
+The deck writes six binary raw files into its working folder. Run it from a
+scratch folder, starting at the top of the repository:
+
+.. code-block:: sh
+
+   repo=$PWD
+   cd "$(mktemp -d)"
+   ngspice -b "$repo/benches/studies/ref_waveform_tt.sp"
+   python3 "$repo/benches/studies/ref_waveform.py" .
+
+The deck runs in 160 s on one thread, and the script needs only numpy.
