@@ -15,7 +15,7 @@ PACKAGES := numpy scipy matplotlib pytest klayout
 TOOL_HOME := $(CURDIR)/$(BUILD)/home
 TOOL_ENV := HOME=$(TOOL_HOME) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 
-CELLS := capunit bankswitch
+CELLS := capunit bankswitch capbank6
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -7,6 +7,7 @@ from numbers import Integral
 from typing import Callable
 
 from . import rules as R
+from .bank import common_centroid_array
 from .devices import Drawn, mim_cap, mosfet, ring_around, via_stack
 from .geometry import Layout, LayoutError, snap
 from .schematic import Device, Port, Schematic
@@ -115,6 +116,11 @@ def check_bit(bit) -> int:
     return int(bit)
 
 
+def capbank6_design():
+    return common_centroid_array("capbank6", unit_w=1.5, unit_l=1.5, bits=6, columns=9, rows=7,
+                                 switch_device="nfet_01v8", switch_w=0.84, switch_l=0.15)
+
+
 @dataclass(frozen=True)
 class CatalogueCell:
     name: str
@@ -128,4 +134,6 @@ CATALOGUE = {
                              "one 1.5 um x 1.5 um cap_mim_m3_1 unit on a 0.84/0.15 nfet_01v8 switch"),
     "bankswitch": CatalogueCell("bankswitch", bankswitch_layout, bankswitch_schematic,
                                 "the MSB switch of the 6-bit bank, 32 parallel 0.84/0.15 nfet_01v8 devices"),
+    "capbank6": CatalogueCell("capbank6", lambda: capbank6_design().layout, lambda: capbank6_design().schematic,
+                              "the 6-bit common-centroid switched MIM bank, 9 x 7 units in a dummy ring"),
 }

@@ -41,7 +41,20 @@ def main(argv=None) -> int:
     sources.add_argument("--out", default="build", type=Path)
     sources.add_argument("cells", nargs="*")
     commands.add_parser("cells", help="list the catalogue")
+    array = commands.add_parser("map", help="print the bit of each site of a common-centroid array")
+    array.add_argument("bits", type=int)
+    array.add_argument("columns", type=int)
+    array.add_argument("rows", type=int)
     args = parser.parse_args(argv)
+
+    if args.command == "map":
+        from .bank import assign_sites, site_map
+        try:
+            print(site_map(assign_sites(args.bits, args.columns, args.rows)))
+        except LayoutError as error:
+            print(f"akatune: {error}", file=sys.stderr)
+            return 2
+        return 0
 
     if args.command == "cells":
         for name in CATALOGUE:

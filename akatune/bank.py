@@ -1,0 +1,371 @@
+"""Common-centroid capacitor array"""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from numbers import Integral
+
+from . import rules as R
+from .devices import check_mos, mim_cap, mosfet, ring_around
+from .geometry import Layout, LayoutError, nm, snap
+from .schematic import Device, Port, Schematic
+
+# Site geometry, in nm. The bottom plate reaches TAB below its capm so that
+# the via2 down to the routing clears the capm (capm.8), and neighbouring
+# plates stay PLATE_GAP apart (capm.2b), which also keeps unrelated metal3
+# 1.34 um from every capm.
+PLATE_ENCLOSURE = R.M3_ENCLOSE_CAPM
+TAB = 600
+TAB_VIA = 350
+PLATE_GAP = 1200
+TOP_INSET = 200
+STRAP_WIDTH = 500
+
+# Bottom-plate routing. Every unit has its own metal1 route down to its bit's
+# lane. Routes of one bit sit at ROUTE_PITCH, and routes of different bits
+# GROUP_GAP apart, because Magic's extraction still couples parallel metal1
+# lines by about 20 aF/um at that distance, and each femtofarad between two
+# bits costs about 0.1 LSB of DNL.
+ROUTE_PITCH = 420
+ROUTE_WIDTH = 140
+GROUP_GAP = 2000
+LANE_WIDTH = 300
+LANE_PITCH = 1200
+FAN_PITCH = 600
+SWITCH_GAP = 600
+SWITCH_MARGIN = 165         # half a via1 and the metal1 that must surround it
+
+
+@dataclass(frozen=True)
+class Site:
+    column: int
+    row: int
+    bit: int | None       # None for a dummy
+
+
+def check_array(bits, columns, rows) -> tuple:
+    for name, value in (("bits", bits), ("columns", columns), ("rows", rows)):
+        if isinstance(value, bool) or not isinstance(value, Integral):
+            raise LayoutError(f"{name} must be an integer, got {value!r}")
+    if not 1 <= bits <= 8:
+        raise LayoutError(f"bits = {bits} is outside 1 to 8")
+    for name, value in (("columns", columns), ("rows", rows)):
+        if value < 1 or value % 2 == 0:
+            raise LayoutError(f"{name} = {value} must be odd, so that the LSB takes the centre site")
+    units = 2 ** bits - 1
+    if columns * rows < units:
+        raise LayoutError(f"{columns} x {rows} sites cannot hold the {units} units of {bits} bits")
+    return int(bits), int(columns), int(rows)
+
+
+def assign_sites(bits: int, columns: int, rows: int) -> list:
+    """Give each inner site a bit, the LSB at the centre and every other bit in point-symmetric pairs.
+
+    Pairs are dealt out from the centre column outward, the smaller bits first,
+    so that each bit fills a few neighbouring columns and its routes run beside
+    routes of its own. Pairs left over after the last bit become dummies.
+    """
+    bits, columns, rows = check_array(bits, columns, rows)
+    centre = (columns // 2, rows // 2)
+    pairs = []
+    for column in range(columns):
+        for row in range(rows):
+            dx, dy = column - centre[0], row - centre[1]
+            if (dx, dy) == (0, 0) or (dy, dx) < (0, 0):
+                continue
+            pairs.append((abs(dx), abs(dy), dx, dy, column, row))
+    pairs.sort()
+
+    assignment = {centre: 0}
+    needed = 2 ** (bits - 1) - 1
+    for index, (*_, column, row) in enumerate(pairs, start=1):
+        mirror = (2 * centre[0] - column, 2 * centre[1] - row)
+        bit = index.bit_length() if index <= needed else None
+        assignment[(column, row)] = bit
+        assignment[mirror] = bit
+    return [Site(column, row, assignment[(column, row)])
+            for row in range(rows) for column in range(columns)]
+
+
+def column_groups(sites: list, columns: int) -> dict:
+    """Order each column's units by bit, the larger bits toward the nearer edge of the array."""
+    centre = columns // 2
+    order = {}
+    for column in range(columns):
+        units = [(site.bit, site.row) for site in sites if site.column == column and site.bit is not None]
+        reverse = column < centre
+        units.sort(key=lambda unit: (-unit[0] if reverse else unit[0], unit[1]))
+        order[column] = units
+    return order
+
+
+def route_offsets(units: list) -> tuple:
+    """Place a column's routes from its left edge, returning their offsets and the column's width."""
+    offsets, x, previous = [], GROUP_GAP // 2, None
+    for bit, _ in units:
+        if previous is not None:
+            x += ROUTE_PITCH if bit == previous else GROUP_GAP
+        offsets.append(x)
+        previous = bit
+    return offsets, x + GROUP_GAP // 2
+
+
+def place_switches(drawn: dict, routes: dict, row_top: int) -> tuple:
+    """Place the switches in a row growing out from the LSB's, each as near a route of its own bit as it can.
+
+    Every order of the other bits is tried, and the one with the shortest
+    jogs, then the narrowest row, wins. Returns, for each bit, the route that
+    drops to its switch and the point on the switch drain that it jogs to,
+    and the placed switches.
+    """
+    spans = {}
+    for bit, switch in drawn.items():
+        box = switch.layout.bbox()
+        drain = switch.terminals["D"]
+        spans[bit] = (box[2] - box[0], drain.x0 - box[0] + SWITCH_MARGIN, drain.x1 - box[0] - SWITCH_MARGIN)
+
+    def landing(x, start, low, high):
+        return min(max(x, start + low), start + high)
+
+    def grow(order):
+        width, low, high = spans[0]
+        x = routes[0][0][0]
+        first = snap(x - (low + high) // 2)
+        placed, drops = {0: first}, {0: (x, landing(x, first, low, high))}
+        left, right = first - SWITCH_GAP, first + width + SWITCH_GAP
+        jogs = 0
+        for bit in order:
+            width, low, high = spans[bit]
+            options = []
+            for x, _ in routes[bit]:
+                for side, start in (("right", right), ("left", left - width)):
+                    start = snap(start)
+                    land = landing(x, start, low, high)
+                    growth = start + width - right if side == "right" else left - start
+                    options.append((abs(land - x), growth, start, x, land, side))
+            jog, _, start, x, land, side = min(options)
+            jogs += jog
+            placed[bit], drops[bit] = start, (x, land)
+            if side == "right":
+                right = start + width + SWITCH_GAP
+            else:
+                left = start - SWITCH_GAP
+        return jogs, right - left, placed, drops
+
+    results = [grow(order) for order in itertools.permutations(range(1, len(drawn)))]
+    _, _, placed, drops = min(results, key=lambda result: (result[0], result[1], sorted(result[2].items())))
+
+    # align the source buses, so that one metal1 line ties them all to the ring
+    reach = max(switch.layout.bbox()[3] - switch.terminals["S"].y0 for switch in drawn.values())
+    switches = {}
+    for bit, start in placed.items():
+        box = drawn[bit].layout.bbox()
+        switches[bit] = drawn[bit].moved(start - box[0], row_top - reach - drawn[bit].terminals["S"].y0)
+    return drops, switches
+
+
+def site_map(sites: list) -> str:
+    """Print the bit of every inner site, the top row first, with '.' for a spare dummy."""
+    rows = max(site.row for site in sites) + 1
+    lines = []
+    for row in reversed(range(rows)):
+        lines.append(" ".join("." if site.bit is None else str(site.bit)
+                              for site in sites if site.row == row))
+    return "\n".join(lines)
+
+
+@dataclass
+class ArrayDesign:
+    layout: Layout
+    schematic: Schematic
+    sites: list
+    centres: tuple
+
+
+def common_centroid_array(name: str, unit_w: float, unit_l: float, bits: int,
+                          columns: int, rows: int, switch_device: str = "nfet_01v8",
+                          switch_w: float = 0.84, switch_l: float = 0.15,
+                          dummy_ring: bool = True) -> ArrayDesign:
+    """Draw a binary-weighted MIM array, its bit switches in a row below it, and a p-tap ring."""
+    bits, columns, rows = check_array(bits, columns, rows)
+    limits = check_mos(switch_device, switch_w, switch_l)
+    if switch_w / 2 < limits.w_min - 1e-9 or nm(switch_w / 2) * 2 != nm(switch_w):
+        raise LayoutError(f"the LSB switch is two fingers of half the unit width, so W = {switch_w} um "
+                          f"must be at least {2 * limits.w_min} um and split evenly on the 5 nm grid")
+    if not isinstance(dummy_ring, bool):
+        raise LayoutError(f"dummy_ring must be true or false, got {dummy_ring!r}")
+    mim_cap(unit_w, unit_l)
+    width, length = nm(unit_w), nm(unit_l)
+    sites = assign_sites(bits, columns, rows)
+    groups = column_groups(sites, columns)
+
+    # column widths from their route groups, equal for mirrored columns
+    plate_pitch = width + 2 * PLATE_ENCLOSURE + PLATE_GAP
+    widths = {column: max(plate_pitch, route_offsets(groups[column])[1]) for column in range(columns)}
+    for column in range(columns):
+        widths[column] = widths[columns - 1 - column] = max(widths[column], widths[columns - 1 - column])
+    ring = 1 if dummy_ring else 0
+    total_columns, total_rows = columns + 2 * ring, rows + 2 * ring
+    column_width = [plate_pitch] * ring + [widths[c] for c in range(columns)] + [plate_pitch] * ring
+    edges = [0]
+    for value in column_width:
+        edges.append(edges[-1] + value)
+    centres = [snap((edges[c] + edges[c + 1]) // 2) for c in range(total_columns)]
+    pitch_y = length + PLATE_ENCLOSURE + TAB + PLATE_GAP
+
+    # plates: capm, bottom plate with its tab, top-plate contact and metal4
+    cell = Layout(name)
+    placed = {}
+    for row in range(total_rows):
+        for column in range(total_columns):
+            inner = (column - ring, row - ring)
+            inside = 0 <= inner[0] < columns and 0 <= inner[1] < rows
+            bit = sites[inner[1] * columns + inner[0]].bit if inside else None
+            x0, y0 = centres[column] - width // 2, row * pitch_y
+            placed[(column, row)] = (x0, y0, bit)
+            cell.add("mimcap", x0, y0, x0 + width, y0 + length)
+            cell.add("metal3", x0 - PLATE_ENCLOSURE, y0 - TAB, x0 + width + PLATE_ENCLOSURE, y0 + length + PLATE_ENCLOSURE)
+            contact = cell.add("mimcc", x0 + TOP_INSET, y0 + TOP_INSET, x0 + width - TOP_INSET, y0 + length - TOP_INSET)
+            cell.add("metal4", contact.x0 - 100, contact.y0 - 100, contact.x1 + 100, contact.y1 + 100)
+
+    # dummies: both plates to VSS, top plate down to the bottom plate, plates joined round the ring
+    for (column, row), (x0, y0, bit) in placed.items():
+        if bit is not None:
+            continue
+        cx, cy = x0 + width // 2, y0 - TAB_VIA
+        cell.add("via3", cx - 160, cy - 160, cx + 160, cy + 160)
+        cell.add("metal4", cx - 200, cy - 200, cx + 200, y0 + TOP_INSET)
+        for neighbour in ((column + 1, row), (column, row + 1)):
+            if neighbour in placed and placed[neighbour][2] is None:
+                nx0, ny0, _ = placed[neighbour]
+                if neighbour[1] == row:
+                    cell.add("metal3", x0 + width, y0 - TAB, nx0, y0 + length + PLATE_ENCLOSURE)
+                else:
+                    cell.add("metal3", x0 - PLATE_ENCLOSURE, y0 + length, x0 + width + PLATE_ENCLOSURE, ny0 - TAB)
+
+    # top plates: a metal4 mesh over the units
+    units = {key: value for key, value in placed.items() if value[2] is not None}
+    for (column, row), (x0, y0, _) in units.items():
+        cx, cy = x0 + width // 2, y0 + length // 2
+        if (column + 1, row) in units:
+            nx = units[(column + 1, row)][0] + width // 2
+            cell.add("metal4", cx, cy - STRAP_WIDTH // 2, nx, cy + STRAP_WIDTH // 2)
+        if (column, row + 1) in units:
+            cell.add("metal4", cx - STRAP_WIDTH // 2, cy, cx + STRAP_WIDTH // 2, cy + pitch_y)
+    fx, fy, _ = units[min(units)]
+    top_port = cell.add("metal4", fx + TOP_INSET - 100, fy + TOP_INSET - 100,
+                        fx + width - TOP_INSET + 100, fy + length - TOP_INSET + 100)
+
+    # bottom plates: a via at the tab centre, a metal2 jog, and a metal1 route of its own
+    routes = {}
+    for column in range(columns):
+        offsets, _ = route_offsets(groups[column])
+        left = edges[column + ring]
+        for (bit, row), offset in zip(groups[column], offsets):
+            x0, y0, _ = units[(column + ring, row + ring)]
+            cx, cy = x0 + width // 2, y0 - TAB_VIA
+            x = left + offset
+            cell.add("via2", cx - 140, cy - 140, cx + 140, cy + 140)
+            cell.add("metal2", min(cx, x) - 140, cy - 200, max(cx, x) + 140, cy + 200)
+            cell.add("via1", x - 130, cy - 130, x + 130, cy + 130)
+            cell.add("metal1", x - 130, cy - 160, x + 130, cy + 160)
+            routes.setdefault(bit, []).append((x, cy))
+
+    # lanes, the narrowest nearest the array, so that few routes cross a lane of another bit
+    band_top = min(y0 for (x0, y0, _) in placed.values()) - TAB - 1000
+    spans = {bit: max(x for x, _ in points) - min(x for x, _ in points) for bit, points in routes.items()}
+    depth = sorted(range(bits), key=lambda bit: (spans[bit], bit))
+    lane_y = {bit: band_top - index * LANE_PITCH for index, bit in enumerate(depth)}
+    fan_top = min(lane_y.values()) - 800
+    fan_y = {bit: fan_top - index * FAN_PITCH for index, bit in enumerate(depth)}
+    row_top = min(fan_y.values()) - 600
+
+    # switches in a row below; the LSB is two half-width fingers round one drain, so that
+    # its drain junction equals the half of a shared drain that each unit of a larger bit has
+    drawn = {bit: mosfet(switch_device, switch_w, switch_l, 2 ** bit) for bit in range(1, bits)}
+    drawn[0] = mosfet(switch_device, switch_w / 2, switch_l, 2)
+    drops, switches = place_switches(drawn, routes, row_top)
+    for switch in switches.values():
+        cell.place(switch.layout, 0, 0)
+
+    for bit in range(bits):
+        xs = sorted(x for x, _ in routes[bit])
+        lane = lane_y[bit]
+        if len(xs) > 1:
+            cell.add("metal2", xs[0] - 200, lane - LANE_WIDTH // 2, xs[-1] + 200, lane + LANE_WIDTH // 2)
+        for x, cy in routes[bit]:
+            cell.add("metal1", x - ROUTE_WIDTH // 2, lane, x + ROUTE_WIDTH // 2, cy)
+            if len(xs) > 1:
+                cell.add("via1", x - 130, lane - 130, x + 130, lane + 130)
+                cell.add("metal1", x - 130, lane - 160, x + 130, lane + 160)
+
+        # drop to the fan, jog on metal2, and down into the drain bus
+        x, land = drops[bit]
+        drain = switches[bit].terminals["D"]
+        fy = fan_y[bit]
+        if land == x:
+            cell.add("metal1", x - ROUTE_WIDTH // 2, drain.y0, x + ROUTE_WIDTH // 2, lane)
+        else:
+            cell.add("metal1", x - ROUTE_WIDTH // 2, fy, x + ROUTE_WIDTH // 2, lane)
+            for point in (x, land):
+                cell.add("via1", point - 130, fy - 130, point + 130, fy + 130)
+                cell.add("metal1", point - 130, fy - 160, point + 130, fy + 160)
+            cell.add("metal2", min(x, land) - 160, fy - 160, max(x, land) + 160, fy + 160)
+            cell.add("metal1", land - ROUTE_WIDTH // 2, drain.y0, land + ROUTE_WIDTH // 2, fy)
+
+    # tap ring, with the switch sources and the dummies tied to it
+    ring_drawn = ring_around(cell)
+    cell.place(ring_drawn.layout, 0, 0)
+    source = switches[0].terminals["S"]
+    left, right = ring_drawn.terminals["left"], ring_drawn.terminals["right"]
+    cell.add("metal1", left.x1 - 50, source.y0, right.x0 + 50, source.y1)
+    top_row = total_rows - 1
+    for column in (0, total_columns - 1):
+        x0, y0, bit = placed[(column, top_row)]
+        if bit is not None:
+            continue
+        cx, cy = x0 + width // 2, y0 - TAB_VIA
+        cell.add("via2", cx - 140, cy - 140, cx + 140, cy + 140)
+        cell.add("metal2", cx - 200, cy - 200, cx + 200, cy + 200)
+        cell.add("via1", cx - 130, cy - 130, cx + 130, cy + 130)
+        side = left if column == 0 else right
+        cell.add("metal1", min(side.x1 - 50, cx - 200), cy - 200, max(side.x0 + 50, cx + 200), cy + 200)
+
+    cell.port("TOP", top_port)
+    cell.port("VSS", ring_drawn.terminals["VSS"], use="ground")
+    for bit in range(bits):
+        cell.port(f"B{bit}", switches[bit].terminals["G"], direction="input")
+    x0, y0, _, _ = cell.bbox()
+    cell = cell.moved(-x0, -y0)
+
+    schematic = array_schematic(name, unit_w, unit_l, bits, switch_device, switch_w, switch_l,
+                                sum(1 for site in placed.values() if site[2] is None))
+    return ArrayDesign(cell, schematic, sites, tuple(c - x0 for c in centres))
+
+
+def fmt(value: float) -> str:
+    return f"{value:g}"
+
+
+def array_schematic(name, unit_w, unit_l, bits, switch_device, switch_w, switch_l, dummies) -> Schematic:
+    devices = []
+    for bit in range(bits):
+        devices.append(Device(
+            name=f"C{bit}", symbol="sky130_fd_pr/cap_mim_m3_1.sym",
+            params=(("W", fmt(unit_w)), ("L", fmt(unit_l)), ("MF", str(2 ** bit)),
+                    ("model", "cap_mim_m3_1"), ("spiceprefix", "X")),
+            pins=(("c0", "TOP"), ("c1", f"PLATE{bit}"))))
+        devices.append(Device(
+            name=f"M{bit}", symbol=f"sky130_fd_pr/{switch_device}.sym",
+            params=(("L", fmt(switch_l)), ("W", fmt(switch_w)), ("nf", "1"), ("mult", str(2 ** bit)),
+                    ("model", switch_device), ("spiceprefix", "X")),
+            pins=(("D", f"PLATE{bit}"), ("G", f"B{bit}"), ("S", "VSS"), ("B", "VSS"))))
+    if dummies:
+        devices.append(Device(
+            name="CD", symbol="sky130_fd_pr/cap_mim_m3_1.sym",
+            params=(("W", fmt(unit_w)), ("L", fmt(unit_l)), ("MF", str(dummies)),
+                    ("model", "cap_mim_m3_1"), ("spiceprefix", "X")),
+            pins=(("c0", "VSS"), ("c1", "VSS"))))
+    ports = [Port("TOP", "inout"), Port("VSS", "inout")] + [Port(f"B{bit}", "in") for bit in range(bits)]
+    return Schematic(cell=name, ports=tuple(ports), devices=tuple(devices))
