@@ -22,7 +22,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all sources views test pytest signoff lock clean
+.PHONY: all sources views test pytest signoff lock clean checks
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -63,6 +63,11 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(CELLS)
 
+# own layout checks on the built GDS
+checks: $(GDS)
+	$(PYTHON) -m akatune.checks.guardring $(GDS)
+	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
+
 # copy the built views over the committed ones
 views: all
 	mkdir -p xschem magic lef
@@ -71,13 +76,17 @@ views: all
 	cp $(BUILD)/magic/*.tcl magic/
 	cp $(LEF) lef/
 
-pytest: all
+# extract the bank for the tests that simulate it
+$(BUILD)/extracted/capbank6.spice: $(BUILD)/gds/capbank6.gds $(BUILD)/spice/capbank6.spice
+	signoff extract signoff/akatune.toml capbank6
+
+pytest: all $(BUILD)/extracted/capbank6.spice
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/akatune.toml
 
-test: pytest signoff
+test: pytest checks signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -31,7 +31,8 @@ ROUTE_PITCH = 420
 ROUTE_WIDTH = 140
 GROUP_GAP = 2000
 LANE_WIDTH = 300
-LANE_PITCH = 1200
+LANE_PITCH = 900
+SHIELD_WIDTH = 140
 FAN_PITCH = 600
 SWITCH_GAP = 600
 SWITCH_MARGIN = 165         # half a via1 and the metal1 that must surround it
@@ -244,15 +245,18 @@ def common_centroid_array(name: str, unit_w: float, unit_l: float, bits: int,
                 else:
                     cell.add("metal3", x0 - PLATE_ENCLOSURE, y0 + length, x0 + width + PLATE_ENCLOSURE, ny0 - TAB)
 
-    # top plates: a metal4 mesh over the units
+    # top plates: a metal4 mesh of half straps, so that every unit sees the same
+    # straps over its tab and its neighbours' plates, at the edge of the array too
     units = {key: value for key, value in placed.items() if value[2] is not None}
     for (column, row), (x0, y0, _) in units.items():
         cx, cy = x0 + width // 2, y0 + length // 2
-        if (column + 1, row) in units:
-            nx = units[(column + 1, row)][0] + width // 2
-            cell.add("metal4", cx, cy - STRAP_WIDTH // 2, nx, cy + STRAP_WIDTH // 2)
-        if (column, row + 1) in units:
-            cell.add("metal4", cx - STRAP_WIDTH // 2, cy, cx + STRAP_WIDTH // 2, cy + pitch_y)
+        for step in (-1, 1):
+            neighbour = placed.get((column + step, row))
+            nx = neighbour[0] + width // 2 if neighbour else cx + step * column_width[column]
+            middle = snap((cx + nx) // 2)
+            cell.add("metal4", min(cx, middle), cy - STRAP_WIDTH // 2, max(cx, middle), cy + STRAP_WIDTH // 2)
+            middle = cy + step * (pitch_y // 2)
+            cell.add("metal4", cx - STRAP_WIDTH // 2, min(cy, middle), cx + STRAP_WIDTH // 2, max(cy, middle))
     fx, fy, _ = units[min(units)]
     top_port = cell.add("metal4", fx + TOP_INSET - 100, fy + TOP_INSET - 100,
                         fx + width - TOP_INSET + 100, fy + length - TOP_INSET + 100)
@@ -277,6 +281,16 @@ def common_centroid_array(name: str, unit_w: float, unit_l: float, bits: int,
     spans = {bit: max(x for x, _ in points) - min(x for x, _ in points) for bit, points in routes.items()}
     depth = sorted(range(bits), key=lambda bit: (spans[bit], bit))
     lane_y = {bit: band_top - index * LANE_PITCH for index, bit in enumerate(depth)}
+    lane_x = {bit: (min(x for x, _ in points) - 200, max(x for x, _ in points) + 200) for bit, points in routes.items()}
+
+    # grounded metal2 shields between lanes, because Magic couples two lanes of
+    # different bits along their whole overlap otherwise
+    shields = []
+    for upper, lower in zip(depth, depth[1:]):
+        x0 = min(lane_x[upper][0], lane_x[lower][0]) - 200
+        x1 = max(lane_x[upper][1], lane_x[lower][1]) + 200
+        y = (lane_y[upper] + lane_y[lower]) // 2
+        shields.append(cell.add("metal2", x0, y - SHIELD_WIDTH // 2, x1, y + SHIELD_WIDTH // 2))
     fan_top = min(lane_y.values()) - 800
     fan_y = {bit: fan_top - index * FAN_PITCH for index, bit in enumerate(depth)}
     row_top = min(fan_y.values()) - 600
@@ -293,7 +307,7 @@ def common_centroid_array(name: str, unit_w: float, unit_l: float, bits: int,
         xs = sorted(x for x, _ in routes[bit])
         lane = lane_y[bit]
         if len(xs) > 1:
-            cell.add("metal2", xs[0] - 200, lane - LANE_WIDTH // 2, xs[-1] + 200, lane + LANE_WIDTH // 2)
+            cell.add("metal2", lane_x[bit][0], lane - LANE_WIDTH // 2, lane_x[bit][1], lane + LANE_WIDTH // 2)
         for x, cy in routes[bit]:
             cell.add("metal1", x - ROUTE_WIDTH // 2, lane, x + ROUTE_WIDTH // 2, cy)
             if len(xs) > 1:
@@ -320,6 +334,11 @@ def common_centroid_array(name: str, unit_w: float, unit_l: float, bits: int,
     source = switches[0].terminals["S"]
     left, right = ring_drawn.terminals["left"], ring_drawn.terminals["right"]
     cell.add("metal1", left.x1 - 50, source.y0, right.x0 + 50, source.y1)
+    for shield in shields:
+        cx = (left.x0 + left.x1) // 2
+        cell.add("metal2", cx - 130, shield.y0, shield.x0 + 50, shield.y1)
+        cell.add("metal2", cx - 130, shield.y0 - 90, cx + 130, shield.y1 + 90)
+        cell.add("via1", cx - 130, shield.y0 - 60, cx + 130, shield.y1 + 60)
     top_row = total_rows - 1
     for column in (0, total_columns - 1):
         x0, y0, bit = placed[(column, top_row)]

@@ -110,8 +110,9 @@ Findings of the first review
      - The wildcard has been replaced by one row for each open item. A
        project test fails when an unbuilt row names a cell, bench or fault
        that the configuration already has.
-     - The narrowed list, which is built. The stale-row test is not written
-       yet.
+     - The narrowed list, and tests/test_open_items.py, which fails when an
+       unbuilt row names a cell, bench or fault of signoff/akatune.toml.
+       Both are built.
    * - 8
      - A phase taken from rising edges alone differs from the FFT phase of
        the fundamental by (D - 0.5)·180°. At 55% duty that is 9°, close to

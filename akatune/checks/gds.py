@@ -1,0 +1,109 @@
+"""GDS reading for the own checks"""
+
+from __future__ import annotations
+
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from ..gdsstamp import ENDLIB, StampError, records
+
+HEADER = 0x00
+
+# sky130 GDS layers, as Magic writes them
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+CAPM = (89, 44)
+CAPM2 = (97, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+POLY_RES = (66, 13)
+RPM = (86, 20)
+URPM = (79, 20)
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+
+class CheckError(Exception):
+    """An input that a check cannot read, which fails the check."""
+
+
+def check_records(path: Path) -> None:
+    """Refuse a file that is not one whole GDS stream, before KLayout guesses at it."""
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise CheckError(f"{path} cannot be read: {error.strerror}") from error
+    if not data:
+        raise CheckError(f"{path} is empty")
+    try:
+        for offset, kind, _ in records(data):
+            if offset == 0 and kind != HEADER:
+                raise CheckError(f"{path} is not a GDS stream (no HEADER record)")
+            if kind == ENDLIB:
+                return
+    except StampError as error:
+        raise CheckError(f"{path} is garbled: {error}") from error
+    raise CheckError(f"{path} is garbled: no ENDLIB record")
+
+
+def load(path: Path) -> tuple:
+    """Read a GDS and return its layout and its flattened cell named like the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    check_records(path)
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} is garbled: {str(error).splitlines()[0]}") from error
+    cell = layout.cell(path.stem)
+    if cell is None:
+        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
+        raise CheckError(f"{path} has no cell named {path.stem} (top cells: {tops})")
+    cell.flatten(True)
+    return layout, cell
+
+
+def region(layout: db.Layout, cell: db.Cell, layer: tuple) -> db.Region:
+    """All shapes of one GDS layer in the cell, as a region."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def pieces(shapes: db.Region) -> list:
+    """Merge a region into polygons, keeping shapes that touch only at a corner apart."""
+    merged = shapes.dup()
+    merged.min_coherence = True
+    return list(merged.merged().each())
+
+
+def nm_per_unit(layout: db.Layout) -> Fraction:
+    """The database unit in nm, exactly, so that limits are compared without rounding."""
+    return Fraction(str(layout.dbu)) * 1000
+
+
+def plural(count: int, word: str) -> str:
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def um(layout: db.Layout, value) -> str:
+    return f"{float(value) * layout.dbu:.3f}"
+
+
+def where(layout: db.Layout, box: db.Box) -> str:
+    """The centre of a box in um, as the reports print it."""
+    return f"({um(layout, Fraction(box.left + box.right, 2))}, {um(layout, Fraction(box.bottom + box.top, 2))})"

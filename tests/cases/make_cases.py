@@ -1,0 +1,232 @@
+"""Small GDS cases for the own layout checks"""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+TAP_WIDTH = 340
+IMPLANT = 125              # psdm and nsdm past the tap
+PLATE = 1500
+PITCH = 3000               # between plate centres of the centroid cases
+ORIGIN = (10000, 20000)    # centre site of the centroid cases, off zero so that sums are not trivial
+
+
+class Drawing:
+    """One cell in a layout of 1 nm database units."""
+
+    def __init__(self, name: str):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def add(self, layer: tuple, x0: int, y0: int, x1: int, y1: int) -> None:
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x0, y0, x1, y1))
+
+    def frame(self, layer: tuple, x0: int, y0: int, x1: int, y1: int, width: int) -> None:
+        """A closed frame of the given width outside the box (x0, y0, x1, y1)."""
+        self.add(layer, x0 - width, y0 - width, x1 + width, y0)
+        self.add(layer, x0 - width, y1, x1 + width, y1 + width)
+        self.add(layer, x0 - width, y0, x0, y1)
+        self.add(layer, x1, y0, x1 + width, y1)
+
+    def write(self, folder: Path) -> Path:
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{self.cell.name}.gds"
+        self.layout.write(str(path))
+        return path
+
+
+# devices
+
+def nfet(drawing: Drawing, x: int, y: int) -> None:
+    """A one-finger nfet with its lower-left diffusion corner at (x, y)."""
+    drawing.add(DIFF, x, y, x + 1000, y + 840)
+    drawing.add(NSDM, x - IMPLANT, y - IMPLANT, x + 1000 + IMPLANT, y + 840 + IMPLANT)
+    drawing.add(POLY, x + 425, y - 130, x + 575, y + 970)
+
+
+def pfet(drawing: Drawing, x: int, y: int) -> None:
+    drawing.add(DIFF, x, y, x + 1000, y + 840)
+    drawing.add(PSDM, x - IMPLANT, y - IMPLANT, x + 1000 + IMPLANT, y + 840 + IMPLANT)
+    drawing.add(POLY, x + 425, y - 130, x + 575, y + 970)
+
+
+def mim(drawing: Drawing, x: int, y: int) -> None:
+    drawing.add(MET3, x - 140, y - 140, x + PLATE + 140, y + PLATE + 140)
+    drawing.add(CAPM, x, y, x + PLATE, y + PLATE)
+
+
+def ptap_ring(drawing: Drawing, x0: int, y0: int, x1: int, y1: int, gap: int = 0) -> None:
+    """A p-tap ring inside the box, with a slot of gap nm cut through the middle of its right side."""
+    drawing.frame(PSDM, x0, y0, x1, y1, TAP_WIDTH + IMPLANT)
+    if not gap:
+        drawing.frame(TAP, x0, y0, x1, y1, TAP_WIDTH)
+        return
+    middle = (y0 + y1) // 2
+    drawing.add(TAP, x0 - TAP_WIDTH, y0 - TAP_WIDTH, x1 + TAP_WIDTH, y0)
+    drawing.add(TAP, x0 - TAP_WIDTH, y1, x1 + TAP_WIDTH, y1 + TAP_WIDTH)
+    drawing.add(TAP, x0 - TAP_WIDTH, y0, x0, y1)
+    drawing.add(TAP, x1, y0, x1 + TAP_WIDTH, middle)
+    drawing.add(TAP, x1, middle + gap, x1 + TAP_WIDTH, y1)
+
+
+def ntap_ring(drawing: Drawing, x0: int, y0: int, x1: int, y1: int) -> None:
+    drawing.frame(TAP, x0, y0, x1, y1, TAP_WIDTH)
+    drawing.frame(NSDM, x0, y0, x1, y1, TAP_WIDTH + IMPLANT)
+
+
+# guard-ring cases
+
+RING = (0, 0, 6000, 6000)      # inner edge of the p-tap ring
+
+
+def ring_case(folder: Path, name: str, gap: int = 0, nfets: tuple = ((1000, 1000),), mims: tuple = ((3000, 3000),),
+              well: bool = False, well_ring: bool = True, ring: bool = True) -> Path:
+    drawing = Drawing(name)
+    if ring:
+        ptap_ring(drawing, *RING, gap=gap)
+    for x, y in nfets:
+        nfet(drawing, x, y)
+    for x, y in mims:
+        mim(drawing, x, y)
+
+    # n-well with a pfet
+    if well:
+        drawing.add(NWELL, 3000, 500, 5500, 2700)
+        pfet(drawing, 3800, 1200)
+        if well_ring:
+            ntap_ring(drawing, 3500, 900, 5000, 2200)
+    return drawing.write(folder)
+
+
+def guard_cases(folder: Path) -> dict:
+    """Write every guard-ring case and return their paths by case name."""
+    outer = RING[2] + TAP_WIDTH
+    renamed = ring_case(folder, "ring_cell").replace(folder / "ring_other_name.gds")
+    return {
+        "clean": ring_case(folder, "ring_clean"),
+        "gap": ring_case(folder, "ring_gap", gap=5),
+        "touching": ring_case(folder, "ring_touching", mims=((RING[2] - PLATE, 3000),)),
+        "outside": ring_case(folder, "ring_outside", nfets=((1000, 1000), (outer + 5 - 425, 1000))),
+        "two_outside": ring_case(folder, "ring_two_outside", nfets=((1000, 1000), (-2000, 1000), (1000, 8000))),
+        "well": ring_case(folder, "ring_well", well=True),
+        "well_without_ring": ring_case(folder, "ring_well_without_ring", well=True, well_ring=False),
+        "no_devices": ring_case(folder, "ring_no_devices", nfets=(), mims=()),
+        "no_ring": ring_case(folder, "ring_absent", ring=False),
+        "other_name": renamed,
+    }
+
+
+# centroid cases
+
+# the bit of each site, None for the dummies
+SITES = {(0, 0): 0, (0, 1): 1, (0, -1): 1, (1, 0): 2, (-1, 0): 2, (1, 1): 2, (-1, -1): 2,
+         (-1, 1): None, (1, -1): None}
+
+
+def site_origin(site: tuple, shifts: dict) -> tuple:
+    """The lower-left corner of a site's plate, moved by its shift in nm."""
+    dx, dy = shifts.get(site, (0, 0))
+    return (ORIGIN[0] + site[0] * PITCH - PLATE // 2 + dx, ORIGIN[1] + site[1] * PITCH - PLATE // 2 + dy)
+
+
+def array_case(folder: Path, name: str, shifts: dict | None = None, sites: dict | None = None) -> Path:
+    """Draw the array with each plate's own route down to a metal2 bus of its net.
+
+    shifts moves single plates with their routes, and sites may give a site
+    another net (a bit, or None for the dummies' net on the ring).
+    """
+    shifts = shifts or {}
+    sites = {**SITES, **(sites or {})}
+    drawing = Drawing(name)
+    nets = sorted({bit for bit in sites.values() if bit is not None}) + [None]
+    bus_y = {net: ORIGIN[1] - 6000 - index * 500 for index, net in enumerate(nets)}
+    left, right = ORIGIN[0] - 6000, ORIGIN[0] + 6000
+
+    # plates and their own routes
+    for site, net in sites.items():
+        x, y = site_origin(site, shifts)
+        mim(drawing, x, y)
+        drawing.add(MET3, x - 140, y - 600, x + PLATE + 140, y)
+        route = x + 200 + 400 * (site[1] + 1)
+        tab = y - 370
+        drawing.add(VIA2, route - 100, tab - 100, route + 100, tab + 100)
+        drawing.add(MET2, route - 150, tab - 150, route + 150, tab + 150)
+        drawing.add(VIA1, route - 100, tab - 100, route + 100, tab + 100)
+        drawing.add(MET1, route - 150, tab - 150, route + 150, tab + 150)
+        drawing.add(MET1, route - 50, bus_y[net], route + 50, tab)
+        drawing.add(VIA1, route - 100, bus_y[net] - 100, route + 100, bus_y[net] + 100)
+
+    # buses and the tie to the ring
+    for net, y in bus_y.items():
+        drawing.add(MET2, left + 1000, y - 150, right - 1000, y + 150)
+    ring = (left, bus_y[None] - 1500, right, ORIGIN[1] + 6000)
+    ptap_ring(drawing, *ring)
+    tie = bus_y[None]
+    drawing.add(MET2, left - 300, tie - 150, left + 1000, tie + 150)
+    drawing.add(VIA1, left - 270, tie - 100, left - 70, tie + 100)
+    drawing.add(MET1, left - 340, tie - 170, left, tie + 170)
+    drawing.add(MCON, left - 255, tie - 85, left - 85, tie + 85)
+    drawing.add(LI, left - 340, tie - 170, left, tie + 170)
+    drawing.add(LICON, left - 255, tie - 85, left - 85, tie + 85)
+    return drawing.write(folder)
+
+
+def centroid_cases(folder: Path) -> dict:
+    """Write every centroid case and return their paths by case name."""
+    lsb = (0, 0)
+    pair = ((0, 1), (0, -1))
+    return {
+        "centred": array_case(folder, "array_centred"),
+        "step": array_case(folder, "array_step", {lsb: (5, 0)}),
+        "past_step": array_case(folder, "array_past_step", {lsb: (6, 0)}),
+        "lsb_worse": array_case(folder, "array_lsb_worse", {lsb: (0, 20), **{site: (-10, 0) for site in pair}}),
+        "pair_worse": array_case(folder, "array_pair_worse", {lsb: (0, 10), **{site: (-20, 0) for site in pair}}),
+        "hand": array_case(folder, "array_hand", {(-1, 0): (140, 0)}),
+        "three_plates": array_case(folder, "array_three_plates", sites={(-1, 1): 1}),
+    }
+
+
+def garbled(folder: Path) -> dict:
+    """Write files that are not whole GDS streams."""
+    folder.mkdir(parents=True, exist_ok=True)
+    noise = folder / "garbled_noise.gds"
+    noise.write_bytes(bytes((index * 97 + 13) % 256 for index in range(4096)))
+    whole = ring_case(folder, "garbled_truncated").read_bytes()
+    truncated = folder / "garbled_truncated.gds"
+    truncated.write_bytes(whole[:len(whole) // 2])
+    text = folder / "garbled_text.gds"
+    text.write_text("this is not a layout\n")
+    return {"noise": noise, "truncated": truncated, "text": text}
+
+
+def main() -> int:
+    for label, write in (("guard-ring", guard_cases), ("centroid", centroid_cases), ("garbled", garbled)):
+        written = write(HERE)
+        print(f"wrote {len(written)} {label} cases to {HERE}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,249 @@
+"""Own layout check tests"""
+
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+from cases import make_cases
+
+from akatune.checks import centroid, guardring
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BUILT = ROOT / "build" / "gds"
+CELLS = ("capunit", "bankswitch", "capbank6")
+
+
+@pytest.fixture(scope="module")
+def rings():
+    print(f"writing the guard-ring cases to {CASES}")
+    return make_cases.guard_cases(CASES)
+
+
+@pytest.fixture(scope="module")
+def arrays():
+    print(f"writing the centroid cases to {CASES}")
+    return make_cases.centroid_cases(CASES)
+
+
+@pytest.fixture(scope="module")
+def garbled():
+    print(f"writing the garbled files to {CASES}")
+    return make_cases.garbled(CASES)
+
+
+def run_guardring(capsys, *paths) -> tuple:
+    code = guardring.main([str(path) for path in paths])
+    out = capsys.readouterr().out
+    print(out, end="")
+    return code, out
+
+
+def run_centroid(capsys, path, bits=3) -> tuple:
+    code = centroid.main(["--bits", str(bits), str(path)])
+    out = capsys.readouterr().out
+    print(out, end="")
+    return code, out
+
+
+# guard ring
+
+def test_clean_ring_round_a_transistor_and_a_mim_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["clean"])
+    assert code == 0
+    assert out.startswith("guard ring PASS ring_clean: one closed p-tap ring round all 2 devices (1 gate, 1 MIM plate)")
+
+
+def test_ring_with_a_one_step_gap_fails(rings, capsys):
+    code, out = run_guardring(capsys, rings["gap"])
+    assert code != 0
+    assert out == "guard ring FAIL ring_gap: the p-tap ring is not closed (1 p-tap piece, none forms a loop)\n"
+
+
+def test_device_touching_the_inner_edge_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["touching"])
+    assert code == 0
+    assert "PASS ring_touching" in out
+
+
+def test_device_just_outside_the_ring_fails(rings, capsys):
+    code, out = run_guardring(capsys, rings["outside"])
+    assert code != 0
+    assert out == "guard ring FAIL ring_outside: 1 device outside the ring at (6.420, 1.420)\n"
+
+
+def test_two_devices_outside_are_both_reported(rings, capsys):
+    code, out = run_guardring(capsys, rings["two_outside"])
+    assert code != 0
+    assert "FAIL ring_two_outside: 2 devices outside the ring at " in out
+    assert "(-1.500, 1.420)" in out and "(1.500, 8.420)" in out
+
+
+def test_nwell_with_its_ntap_ring_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["well"])
+    assert code == 0
+    assert "PASS ring_well: one closed p-tap ring round all 3 devices (2 gates, 1 MIM plate), 1 n-well" in out
+
+
+def test_nwell_without_an_ntap_ring_fails(rings, capsys):
+    code, out = run_guardring(capsys, rings["well_without_ring"])
+    assert code != 0
+    assert out == "guard ring FAIL ring_well_without_ring: n-well at (4.250, 1.600) has no n-tap ring\n"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_devices", "no devices found"),
+    ("no_ring", "there is no p-tap"),
+    ("other_name", "has no cell named ring_other_name (top cells: ring_cell)"),
+])
+def test_cell_that_cannot_pass_fails(rings, capsys, case, words):
+    code, out = run_guardring(capsys, rings[case])
+    assert code != 0
+    assert out.startswith("guard ring FAIL ") and words in out
+
+
+@pytest.mark.parametrize("case, words", [
+    ("noise", "is not a GDS stream"),
+    ("truncated", "is garbled"),
+    ("text", "is garbled"),
+])
+def test_garbled_file_fails_the_guard_ring_check(garbled, capsys, case, words):
+    code, out = run_guardring(capsys, garbled[case])
+    assert code != 0
+    assert out.startswith(f"guard ring FAIL {garbled[case].stem}: ") and words in out
+
+
+def test_missing_file_fails_and_the_rest_are_still_checked(rings, capsys):
+    missing = CASES / "not_written.gds"
+    code, out = run_guardring(capsys, missing, rings["clean"])
+    assert code != 0
+    lines = out.splitlines()
+    assert len(lines) == 2
+    assert lines[0] == f"guard ring FAIL not_written: {missing} is missing"
+    assert lines[1].startswith("guard ring PASS ring_clean")
+
+
+# centroid
+
+def test_centred_array_passes_and_leaves_the_dummies_out(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["centred"])
+    assert code == 0
+    assert "dummies: 2 plates on the net of the plate at (13.000, 17.000), the ring's net" in out
+    assert [line.split(":")[0].strip() for line in out.splitlines()[1:4]] == ["weight 0", "weight 1", "weight 2"]
+    assert out.splitlines()[-1] == "centroid PASS array_centred: worst offset 0 nm (weight 0)"
+
+
+def test_one_grid_step_off_passes_at_the_limit(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["step"])
+    assert code == 0
+    assert out.splitlines()[-1] == "centroid PASS array_step: worst offset 5 nm (weight 0)"
+
+
+def test_one_database_unit_past_the_step_fails(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["past_step"])
+    assert code != 0
+    assert out.splitlines()[-1] == ("centroid FAIL array_past_step: worst offset 6 nm (weight 0) "
+                                    "is more than one grid step of 5 nm")
+
+
+@pytest.mark.parametrize("case, worst, offsets", [
+    ("lsb_worse", 0, {0: (0, 20), 1: (-10, 0), 2: (0, 0)}),
+    ("pair_worse", 1, {0: (0, 10), 1: (-20, 0), 2: (0, 0)}),
+])
+def test_worst_weight_is_picked_in_either_order(arrays, capsys, case, worst, offsets):
+    result = centroid.check_file(arrays[case], 3)
+    assert {weight.bit: (weight.dx, weight.dy) for weight in result.weights} == offsets
+    code, out = run_centroid(capsys, arrays[case])
+    assert code != 0
+    assert out.splitlines()[-1].startswith(f"centroid FAIL array_{case}: worst offset 20 nm (weight {worst})")
+
+
+def test_offset_matches_the_hand_calculation(arrays, capsys):
+    # weight 2 sits on sites (1, 0), (-1, 0), (1, 1) and (-1, -1), and the plate on (-1, 0) is moved 140 nm right
+    plate_centres = [10000 + 3000, 10000 - 3000 + 140, 10000 + 3000, 10000 - 3000]
+    centroid_x = Fraction(sum(plate_centres), 4)                         # 10035 nm
+    array_centre_x = Fraction((10000 - 3000 - 750) + (10000 + 3000 + 750), 2)   # 10000 nm
+    assert centroid_x - array_centre_x == 35
+
+    result = centroid.check_file(arrays["hand"], 3)
+    weight = next(weight for weight in result.weights if weight.bit == 2)
+    assert (weight.dx, weight.dy) == (35, 0)
+    code, out = run_centroid(capsys, arrays["hand"])
+    assert code != 0
+    assert "weight 2: 4 plates on the net of the plate at (7.000, 17.000), dx = 35 nm, dy = 0 nm" in out
+    assert out.splitlines()[-1].startswith("centroid FAIL array_hand: worst offset 35 nm (weight 2)")
+
+
+@pytest.mark.parametrize("bits, words", [
+    (4, "found weights of 1, 2, 4 plates, --bits 4 needs 1, 2, 4, 8"),
+    (2, "found weights of 1, 2, 4 plates, --bits 2 needs 1, 2"),
+])
+def test_weights_other_than_bits_fail(arrays, capsys, bits, words):
+    code, out = run_centroid(capsys, arrays["centred"], bits)
+    assert code != 0
+    assert out.splitlines()[-1] == f"centroid FAIL array_centred: {words}"
+
+
+def test_net_of_three_plates_is_not_a_weight(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["three_plates"])
+    assert code != 0
+    assert "has 3 plates, not a power of two" in out.splitlines()[-1]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("noise", "is not a GDS stream"),
+    ("truncated", "is garbled"),
+    ("text", "is garbled"),
+])
+def test_garbled_file_fails_the_centroid_check(garbled, capsys, case, words):
+    code, out = run_centroid(capsys, garbled[case])
+    assert code != 0
+    assert out.startswith(f"centroid FAIL {garbled[case].stem}: ") and words in out
+
+
+def test_missing_file_fails_the_centroid_check(capsys):
+    missing = CASES / "not_written.gds"
+    code, out = run_centroid(capsys, missing)
+    assert code != 0
+    assert out == f"centroid FAIL not_written: {missing} is missing\n"
+
+
+# the real cells
+
+def built(name: str) -> Path:
+    path = BUILT / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make all` first")
+    return path
+
+
+def test_real_cells_pass_the_guard_ring_check():
+    paths = [built(name) for name in CELLS]
+    print(f"checking the guard rings of {', '.join(CELLS)}")
+    run = subprocess.run([sys.executable, "-m", "akatune.checks.guardring", *map(str, paths)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert [line.split(":")[0] for line in run.stdout.splitlines()] == [f"guard ring PASS {name}" for name in CELLS]
+
+
+def test_capbank6_passes_the_centroid_check():
+    path = built("capbank6")
+    print("checking the centroid of capbank6")
+    run = subprocess.run([sys.executable, "-m", "akatune.checks.centroid", "--bits", "6", str(path)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    lines = run.stdout.splitlines()
+    assert [line.split(":")[0].strip() for line in lines[1:7]] == [f"weight {bit}" for bit in range(6)]
+    assert lines[-1].startswith("centroid PASS capbank6: worst offset ")
+
+
+def test_failing_check_exits_non_zero():
+    run = subprocess.run([sys.executable, "-m", "akatune.checks.guardring", str(CASES / "not_written.gds")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(run.stdout + run.stderr)
+    assert run.returncode != 0
+    assert run.stdout.startswith("guard ring FAIL not_written: ")

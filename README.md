@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib`. `make test` runs pytest and then `signoff run signoff/akatune.toml` whole.
+`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib`. `make test` runs pytest, the project's own layout checks and then `signoff run signoff/akatune.toml` whole.
 
 ## Tools
 
@@ -48,6 +48,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 |---|---|
 | `make views` | copies the built views over the committed ones |
 | `make pytest` | runs the tests only |
+| `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, and the centroid of every weight of the bank |
 | `make signoff` | runs the sign-off only |
 | `make lock` | copies the locked specification from `../shared/lock` |
 | `make clean` | removes `build/` |

@@ -41,7 +41,7 @@ The LSB takes the centre site, and every other bit takes pairs of sites that are
 
 A ring of 36 dummy units surrounds the 63 units, 11 x 9 sites in all. Each dummy is the same unit with both plates tied to VSS. The dummy bottom plates are joined on metal3 round the ring and tied to the guard ring at the two top corners.
 
-Each bottom plate reaches 0.6 um below its capm, and a via2 on that tab takes the plate down to its own metal1 route. Routes run straight down their column to a metal2 lane of their bit below the array, and one route of each bit continues down to the drain bus of its switch. Every unit therefore carries its own route, so the routing capacitance of a bit grows with its weight. Routes of one bit sit 0.42 um apart, and routes of different bits 2 um apart, because capacitance between the bottom plates of two bits bends the code-to-capacitance curve. The columns are widened to hold those gaps, and mirrored columns have equal widths, so the array stays point-symmetric. Rows are 3.44 um apart.
+Each bottom plate reaches 0.6 um below its capm, and a via2 on that tab takes the plate down to its own metal1 route. Routes run straight down their column to a metal2 lane of their bit below the array, and one route of each bit continues down to the drain bus of its switch. Every unit therefore carries its own route, and because the sites of a bit come in point-symmetric pairs, the summed route length of a bit grows exactly with its weight. Routes of one bit sit 0.42 um apart and routes of different bits 2 um apart, and grounded metal2 shields run between the lanes, because capacitance between the bottom plates of two bits bends the code-to-capacitance curve. The columns are widened to hold those gaps, and mirrored columns have equal widths, so the array stays point-symmetric. Rows are 3.44 um apart. The top plates are joined by a metal4 mesh of half straps, so that a unit at the edge of the array sees the same straps as one in the middle.
 
 ## Switches
 
@@ -49,13 +49,20 @@ The switch of bit k is 2^k parallel 0.84/0.15 nfet_01v8 unit devices, drawn as o
 
 ## Figures
 
-The figures below come from `signoff run signoff/akatune.toml` on this machine.
+The figures below come from `make test` on this machine: the bench figures from the bank bench of `signoff run signoff/akatune.toml` on the extracted bank at tt, the geometry from `make checks`, and the comparisons from `tests/test_bank_bench.py`.
 
 | Figure | Value |
 |---|---|
-| Size | 59.875 um x 45.44 um |
-| Area | 2747 um2 |
-| Wiring capacitance from extraction | 146 fF |
+| Size | 59.875 um x 43.94 um |
+| Area | 2657 um2 |
+| Wiring capacitance from extraction | 160 fF |
+| Capacitance at TOP, code 0 (cmin_ff) | 109.56 fF |
+| Capacitance at TOP, code 63 (cmax_ff) | 391.19 fF |
+| LSB, (C63 - C0)/63 | 4.470 fF |
+| DNL, greatest and least | +0.291 LSB, -0.324 LSB |
+| Centroid offset of every weight | 0 nm |
 | DRC, LVS with device sizes, extraction, LEF | pass |
 
-The bank's capacitance against code and its DNL are measured by the bank bench, which is not written yet.
+The bench drives TOP at 0.9 V with a 1 V AC source at 10 MHz and steps all 64 codes in one ngspice run. An off switch leaves its bottom plate floating, so an off unit adds its MIM in series with the load on its bottom plate, which is mostly drain junction and route.
+
+By hand, one unit is 2 fF/um2 x (1.5 + 0.15) um x (1.5 + 0.15) um = 5.445 fF in the kit's model. With about 0.3 fF of drain junction and 20 um of metal1 route at 60 aF/um on its bottom plate (1.5 fF), an off unit adds 5.445 x 1.5 / 6.945 = 1.18 fF, so each unit adds 4.27 fF when it turns on and C63 - C0 is about 269 fF. The extracted bank gives 281.6 fF, 5% more. The hand figure leaves out the coupling of the metal4 mesh to the bottom plates, which the extraction puts at about 0.5 fF a unit. The schematic netlist, which has no wiring and no junction areas, gives a DNL within 0.001 LSB of zero in the same bench.
