@@ -15,14 +15,19 @@ PACKAGES := numpy scipy matplotlib pytest klayout
 TOOL_HOME := $(CURDIR)/$(BUILD)/home
 TOOL_ENV := HOME=$(TOOL_HOME) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 
-CELLS := capunit bankswitch capbank6
+CELLS := $(shell python3 -m akatune cells)
+ifeq ($(CELLS),)
+$(error the catalogue could not be listed: run python3 -m akatune cells)
+endif
+RINGS := ptap_ring ptap_ring_long ntap_ring ntap_ring_long
+CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all sources views test pytest signoff lock clean checks
+.PHONY: all sources views test pytest signoff lock clean checks print-cells
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -65,8 +70,9 @@ $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice: $(
 
 # own layout checks on the built GDS
 checks: $(GDS)
-	$(PYTHON) -m akatune.checks.guardring $(GDS)
+	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS)
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
+	$(PYTHON) -m akatune.checks.fingers $(CENTROID_CELLS:%=$(BUILD)/gds/%.gds)
 
 # copy the built views over the committed ones
 views: all
@@ -93,3 +99,6 @@ lock:
 
 clean:
 	rm -rf $(BUILD)
+
+print-cells:
+	@echo $(CELLS)

@@ -6,8 +6,11 @@ from dataclasses import dataclass
 from numbers import Integral
 from typing import Callable
 
+from . import resistors, transistors
+from .abutment import abut
 from . import rules as R
 from .bank import common_centroid_array
+from . import devices
 from .devices import Drawn, mim_cap, mosfet, ring_around, via_stack
 from .geometry import Layout, LayoutError, snap
 from .schematic import Device, Port, Schematic
@@ -121,6 +124,31 @@ def capbank6_design():
                                  switch_device="nfet_01v8", switch_w=0.84, switch_l=0.15)
 
 
+def ring_layout(kind: str, width: float = 5.0, height: float = 5.0) -> Layout:
+    """A guard ring round an empty box, inside the p-tap ring of every cell for an n-tap ring."""
+    inner = Layout(f"{kind}_ring")
+    box = (0, 0, snap(width * 1000), snap(height * 1000))
+    if kind == "ptap":
+        ring = devices.ptap_ring(*box)
+        inner.place(ring.layout, 0, 0)
+        inner.port("VSS", ring.terminals["VSS"], use="ground")
+        return at_origin(inner)
+    well = transistors.ntap_ring(*box)
+    inner.place(well.layout, 0, 0)
+    outer = ring_around(inner)
+    inner.place(outer.layout, 0, 0)
+    inner.port("VDD", well.terminals["VDD"], use="power")
+    inner.port("VSS", outer.terminals["VSS"], use="ground")
+    return at_origin(inner)
+
+
+def ring_schematic(kind: str) -> Schematic:
+    ports = [Port("VSS", "inout", ring_only=True)]
+    if kind == "ntap":
+        ports.insert(0, Port("VDD", "inout", ring_only=True))
+    return Schematic(cell=f"{kind}_ring", ports=tuple(ports), devices=())
+
+
 @dataclass(frozen=True)
 class CatalogueCell:
     name: str
@@ -137,3 +165,51 @@ CATALOGUE = {
     "capbank6": CatalogueCell("capbank6", lambda: capbank6_design().layout, lambda: capbank6_design().schematic,
                               "the 6-bit common-centroid switched MIM bank, 9 x 7 units in a dummy ring"),
 }
+
+# guard rings alone, two sizes of each
+RINGS = {"ptap_ring": ("ptap", 5.0, 5.0), "ptap_ring_long": ("ptap", 20.0, 3.0),
+         "ntap_ring": ("ntap", 5.0, 5.0), "ntap_ring_long": ("ntap", 20.0, 3.0)}
+
+
+def ring_cell(name: str, kind: str, width: float, height: float) -> CatalogueCell:
+    def layout():
+        cell = ring_layout(kind, width, height)
+        cell.name = name
+        return cell
+
+    def schematic():
+        return Schematic(cell=name, ports=ring_schematic(kind).ports, devices=())
+
+    where = "in a p-tap ring" if kind == "ntap" else "alone"
+    return CatalogueCell(name, layout, schematic,
+                         f"the {kind[0]}-tap guard ring round an empty {width:g} um x {height:g} um box, {where}")
+
+
+for _name, (_kind, _width, _height) in RINGS.items():
+    CATALOGUE[_name] = ring_cell(_name, _kind, _width, _height)
+
+# primitives of their own modules
+for _module in (transistors, resistors):
+    for _name, (_layout, _schematic, _about) in _module.CATALOGUE_CELLS.items():
+        CATALOGUE[_name] = CatalogueCell(_name, _layout, _schematic, _about)
+
+
+# Abutments: one cell for each pair of what can lie beside a shared ring side,
+# an nfet row, a pfet n-well, a resistor body or a MIM unit.
+EDGES = {"n": "nfet_mirror_small", "p": "pfet_mirror_small", "r": "resladder", "c": "capunit"}
+
+
+def abutment_cell(name: str, left: str, right: str) -> CatalogueCell:
+    def build():
+        return abut(name, CATALOGUE[left].layout(), CATALOGUE[left].schematic(),
+                    CATALOGUE[right].layout(), CATALOGUE[right].schematic())
+
+    return CatalogueCell(name, lambda: build()[0], lambda: build()[1],
+                         f"{left} and {right} side by side on one shared p-tap ring side")
+
+
+_kinds = list(EDGES)
+for _index, _first in enumerate(_kinds):
+    for _second in _kinds[_index:]:
+        _name = f"abut_{_first}{_second}"
+        CATALOGUE[_name] = abutment_cell(_name, EDGES[_first], EDGES[_second])

@@ -40,6 +40,7 @@ _PIN_NAME = re.compile(r'(?:^|\s)name=("(?:[^"\\]|\\.)*"|\S+)')
 class Port:
     name: str
     direction: str
+    ring_only: bool = False     # a supply that reaches only the cell's tap ring, no device pin
 
 
 @dataclass(frozen=True)
@@ -123,8 +124,10 @@ def _check(schematic: Schematic, kit: Path) -> dict:
             problems.append(
                 f"port {port.name}: direction {port.direction!r} is not one of in, out, inout"
             )
-        if port.name not in nets:
+        if port.name not in nets and not port.ring_only:
             problems.append(f"port {port.name} is not a net of any device pin")
+        if port.name in nets and port.ring_only:
+            problems.append(f"port {port.name} is marked ring_only but device pins use it")
     for name, count in port_counts.items():
         if count > 1:
             problems.append(f"port {name} is listed {count} times")

@@ -1,5 +1,6 @@
 """Own layout check tests"""
 
+import os
 import subprocess
 import sys
 from fractions import Fraction
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import pytest
 from cases import make_cases
+from conftest import kit_file
 
 from akatune.checks import centroid, guardring
 
@@ -247,3 +249,29 @@ def test_failing_check_exits_non_zero():
     print(run.stdout + run.stderr)
     assert run.returncode != 0
     assert run.stdout.startswith("guard ring FAIL not_written: ")
+
+
+# ring-only cells
+
+def test_ring_only_cell_passes_only_when_named(tmp_path):
+    from akatune import cells, magic
+    for folder in ("magic", "gds", "lef"):
+        (tmp_path / folder).mkdir()
+    for name in ("ptap_ring", "ntap_ring"):
+        magic.write(cells.CATALOGUE[name].layout(), tmp_path / "magic")
+        env = dict(os.environ, AKATUNE_CELL=name, AKATUNE_BUILD=str(tmp_path), HOME=str(tmp_path))
+        rc = kit_file("magic", "libs.tech/magic/sky130A.magicrc")
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "akatune" / "tcl" / "emit.tcl")],
+                       env=env, cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
+    files = [str(tmp_path / "gds" / f"{name}.gds") for name in ("ptap_ring", "ntap_ring")]
+    print("checking the ring cells with and without --rings")
+    assert guardring.main(files + ["--rings", "ptap_ring", "ntap_ring"]) == 0
+    assert guardring.main(files) == 1
+    assert guardring.main(files[:1] + ["--rings", "ntap_ring"]) == 1
+
+
+def test_ring_only_cell_with_a_device_fails():
+    capunit = BUILT / "capunit.gds"
+    if not capunit.is_file():
+        pytest.fail(f"{capunit} is missing; run make all first")
+    assert guardring.main([str(capunit), "--rings", "capunit"]) == 1

@@ -44,3 +44,15 @@ def test_garbled_or_missing_input_fails(pending, config):
 def test_project_list_has_no_stale_row():
     root = Path(__file__).resolve().parents[1]
     assert stale_rows(root / "signoff" / "pending", root / "signoff" / "akatune.toml") == []
+
+
+def test_configuration_and_makefile_list_the_whole_catalogue():
+    import subprocess
+    import tomllib
+    from akatune import cells
+    root = Path(__file__).resolve().parents[1]
+    config = tomllib.loads((root / "signoff" / "akatune.toml").read_text())
+    assert config["library"]["cells"] == list(cells.CATALOGUE)
+    listed = subprocess.run(["make", "-s", "--no-print-directory", "-f", "Makefile", "print-cells"],
+                            cwd=root, capture_output=True, text=True, check=True).stdout.split()
+    assert listed == list(cells.CATALOGUE)

@@ -218,3 +218,19 @@ def test_bad_input_writes_nothing(tmp_path, schematic, message):
     with pytest.raises(SchematicError, match=message):
         write_schematic(schematic, existing)
     assert snapshot(existing) == before
+
+
+def test_ring_only_port_reaches_the_subcircuit_line(tmp_path):
+    kit_rcfile()
+    cell = Schematic(cell="ring_port", ports=PORTS + (Port("SUB", "inout", ring_only=True),), devices=(NFET, CAP))
+    write_schematic(cell, tmp_path / "build" / "xschem")
+    cards = netlist(tmp_path, "ring_port")
+    assert [card for card in cards if card[0] == ".subckt"] == [[".subckt", "ring_port", "TOP", "G", "VSS", "SUB"]]
+
+
+def test_ring_only_port_used_by_a_device_is_refused(tmp_path):
+    cell = Schematic(cell="ring_port", ports=(Port("TOP", "inout"), Port("G", "in"), Port("VSS", "inout", ring_only=True)),
+                     devices=(NFET, CAP))
+    with pytest.raises(SchematicError, match="ring_only"):
+        write_schematic(cell, tmp_path / "build" / "xschem")
+    assert not (tmp_path / "build").exists()

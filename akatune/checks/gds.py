@@ -97,7 +97,9 @@ def nm_per_unit(layout: db.Layout) -> Fraction:
 
 
 def plural(count: int, word: str) -> str:
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+    if count == 1:
+        return f"{count} {word}"
+    return f"{count} {word[:-1]}ies" if word.endswith("dy") else f"{count} {word}s"
 
 
 def um(layout: db.Layout, value) -> str:

@@ -74,10 +74,16 @@ def summary(items: list) -> str:
     return ", ".join(gds.plural(count, kind) for kind, count in kinds.items())
 
 
-def check_cell(layout: db.Layout, cell: db.Cell) -> tuple:
-    """Return what is wrong with the cell's guard rings, and what was found when nothing is."""
+def check_cell(layout: db.Layout, cell: db.Cell, ring_only: bool = False) -> tuple:
+    """Return what is wrong with the cell's guard rings, and what was found when nothing is.
+
+    A ring-only cell is a guard ring drawn alone: it must hold no device, and
+    its rings must still be closed.
+    """
     items = find_devices(layout, cell).items()
-    if not items:
+    if ring_only and items:
+        return [f"a ring-only cell holds {gds.plural(len(items), 'device')}"], ""
+    if not items and not ring_only:
         return ["no devices found (no gate, MIM plate or resistor body)"], ""
     problems = []
     tap = gds.region(layout, cell, gds.TAP)
@@ -110,15 +116,17 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> tuple:
                             f"at {positions(layout, outside)}")
 
     wells_found = f"{gds.plural(len(wells), 'n-well')}, each in its n-tap ring" if wells else "no n-wells"
+    if ring_only:
+        return problems, f"one closed p-tap ring and no device, {wells_found}"
     return problems, (f"one closed p-tap ring round all {gds.plural(len(items), 'device')} "
                       f"({summary(items)}), {wells_found}")
 
 
-def check_file(path: Path) -> tuple:
+def check_file(path: Path, ring_only: bool = False) -> tuple:
     """Check one GDS, returning the cell name, whether it passed, and the words of its line."""
     try:
         layout, cell = gds.load(path)
-        problems, found = check_cell(layout, cell)
+        problems, found = check_cell(layout, cell, ring_only)
     except CheckError as error:
         return path.stem, False, str(error)
     except RuntimeError as error:
@@ -132,11 +140,13 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m akatune.checks.guardring",
                                      description="Check that every device of each cell sits in a closed tap ring.")
     parser.add_argument("gds", nargs="+", type=Path, help="GDS files, each holding a cell named like the file")
+    parser.add_argument("--rings", nargs="*", default=[], metavar="CELL",
+                        help="cells that are a guard ring alone, which must hold no device")
     arguments = parser.parse_args(argv)
 
     failed = 0
     for path in arguments.gds:
-        name, passed, words = check_file(path)
+        name, passed, words = check_file(path, path.stem in arguments.rings)
         print(f"guard ring {'PASS' if passed else 'FAIL'} {name}: {words}", flush=True)
         failed += not passed
     return 1 if failed else 0

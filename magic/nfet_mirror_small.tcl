@@ -1,0 +1,210 @@
+# nfet_mirror_small
+box 0.840um 2.600um 7.450um 3.440um
+paint ndiff
+box 0.840um 3.690um 7.450um 4.020um
+paint metal2
+box 0.840um 4.270um 7.450um 4.600um
+paint metal2
+box 0.840um 0.840um 7.450um 1.170um
+paint metal2
+box 0.840um 2.020um 7.450um 2.350um
+paint metal1
+box 0.900um 2.660um 1.070um 3.380um
+paint ndc
+box 0.900um 2.580um 1.070um 3.460um
+paint locali
+box 0.900um 2.660um 1.070um 3.380um
+paint mcon
+box 0.870um 2.020um 1.100um 3.440um
+paint metal1
+box 1.690um 2.660um 1.860um 3.380um
+paint ndc
+box 1.690um 2.580um 1.860um 3.460um
+paint locali
+box 1.690um 2.660um 1.860um 3.380um
+paint mcon
+box 1.660um 2.020um 1.890um 3.440um
+paint metal1
+box 2.480um 2.660um 2.650um 3.380um
+paint ndc
+box 2.480um 2.580um 2.650um 3.460um
+paint locali
+box 2.480um 2.660um 2.650um 3.380um
+paint mcon
+box 2.450um 2.600um 2.680um 3.855um
+paint metal1
+box 2.435um 3.725um 2.695um 3.985um
+paint via1
+box 2.435um 3.695um 2.695um 4.015um
+paint metal1
+box 3.270um 2.660um 3.440um 3.380um
+paint ndc
+box 3.270um 2.580um 3.440um 3.460um
+paint locali
+box 3.270um 2.660um 3.440um 3.380um
+paint mcon
+box 3.240um 2.020um 3.470um 3.440um
+paint metal1
+box 4.060um 2.660um 4.230um 3.380um
+paint ndc
+box 4.060um 2.580um 4.230um 3.460um
+paint locali
+box 4.060um 2.660um 4.230um 3.380um
+paint mcon
+box 4.030um 2.600um 4.260um 4.435um
+paint metal1
+box 4.015um 4.305um 4.275um 4.565um
+paint via1
+box 4.015um 4.275um 4.275um 4.595um
+paint metal1
+box 4.850um 2.660um 5.020um 3.380um
+paint ndc
+box 4.850um 2.580um 5.020um 3.460um
+paint locali
+box 4.850um 2.660um 5.020um 3.380um
+paint mcon
+box 4.820um 2.020um 5.050um 3.440um
+paint metal1
+box 5.640um 2.660um 5.810um 3.380um
+paint ndc
+box 5.640um 2.580um 5.810um 3.460um
+paint locali
+box 5.640um 2.660um 5.810um 3.380um
+paint mcon
+box 5.610um 2.600um 5.840um 4.435um
+paint metal1
+box 5.595um 4.305um 5.855um 4.565um
+paint via1
+box 5.595um 4.275um 5.855um 4.595um
+paint metal1
+box 6.430um 2.660um 6.600um 3.380um
+paint ndc
+box 6.430um 2.580um 6.600um 3.460um
+paint locali
+box 6.430um 2.660um 6.600um 3.380um
+paint mcon
+box 6.400um 2.020um 6.630um 3.440um
+paint metal1
+box 7.220um 2.660um 7.390um 3.380um
+paint ndc
+box 7.220um 2.580um 7.390um 3.460um
+paint locali
+box 7.220um 2.660um 7.390um 3.380um
+paint mcon
+box 7.190um 2.020um 7.420um 3.440um
+paint metal1
+box 1.130um 1.770um 1.630um 3.570um
+paint poly
+box 1.920um 1.770um 2.420um 3.570um
+paint poly
+box 2.710um 1.770um 3.210um 3.570um
+paint poly
+box 3.500um 1.770um 4.000um 3.570um
+paint poly
+box 4.290um 1.770um 4.790um 3.570um
+paint poly
+box 5.080um 1.770um 5.580um 3.570um
+paint poly
+box 5.870um 1.770um 6.370um 3.570um
+paint poly
+box 6.660um 1.770um 7.160um 3.570um
+paint poly
+box 1.130um 1.420um 1.630um 1.770um
+paint poly
+box 1.210um 1.510um 1.550um 1.680um
+paint pc
+box 1.130um 1.510um 1.630um 1.680um
+paint locali
+box 1.210um 1.510um 1.550um 1.680um
+paint mcon
+box 1.150um 1.480um 1.610um 1.710um
+paint metal1
+box 1.150um 1.480um 1.610um 2.350um
+paint metal1
+box 1.920um 1.420um 6.370um 1.770um
+paint poly
+box 2.000um 1.510um 6.290um 1.680um
+paint pc
+box 1.920um 1.510um 6.370um 1.680um
+paint locali
+box 2.000um 1.510um 6.290um 1.680um
+paint mcon
+box 1.940um 1.480um 6.350um 1.710um
+paint metal1
+box 4.015um 1.005um 4.275um 1.710um
+paint metal1
+box 4.015um 0.875um 4.275um 1.135um
+paint via1
+box 4.015um 0.845um 4.275um 1.165um
+paint metal1
+box 6.660um 1.420um 7.160um 1.770um
+paint poly
+box 6.740um 1.510um 7.080um 1.680um
+paint pc
+box 6.660um 1.510um 7.160um 1.680um
+paint locali
+box 6.740um 1.510um 7.080um 1.680um
+paint mcon
+box 6.680um 1.480um 7.140um 1.710um
+paint metal1
+box 6.680um 1.480um 7.140um 2.350um
+paint metal1
+box 2.400um 0.840um 2.730um 4.020um
+paint metal2
+box 0.000um 0.000um 8.290um 0.340um
+paint psubdiff
+box 0.000um 5.100um 8.290um 5.440um
+paint psubdiff
+box 0.000um 0.340um 0.340um 5.100um
+paint psubdiff
+box 7.950um 0.340um 8.290um 5.100um
+paint psubdiff
+box 0.130um 0.085um 8.160um 0.255um
+paint psc
+box 0.130um 0.085um 8.160um 0.255um
+paint mcon
+box 0.130um 5.185um 8.160um 5.355um
+paint psc
+box 0.130um 5.185um 8.160um 5.355um
+paint mcon
+box 0.085um 0.540um 0.255um 4.900um
+paint psc
+box 0.085um 0.540um 0.255um 4.900um
+paint mcon
+box 8.035um 0.540um 8.205um 4.900um
+paint psc
+box 8.035um 0.540um 8.205um 4.900um
+paint mcon
+box 0.040um 0.040um 8.250um 0.300um
+paint locali
+box 0.040um 5.140um 8.250um 5.400um
+paint locali
+box 0.040um 0.300um 0.300um 5.140um
+paint locali
+box 7.990um 0.300um 8.250um 5.140um
+paint locali
+box 0.025um 0.025um 8.265um 0.315um
+paint metal1
+box 0.025um 5.125um 8.265um 5.415um
+paint metal1
+box 0.025um 0.315um 0.315um 5.125um
+paint metal1
+box 7.975um 0.315um 8.265um 5.125um
+paint metal1
+box 0.265um 2.020um 0.890um 2.350um
+paint metal1
+box 0.840um 3.690um 7.450um 4.020um
+label IN c metal2
+port make 1
+port IN class input
+port IN use signal
+box 0.840um 4.270um 7.450um 4.600um
+label OUT c metal2
+port make 2
+port OUT class output
+port OUT use signal
+box 0.025um 0.025um 8.265um 0.315um
+label VSS c metal1
+port make 3
+port VSS class inout
+port VSS use ground

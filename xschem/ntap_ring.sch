@@ -1,0 +1,8 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}

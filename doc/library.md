@@ -1,0 +1,110 @@
+# Primitive library
+
+The primitives are the parts that every block of akatune is built from: guard rings, current mirrors, matched pairs and resistor strings. Each is a Python call that returns a drawing and its schematic, and each catalogue cell built from one gets every view of the library and its own sign-off. Every cell sits inside a closed p-tap ring strapped on metal1 and labelled VSS, and every n-well sits inside a closed n-tap ring labelled VDD.
+
+## Current mirror
+
+```python
+from akatune.transistors import mirror
+
+layout, schematic = mirror("nfet_mirror_tail", device="nfet_01v8", w=1.0, l=2.0, fingers=2, ratio=4,
+                           pattern="common-centroid", dummies=2)
+```
+
+The reference device is diode-connected (IN is its drain and the common gate) and the output device OUT has `ratio` times its fingers. All fingers share one diffusion row, and a drain strip is shared only by two fingers of one device, so every run of one device has an even number of fingers. `interdigitated` repeats the reference from the left, and `common-centroid` lays the row out as a palindrome, so that both devices have their centroid at the centre of the row. `dummies` fingers at each end have gate, source and drain on the source rail.
+
+| Port | nfet_01v8 | pfet_01v8 |
+|---|---|---|
+| IN | reference drain and gate | reference drain and gate |
+| OUT | output drain | output drain |
+| VDD | | sources, body and n-tap ring |
+| VSS | sources, body and p-tap ring | p-tap ring |
+
+## Matched pair
+
+```python
+from akatune.transistors import pair
+
+layout, schematic = pair("nfet_pair_long", device="nfet_01v8", w=2.0, l=1.0, fingers=4,
+                         pattern="common-centroid", dummies=2)
+```
+
+Devices A and B share the source S and have their own gates (GA, GB) and drains (DA, DB). `ABBA` draws one symmetric row, and `common-centroid` draws two rows, A B over B A. The fingers of each device must be a multiple of 4. The ports of a pfet pair add VDD for its n-well and body.
+
+## Resistor string
+
+```python
+from akatune.resistors import resistor_string, string_resistance
+
+layout = resistor_string("resladder", width=0.69, segment_length=2.0, segments=4, taps=(1, 2, 3))
+ohms = string_resistance(width=0.69, segment_length=2.0, segments=4, corner="tt")
+```
+
+The string is a meander of equal straight res_xhigh_po segments joined at their ends by metal1, with one dummy segment at each end tied to VSS. The width must be one of the kit's: 0.35, 0.69, 1.41, 2.85 or 5.73 um. `segment_length` is the kit's L, at least 0.51 um, so that the drawn body stays at the 0.35 um that Magic's rules ask for. The ports are A and B at the ends and T1 to Tn at the taps, T1 nearest A. `string_resistance` evaluates the kit's own model of res_xhigh_po at zero bias for a corner, and `tests/test_resistors.py` compares it with an ngspice operating point of both catalogue strings, which agree within 0.0002%.
+
+## Guard rings
+
+`devices.ptap_ring` draws the p-tap ring round a box, and `transistors.ntap_ring` draws the n-tap ring with its n-well. `devices.ring_around` and `transistors.well_around` draw them round a drawing with a 0.5 um margin. The ring cells of the catalogue are the rings alone round an empty box.
+
+## Abutment
+
+```python
+from akatune.abutment import abut
+
+layout, schematic = abut("abut_np", left_layout, left_schematic, right_layout, right_schematic)
+```
+
+Two cells abut along their p-tap rings: the right cell is placed so that its ring's left side lies on the left cell's ring's right side. The cells share VSS, and every other port and net takes an `L_` or `R_` prefix. The left cell's ring contacts are kept in the shared side and the right cell's are cut back from it. The call refuses a cell that does not start at the origin or has no ring side to abut. What lies beside the shared side can be an nfet row, a pfet n-well, a resistor body or a MIM unit, and the catalogue holds one abutment cell for each pair of these.
+
+## Catalogue
+
+The sizes are those of each cell's LEF, and the areas are those that `signoff run signoff/akatune.toml` reports. Every cell passes DRC, LVS with device sizes, extraction, LEF and the rebuilt check, and the project's guard-ring check, except the four ring cells, which sign-off's LVS refuses because a ring alone holds no device. Their LVS stays open, and `make checks` holds each of them to one closed ring round an empty box. The finger-centroid check of `make checks` finds an offset of 0 nm for every device of the common-centroid mirrors and of every pair.
+
+### Mirrors
+
+| Cell | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| nfet_mirror_tail | 34.03 x 5.6 | 201 | nfet_01v8 tail mirror 1:4, W 1 um L 2 um, 2 reference and 8 output fingers, common-centroid, 2 dummies at each end |
+| nfet_mirror_small | 8.29 x 5.44 | 49 | nfet_01v8 mirror 1:2, W 0.84 um L 0.5 um, 2 reference and 4 output fingers, interdigitated, 1 dummy at each end |
+| pfet_mirror_long | 36.07 x 8.64 | 323 | pfet_01v8 mirror 1:4, W 2 um L 2 um, 2 reference and 8 output fingers, common-centroid, 2 dummies at each end |
+| pfet_mirror_small | 16.91 x 7.64 | 135 | pfet_01v8 mirror 1:1, W 1 um L 1 um, 4 fingers each, interdigitated, 1 dummy at each end |
+
+### Pairs
+
+| Cell | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| nfet_pair_small | 6.37 x 6.02 | 42 | nfet_01v8 matched pair, W 0.84 um L 0.15 um, 4 fingers each, ABBA, 1 dummy at each end |
+| nfet_pair_long | 14.81 x 12.35 | 190 | nfet_01v8 matched pair, W 2 um L 1 um, 4 fingers each, common-centroid in two rows, 2 dummies at each end |
+| pfet_pair_small | 9.29 x 8.06 | 79 | pfet_01v8 matched pair, W 0.84 um L 0.15 um, 4 fingers each, ABBA, 2 dummies at each end |
+| pfet_pair_long | 22.01 x 14.39 | 326 | pfet_01v8 matched pair, W 2 um L 1 um, 8 fingers each, common-centroid in two rows, 2 dummies at each end |
+
+### Resistor strings
+
+| Cell | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| resinject | 11.16 x 12.64 | 147 | the oscillator's injection resistor, 10 segments of 0.35 x 6.8 um res_xhigh_po between two dummies, 499.4 kohm at tt |
+| resladder | 8.22 x 7.84 | 69 | a tapped string, 4 segments of 0.69 x 2 um res_xhigh_po with taps T1 to T3 between two dummies, 25.2 kohm at tt |
+
+### Guard rings
+
+| Cell | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| ptap_ring | 5.68 x 5.68 | 35 | the p-tap guard ring round an empty 5 um x 5 um box, alone |
+| ptap_ring_long | 20.68 x 3.68 | 82 | the p-tap guard ring round an empty 20 um x 3 um box, alone |
+| ntap_ring | 7.72 x 7.72 | 64 | the n-tap guard ring round an empty 5 um x 5 um box, in a p-tap ring |
+| ntap_ring_long | 22.72 x 5.72 | 137 | the n-tap guard ring round an empty 20 um x 3 um box, in a p-tap ring |
+
+### Abutments
+
+| Cell | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| abut_nn | 16.24 x 5.44 | 94 | nfet_mirror_small and nfet_mirror_small side by side on one shared p-tap ring side |
+| abut_np | 24.86 x 7.64 | 198 | nfet_mirror_small and pfet_mirror_small side by side on one shared p-tap ring side |
+| abut_nr | 16.17 x 7.84 | 133 | nfet_mirror_small and resladder side by side on one shared p-tap ring side |
+| abut_nc | 11.41 x 6.495 | 79 | nfet_mirror_small and capunit side by side on one shared p-tap ring side |
+| abut_pp | 33.48 x 7.64 | 266 | pfet_mirror_small and pfet_mirror_small side by side on one shared p-tap ring side |
+| abut_pr | 24.79 x 7.84 | 203 | pfet_mirror_small and resladder side by side on one shared p-tap ring side |
+| abut_pc | 20.03 x 7.64 | 160 | pfet_mirror_small and capunit side by side on one shared p-tap ring side |
+| abut_rr | 16.1 x 7.84 | 132 | resladder and resladder side by side on one shared p-tap ring side |
+| abut_rc | 11.34 x 7.84 | 94 | resladder and capunit side by side on one shared p-tap ring side |
+| abut_cc | 6.58 x 6.495 | 46 | capunit and capunit side by side on one shared p-tap ring side |
