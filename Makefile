@@ -27,7 +27,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all sources views test pytest signoff lock clean checks print-cells
+.PHONY: all sources views test pytest signoff lock clean checks print-cells sizing
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -102,3 +102,7 @@ clean:
 
 print-cells:
 	@echo $(CELLS)
+
+# size the oscillator from the specification
+sizing: | $(PYTHON)
+	$(PYTHON) -m akatune.sizing --write

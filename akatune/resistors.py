@@ -6,6 +6,7 @@ import ast
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from numbers import Integral, Real
@@ -493,6 +494,17 @@ def subcircuit_line(model: SubcircuitModel, line: str, path: Path) -> None:
 
 INJECTION = dict(width=0.35, segment_length=6.8, segments=10, taps=())
 LADDER = dict(width=0.69, segment_length=2.0, segments=4, taps=(1, 2, 3))
+SIZED = Path(__file__).with_name("sized.toml")
+
+
+def sized_injection() -> dict:
+    """The injection resistor as the oscillator's sizing gives it in sized.toml."""
+    try:
+        injection = tomllib.loads(SIZED.read_text())["injection"]
+        return dict(width=injection["width"]["value"], segment_length=injection["segment_length"]["value"],
+                    segments=injection["segments"]["value"], taps=())
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise LayoutError(f"{SIZED} has no readable [injection] string: {error}") from error
 
 
 def resinject_layout() -> Layout:
@@ -501,6 +513,14 @@ def resinject_layout() -> Layout:
 
 def resinject_schematic() -> Schematic:
     return resistor_string_schematic("resinject", **INJECTION)
+
+
+def resinject_sized_layout() -> Layout:
+    return resistor_string("resinject_sized", **sized_injection())
+
+
+def resinject_sized_schematic() -> Schematic:
+    return resistor_string_schematic("resinject_sized", **sized_injection())
 
 
 def resladder_layout() -> Layout:
@@ -513,8 +533,11 @@ def resladder_schematic() -> Schematic:
 
 CATALOGUE_CELLS = {
     "resinject": (resinject_layout, resinject_schematic,
-                  "the oscillator's injection resistor, 10 segments of 0.35 x 6.8 um res_xhigh_po "
+                  "the plan's first injection resistor, 10 segments of 0.35 x 6.8 um res_xhigh_po "
                   "between two dummies, 499.4 kohm at tt"),
+    "resinject_sized": (resinject_sized_layout, resinject_sized_schematic,
+                        "the oscillator's injection resistor as sized, 10 segments of 0.35 x 5.61 um "
+                        "res_xhigh_po between two dummies, 411.7 kohm at tt"),
     "resladder": (resladder_layout, resladder_schematic,
                   "a tapped string, 4 segments of 0.69 x 2 um res_xhigh_po with taps T1 to T3 "
                   "between two dummies, 25.2 kohm at tt"),

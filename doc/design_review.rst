@@ -39,8 +39,10 @@ Findings of the first review
        MSB switch, code 32 runs within about 1% of code 0 and the ratio falls to
        1.27 (planning trial msb_switch_shrunk_tt.sp at tt). The sizing code
        states the switch resistance that hides the MSB.
-     - The msb_switch_shrunk fault, which must fail tuning_ratio, and a
-       sizing test of the hiding resistance. Neither is built yet.
+     - The msb_switch_shrunk fault, which must fail tuning_ratio, is not
+       built yet. The sizing tests of the hiding resistance are built: in
+       tests/test_sizing.py a tt run hides the MSB at twice the stated
+       resistance and shows it at half of it.
    * - 2
      - A supply bench that searches for the trim that centres 10 MHz undoes
        a doubled tail mirror. The ring needs only about 11 uA, so the search
@@ -52,7 +54,8 @@ Findings of the first review
        least 29 uA.
      - The tail_ratio_doubled fault, which must fail supply_current, and the
        test that each committed trim centres 10 MHz at code 32 within half a
-       trim step. Neither is built yet.
+       trim step. Neither is built yet. The sizing gives at least 32.04 uA
+       with the ratio doubled (make sizing).
    * - 3
      - Holding all 64 codes until they settle costs 65 to 75 s for each
        mismatch sample at the trial's speed. The 40 samples then take 22 to
@@ -77,8 +80,8 @@ Findings of the first review
        locked 7% away from the reference. Edge codes are held long enough to
        count out to 80°.
      - A tt lock run over all eight trims and with the injection resistor 5%
-       high, and a sizing test of the code-grid arithmetic. Neither is built
-       yet.
+       high, which is not built yet, and the sizing tests of the code-grid
+       arithmetic in tests/test_sizing.py, which are built.
    * - 5
      - A start-up time measured against the run's own final value passes a
        reference that never starts, because zero current is within 10% of a

@@ -195,6 +195,17 @@ def test_injection_resistor_is_near_500_kohm():
     assert abs(value / 500e3 - 1) < 0.01
 
 
+def test_sized_injection_resistor_follows_the_sizing():
+    import tomllib
+    sized = tomllib.loads((Path(__file__).resolve().parents[1] / "akatune" / "sized.toml").read_text())["injection"]
+    width, length, segments = string_of(CATALOGUE_CELLS["resinject_sized"][1]())
+    assert (width, length, segments) == (sized["width"]["value"], sized["segment_length"]["value"],
+                                         sized["segments"]["value"])
+    value = string_resistance(width, length, segments)
+    print(f"resinject_sized: {value / 1000:.1f} kohm at tt, {sized['resistance']['value']} kohm in the sizing")
+    assert abs(value / 1000 - sized["resistance"]["value"]) < 0.05
+
+
 def test_resistance_corners_order():
     values = {corner: string_resistance(0.35, 6.8, 10, corner) for corner in ("ll", "tt", "hh")}
     print(", ".join(f"{corner} {value / 1000:.1f} kohm" for corner, value in values.items()))
@@ -286,3 +297,12 @@ def test_model_agrees_with_ngspice(tmp_path):
         print(f"{name}: {value:.1f} ohm from the model, {found[name]:.1f} ohm from ngspice, "
               f"{(value / found[name] - 1) * 100:+.4f}%")
         assert abs(value / found[name] - 1) < 0.01
+
+
+@pytest.mark.parametrize("text", ["", "[injection]\nwidth = 0.35\n", "[injection\n"])
+def test_unreadable_sizing_refuses_the_sized_string(tmp_path, monkeypatch, text):
+    sized = tmp_path / "sized.toml"
+    sized.write_text(text)
+    monkeypatch.setattr(resistors, "SIZED", sized)
+    with pytest.raises(LayoutError, match="injection"):
+        resistors.resinject_sized_layout()

@@ -1,0 +1,994 @@
+"""Sizing of the oscillator"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, fields
+from functools import lru_cache
+from numbers import Real
+from pathlib import Path
+
+import numpy as np
+
+from . import rules
+from .resistors import KitError, MIN_LENGTH, string_resistance
+
+ROOT = Path(__file__).resolve().parent
+SIZED = ROOT / "sized.toml"
+BANK_LEF = ROOT.parent / "lef" / "capbank6.lef"
+CORNERS = ("tt", "ss", "ff")
+MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
+
+# bank as built: capbank6, doc/capbank.md
+BITS = 6
+CODES = 2 ** BITS
+MID_CODE = (CODES - 1) / 2
+UNIT_SIDE = 1.5
+SWITCH = (0.84, 0.15)
+
+# Off-state load on one unit's bottom plate, the estimate of the capacitor
+# bank's section "Figures": 0.3 fF of drain junction and 20 um of metal1 route
+# at 60 aF/um.
+JUNCTION_FF = 0.3
+ROUTE_FF = 20 * 0.060
+OFF_LOAD_FF = JUNCTION_FF + ROUTE_FF
+
+# signed-off extraction at tt, the capacitor bank's section "Figures"
+EXTRACTED_C0_FF = 109.56
+EXTRACTED_C63_FF = 391.19
+
+# ring devices, W and L in um
+INVERTER_PFET = (0.84, 0.15)
+INVERTER_NFET = (0.42, 0.15)
+PFET_UNIT = (1.0, 2.0)
+NFET_UNIT = (0.5, 2.0)
+
+# the shrunk MSB switch of the planned fault
+FAULT_SWITCH = (0.42, 20.0)
+
+# injection and reference strings
+INJECTION_WIDTH = 0.35
+INJECTION_SEGMENTS = 10
+CATALOGUE_INJECTION = (0.35, 6.8, 10)
+REFERENCE_WIDTH = 0.35
+REFERENCE_SEGMENTS = 10
+LONGEST_SEGMENT_UM = 100.0
+
+# beta-multiplier reference
+REFERENCE_RATIO = 4
+REFERENCE_CURRENT_UA = 1.0
+
+# Current allowances outside the ring, in uA. The buffer is not sized here;
+# it is allowed this much, and each of the two ring bias branches this much
+# at most, which sets the starving multiplier.
+BUFFER_ALLOWANCE_UA = 1.0
+BRANCH_ALLOWANCE_UA = 0.75
+
+# trim: 3 binary legs
+TRIM_BITS = 3
+TRIM_CODES = 2 ** TRIM_BITS
+
+# characterisation
+KICK_FRACTION = 0.02       # injected charge of one kick against C_n2 * VDD
+KICKS = 48
+KICK_SPACING = 3
+LENGTH_GRID_UM = 0.005
+PROBE_GRID_FF = 5.0
+
+# A kick rises for 1 ns, holds 1 ns and falls for 1 ns, carrying the charge of 2 ns.
+KICK_WIDTH = 2e-9
+
+
+class SizingError(ValueError):
+    """The specification cannot be sized, or a characterisation could not be read."""
+
+
+@dataclass(frozen=True)
+class Specification:
+    """The locked specification: reference in MHz, supply in V, current in uA, span in degrees, area in mm2."""
+    reference_mhz: float = 10.0
+    supply_volts: float = 1.8
+    supply_limit_ua: float = 25.0
+    tuning_ratio: float = 1.3
+    phase_span_degrees: float = 120.0
+    area_mm2: float = 0.012
+
+
+@dataclass(frozen=True)
+class Targets:
+    """The plan's margins over the specification."""
+    tail_ua: float = 12.0
+    elsewhere_ua: float = 5.0
+    lock_fraction: float = 0.06
+    tuning_ratio: float = 1.4
+    doubled_supply_ua: float = 29.0
+
+
+@dataclass(frozen=True)
+class Quantity:
+    value: float
+    unit: str
+    about: str = ""
+
+
+@dataclass(frozen=True)
+class Shortfall:
+    name: str
+    required: str
+    achieved: float
+    bound: float
+    unit: str
+
+    def __str__(self) -> str:
+        return (f"{self.name}: {self.required} {self.bound:.4g} {self.unit}, sized {self.achieved:.4g} {self.unit}, "
+                f"short by {abs(self.bound - self.achieved):.3g} {self.unit}")
+
+
+@dataclass
+class Sizing:
+    specification: Specification
+    targets: Targets
+    blocks: dict = field(default_factory=dict)
+    shortfalls: list = field(default_factory=list)
+
+    def __getitem__(self, block: str) -> dict:
+        return self.blocks[block]
+
+    def value(self, block: str, name: str) -> float:
+        return self.blocks[block][name].value
+
+    def put(self, block: str, name: str, value, unit: str, about: str = "") -> float:
+        self.blocks.setdefault(block, {})[name] = Quantity(float(value), unit, about)
+        return float(value)
+
+
+# Input checks
+
+def check_number(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise SizingError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def check_specification(specification: Specification) -> None:
+    """Refuse what no sizing can meet, before any simulation."""
+    values = {item.name: check_number(item.name, getattr(specification, item.name))
+              for item in fields(specification)}
+    if values["reference_mhz"] <= 0:
+        raise SizingError(f"the reference frequency must be above zero, got {values['reference_mhz']} MHz")
+    if values["supply_volts"] <= 0:
+        raise SizingError(f"the supply must be above zero, got {values['supply_volts']} V")
+    if values["supply_limit_ua"] <= 0:
+        raise SizingError(f"the supply current limit must be above zero, got {values['supply_limit_ua']} uA")
+    if values["tuning_ratio"] <= 1:
+        raise SizingError(f"the tuning ratio must be above 1, got {values['tuning_ratio']}: "
+                          f"a ratio of 1 or less asks for no tuning")
+    if not 0 < values["phase_span_degrees"] < 180:
+        raise SizingError(f"the phase span must lie between 0 and 180 degrees, got "
+                          f"{values['phase_span_degrees']}: an injection-locked oscillator moves its phase "
+                          f"by less than 180 degrees across its lock window")
+    if values["area_mm2"] <= 0:
+        raise SizingError(f"the cell area must be above zero, got {values['area_mm2']} mm2")
+
+
+def check_targets(targets: Targets) -> None:
+    for item in fields(targets):
+        if check_number(item.name, getattr(targets, item.name)) <= 0:
+            raise SizingError(f"the target {item.name} must be above zero, got {getattr(targets, item.name)}")
+    if targets.tuning_ratio <= 1:
+        raise SizingError(f"the target tuning ratio must be above 1, got {targets.tuning_ratio}")
+
+
+# Bank as built
+
+def mim_ff(width: float, length: float) -> float:
+    """Capacitance of one cap_mim_m3_1 plate in the kit's model."""
+    return rules.MIM_FF_PER_UM2 * (width + rules.MIM_DW_UM) * (length + rules.MIM_DW_UM)
+
+
+def mim_side(capacitance_ff: float) -> float:
+    """Side of the square plate with this capacitance, in um, on the 5 nm grid."""
+    side = math.sqrt(capacitance_ff / rules.MIM_FF_PER_UM2) - rules.MIM_DW_UM
+    return round(side / LENGTH_GRID_UM) * LENGTH_GRID_UM
+
+
+@dataclass(frozen=True)
+class Bank:
+    unit_ff: float
+    off_ff: float
+    step_ff: float
+    c0_ff: float
+
+    def at(self, code: float) -> float:
+        return self.c0_ff + code * self.step_ff
+
+
+def bank_as_built() -> Bank:
+    unit = mim_ff(UNIT_SIDE, UNIT_SIDE)
+    off = unit * OFF_LOAD_FF / (unit + OFF_LOAD_FF)
+    return Bank(unit_ff=unit, off_ff=off, step_ff=unit - off, c0_ff=(CODES - 1) * off)
+
+
+# Ring capacitance
+
+SMALLEST_PLATE_FF = mim_ff(rules.CAPM_WIDTH / 1000, rules.CAPM_WIDTH / 1000)
+
+
+def ratio_of(total_ff: float, bank: Bank) -> float:
+    """Tuning ratio f(0)/f(63) of a ring whose ΣC at mid code is total_ff."""
+    swing = MID_CODE * bank.step_ff
+    return (total_ff + swing) / (total_ff - swing)
+
+
+def total_for_ratio(ratio: float, bank: Bank) -> float:
+    """Greatest ΣC at mid code that still gives this tuning ratio."""
+    return MID_CODE * bank.step_ff * (ratio + 1) / (ratio - 1)
+
+
+def choose_total(least: float, most: float, floor: float) -> float:
+    """ΣC between the tail's least and the ratio's greatest, at their geometric mean when both hold."""
+    if most < floor:
+        return floor
+    if least > most:
+        return most
+    return max(math.sqrt(least * most), floor)
+
+
+# Probe ring, the first pass
+
+@dataclass(frozen=True)
+class Probe:
+    supply: float           # V
+    reference: float        # Hz
+    node_ff: tuple          # plain MIM on n1, n2, n3, each the load of n1 at mid code
+    branch: float           # A, ideal bias branch current
+    multiplier: int         # starving devices in bias-diode units
+    injection: tuple        # width, segment length, segments
+
+    @property
+    def kick(self) -> float:
+        """Kick current in A, for a charge of KICK_FRACTION * C_n2 * VDD in a 2 ns pulse."""
+        return KICK_FRACTION * self.node_ff[1] * 1e-15 * self.supply / KICK_WIDTH
+
+
+def first_pass(specification: Specification, targets: Targets, bank: Bank) -> Probe:
+    """Size the ring from the ideal equations, before any characterisation.
+
+    Each node is rounded to PROBE_GRID_FF, so that sizings a little apart share
+    one characterisation.
+    """
+    supply = specification.supply_volts
+    reference = specification.reference_mhz * 1e6
+    ratio = max(specification.tuning_ratio, targets.tuning_ratio)
+    floor = 3 * bank.at(MID_CODE)
+    total = choose_total(targets.tail_ua * 1e-6 / (supply * reference) * 1e15,
+                         total_for_ratio(ratio, bank), floor)
+    node = round(total / 3 / PROBE_GRID_FF) * PROBE_GRID_FF
+    tail = 3 * node * 1e-15 * supply * reference
+    multiplier = math.ceil(tail / (BRANCH_ALLOWANCE_UA * 1e-6))
+    return Probe(supply=supply, reference=reference, node_ff=(node, node, node),
+                 branch=float(f"{tail / multiplier:.6g}"), multiplier=multiplier, injection=CATALOGUE_INJECTION)
+
+
+# Characterisation decks
+
+def models_file() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set, so the kit's models cannot be loaded")
+    path = Path(root) / MODELS
+    if not path.is_file():
+        raise SizingError(f"the kit's model library {path} is missing")
+    return path
+
+
+def device(name: str, drain: str, gate: str, source: str, body: str, kind: str, size: tuple, count=1) -> str:
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 "
+            f"w={size[0]:g} l={size[1]:g} m={count}")
+
+
+def ring_netlist(multiplier: int, loads: tuple) -> str:
+    """The three starved stages, their bias diodes and the plain MIM loads of the probe ring."""
+    lines = [
+        "* ideal bias branch into the nfet diode, copied into the pfet diode",
+        "ibranch vdd nb {branch}",
+        device("xnb", "nb", "nb", "0", "0", "nfet", NFET_UNIT),
+        device("xnp", "pb", "nb", "0", "0", "nfet", NFET_UNIT),
+        device("xpb", "pb", "pb", "vdd", "vdd", "pfet", PFET_UNIT),
+        ".subckt stage in out vdd nb pb",
+        device("xps", "sp", "pb", "vdd", "vdd", "pfet", PFET_UNIT, multiplier),
+        device("xpi", "out", "in", "sp", "vdd", "pfet", INVERTER_PFET),
+        device("xni", "out", "in", "sn", "0", "nfet", INVERTER_NFET),
+        device("xns", "sn", "nb", "0", "0", "nfet", NFET_UNIT, multiplier),
+        ".ends",
+        "x1 n1 n2 vdd nb pb stage",
+        "x2 n2 n3 vdd nb pb stage",
+        "x3 n3 n1 vdd nb pb stage",
+    ]
+    for index, capacitance in enumerate(loads, start=1):
+        side = mim_side(capacitance)
+        lines.append(f"xc{index} n{index} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
+    return "\n".join(lines)
+
+
+def characterisation_deck(corner: str, probe: Probe | None, vdd: float) -> str:
+    """One deck for one corner: device thresholds and switches, the square law, and the probe ring."""
+    thresholds = {
+        "vth_inverter_nfet": ("xtinvn", "nfet", INVERTER_NFET),
+        "vth_inverter_pfet": ("xtinvp", "pfet", INVERTER_PFET),
+        "vth_unit_nfet": ("xtunitn", "nfet", NFET_UNIT),
+        "vth_unit_pfet": ("xtunitp", "pfet", PFET_UNIT),
+        "vth_switch": ("xtswitch", "nfet", SWITCH),
+    }
+    lines = [
+        f"* akatune sizing characterisation at {corner}",
+        f".lib {models_file()} {corner}",
+        f".param vdd={vdd:g}",
+        ".option method=gear reltol=1e-3",
+        "",
+        "* thresholds at 0.9 V gate and 0.1 V drain",
+        "vgn gn 0 0.9",
+        "vdn dn 0 0.1",
+        "vgp gp 0 -0.9",
+        "vdp dp 0 -0.1",
+    ]
+    control = [".control", "set num_threads=1", "op"]
+    for name, (instance, kind, size) in thresholds.items():
+        drain, gate = ("dn", "gn") if kind == "nfet" else ("dp", "gp")
+        lines.append(device(instance, drain, gate, "0", "0", kind, size))
+        control += [f"let {name} = abs(@m.{instance}.msky130_fd_pr__{kind}_01v8[vth])",
+                    f'echo "{name} = $&{name}"']
+
+    # switch on-resistance at a full gate and 10 mV
+    lines += ["vgs gs 0 {vdd}", "vmsb dmsb 0 0.01",
+              device("xmsb", "dmsb", "gs", "0", "0", "nfet", SWITCH, 2 ** (BITS - 1))]
+    control += ["let ron_msb = 0.01 / abs(i(vmsb))", 'echo "ron_msb = $&ron_msb"']
+
+    # The kit's ss and ff bins of a 0.42/20 nfet stop ngspice (Pclm below
+    # zero), so the planned fault's switch is characterised at tt only.
+    if corner == "tt":
+        lines += ["vfault dfault 0 0.01", device("xfault", "dfault", "gs", "0", "0", "nfet", FAULT_SWITCH)]
+        control += ["let ron_fault = 0.01 / abs(i(vfault))", 'echo "ron_fault = $&ron_fault"']
+
+    # square law of the reference unit
+    lines += ["vsq 0 gsq dc 1.2", "vsqs vsq 0 0", device("xsq", "gsq", "gsq", "vsq", "vsq", "pfet", PFET_UNIT)]
+    control += ["dc vsq 0.6 1.7 0.005", "wrdata square.txt i(vsqs)"]
+
+    # probe ring at mid code
+    if probe is not None:
+        period = 1 / probe.reference
+        first = 20 * period
+        stop = first + (KICKS * (KICK_SPACING + 1 / KICKS) * 1.1 + 3) * period
+        width, length, segments = probe.injection
+        lines += [
+            f".param branch={probe.branch:.6g} kick=0 every={KICK_SPACING * period:.6g}",
+            "vdd vdd 0 {vdd}",
+            ring_netlist(probe.multiplier, probe.node_ff),
+            "* REF held at half the supply through the catalogue's injection resistor",
+            "vref ref 0 {vdd/2}",
+            f"xinj ref n2 0 sky130_fd_pr__res_xhigh_po_{str(width).replace('.', 'p')} l={length * segments:g}",
+            f"ikick 0 n2 pulse(0 {{kick}} {first:.6g} 1n 1n 1n {{every}})",
+            f".ic v(n1)=0 v(n2)={vdd:g} v(n3)=0",
+        ]
+        control += [
+            f"tran {period / 250:.4g} {stop:.6g} uic",
+            f"meas tran early when v(n2)={vdd / 2:g} rise=8",
+            f"meas tran late when v(n2)={vdd / 2:g} rise=18",
+            f"let every = {KICK_SPACING + 1 / KICKS:.8f} * (late - early) / 10",
+            "wrdata free.txt v(n2) v(n1) i(vdd)",
+            'echo "every = $&every"',
+            "alterparam every = $&every",
+            f"alterparam kick = {probe.kick:.6g}",
+            "reset",
+            f"tran {period / 250:.4g} {stop:.6g} uic",
+            "wrdata kicked.txt v(n2) v(n1)",
+        ]
+    control += ["echo characterisation done", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def run_ngspice(deck: str, folder: Path, timeout: float = 240) -> str:
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH, so the kit cannot be characterised")
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    try:
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice did not finish {path} within {timeout:.0f} s") from None
+    if run.returncode != 0 or "characterisation done" not in run.stdout:
+        raise SizingError(f"ngspice failed on the characterisation deck:\n{run.stdout[-1500:]}\n{run.stderr[-1500:]}")
+    return run.stdout
+
+
+def read_columns(path: Path, count: int) -> np.ndarray:
+    if not path.is_file():
+        raise SizingError(f"ngspice wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SizingError(f"cannot read {path.name}: {error}") from None
+    if data.shape[1] < count or len(data) < 10:
+        raise SizingError(f"{path.name} holds {data.shape} values, not the {count} columns expected")
+    return data
+
+
+def rising(time: np.ndarray, voltage: np.ndarray, level: float) -> np.ndarray:
+    """Times of the rising crossings of a level, interpolated."""
+    above = voltage >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - voltage[index]) * (time[index + 1] - time[index]) / (
+        voltage[index + 1] - voltage[index])
+
+
+def square_law(data: np.ndarray, ratio: int, current: float, size: tuple) -> tuple:
+    """Fit sqrt(I) against Vsg over the currents a reference unit carries: µCox and Vt."""
+    voltage, drain = data[:, 0], np.abs(data[:, 1])
+    window = (drain >= current / ratio) & (drain <= current)
+    if window.sum() < 5:
+        raise SizingError(f"the square-law sweep holds {window.sum()} points between "
+                          f"{current / ratio * 1e6:.2f} and {current * 1e6:.2f} uA")
+    slope, intercept = np.polyfit(voltage[window], np.sqrt(drain[window]), 1)
+    return 2 * slope ** 2 * size[1] / size[0], -intercept / slope
+
+
+def impulse_sensitivity(free: np.ndarray, kicked: np.ndarray, probe: Probe, every: float) -> tuple:
+    """Return Γ1, the first Fourier coefficient of the ISF of n2.
+
+    Each kick's phase is taken from the last rising edge of n2 before it, and
+    its phase shift from the edges of n1 in the kicked run against the run
+    without kicks, averaged over the edges more than 1.5 periods after one kick
+    and before the next, once the ring has forgotten the kick's amplitude.
+    """
+    level = probe.supply / 2
+    reference = rising(free[:, 0], free[:, 2], level)
+    edges = rising(kicked[:, 0], kicked[:, 2], level)
+    injected = rising(kicked[:, 0], kicked[:, 1], level)
+    count = min(len(reference), len(edges))
+    if count < KICK_SPACING * KICKS:
+        raise SizingError(f"the probe ring gave {count} edges, too few for {KICKS} kicks")
+    reference, edges = reference[:count], edges[:count]
+    shift = edges - reference
+    period = np.mean(np.diff(reference[-20:]))
+    moments = 20 / probe.reference + KICK_WIDTH * 0.75 + np.arange(KICKS + 1) * every
+    charge = probe.kick * KICK_WIDTH
+    maximum = probe.node_ff[1] * 1e-15 * probe.supply
+
+    def settled(start, stop):
+        inside = shift[(edges > start) & (edges < stop)]
+        if len(inside) == 0:
+            raise SizingError(f"no settled edge of the probe ring between {start:.4g} s and {stop:.4g} s")
+        return inside.mean()
+
+    phases, values = [], []
+    before = settled(moments[0] - 2 * period, moments[0])
+    for index in range(KICKS):
+        after = settled(moments[index] + 1.5 * period, moments[index + 1])
+        last = injected[injected < moments[index]]
+        if len(last) == 0:
+            raise SizingError(f"kick {index} of the probe ring comes before any edge of n2")
+        phases.append(2 * math.pi * (((moments[index] - last[-1]) / period) % 1))
+        values.append(-2 * math.pi * (after - before) / period * maximum / charge)
+        before = after
+    order = np.argsort(phases)
+    phases, values = np.array(phases)[order], np.array(values)[order]
+    closed = np.concatenate([phases, [phases[0] + 2 * math.pi]])
+    wrapped = np.concatenate([values, [values[0]]])
+    cosine = np.trapezoid(wrapped * np.cos(closed), closed) / math.pi
+    sine = np.trapezoid(wrapped * np.sin(closed), closed) / math.pi
+    return math.hypot(cosine, sine)
+
+
+@lru_cache(maxsize=None)
+def characterise(corner: str, probe: Probe | None, vdd: float) -> dict:
+    """Run one corner's deck and return its figures."""
+    with tempfile.TemporaryDirectory(prefix=f"akatune_sizing_{corner}_") as name:
+        folder = Path(name)
+        output = run_ngspice(characterisation_deck(corner, probe, vdd), folder)
+        figures = {key: float(value) for key, value in
+                   re.findall(r"^(\w+) = (\S+)\s*$", output, flags=re.M)}
+        expected = ["vth_inverter_nfet", "vth_inverter_pfet", "vth_unit_nfet", "vth_unit_pfet", "vth_switch",
+                    "ron_msb"] + (["ron_fault"] if corner == "tt" else []) + (["every"] if probe else [])
+        missing = [key for key in expected if key not in figures or not math.isfinite(figures[key])]
+        if missing:
+            raise SizingError(f"the {corner} characterisation printed no {', '.join(missing)}:\n{output[-1500:]}")
+        result = dict(figures)
+        mobility, threshold = square_law(read_columns(folder / "square.txt", 2), REFERENCE_RATIO,
+                                         REFERENCE_CURRENT_UA * 1e-6, PFET_UNIT)
+        result.update(mobility=mobility, vth_square_law=threshold)
+        if probe is None:
+            return result
+
+        # free-running frequency and supply current over whole periods
+        free = read_columns(folder / "free.txt", 6)
+        time, node, supply = free[:, 0], free[:, 1], -free[:, 5]
+        edges = rising(time, node, probe.supply / 2)
+        window = edges[(edges > 4 / probe.reference) & (edges < 19 / probe.reference)]
+        if len(window) < 8:
+            raise SizingError(f"the {corner} probe ring ran {len(window)} periods before its first kick, not 8")
+        begin, end = window[0], window[-1]
+        inside = (time >= begin) & (time <= end)
+        current = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        result.update(frequency=(len(window) - 1) / (end - begin), supply_current=current)
+
+        # impulse sensitivity of n2
+        kicked = read_columns(folder / "kicked.txt", 4)
+        result["gamma1"] = impulse_sensitivity(free[:, [0, 1, 3]], kicked[:, [0, 1, 3]], probe, figures["every"])
+        return result
+
+
+def characterise_corners(probe: Probe | None, vdd: float) -> dict:
+    """All corners at once, one ngspice each, as the machine allows three."""
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        runs = {corner: pool.submit(characterise, corner, probe, vdd) for corner in CORNERS}
+        return {corner: run.result() for corner, run in runs.items()}
+
+
+# Code grid
+
+def worst_span(relative: np.ndarray, lock_fraction: float, half_step: float, points: int = 4001) -> tuple:
+    """Worst phase span over the centring errors within half a trim step.
+
+    relative holds each code's free-running frequency against the code that
+    the trim centres; a centring error e moves every code by the factor 1 + e.
+    A code locks when its offset from the reference is within ωL, and it then
+    settles at ψ = arcsin(Δω/ωL). Returns the span in degrees, the sines of the
+    outermost locked codes and the error that gives the worst span.
+    """
+    errors = np.linspace(-half_step, half_step, points)
+    offsets = ((1 + errors[:, None]) * np.asarray(relative)[None, :] - 1) / lock_fraction
+    locked = np.abs(offsets) < 1
+    if not locked.any(axis=1).all():
+        return 0.0, 0.0, 0.0, float(errors[np.argmin(locked.any(axis=1))])
+    high = np.where(locked, offsets, -np.inf).max(axis=1)
+    low = np.where(locked, offsets, np.inf).min(axis=1)
+    spans = np.degrees(np.arcsin(high) - np.arcsin(low))
+    worst = int(np.argmin(spans))
+    return float(spans[worst]), float(high[worst]), float(low[worst]), float(errors[worst])
+
+
+# Kit strings
+
+def string_length(target: float, width: float, segments: int, below: bool) -> float:
+    """Segment length on the 5 nm grid whose string is nearest the target, or the longest below it."""
+    def ohms(length):
+        return string_resistance(width, length, segments)
+
+    low, high = round(MIN_LENGTH / LENGTH_GRID_UM), round(LONGEST_SEGMENT_UM / LENGTH_GRID_UM)
+    if ohms(low * LENGTH_GRID_UM) > target:
+        return MIN_LENGTH
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ohms(middle * LENGTH_GRID_UM) <= target:
+            low = middle
+        else:
+            high = middle
+    if below:
+        return round(low * LENGTH_GRID_UM, 3)
+    nearer = low if target - ohms(low * LENGTH_GRID_UM) <= ohms(high * LENGTH_GRID_UM) - target else high
+    return round(nearer * LENGTH_GRID_UM, 3)
+
+
+def lef_area(path: Path) -> float:
+    """Area in um2 of a committed LEF's SIZE."""
+    if not path.is_file():
+        raise SizingError(f"{path} is missing, so the area cannot be estimated")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), flags=re.M)
+    if not match:
+        raise SizingError(f"{path} has no SIZE statement")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# Sizing
+
+# The trim also covers a reference current off its design value by as much as
+# the specification's stretch row reference_spread allows.
+REFERENCE_SPREAD = 0.15
+
+# Catalogue cells whose drawn density the area estimate borrows: the tail
+# mirror holds 14 fingers of 1/2 um, resinject 10 segments of 6.8 um.
+MIRROR_LEF = ROOT.parent / "lef" / "nfet_mirror_tail.lef"
+MIRROR_GATE_UM2 = 14 * 1.0 * 2.0
+RESISTOR_LEF = ROOT.parent / "lef" / "resinject.lef"
+RESISTOR_LENGTH_UM = 10 * 6.8
+
+
+def thresholds() -> dict:
+    """Thresholds of the ring's devices at each corner, at a bias that does not depend on the supply."""
+    found = {}
+    for corner, figures in characterise_corners(None, Specification().supply_volts).items():
+        for key, value in figures.items():
+            if key.startswith("vth_") and key != "vth_square_law":
+                found[(key[4:], corner)] = value
+    return found
+
+
+def put_inputs(sizing: Sizing) -> None:
+    units = {"reference_mhz": "MHz", "supply_volts": "V", "supply_limit_ua": "uA", "tuning_ratio": "",
+             "phase_span_degrees": "deg", "area_mm2": "mm2", "tail_ua": "uA", "elsewhere_ua": "uA",
+             "lock_fraction": "", "doubled_supply_ua": "uA"}
+    for block, inputs in (("specification", sizing.specification), ("targets", sizing.targets)):
+        for item in fields(inputs):
+            sizing.put(block, item.name, getattr(inputs, item.name), units[item.name])
+
+
+def put_bank(sizing: Sizing, bank: Bank) -> None:
+    put = sizing.put
+    put("bank", "unit_side", UNIT_SIDE, "um", "capbank6's cap_mim_m3_1 unit, W = L")
+    put("bank", "switch_width", SWITCH[0], "um", "nfet_01v8 unit of every bit's switch")
+    put("bank", "switch_length", SWITCH[1], "um")
+    put("bank", "unit", bank.unit_ff, "fF", "one unit in the kit's model")
+    put("bank", "off_load", OFF_LOAD_FF, "fF", "drain junction and route on an off unit's bottom plate")
+    put("bank", "off_load_route", ROUTE_FF, "fF", "the route's part of it")
+    put("bank", "off_unit", bank.off_ff, "fF", "an off unit, its MIM in series with the off load")
+    put("bank", "step", bank.step_ff, "fF", "effective step, what one unit adds when it turns on")
+    put("bank", "c0", bank.c0_ff, "fF", "code 0, 63 off units")
+    put("bank", "c63", bank.at(CODES - 1), "fF", "code 63")
+    put("bank", "mid_code", bank.at(MID_CODE), "fF", "code 31.5")
+    extracted_step = (EXTRACTED_C63_FF - EXTRACTED_C0_FF) / (CODES - 1)
+    put("bank", "extracted_c0", EXTRACTED_C0_FF, "fF", "signed-off extraction at tt")
+    put("bank", "extracted_step", extracted_step, "fF", "signed-off extraction at tt")
+    put("bank", "c0_against_extracted", 100 * (bank.c0_ff / EXTRACTED_C0_FF - 1), "%",
+        "the hand figure leaves out the top-plate wiring")
+    put("bank", "step_against_extracted", 100 * (bank.step_ff / extracted_step - 1), "%",
+        "the hand figure leaves out the mesh coupling to the bottom plates")
+
+
+def parts_area(multiplier: int, reference_diode: int, base: int, loads: tuple, lengths: tuple) -> dict:
+    """Area of the oscillator's parts in um2, before the wiring between them.
+
+    Transistors take the area per gate area of the catalogue's tail mirror,
+    strings the area per length of resinject, and each fixed MIM its plate
+    with the metal3 enclosure and half the plate spacing round it.
+    """
+    pfet, nfet = PFET_UNIT[0] * PFET_UNIT[1], NFET_UNIT[0] * NFET_UNIT[1]
+    gate = (3 * multiplier * (pfet + nfet)
+            + 3 * (INVERTER_PFET[0] * INVERTER_PFET[1] + INVERTER_NFET[0] * INVERTER_NFET[1])
+            + pfet + 2 * nfet
+            + (1 + REFERENCE_RATIO) * pfet
+            + (2 * reference_diode + base + TRIM_CODES - 1) * nfet)
+    margin = 2 * (rules.M3_ENCLOSE_CAPM + rules.CAPM_SPACE / 2) / 1000
+    plates = sum((mim_side(load) + margin) ** 2 for load in loads if load >= SMALLEST_PLATE_FF)
+    strings = lef_area(RESISTOR_LEF) / RESISTOR_LENGTH_UM * sum(lengths)
+    transistors = gate * lef_area(MIRROR_LEF) / MIRROR_GATE_UM2
+    return {"bank": lef_area(BANK_LEF), "fixed_mim": plates, "transistors": transistors, "resistors": strings}
+
+
+def size(specification: Specification = Specification(), targets: Targets = Targets(),
+         report=lambda text: None) -> Sizing:
+    """Size the ring, its bank loads, injection, switch, trim and reference from the specification."""
+    check_specification(specification)
+    check_targets(targets)
+    vdd = specification.supply_volts
+    report("reading the thresholds of the ring's devices at tt, ss and ff")
+    found = thresholds()
+    (device_name, where), highest = max(found.items(), key=lambda item: item[1])
+    if vdd <= highest:
+        raise SizingError(f"a supply of {vdd} V is below the threshold of the ring's devices: "
+                          f"{device_name.replace('_', ' ')} has {highest:.3f} V at {where}")
+
+    sizing = Sizing(specification, targets)
+    reference = specification.reference_mhz * 1e6
+    omega = 2 * math.pi * reference
+    put = sizing.put
+    put_inputs(sizing)
+    bank = bank_as_built()
+    put_bank(sizing, bank)
+
+    # first pass and characterisation
+    probe = first_pass(specification, targets, bank)
+    report(f"characterising the first pass at tt, ss and ff: {probe.node_ff[0]:g} fF on each node, "
+           f"{probe.branch * 1e6:.3f} uA in each bias branch")
+    measured = characterise_corners(probe, vdd)
+    nominal_branch = probe.multiplier * probe.branch
+    ring_current = {corner: measured[corner]["supply_current"] - 2 * probe.branch for corner in CORNERS}
+    gain = {corner: ring_current[corner] / nominal_branch for corner in CORNERS}
+    kappa = {corner: measured[corner]["frequency"] * vdd * sum(probe.node_ff) * 1e-15 / ring_current[corner]
+             for corner in CORNERS}
+    gamma = {corner: measured[corner]["gamma1"] for corner in CORNERS}
+    mobility = {corner: measured[corner]["mobility"] for corner in CORNERS}
+    for corner in CORNERS:
+        put("characterisation", f"mirror_gain_{corner}", gain[corner], "",
+            "ring supply current against the starving devices' nominal mirror current")
+        put("characterisation", f"frequency_factor_{corner}", kappa[corner], "", "f·V·ΣC/I of the probe ring")
+        put("characterisation", f"gamma1_{corner}", gamma[corner], "", "first Fourier coefficient of the ISF of n2")
+        put("characterisation", f"mobility_{corner}", mobility[corner] * 1e6, "uA/V2",
+            "µCox of the pfet unit, square-law fit")
+        put("characterisation", f"switch_threshold_{corner}", measured[corner]["vth_switch"], "V", "nfet 0.84/0.15")
+        put("characterisation", f"msb_switch_on_{corner}", measured[corner]["ron_msb"], "ohm", "32 x 0.84/0.15 nfet")
+    put("characterisation", "threshold_greatest", highest, "V", f"{device_name} at {where}")
+    put("characterisation", "probe_node", probe.node_ff[1], "fF", "each node of the probe ring")
+    put("characterisation", "probe_branch", probe.branch * 1e6, "uA", "ideal bias branch of the probe ring")
+    put("characterisation", "probe_multiplier", probe.multiplier, "", "starving devices of the probe ring")
+    catalogue = string_resistance(CATALOGUE_INJECTION[0], CATALOGUE_INJECTION[1] * CATALOGUE_INJECTION[2], 1)
+    put("characterisation", "probe_injection", catalogue / 1e3, "kohm",
+        "one device as long as resinject, from REF held at VDD/2 to n2")
+
+    # reference, from the square law
+    unit_ratio = PFET_UNIT[0] / PFET_UNIT[1]
+    factor = (1 - 1 / math.sqrt(REFERENCE_RATIO)) ** 2
+    design_current = REFERENCE_CURRENT_UA * 1e-6
+    resistance = math.sqrt(2 * factor / (mobility["tt"] * unit_ratio * design_current))
+    reference_length = string_length(resistance, REFERENCE_WIDTH, REFERENCE_SEGMENTS, below=False)
+    reference_resistance = {corner: string_resistance(REFERENCE_WIDTH, reference_length, REFERENCE_SEGMENTS, corner)
+                            for corner in CORNERS}
+    reference_current = {corner: 2 * factor / (mobility[corner] * unit_ratio * reference_resistance[corner] ** 2)
+                         for corner in CORNERS}
+    overdrive = math.sqrt(2 * design_current / (mobility["tt"] * unit_ratio))
+    put("reference", "branch_current", REFERENCE_CURRENT_UA, "uA", "each of the two branches")
+    put("reference", "ratio", REFERENCE_RATIO, "", "K, the degenerated pfet against the diode pfet")
+    put("reference", "unit_width", PFET_UNIT[0], "um", "pfet unit, W")
+    put("reference", "unit_length", PFET_UNIT[1], "um", "pfet unit, L")
+    put("reference", "mobility", mobility["tt"] * 1e6, "uA/V2", "µCox at tt")
+    put("reference", "threshold", measured["tt"]["vth_square_law"], "V", "pfet unit at tt, square-law fit")
+    put("reference", "overdrive", overdrive, "V", "diode pfet at the branch current")
+    put("reference", "gate_source", measured["tt"]["vth_square_law"] + overdrive, "V", "diode pfet, |Vgs|")
+    put("reference", "resistance_design", resistance / 1e3, "kohm", "from the square law")
+    put("reference", "resistor_width", REFERENCE_WIDTH, "um", "res_xhigh_po")
+    put("reference", "resistor_segments", REFERENCE_SEGMENTS, "")
+    put("reference", "resistor_segment_length", reference_length, "um")
+    put("reference", "resistance", reference_resistance["tt"] / 1e3, "kohm", "the string at tt")
+    for corner in CORNERS:
+        put("reference", f"current_{corner}", reference_current[corner] * 1e6, "uA", "square law at the corner")
+
+    # trim legs, from the spread of the current that centres each corner
+    # Each corner needs (legs) = ΣC·V·f0/κ · N1/(g·M·Iref); its spread against
+    # tt does not depend on ΣC, so the legs are set before ΣC.
+    need = {corner: 1 / (kappa[corner] * gain[corner] * reference_current[corner]) for corner in CORNERS}
+    high = max(need.values()) / need["tt"] / (1 - REFERENCE_SPREAD)
+    low = min(need.values()) / need["tt"] / (1 + REFERENCE_SPREAD)
+    half = TRIM_CODES / 2 - 0.5
+    base = math.floor(min((TRIM_CODES - 1.5 - half) / (high - 1), (half - 0.5) / (1 - low)) - half)
+    base = max(base, 1)
+    half_step = 0.5 / base
+
+    # ΣC between the tail target and the tuning-ratio target
+    ratio_target = max(specification.tuning_ratio, targets.tuning_ratio)
+    floor = 3 * bank.at(MID_CODE)
+    least = targets.tail_ua * 1e-6 * max(kappa.values()) / (vdd * reference * (1 - half_step)) * 1e15
+    most = total_for_ratio(ratio_target, bank)
+    total = choose_total(least, most, floor)
+    node = total / 3
+    put("ring", "sum_capacitance", total, "fF", "ΣC at mid code, the MIM of the three nodes")
+    put("ring", "sum_least", least, "fF", "least ΣC for the tail target at every corner after trim")
+    put("ring", "sum_most", most, "fF", "greatest ΣC for the tuning-ratio target")
+    put("ring", "sum_floor", floor, "fF", "ΣC with no fixed MIM on n1")
+    put("ring", "node", node, "fF", "load of each node at mid code")
+    extra = put("ring", "n1_fixed", node - bank.at(MID_CODE), "fF", "fixed MIM on n1 beside the bank")
+    put("ring", "n1_fixed_side", mim_side(extra) if extra >= SMALLEST_PLATE_FF else 0, "um",
+        "square plate; none below the smallest plate")
+    put("ring", "n2_n3_fixed", node, "fF", "fixed MIM on n2 and on n3, the load of n1 at mid code")
+    put("ring", "n2_n3_fixed_side", mim_side(node), "um", "square plate")
+    tail_need = {corner: total * 1e-15 * vdd * reference / kappa[corner] for corner in CORNERS}
+    power = total * 1e-15 * vdd ** 2 * reference
+    put("ring", "power", power * 1e6, "uW", "C·V²·f at mid code")
+    put("ring", "tail_ideal", power / vdd * 1e6, "uA", "f = I/(V·ΣC) with κ = 1")
+    for corner in CORNERS:
+        put("ring", f"tail_needed_{corner}", tail_need[corner] * 1e6, "uA", "ring supply current for f0 at mid code")
+    put("ring", "multiplier", probe.multiplier, "", "starving devices in bias-diode units, each stage")
+    put("ring", "pfet_unit_width", PFET_UNIT[0], "um")
+    put("ring", "pfet_unit_length", PFET_UNIT[1], "um")
+    put("ring", "nfet_unit_width", NFET_UNIT[0], "um")
+    put("ring", "nfet_unit_length", NFET_UNIT[1], "um")
+    put("ring", "inverter_pfet_width", INVERTER_PFET[0], "um")
+    put("ring", "inverter_pfet_length", INVERTER_PFET[1], "um")
+    put("ring", "inverter_nfet_width", INVERTER_NFET[0], "um")
+    put("ring", "inverter_nfet_length", INVERTER_NFET[1], "um")
+    ratio = ratio_of(total, bank)
+    put("ring", "tuning_ratio", ratio, "", "f(0)/f(63) = ΣC(63)/ΣC(0)")
+    put("ring", "tuning_ratio_extracted_bank", (total - bank.at(MID_CODE) + EXTRACTED_C63_FF) /
+        (total - bank.at(MID_CODE) + EXTRACTED_C0_FF), "", "the same fixed MIMs on the extracted bank")
+
+    # diode units of the trim mirror, putting tt at the middle of the legs
+    reference_diode = max(1, round((base + half) * gain["tt"] * probe.multiplier * reference_current["tt"]
+                                   / tail_need["tt"]))
+    legs = {corner: tail_need[corner] * reference_diode / (gain[corner] * probe.multiplier * reference_current[corner])
+            for corner in CORNERS}
+    trim = {corner: min(max(round(legs[corner] - base), 0), TRIM_CODES - 1) for corner in CORNERS}
+    branch = {corner: reference_current[corner] * (base + trim[corner]) / reference_diode for corner in CORNERS}
+    tail = {corner: gain[corner] * probe.multiplier * branch[corner] for corner in CORNERS}
+    centring = {corner: (base + trim[corner]) / legs[corner] - 1 for corner in CORNERS}
+    put("tail", "reference_diode", reference_diode, "", "nfet units of the reference's diode, which the legs copy")
+    put("tail", "unit_width", NFET_UNIT[0], "um", "nfet unit of the diode and the legs")
+    put("tail", "unit_length", NFET_UNIT[1], "um")
+    put("tail", "base_legs", base, "", "nfet units always on")
+    for bit in range(TRIM_BITS):
+        put("tail", f"leg{bit}", 2 ** bit, "", f"nfet units switched by TRIM{bit}")
+    put("tail", "step", 100 / (base + half), "%", "one trim code at mid trim")
+    put("tail", "range_low", 100 * (base / (base + half) - 1), "%", "trim 0 against mid trim")
+    put("tail", "range_high", 100 * ((base + TRIM_CODES - 1) / (base + half) - 1), "%", "trim 7 against mid trim")
+    for corner in CORNERS:
+        put("tail", f"legs_needed_{corner}", legs[corner] - base, "", "trim code that centres f0, before rounding")
+        put("tail", f"trim_{corner}", trim[corner], "", "committed trim")
+        put("tail", f"branch_{corner}", branch[corner] * 1e6, "uA", "bias branch after trim")
+        put("tail", f"current_{corner}", tail[corner] * 1e6, "uA", "ring tail current after trim")
+        put("tail", f"centring_{corner}", 100 * centring[corner], "%", "free-running error at mid code after trim")
+
+    # predicted free-running frequencies at tt after trim
+    codes = np.arange(CODES)
+    sums = total + (codes - MID_CODE) * bank.step_ff
+    frequency = kappa["tt"] * tail["tt"] / (vdd * sums * 1e-15)
+    put("ring", "frequency_code0_tt", frequency[0] / 1e6, "MHz", "after trim, REF at half the supply")
+    put("ring", "frequency_code32_tt", frequency[32] / 1e6, "MHz", "after trim")
+    put("ring", "frequency_code63_tt", frequency[-1] / 1e6, "MHz", "after trim")
+
+    # injection resistor from the locking range
+    charge = node * 1e-15 * vdd
+    injected = 2 * targets.lock_fraction * omega * charge / min(gamma.values())
+    ceiling = vdd / 2 / injected
+    length = string_length(ceiling, INJECTION_WIDTH, INJECTION_SEGMENTS, below=True)
+    injection = {corner: string_resistance(INJECTION_WIDTH, length, INJECTION_SEGMENTS, corner) for corner in CORNERS}
+    lock = {corner: gamma[corner] * vdd / 2 / injection[corner] / (2 * charge * omega) for corner in CORNERS}
+    put("injection", "charge", charge * 1e15, "fC", "q_max = C_n2·VDD")
+    put("injection", "gamma1_least", min(gamma.values()), "", "over the corners")
+    put("injection", "current_needed", injected * 1e6, "uA", "Iinj for the lock target with the least Γ1")
+    put("injection", "resistance_most", ceiling / 1e3, "kohm", "REF amplitude over that current")
+    put("injection", "width", INJECTION_WIDTH, "um", "res_xhigh_po")
+    put("injection", "segments", INJECTION_SEGMENTS, "")
+    put("injection", "segment_length", length, "um")
+    put("injection", "resistance", injection["tt"] / 1e3, "kohm", "the string at tt, the kit's model")
+    put("injection", "current", vdd / 2 / injection["tt"] * 1e6, "uA", "amplitude through the string")
+    for corner in CORNERS:
+        put("injection", f"lock_fraction_{corner}", lock[corner], "", "ωL/ω0 = Γ1·Iinj/(2·q_max·ω0)")
+
+    # switch that hides the MSB
+    msb = 2 ** (BITS - 1) * bank.unit_ff
+    displacement = tail["tt"] * msb / node
+    hiding = (vdd - measured["tt"]["vth_switch"]) / (2 * displacement)
+    put("msb_switch", "plates", msb, "fF", "the 32 MSB units")
+    put("msb_switch", "slew", tail["tt"] / (node * 1e-15) / 1e6, "V/us", "n1 edge, tail current over the node load")
+    put("msb_switch", "displacement", displacement * 1e6, "uA", "MSB plates' current during an edge")
+    put("msb_switch", "hiding_resistance", hiding / 1e3, "kohm",
+        "on-resistance whose square-law saturation current (VDD - Vth)/(2·Ron) equals the displacement current")
+    put("msb_switch", "drawn_resistance", measured["tt"]["ron_msb"], "ohm", "32 x 0.84/0.15 nfet at tt")
+    put("msb_switch", "drawn_margin", hiding / measured["tt"]["ron_msb"], "", "hiding over drawn")
+    put("msb_switch", "fault_width", FAULT_SWITCH[0], "um", "the shrunk switch of the planned fault")
+    put("msb_switch", "fault_length", FAULT_SWITCH[1], "um")
+    put("msb_switch", "fault_resistance", measured["tt"]["ron_fault"] / 1e3, "kohm", "that switch at tt")
+
+    # phase span on the code grid
+    relative = sums[32] / sums
+    spans = {}
+    for corner in CORNERS:
+        half_trim = 0.5 / (base + trim[corner])
+        span, top, bottom, error = worst_span(relative, lock[corner], half_trim)
+        spans[corner] = span
+        put("phase", f"code_step_{corner}", bank.step_ff / total / lock[corner], "ωL", "one code at mid code")
+        put("phase", f"half_trim_step_{corner}", 100 * half_trim, "%", "centring error allowed")
+        put("phase", f"worst_span_{corner}", span, "deg", "outermost locked codes, worst centring")
+        put("phase", f"sine_high_{corner}", top, "", "sin ψ of the upper outermost locked code")
+        put("phase", f"sine_low_{corner}", bottom, "", "sin ψ of the lower outermost locked code")
+
+    # supply currents
+    elsewhere = {corner: 2 * reference_current[corner] + 2 * branch[corner] + BUFFER_ALLOWANCE_UA * 1e-6
+                 for corner in CORNERS}
+    supply = {corner: tail[corner] + elsewhere[corner] for corner in CORNERS}
+    doubled = {corner: 2 * tail[corner] + elsewhere[corner] for corner in CORNERS}
+    put("supply", "buffer_allowance", BUFFER_ALLOWANCE_UA, "uA", "output buffer with its 20 fF load")
+    for corner in CORNERS:
+        put("supply", f"elsewhere_{corner}", elsewhere[corner] * 1e6, "uA", "reference, bias branches and buffer")
+        put("supply", f"total_{corner}", supply[corner] * 1e6, "uA", "committed trim")
+        put("supply", f"doubled_{corner}", doubled[corner] * 1e6, "uA", "tail mirror ratio doubled")
+
+    # area of the parts
+    parts = parts_area(probe.multiplier, reference_diode, base, (node, node, extra),
+                       (INJECTION_SEGMENTS * length, REFERENCE_SEGMENTS * reference_length))
+    for name, value in parts.items():
+        put("area", name, value, "um2")
+    area = put("area", "parts", sum(parts.values()), "um2", "parts only, before the wiring between them")
+
+    # shortfalls
+    def short(name, required, achieved, bound, unit, holds):
+        if not holds:
+            sizing.shortfalls.append(Shortfall(name, required, achieved, bound, unit))
+
+    short("tuning_ratio", "at least", ratio, ratio_target, "", ratio >= ratio_target * (1 - 1e-9))
+    least_tail = min(tail.values())
+    short("tail_current", "at every corner after trim at least", least_tail * 1e6, targets.tail_ua, "uA",
+          least_tail * 1e6 >= targets.tail_ua)
+    most_elsewhere = max(elsewhere.values()) * 1e6
+    short("elsewhere_current", "at most", most_elsewhere, targets.elsewhere_ua, "uA",
+          most_elsewhere <= targets.elsewhere_ua)
+    least_lock = min(lock.values())
+    short("lock_fraction", "ωL/ω0 at least", least_lock, targets.lock_fraction, "",
+          least_lock >= targets.lock_fraction)
+    most_supply = max(supply.values()) * 1e6
+    short("supply_current", "at most", most_supply, specification.supply_limit_ua, "uA",
+          most_supply <= specification.supply_limit_ua)
+    least_doubled = min(doubled.values()) * 1e6
+    short("doubled_supply", "at least", least_doubled, targets.doubled_supply_ua, "uA",
+          least_doubled >= targets.doubled_supply_ua)
+    short("doubled_over_limit", "above the supply limit", least_doubled, specification.supply_limit_ua, "uA",
+          least_doubled > specification.supply_limit_ua)
+    least_span = min(spans.values())
+    short("phase_span", "at least", least_span, specification.phase_span_degrees, "deg",
+          least_span >= specification.phase_span_degrees)
+    trimmed = all(abs(legs[corner] - base - trim[corner]) <= 0.5 for corner in CORNERS)
+    short("trim_range", "every corner centred within half a step, worst error",
+          max(abs(centring[corner]) for corner in CORNERS) * 100, 50 / (base + half), "%", trimmed)
+    short("area", "at most", area, specification.area_mm2 * 1e6, "um2", area <= specification.area_mm2 * 1e6)
+    return sizing
+
+
+# Parameter file
+
+def number(value: float, unit: str) -> str:
+    """A TOML number: whole counts as integers, lengths to the nm, the rest to four significant digits."""
+    if unit == "" and value == round(value) and abs(value) < 1e6:
+        return str(int(round(value)))
+    if unit == "um":
+        return repr(round(value, 3))
+    text = repr(float(f"{value:.4g}"))
+    return text if ("." in text or "e" in text or "inf" in text or "nan" in text) else text + ".0"
+
+
+def render(sizing: Sizing) -> str:
+    """The parameter file that the cell calls read."""
+    lines = ["# Generated by `python -m akatune.sizing --write` from the specification; do not edit by hand.",
+             "# Each value is { value, unit }; the comment after it says what it is.", ""]
+    for block, quantities in sizing.blocks.items():
+        lines.append(f"[{block}]")
+        for name, quantity in quantities.items():
+            entry = f'{name} = {{ value = {number(quantity.value, quantity.unit)}, unit = "{quantity.unit}" }}'
+            lines.append(f"{entry}  # {quantity.about}" if quantity.about else entry)
+        lines.append("")
+    if not sizing.shortfalls:
+        lines.append("# no shortfall")
+    for shortfall in sizing.shortfalls:
+        lines += ["[[shortfall]]", f'name = "{shortfall.name}"', f'required = "{shortfall.required}"',
+                  f"bound = {number(shortfall.bound, 'x')}", f"achieved = {number(shortfall.achieved, 'x')}",
+                  f'unit = "{shortfall.unit}"', ""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def summary(sizing: Sizing) -> str:
+    """The headline figures and the shortfalls, for the terminal."""
+    rows = [
+        ("ΣC at mid code", "ring", "sum_capacitance"), ("fixed MIM on n1", "ring", "n1_fixed"),
+        ("fixed MIM on n2 and n3", "ring", "n2_n3_fixed"), ("tuning ratio", "ring", "tuning_ratio"),
+        ("tail current at tt after trim", "tail", "current_tt"), ("trim step", "tail", "step"),
+        ("injection resistor", "injection", "resistance"), ("ωL/ω0 at tt", "injection", "lock_fraction_tt"),
+        ("MSB hiding resistance", "msb_switch", "hiding_resistance"),
+        ("drawn MSB switch", "msb_switch", "drawn_resistance"), ("reference resistor", "reference", "resistance"),
+        ("worst phase span at tt", "phase", "worst_span_tt"), ("supply current at tt", "supply", "total_tt"),
+        ("supply with the tail doubled at tt", "supply", "doubled_tt"), ("area of the parts", "area", "parts"),
+    ]
+    lines = []
+    for label, block, name in rows:
+        quantity = sizing[block][name]
+        lines.append(f"{label:<36} {quantity.value:10.4g} {quantity.unit}")
+    if sizing.shortfalls:
+        lines += ["shortfalls:"] + [f"  {shortfall}" for shortfall in sizing.shortfalls]
+    else:
+        lines.append("no shortfall")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m akatune.sizing",
+                                     description="size the oscillator from its specification")
+    parser.add_argument("--write", action="store_true", help=f"write akatune/{SIZED.name}")
+    args = parser.parse_args(argv)
+    try:
+        sizing = size(report=print)
+    except (SizingError, KitError) as error:
+        print(f"akatune.sizing: {error}", file=sys.stderr)
+        return 2
+    print(summary(sizing))
+    if args.write:
+        SIZED.write_text(render(sizing), encoding="utf-8")
+        print(f"wrote {SIZED}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,6 +51,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 | `make pytest` | runs the tests only |
 | `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank, and the centroid of every device of the common-centroid mirrors and pairs |
 | `make signoff` | runs the sign-off only |
+| `make sizing` | sizes the oscillator from the specification and writes `akatune/sized.toml` (`doc/sizing.md`) |
 | `make lock` | copies the locked specification from `../shared/lock` |
 | `make clean` | removes `build/` |
 
