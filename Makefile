@@ -94,15 +94,15 @@ signoff: all
 
 test: pytest checks signoff
 
+# size the oscillator from the specification
+sizing: | $(PYTHON)
+	$(PYTHON) -m akatune.sizing --write
+
+print-cells:
+	@echo $(CELLS)
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf $(BUILD)
-
-print-cells:
-	@echo $(CELLS)
-
-# size the oscillator from the specification
-sizing: | $(PYTHON)
-	$(PYTHON) -m akatune.sizing --write

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rules
-from .resistors import KitError, MIN_LENGTH, string_resistance
+from .resistors import INJECTION, KitError, MIN_LENGTH, string_resistance
 
 ROOT = Path(__file__).resolve().parent
 SIZED = ROOT / "sized.toml"
@@ -57,7 +57,7 @@ FAULT_SWITCH = (0.42, 20.0)
 # injection and reference strings
 INJECTION_WIDTH = 0.35
 INJECTION_SEGMENTS = 10
-CATALOGUE_INJECTION = (0.35, 6.8, 10)
+CATALOGUE_INJECTION = (INJECTION["width"], INJECTION["segment_length"], INJECTION["segments"])
 REFERENCE_WIDTH = 0.35
 REFERENCE_SEGMENTS = 10
 LONGEST_SEGMENT_UM = 100.0

@@ -75,3 +75,11 @@ def test_extracted_bank_against_the_schematic(extracted, schematic):
     assert extracted["lsb_ff"] > 0.7 * schematic["lsb_ff"]
     assert extracted["dnl_max_lsb"] - schematic["dnl_max_lsb"] < 0.5
     assert schematic["dnl_min_lsb"] - extracted["dnl_min_lsb"] < 0.5
+
+
+def test_sizing_quotes_the_bench_figures(extracted):
+    from akatune import sizing
+    print(f"bench C0 {extracted['cmin_ff']:.2f} fF and C63 {extracted['cmax_ff']:.2f} fF, "
+          f"sizing {sizing.EXTRACTED_C0_FF} and {sizing.EXTRACTED_C63_FF}")
+    assert sizing.EXTRACTED_C0_FF == pytest.approx(extracted["cmin_ff"], rel=0.005)
+    assert sizing.EXTRACTED_C63_FF == pytest.approx(extracted["cmax_ff"], rel=0.005)

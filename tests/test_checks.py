@@ -156,7 +156,7 @@ def test_one_database_unit_past_the_step_fails(arrays, capsys):
 ])
 def test_worst_weight_is_picked_in_either_order(arrays, capsys, case, worst, offsets):
     result = centroid.check_file(arrays[case], 3)
-    assert {weight.bit: (weight.dx, weight.dy) for weight in result.weights} == offsets
+    assert {weight.bit: (weight.dx, weight.dy) for weight in result.found} == offsets
     code, out = run_centroid(capsys, arrays[case])
     assert code != 0
     assert out.splitlines()[-1].startswith(f"centroid FAIL array_{case}: worst offset 20 nm (weight {worst})")
@@ -170,7 +170,7 @@ def test_offset_matches_the_hand_calculation(arrays, capsys):
     assert centroid_x - array_centre_x == 35
 
     result = centroid.check_file(arrays["hand"], 3)
-    weight = next(weight for weight in result.weights if weight.bit == 2)
+    weight = next(weight for weight in result.found if weight.bit == 2)
     assert (weight.dx, weight.dy) == (35, 0)
     code, out = run_centroid(capsys, arrays["hand"])
     assert code != 0

@@ -68,7 +68,7 @@ def test_one_database_unit_past_the_step_fails(rows, capsys):
 ])
 def test_worst_device_is_picked_in_either_order(rows, capsys, case, worst, offsets):
     result = fingers.check_file(rows[case])
-    assert {device.name: device.dx for device in result.devices} == offsets
+    assert {device.name: device.dx for device in result.found} == offsets
     code, out = run_fingers(capsys, rows[case])
     assert code != 0
     assert out.splitlines()[-1].startswith(f"fingers FAIL fingers_{case}: worst offset 20 nm ({worst})")
@@ -77,7 +77,7 @@ def test_worst_device_is_picked_in_either_order(rows, capsys, case, worst, offse
 def test_offset_matches_the_hand_calculation(rows, capsys):
     # finger 1 of A moves 140 nm right; A has 4 gates of one size, so its centroid moves 140 / 4 nm
     result = fingers.check_file(rows["hand"])
-    device = next(device for device in result.devices if device.name == "DA")
+    device = next(device for device in result.found if device.name == "DA")
     assert (device.dx, device.dy) == (35, 0)
     code, out = run_fingers(capsys, rows["hand"])
     assert code != 0

@@ -12,7 +12,7 @@ import klayout.db as db
 
 from ..geometry import GRID
 from . import gds
-from .gds import CheckError
+from .gds import Result, number
 
 
 @dataclass
@@ -28,20 +28,6 @@ class Weight:
         return max(abs(self.dx), abs(self.dy))
 
 
-@dataclass
-class Result:
-    cell: str
-    passed: bool
-    lines: list
-    verdict: str
-    weights: list
-
-
-def number(value: Fraction) -> str:
-    """Print an offset in nm exactly when it is whole, else to a thousandth of a nm."""
-    if value.denominator == 1:
-        return str(value.numerator)
-    return f"{float(value):.3f}".rstrip("0").rstrip(".")
 
 
 def bottom_plate_nets(layout: db.Layout, cell: db.Cell) -> tuple:
@@ -80,13 +66,7 @@ def bottom_plate_nets(layout: db.Layout, cell: db.Cell) -> tuple:
 
 
 def check_file(path: Path, bits: int) -> Result:
-    try:
-        layout, cell = gds.load(path)
-        return check_cell(layout, cell, bits)
-    except CheckError as error:
-        return Result(path.stem, False, [], str(error), [])
-    except RuntimeError as error:
-        return Result(path.stem, False, [], f"KLayout failed on {path}: {str(error).splitlines()[0]}", [])
+    return gds.check_path(path, check_cell, bits)
 
 
 def check_cell(layout: db.Layout, cell: db.Cell, bits: int) -> Result:

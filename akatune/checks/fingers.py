@@ -12,8 +12,7 @@ import klayout.db as db
 
 from ..geometry import GRID
 from . import gds
-from .centroid import number
-from .gds import CheckError
+from .gds import Result, number
 
 
 @dataclass
@@ -32,15 +31,6 @@ class Matched:
     @property
     def offset(self) -> Fraction:
         return max(abs(self.dx), abs(self.dy))
-
-
-@dataclass
-class Result:
-    cell: str
-    passed: bool
-    lines: list
-    verdict: str
-    devices: list
 
 
 def diffusion_nets(layout: db.Layout, cell: db.Cell) -> tuple:
@@ -107,13 +97,7 @@ def net_name(layout: db.Layout, net, finger: Finger) -> str:
 
 
 def check_file(path: Path) -> Result:
-    try:
-        layout, cell = gds.load(path)
-        return check_cell(layout, cell)
-    except CheckError as error:
-        return Result(path.stem, False, [], str(error), [])
-    except RuntimeError as error:
-        return Result(path.stem, False, [], f"KLayout failed on {path}: {str(error).splitlines()[0]}", [])
+    return gds.check_path(path, check_cell)
 
 
 def check_cell(layout: db.Layout, cell: db.Cell) -> Result:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
@@ -109,3 +110,30 @@ def um(layout: db.Layout, value) -> str:
 def where(layout: db.Layout, box: db.Box) -> str:
     """The centre of a box in um, as the reports print it."""
     return f"({um(layout, Fraction(box.left + box.right, 2))}, {um(layout, Fraction(box.bottom + box.top, 2))})"
+
+
+@dataclass
+class Result:
+    cell: str
+    passed: bool
+    lines: list
+    verdict: str
+    found: list           # the weights or devices that were measured
+
+
+def number(value: Fraction) -> str:
+    """Print an offset in nm exactly when it is whole, else to a thousandth of a nm."""
+    if value.denominator == 1:
+        return str(value.numerator)
+    return f"{float(value):.3f}".rstrip("0").rstrip(".")
+
+
+def check_path(path: Path, check, *arguments) -> Result:
+    """Load one GDS and run a centroid check on its cell, turning a load or KLayout failure into a FAIL."""
+    try:
+        layout, cell = load(path)
+        return check(layout, cell, *arguments)
+    except CheckError as error:
+        return Result(path.stem, False, [], str(error), [])
+    except RuntimeError as error:
+        return Result(path.stem, False, [], f"KLayout failed on {path}: {str(error).splitlines()[0]}", [])
