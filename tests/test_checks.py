@@ -1,16 +1,18 @@
 """Own layout check tests"""
 
 import os
+import re
 import subprocess
 import sys
 from fractions import Fraction
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from cases import make_cases
 from conftest import kit_file
 
-from akatune.checks import centroid, guardring
+from akatune.checks import centroid, gds, guardring
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -125,6 +127,227 @@ def test_missing_file_fails_and_the_rest_are_still_checked(rings, capsys):
     assert len(lines) == 2
     assert lines[0] == f"guard ring FAIL not_written: {missing} is missing"
     assert lines[1].startswith("guard ring PASS ring_clean")
+
+
+
+# metal1 strap
+
+def test_strap_cut_by_one_grid_step_fails(rings, capsys):
+    code, out = run_guardring(capsys, rings["strap_cut"])
+    assert code != 0
+    assert out == ("guard ring FAIL ring_strap_cut: the metal1 strap over the p-tap ring is open, "
+                   "ending at (6.170, 3.000) and (6.170, 3.005)\n")
+
+
+def test_strap_narrowed_to_one_grid_step_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["strap_notch"])
+    assert code == 0
+    assert out.startswith("guard ring PASS ring_strap_notch: ")
+    assert out.rstrip().endswith("every metal1 strap closed and labelled")
+
+
+@pytest.mark.parametrize("case", ["sliver_below", "sliver_above"])
+def test_loop_is_picked_over_a_metal1_sliver_on_either_side(rings, capsys, case):
+    code, out = run_guardring(capsys, rings[case])
+    assert code == 0
+    assert f"PASS {rings[case].stem}: " in out
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_strap", "there is no metal1 strap over the p-tap ring"),
+    ("no_label", "the metal1 strap over the p-tap ring carries no VSS label"),
+    ("wrong_label", "the metal1 strap over the p-tap ring is labelled GND, not VSS"),
+    ("two_labels", "the metal1 strap over the p-tap ring carries labels of 2 nets (VDD, VSS)"),
+    ("label_off_strap", "the metal1 strap over the p-tap ring carries no VSS label"),
+    ("well_strap_cut", "the metal1 strap over the n-tap ring of the n-well at (4.250, 1.600) is open, "
+                       "ending at (3.330, 1.550) and (3.330, 1.555)"),
+    ("well_no_label", "the metal1 strap over the n-tap ring of the n-well at (4.250, 1.600) carries no VDD label"),
+    ("well_ground_label", "the metal1 strap over the n-tap ring of the n-well at (4.250, 1.600) is labelled VSS, "
+                          "not VDD"),
+])
+def test_strap_fault_fails_and_is_named(rings, capsys, case, words):
+    code, out = run_guardring(capsys, rings[case])
+    assert code != 0
+    assert out == f"guard ring FAIL {rings[case].stem}: {words}\n"
+
+
+# shared side of an abutment
+
+@pytest.mark.parametrize("case", ["abut", "abut_unequal", "abut_unequal_flipped"])
+def test_abutment_with_its_shared_side_passes(rings, capsys, case):
+    code, out = run_guardring(capsys, rings[case], "--abutments", rings[case].stem)
+    assert code == 0
+    assert out.startswith(f"guard ring PASS {rings[case].stem}: one closed p-tap ring round all 2 devices")
+    assert out.rstrip().endswith("a ring hole for each of the 2 cells")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("abut_gap", "the p-tap ring has a broken side inside it, ending at (4.170, 3.000) and (4.170, 3.005)"),
+    ("abut_gap_unequal", "the p-tap ring has a broken side inside it, ending at (4.170, 2.500) and (4.170, 3.400)"),
+    ("abut_gap_flipped", "the p-tap ring has a broken side inside it, ending at (4.170, 2.500) and (4.170, 3.400)"),
+    ("abut_tap_gap", "the p-tap ring has a broken side inside it, ending at (4.170, 3.000) and (4.170, 3.800)"),
+    ("abut_strap_gap", "the metal1 strap over the p-tap ring is open, ending at (4.170, 3.000) and (4.170, 3.005)"),
+    ("abut_no_bar_unequal", "the p-tap ring has a hole at (4.170, 3.000) that is not a rectangle"),
+])
+def test_gap_in_the_shared_side_fails(rings, capsys, case, words):
+    code, out = run_guardring(capsys, rings[case])
+    assert code != 0
+    assert out == f"guard ring FAIL {rings[case].stem}: {words}\n"
+
+
+def test_abutment_without_its_shared_side_fails_only_as_an_abutment(rings, capsys):
+    # Without the shared side the drawing is one ring round both devices, which a single cell may be.
+    code, out = run_guardring(capsys, rings["abut_no_bar"])
+    assert code == 0
+    code, out = run_guardring(capsys, rings["abut_no_bar"], "--abutments", "ring_abut_no_bar")
+    assert code != 0
+    assert out.splitlines()[-1] == ("guard ring FAIL ring_abut_no_bar: the abutment's p-tap ring has 1 hole "
+                                    "holding devices, so its shared side is missing")
+
+
+# n-well within its ring
+
+def test_nwell_at_the_enclosure_limit_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["well_at_limit"])
+    assert code == 0
+    assert "PASS ring_well_at_limit: " in out
+
+
+@pytest.mark.parametrize("case, words", [
+    ("well_past", "n-well at (4.237, 1.600) reaches more than 0.180 um past its n-tap ring at (2.978, 1.600)"),
+    ("well_across", "n-well at (4.750, 1.600) reaches more than 0.180 um past its n-tap ring at (6.010, 1.600); "
+                    "n-well at (4.750, 1.600) reaches over the p-tap ring at (6.170, 1.600)"),
+    ("bare_well", "n-well at (4.250, 1.600) has no n-tap ring"),
+    ("well_outside", "n-well at (11.250, 1.600) lies outside the p-tap ring"),
+])
+def test_nwell_fault_fails_and_names_the_well(rings, capsys, case, words):
+    code, out = run_guardring(capsys, rings[case])
+    assert code != 0
+    assert out == f"guard ring FAIL {rings[case].stem}: {words}\n"
+
+
+# mutants of the built cells
+
+def mutant(tmp_path: Path, name: str, cuts: tuple = (), grows: tuple = ()) -> Path:
+    """Copy a built cell, flattened, with boxes cut from or added to the given layers."""
+    layout = db.Layout()
+    layout.read(str(built(name)))
+    cell = layout.cell(name)
+    cell.flatten(True)
+    for layers, box, remove in [(layers, box, True) for layers, box in cuts] + \
+                               [(layers, box, False) for layers, box in grows]:
+        for layer in layers:
+            shapes = cell.shapes(layout.layer(*layer))
+            region = db.Region(shapes)
+            region = region - db.Region(box) if remove else region + db.Region(box)
+            shapes.clear()
+            shapes.insert(region)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def ring_frame(name: str) -> tuple:
+    """The outer box of a built cell's p-tap ring and the boxes of its holes from left to right."""
+    layout = db.Layout()
+    layout.read(str(built(name)))
+    cell = layout.cell(name)
+    drawn = gds.region(layout, cell, gds.TAP) & gds.region(layout, cell, gds.PSDM)
+    ring = max(gds.pieces(drawn), key=lambda polygon: polygon.area())
+    holes = [db.Polygon(list(ring.each_point_hole(index))).bbox() for index in range(ring.holes())]
+    return ring.bbox(), sorted(holes, key=lambda box: box.left)
+
+
+def shared_side(name: str, length: int) -> db.Box:
+    """A slot of the given length across the middle of an abutment's shared ring side."""
+    _, (left, right) = ring_frame(name)
+    middle = (left.bottom + min(left.top, right.top)) // 2
+    return db.Box(left.right, middle - length // 2, right.left, middle + length // 2)
+
+
+@pytest.mark.parametrize("name, length", [
+    ("pfet_mirror_long", 600), ("pfet_mirror_long", 2000), ("resladder", 600), ("abut_pc", 1000),
+    ("abut_rr", 2000), ("abut_cc", 600), ("abut_pr", 1500),
+])
+def test_built_cell_with_its_strap_cut_fails(tmp_path, capsys, name, length):
+    outer, _ = ring_frame(name)
+    middle = (outer.bottom + outer.top) // 2
+    slot = db.Box(outer.right - 400, middle - length // 2, outer.right + 100, middle + length // 2)
+    print(f"cutting {length} nm of metal1 across the right side of the ring of {name}")
+    code, out = run_guardring(capsys, mutant(tmp_path, name, cuts=(((gds.MET1,), slot),)))
+    assert code != 0
+    bottom, top = gds.um(db.Layout(), slot.bottom), gds.um(db.Layout(), slot.top)
+    assert re.fullmatch(rf"guard ring FAIL {name}: the metal1 strap over the p-tap ring is open, "
+                        rf"ending at \(([0-9.]+), {bottom}\) and \(\1, {top}\)", out.splitlines()[-1])
+
+
+def test_built_cell_with_its_ntap_strap_cut_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(built("pfet_mirror_long")))
+    well = gds.region(layout, layout.cell("pfet_mirror_long"), gds.NWELL).bbox()
+    outer = well.right - 180
+    middle = (well.bottom + well.top) // 2
+    slot = db.Box(outer - 400, middle - 300, outer + 50, middle + 300)
+    print("cutting 600 nm of metal1 across the right side of the n-tap ring of pfet_mirror_long")
+    code, out = run_guardring(capsys, mutant(tmp_path, "pfet_mirror_long", cuts=(((gds.MET1,), slot),)))
+    assert code != 0
+    assert out.splitlines()[-1].startswith("guard ring FAIL pfet_mirror_long: the metal1 strap over the n-tap ring "
+                                           "of the n-well at (18.035, 4.320) is open, ending at ")
+
+
+@pytest.mark.parametrize("name, length, layers", [
+    ("abut_pr", 900, (gds.TAP, gds.LICON, gds.LI, gds.MCON, gds.MET1)),
+    ("abut_cc", 800, (gds.TAP,)),
+])
+def test_built_abutment_with_a_gap_in_its_shared_side_fails(tmp_path, capsys, name, length, layers):
+    slot = shared_side(name, length)
+    print(f"cutting {length} nm from the shared ring side of {name}")
+    path = mutant(tmp_path, name, cuts=((layers, slot),))
+    code, out = run_guardring(capsys, path, "--abutments", name)
+    assert code != 0
+    x = gds.um(db.Layout(), Fraction(slot.left + slot.right, 2))
+    assert out.splitlines()[-1] == (f"guard ring FAIL {name}: the p-tap ring has a broken side inside it, ending at "
+                                    f"({x}, {gds.um(db.Layout(), slot.bottom)}) and ({x}, {gds.um(db.Layout(), slot.top)})")
+
+
+def test_built_abutment_without_its_shared_side_fails(tmp_path, capsys):
+    _, (left, right) = ring_frame("abut_cc")
+    bar = db.Box(left.right, left.bottom, right.left, left.top)
+    layers = (gds.TAP, gds.PSDM, gds.LICON, gds.LI, gds.MCON, gds.MET1)
+    print("removing the shared ring side of abut_cc between its two holes")
+    code, out = run_guardring(capsys, mutant(tmp_path, "abut_cc", cuts=((layers, bar),)), "--abutments", "abut_cc")
+    assert code != 0
+    assert out.splitlines()[-1] == ("guard ring FAIL abut_cc: the abutment's p-tap ring has 1 hole holding devices, "
+                                    "so its shared side is missing")
+
+
+@pytest.mark.parametrize("name, growth, words", [
+    ("ntap_ring", 500, "reaches more than 0.180 um past its n-tap ring"),
+    ("abut_np", 1000, "reaches over the p-tap ring"),
+    ("abut_pc", 1000, "reaches over the p-tap ring"),
+])
+def test_built_cell_with_its_nwell_grown_left_fails(tmp_path, capsys, name, growth, words):
+    layout = db.Layout()
+    layout.read(str(built(name)))
+    well = gds.region(layout, layout.cell(name), gds.NWELL).bbox()
+    print(f"growing the n-well of {name} {growth} nm to the left")
+    path = mutant(tmp_path, name, grows=(((gds.NWELL,), db.Box(well.left - growth, well.bottom, well.left, well.top)),))
+    code, out = run_guardring(capsys, path, *(["--rings", name] if name == "ntap_ring" else []))
+    assert code != 0
+    line = out.splitlines()[-1]
+    assert line.startswith(f"guard ring FAIL {name}: n-well at ") and words in line
+    assert "outside the ring" not in line
+
+
+def test_built_abutments_pass_as_abutments():
+    names = [path.stem for path in sorted(BUILT.glob("abut_*.gds"))]
+    assert names, f"no abutment cells in {BUILT}: run `make all` first"
+    print(f"checking the shared ring sides of {', '.join(names)}")
+    run = subprocess.run([sys.executable, "-m", "akatune.checks.guardring", *(str(built(name)) for name in names),
+                          "--abutments", *names], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert [line.split(":")[0] for line in run.stdout.splitlines()] == [f"guard ring PASS {name}" for name in names]
 
 
 # centroid

@@ -99,24 +99,107 @@ def ntap_ring(drawing: Drawing, x0: int, y0: int, x1: int, y1: int) -> None:
 # guard-ring cases
 
 RING = (0, 0, 6000, 6000)      # inner edge of the p-tap ring
+WELL = (3000, 500, 5500, 2700)
+WELL_RING = (3500, 900, 5000, 2200)     # inner edge of the n-tap ring
+MET1_LABEL = (68, 5)
+STRAP_INSET = 25               # metal1 strap inside both edges of the tap, as the library draws it
+
+
+def cut(drawing: Drawing, layers: tuple, x0: int, y0: int, x1: int, y1: int) -> None:
+    """Remove a box from every shape of the given layers."""
+    for layer in layers:
+        shapes = drawing.cell.shapes(drawing.layout.layer(*layer))
+        left = db.Region(shapes) - db.Region(db.Box(x0, y0, x1, y1))
+        shapes.clear()
+        shapes.insert(left)
+
+
+def label(drawing: Drawing, net: str, x: int, y: int) -> None:
+    drawing.cell.shapes(drawing.layout.layer(*MET1_LABEL)).insert(db.Text(net, x, y))
+
+
+def strap(drawing: Drawing, x0: int, y0: int, x1: int, y1: int, net: str | None) -> None:
+    """A metal1 strap over the ring whose inner edge is the box, labelled on its bottom side."""
+    inset = STRAP_INSET
+    drawing.frame(MET1, x0 - inset, y0 - inset, x1 + inset, y1 + inset, TAP_WIDTH - 2 * inset)
+    if net:
+        label(drawing, net, (x0 + x1) // 2, y0 - TAP_WIDTH // 2)
 
 
 def ring_case(folder: Path, name: str, gap: int = 0, nfets: tuple = ((1000, 1000),), mims: tuple = ((3000, 3000),),
-              well: bool = False, well_ring: bool = True, ring: bool = True) -> Path:
+              well: bool = False, well_ring: bool = True, ring: bool = True, net: str | None = "VSS",
+              strap_cut: int = 0, strap_keep: int = 0, labels: tuple = (), metal: bool = True,
+              well_box: tuple = WELL, pfets: tuple = ((3800, 1200),), well_net: str | None = "VDD",
+              well_strap_cut: int = 0, well_shift: int = 0, slivers: tuple = ()) -> Path:
+    """Draw a strapped p-tap ring round an nfet and a MIM plate, and an n-well with its own ring if asked.
+
+    strap_cut cuts a slot of that many nm across the metal1 of the p-tap ring's
+    right side, and strap_keep cuts a notch across it that leaves that many nm.
+    well_shift moves the n-well with its ring and pfets to the right, and
+    slivers are extra metal1 boxes.
+    """
     drawing = Drawing(name)
     if ring:
         ptap_ring(drawing, *RING, gap=gap)
+        if metal:
+            strap(drawing, *RING, net)
     for x, y in nfets:
         nfet(drawing, x, y)
     for x, y in mims:
         mim(drawing, x, y)
+    for net_name, x, y in labels:
+        label(drawing, net_name, x, y)
+    for box in slivers:
+        drawing.add(MET1, *box)
 
-    # n-well with a pfet
+    # slot or notch across the right side of the strap
+    middle = (RING[1] + RING[3]) // 2
+    if strap_cut:
+        cut(drawing, (MET1,), RING[2], middle, RING[2] + TAP_WIDTH, middle + strap_cut)
+    if strap_keep:
+        cut(drawing, (MET1,), RING[2], middle, RING[2] + TAP_WIDTH - STRAP_INSET - strap_keep, middle + 600)
+
+    # n-well with its pfets
     if well:
-        drawing.add(NWELL, 3000, 500, 5500, 2700)
-        pfet(drawing, 3800, 1200)
+        x0, y0, x1, y1 = well_box
+        drawing.add(NWELL, x0 + well_shift, y0, x1 + well_shift, y1)
+        for x, y in pfets:
+            pfet(drawing, x + well_shift, y)
+        x0, y0, x1, y1 = WELL_RING
         if well_ring:
-            ntap_ring(drawing, 3500, 900, 5000, 2200)
+            ntap_ring(drawing, x0 + well_shift, y0, x1 + well_shift, y1)
+            strap(drawing, x0 + well_shift, y0, x1 + well_shift, y1, well_net)
+        if well_strap_cut:
+            middle = (y0 + y1) // 2
+            cut(drawing, (MET1,), x0 + well_shift - TAP_WIDTH, middle, x0 + well_shift, middle + well_strap_cut)
+    return drawing.write(folder)
+
+
+def abut_case(folder: Path, name: str, heights: tuple = (6000, 6000), gap: int = 0, layers: tuple = (TAP, MET1),
+              bar: bool = True) -> Path:
+    """Two strapped p-tap rings sharing one side, an nfet in the left and a MIM plate in the right.
+
+    gap cuts a slot of that many nm from the given layers across the middle
+    of the shared side, and bar=False removes the shared side between the
+    two holes.
+    """
+    drawing = Drawing(name)
+    width = 4000
+    left = (0, 0, width, heights[0])
+    right = (width + TAP_WIDTH, 0, 2 * width + TAP_WIDTH, heights[1])
+    ptap_ring(drawing, *left)
+    ptap_ring(drawing, *right)
+    strap(drawing, *left, "VSS")
+    strap(drawing, *right, None)
+    nfet(drawing, 1000, 1000)
+    mim(drawing, right[0] + 1000, 1000)
+
+    # slot across the shared side
+    middle = min(heights) // 2
+    if gap:
+        cut(drawing, layers, width, middle, width + TAP_WIDTH, middle + gap)
+    if not bar:
+        cut(drawing, (TAP, PSDM, MET1), width, 0, width + TAP_WIDTH, min(heights))
     return drawing.write(folder)
 
 
@@ -124,6 +207,7 @@ def guard_cases(folder: Path) -> dict:
     """Write every guard-ring case and return their paths by case name."""
     outer = RING[2] + TAP_WIDTH
     renamed = ring_case(folder, "ring_cell").replace(folder / "ring_other_name.gds")
+    well_past = WELL_RING[0] - TAP_WIDTH - 180        # the well's left edge at the n-tap enclosure of 180 nm
     return {
         "clean": ring_case(folder, "ring_clean"),
         "gap": ring_case(folder, "ring_gap", gap=5),
@@ -135,6 +219,42 @@ def guard_cases(folder: Path) -> dict:
         "no_devices": ring_case(folder, "ring_no_devices", nfets=(), mims=()),
         "no_ring": ring_case(folder, "ring_absent", ring=False),
         "other_name": renamed,
+
+        # metal1 strap and its label
+        "strap_cut": ring_case(folder, "ring_strap_cut", strap_cut=5),
+        "strap_notch": ring_case(folder, "ring_strap_notch", strap_keep=5),
+        "no_strap": ring_case(folder, "ring_no_strap", metal=False),
+        "no_label": ring_case(folder, "ring_no_label", net=None),
+        "wrong_label": ring_case(folder, "ring_wrong_label", net="GND"),
+        "two_labels": ring_case(folder, "ring_two_labels", labels=(("VDD", 3000, 6170),)),
+        "label_off_strap": ring_case(folder, "ring_label_off_strap", net=None, labels=(("VSS", 3000, 500),)),
+        "well_strap_cut": ring_case(folder, "ring_well_strap_cut", well=True, well_strap_cut=5),
+        "well_no_label": ring_case(folder, "ring_well_no_label", well=True, well_net=None),
+        "well_ground_label": ring_case(folder, "ring_well_ground_label", well=True, well_net="VSS"),
+        "sliver_below": ring_case(folder, "ring_sliver_below", slivers=((1000, -20, 2000, -5),)),
+        "sliver_above": ring_case(folder, "ring_sliver_above", slivers=((1000, 6005, 2000, 6020),)),
+
+        # shared side of an abutment
+        "abut": abut_case(folder, "ring_abut"),
+        "abut_unequal": abut_case(folder, "ring_abut_unequal", heights=(5000, 6000)),
+        "abut_unequal_flipped": abut_case(folder, "ring_abut_unequal_flipped", heights=(6000, 5000)),
+        "abut_gap": abut_case(folder, "ring_abut_gap", gap=5),
+        "abut_gap_unequal": abut_case(folder, "ring_abut_gap_unequal", heights=(5000, 6000), gap=900,
+                                      layers=(TAP, LICON, LI, MCON, MET1)),
+        "abut_gap_flipped": abut_case(folder, "ring_abut_gap_flipped", heights=(6000, 5000), gap=900,
+                                      layers=(TAP, LICON, LI, MCON, MET1)),
+        "abut_tap_gap": abut_case(folder, "ring_abut_tap_gap", gap=800, layers=(TAP,)),
+        "abut_strap_gap": abut_case(folder, "ring_abut_strap_gap", gap=5, layers=(MET1,)),
+        "abut_no_bar": abut_case(folder, "ring_abut_no_bar", bar=False),
+        "abut_no_bar_unequal": abut_case(folder, "ring_abut_no_bar_unequal", heights=(5000, 6000), bar=False),
+
+        # n-well past its ring
+        "well_at_limit": ring_case(folder, "ring_well_at_limit", well=True,
+                                   well_box=(well_past, *WELL[1:])),
+        "well_past": ring_case(folder, "ring_well_past", well=True, well_box=(well_past - 5, *WELL[1:])),
+        "well_across": ring_case(folder, "ring_well_across", well=True, well_box=(*WELL[:2], RING[2] + 500, WELL[3])),
+        "bare_well": ring_case(folder, "ring_bare_well", well=True, well_ring=False, pfets=()),
+        "well_outside": ring_case(folder, "ring_well_outside", well=True, pfets=(), well_shift=7000),
     }
 
 

@@ -46,6 +46,8 @@ The string is a meander of equal straight res_xhigh_po segments joined at their 
 
 `devices.ptap_ring` draws the p-tap ring round a box, and `transistors.ntap_ring` draws the n-tap ring with its n-well. `devices.ring_around` and `transistors.well_around` draw them round a drawing with a 0.5 um margin. The ring cells of the catalogue are the rings alone round an empty box.
 
+The guard-ring check of `make checks` reads each built GDS and holds it to what these drawers promise. Every device must lie inside one closed p-tap ring, each hole of the ring must be a rectangle, and the metal1 over the ring must close round each hole and carry the VSS label and no other. Every n-well must lie inside the p-tap ring, in a closed n-tap ring whose metal1 is closed and labelled VDD, and must reach no more than 0.18 um (the n-well's enclosure of an n-tap) past that ring. An abutment, named to the check with `--abutments`, must keep one hole of its ring for each of its two cells. A gap in a shared side therefore fails the check even where the outer loop still encloses every device.
+
 ## Abutment
 
 ```python
