@@ -6,6 +6,7 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from cases import make_cases
 from conftest import kit_file
@@ -28,6 +29,12 @@ def rings():
 def arrays():
     print(f"writing the centroid cases to {CASES}")
     return make_cases.centroid_cases(CASES)
+
+
+@pytest.fixture(scope="module")
+def tops():
+    print(f"writing the top-cell cases to {CASES}")
+    return make_cases.top_cases(CASES)
 
 
 @pytest.fixture(scope="module")
@@ -194,6 +201,39 @@ def test_net_of_three_plates_is_not_a_weight(arrays, capsys):
     assert "has 3 plates, not a power of two" in out.splitlines()[-1]
 
 
+def test_array_with_its_dummy_ring_passes(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["dummy_ring"])
+    assert code == 0
+    assert "dummies: 18 plates on the net of the plate at (4.000, 14.000), the ring's net" in out
+    assert "  sites: 5 columns by 5 rows" in out.splitlines()
+    assert out.splitlines()[-1] == "centroid PASS array_dummy_ring: worst offset 0 nm (weight 0)"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("dummy_stacked", "no plate on 1 site at (4.000, 14.000); 2 plates on the site at (7.000, 14.000)"),
+    ("dummy_on_weight", "no plate on 1 site at (4.000, 20.000); 2 plates on the site at (7.000, 20.000)"),
+    ("dummy_missing", "no plate on 1 site at (16.000, 20.000)"),
+])
+def test_site_without_or_with_two_plates_fails(arrays, capsys, case, words):
+    # the weights are untouched, so each of these is centred
+    code, out = run_centroid(capsys, arrays[case])
+    assert code != 0
+    assert out.splitlines()[-1] == f"centroid FAIL array_{case}: {words}"
+
+
+def test_dummy_one_grid_step_off_its_site_passes(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["dummy_step"])
+    assert code == 0
+    assert out.splitlines()[-1] == "centroid PASS array_dummy_step: worst offset 0 nm (weight 0)"
+
+
+def test_dummy_one_database_unit_past_the_step_fails(arrays, capsys):
+    code, out = run_centroid(capsys, arrays["dummy_past_step"])
+    assert code != 0
+    assert out.splitlines()[-1] == ("centroid FAIL array_dummy_past_step: the dummy plate at (16.000, 22.994) "
+                                    "is off its site by dx = 0 nm, dy = -6 nm, more than one grid step of 5 nm")
+
+
 @pytest.mark.parametrize("case, words", [
     ("noise", "is not a GDS stream"),
     ("truncated", "is garbled"),
@@ -210,6 +250,29 @@ def test_missing_file_fails_the_centroid_check(capsys):
     code, out = run_centroid(capsys, missing)
     assert code != 0
     assert out == f"centroid FAIL not_written: {missing} is missing\n"
+
+
+# top cells
+
+@pytest.mark.parametrize("case, words", [
+    ("ring", "has 2 top cells (stray, tops_ring), not one"),
+    ("empty_stray", "has 2 top cells (stray, tops_empty_stray), not one"),
+    ("wrapped", "has tops_wrapped below its top cell wrapper, not as its top cell"),
+])
+def test_cell_that_is_not_the_one_top_cell_fails_the_guard_ring_check(tops, capsys, case, words):
+    code, out = run_guardring(capsys, tops[case])
+    assert code != 0
+    assert out == f"guard ring FAIL tops_{case}: {tops[case]} {words}\n"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("array", "has 2 top cells (stray, tops_array), not one"),
+    ("wrapped", "has tops_wrapped below its top cell wrapper, not as its top cell"),
+])
+def test_cell_that_is_not_the_one_top_cell_fails_the_centroid_check(tops, capsys, case, words):
+    code, out = run_centroid(capsys, tops[case])
+    assert code != 0
+    assert out == f"centroid FAIL tops_{case}: {tops[case]} {words}\n"
 
 
 # the real cells
@@ -241,6 +304,48 @@ def test_capbank6_passes_the_centroid_check():
     lines = run.stdout.splitlines()
     assert [line.split(":")[0].strip() for line in lines[1:7]] == [f"weight {bit}" for bit in range(6)]
     assert lines[-1].startswith("centroid PASS capbank6: worst offset ")
+
+
+def test_capbank6_with_a_dummy_plate_on_its_neighbour_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(built("capbank6")))
+    cell = layout.top_cell()
+    capm, via3 = cell.shapes(layout.layer(89, 44)), cell.shapes(layout.layer(70, 44))
+
+    # move the lower-left corner plate, with its via3 cuts, onto the next plate of its row
+    plates = sorted((shape for shape in capm.each()), key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
+    corner, neighbour = plates[0], plates[1]
+    assert corner.bbox().bottom == neighbour.bbox().bottom
+    step = neighbour.bbox().left - corner.bbox().left
+    for shape in [cut for cut in via3.each() if cut.bbox().inside(corner.bbox())] + [corner]:
+        shape.transform(db.Trans(step, 0))
+    path = tmp_path / "capbank6.gds"
+    layout.write(str(path))
+
+    print(f"checking capbank6 with its corner dummy moved {step} nm onto its neighbour")
+    code, out = run_centroid(capsys, path, 6)
+    assert code != 0
+    assert "dummies: 35 plates on VSS, the ring's net" in out
+    assert out.splitlines()[-1] == ("centroid FAIL capbank6: no plate on 1 site at (5.005, 14.690); "
+                                    "2 plates on the site at (8.755, 14.690)")
+
+
+def test_capbank6_with_a_stray_top_cell_holding_a_capm_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(built("capbank6")))
+    stray = layout.create_cell("stray")
+    stray.shapes(layout.layer(70, 20)).insert(db.Box(80000, 0, 81780, 1780))
+    stray.shapes(layout.layer(89, 44)).insert(db.Box(80140, 140, 81640, 1640))
+    path = tmp_path / "capbank6.gds"
+    layout.write(str(path))
+
+    print("checking capbank6 with a stray second top cell holding a capm")
+    code, out = run_centroid(capsys, path, 6)
+    assert code != 0
+    assert out.splitlines()[-1] == f"centroid FAIL capbank6: {path} has 2 top cells (capbank6, stray), not one"
+    code, out = run_guardring(capsys, path)
+    assert code != 0
+    assert out.splitlines()[-1] == f"guard ring FAIL capbank6: {path} has 2 top cells (capbank6, stray), not one"
 
 
 def test_failing_check_exits_non_zero():

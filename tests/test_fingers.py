@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from cases import make_cases, make_fingers
 from conftest import kit_file
@@ -15,6 +16,7 @@ from akatune.gdsstamp import pin_dates
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BUILT = ROOT / "build" / "gds"
 EMIT = ROOT / "akatune" / "tcl" / "emit.tcl"
 
 
@@ -117,6 +119,45 @@ def test_cell_without_gates_fails(capsys):
     assert out == "fingers FAIL fingers_no_gates: no gates found (no poly over diffusion)\n"
 
 
+# gate nets
+
+def test_swapped_gate_contacts_of_an_a_and_a_b_finger_fail(rows, capsys):
+    code, out = run_fingers(capsys, rows["gates_swapped"])
+    assert code != 0
+    assert "device DA gated by GB: 1 gate, dx = -4025 nm, dy = 0 nm" in out
+    assert out.splitlines()[-1] == (
+        "fingers FAIL fingers_gates_swapped: the fingers on drain DA have their gates on 2 nets: GA (3 gates), "
+        "GB (1 gate); the fingers on drain DB have their gates on 2 nets: GA (1 gate), GB (3 gates); "
+        "worst offset 4025 nm (DA gated by GB) is more than one grid step of 5 nm")
+
+
+def test_swapped_gate_contacts_across_two_rows_fail(rows, capsys):
+    # drains alone put both devices on the centre here, so only the gate nets show the swap
+    code, out = run_fingers(capsys, rows["gates_swapped_quad"])
+    assert code != 0
+    assert out.splitlines()[-1].startswith(
+        "fingers FAIL fingers_gates_swapped_quad: the fingers on drain DA have their gates on 2 nets: "
+        "GA (2 gates), GB (2 gates); the fingers on drain DB have their gates on 2 nets: GA (2 gates), GB (2 gates)")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("gate_on_b", "the fingers on drain DA have their gates on 2 nets: GA (3 gates), GB (1 gate)"),
+    ("gate_floating", "the fingers on drain DA have their gates on 2 nets: GA (3 gates), "
+                      "the gate net at (2.225, 0.500) (1 gate)"),
+])
+def test_one_finger_off_its_device_gate_fails(rows, capsys, case, words):
+    code, out = run_fingers(capsys, rows[case])
+    assert code != 0
+    assert out.splitlines()[-1].startswith(f"fingers FAIL fingers_{case}: {words}; worst offset ")
+
+
+def test_two_top_cells_fail(rows, capsys):
+    code, out = run_fingers(capsys, rows["two_tops"])
+    assert code != 0
+    assert out == (f"fingers FAIL fingers_two_tops: {rows['two_tops']} has 2 top cells "
+                   f"(fingers_two_tops, stray), not one\n")
+
+
 @pytest.mark.parametrize("case, words", [
     ("noise", "is not a GDS stream"),
     ("truncated", "is garbled"),
@@ -177,3 +218,63 @@ def test_interdigitated_mirror_is_off_centre(tmp_path, capsys):
     code, out = run_fingers(capsys, path)
     assert code != 0
     assert "device IN: 2 gates, dx = -1580 nm, dy = 0 nm" in out
+
+
+# mutants of the built cells
+
+def built(name: str) -> Path:
+    path = BUILT / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make all` first")
+    return path
+
+
+def bus_of(layout: db.Layout, cell: db.Cell, name: str) -> db.Box:
+    """The metal2 bus under the label name."""
+    label = next(shape.text for shape in cell.shapes(layout.layer(69, 5)).each() if shape.text_string == name)
+    return next(shape.bbox() for shape in cell.shapes(layout.layer(69, 20)).each()
+                if shape.bbox().contains(label.trans.disp))
+
+
+def test_nfet_pair_long_with_swapped_gate_vias_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(built("nfet_pair_long")))
+    cell = layout.top_cell()
+    vias, metal1 = cell.shapes(layout.layer(68, 44)), cell.shapes(layout.layer(68, 20))
+
+    # move the gate via on GA to GB and the one on GB to GA, each with metal1 down or up to its new bus
+    buses = {name: bus_of(layout, cell, name) for name in ("GA", "GB")}
+    found = {name: [shape for shape in vias.each() if bus.contains(shape.bbox().center())]
+             for name, bus in buses.items()}
+    assert [len(found[name]) for name in ("GA", "GB")] == [1, 1], "the labelled gate buses moved"
+    for name, other in (("GA", "GB"), ("GB", "GA")):
+        via = found[name][0].bbox()
+        moved = via.moved(0, buses[other].center().y - via.center().y)
+        metal1.insert((via + moved).enlarged(55, 55))
+        vias.erase(found[name][0])
+        vias.insert(moved)
+    path = tmp_path / "nfet_pair_long.gds"
+    layout.write(str(path))
+
+    print("checking nfet_pair_long with the gate vias of its bottom row swapped")
+    code, out = run_fingers(capsys, path)
+    assert code != 0
+    assert out.splitlines()[-1].startswith(
+        "fingers FAIL nfet_pair_long: the fingers on drain DA have their gates on 2 nets: GA (2 gates), "
+        "GB (2 gates); the fingers on drain DB have their gates on 2 nets: GA (2 gates), GB (2 gates)")
+
+
+def test_nfet_pair_long_with_a_second_top_cell_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(built("nfet_pair_long")))
+    stray = layout.create_cell("stray")
+    stray.shapes(layout.layer(65, 20)).insert(db.Box(40000, 0, 41000, 1000))
+    stray.shapes(layout.layer(66, 20)).insert(db.Box(40400, -200, 40550, 1200))
+    path = tmp_path / "nfet_pair_long.gds"
+    layout.write(str(path))
+
+    print("checking nfet_pair_long with a stray second top cell holding a gate")
+    code, out = run_fingers(capsys, path)
+    assert code != 0
+    assert out.splitlines()[-1] == (f"fingers FAIL nfet_pair_long: {path} has 2 top cells "
+                                    f"(nfet_pair_long, stray), not one")

@@ -14,6 +14,8 @@ from ..geometry import GRID
 from . import gds
 from .gds import Result, number
 
+SHOWN = 5          # site positions printed in one line before "and N more"
+
 
 @dataclass
 class Weight:
@@ -28,6 +30,73 @@ class Weight:
         return max(abs(self.dx), abs(self.dy))
 
 
+def bands(spans: list) -> list:
+    """Group (low, high) spans that overlap, touching ends apart, and return each group's span indices."""
+    groups = []
+    for index in sorted(range(len(spans)), key=lambda index: spans[index]):
+        if groups and spans[index][0] < groups[-1][0]:
+            groups[-1][0] = max(groups[-1][0], spans[index][1])
+            groups[-1][1].append(index)
+        else:
+            groups.append([spans[index][1], [index]])
+    return [members for _, members in groups]
+
+
+def median(values: list) -> Fraction:
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return Fraction(ordered[middle] + ordered[~middle], 2)
+
+
+def sites(layout: db.Layout, cell: db.Cell, plates: list, dummies: list) -> tuple:
+    """Check that every site of the array holds one plate, and that every dummy sits on its site.
+
+    The sites are the crossings of the array's columns and rows, each column
+    and row being the plates whose extents overlap along it. Stacked capm
+    shapes merge into one plate, so the depth of a stack is counted from the
+    shapes as drawn.
+    """
+    scale = gds.nm_per_unit(layout)
+    boxes = [plate.bbox() for plate in plates]
+    columns = bands([(box.left, box.right) for box in boxes])
+    rows = bands([(box.bottom, box.top) for box in boxes])
+    column_of = {index: number for number, members in enumerate(columns) for index in members}
+    row_of = {index: number for number, members in enumerate(rows) for index in members}
+    centre_x = [median([boxes[index].left + boxes[index].right for index in members]) / 2 for members in columns]
+    centre_y = [median([boxes[index].bottom + boxes[index].top for index in members]) / 2 for members in rows]
+
+    def at(site: tuple) -> str:
+        return f"({gds.um(layout, centre_x[site[0]])}, {gds.um(layout, centre_y[site[1]])})"
+
+    # plates on each site, stacks counted
+    drawn = gds.region(layout, cell, gds.CAPM)
+    held = {}
+    for index, plate in enumerate(plates):
+        depth = 1
+        while drawn.merged(False, depth + 1).interacting(db.Region(plate)).count() > 0:
+            depth += 1
+        site = (column_of[index], row_of[index])
+        held[site] = held.get(site, 0) + depth
+    problems = []
+    empty = [(column, row) for row in range(len(rows)) for column in range(len(columns)) if (column, row) not in held]
+    if empty:
+        shown = ", ".join(at(site) for site in empty[:SHOWN])
+        if len(empty) > SHOWN:
+            shown += f" and {len(empty) - SHOWN} more"
+        problems.append(f"no plate on {gds.plural(len(empty), 'site')} at {shown}")
+    for site, count in sorted(held.items(), key=lambda item: (item[0][1], item[0][0])):
+        if count > 1:
+            problems.append(f"{count} plates on the site at {at(site)}")
+
+    # dummies on their sites
+    for index in sorted(dummies, key=lambda index: (row_of[index], column_of[index])):
+        box = boxes[index]
+        dx = (Fraction(box.left + box.right, 2) - centre_x[column_of[index]]) * scale
+        dy = (Fraction(box.bottom + box.top, 2) - centre_y[row_of[index]]) * scale
+        if max(abs(dx), abs(dy)) > GRID:
+            problems.append(f"the dummy plate at {gds.where(layout, box)} is off its site by dx = {number(dx)} nm, "
+                            f"dy = {number(dy)} nm, more than one grid step of {GRID} nm")
+    return f"sites: {len(columns)} columns by {len(rows)} rows", problems
 
 
 def bottom_plate_nets(layout: db.Layout, cell: db.Cell) -> tuple:
@@ -77,7 +146,7 @@ def check_cell(layout: db.Layout, cell: db.Cell, bits: int) -> Result:
 
     # bottom-plate net of each plate
     l2n, met3, ptap = bottom_plate_nets(layout, cell)
-    nets, names, ring_nets = {}, {}, set()
+    nets, names, ring_nets, net_of = {}, {}, set(), []
     for plate in plates:
         box = plate.bbox()
         net = l2n.probe_net(met3, box.center())
@@ -85,6 +154,7 @@ def check_cell(layout: db.Layout, cell: db.Cell, bits: int) -> Result:
             return Result(cell.name, False, [], f"the capm plate at {gds.where(layout, box)} has no metal3 "
                                                 f"under its centre", [])
         key = net.cluster_id
+        net_of.append(key)
         nets.setdefault(key, []).append(plate)
         if key not in names:
             label = net.expanded_name()
@@ -130,6 +200,12 @@ def check_cell(layout: db.Layout, cell: db.Cell, bits: int) -> Result:
         counts = ", ".join(str(2 ** bit) for bit in found) or "none"
         wanted = ", ".join(str(2 ** bit) for bit in range(bits))
         problems.append(f"found weights of {counts} plates, --bits {bits} needs {wanted}")
+
+    # one plate on each site of the array and its dummies
+    found_sites, site_problems = sites(layout, cell, plates,
+                                       [index for index, key in enumerate(net_of) if key in ring_nets])
+    lines.append(found_sites)
+    problems.extend(site_problems)
 
     # worst offset, ties to the lower weight
     worst = max(weights, key=lambda weight: (weight.offset, -weight.bit), default=None)

@@ -19,6 +19,7 @@ from .gds import Result, number
 class Finger:
     gate: db.Polygon
     sides: list            # nets of the diffusion on either side of the gate
+    net: object = None     # net of the gate's poly
 
 
 @dataclass
@@ -66,11 +67,11 @@ def diffusion_nets(layout: db.Layout, cell: db.Cell) -> tuple:
         l2n.connect(layers[name], text)
 
     l2n.extract_netlist()
-    return l2n, sides
+    return l2n, sides, layers["poly"]
 
 
-def fingers_of(layout: db.Layout, l2n: db.LayoutToNetlist, sides: db.Region, gates: list) -> tuple:
-    """Find the diffusion net on each side of every gate, probed one database unit past its edges."""
+def fingers_of(layout: db.Layout, l2n: db.LayoutToNetlist, sides: db.Region, poly: db.Region, gates: list) -> tuple:
+    """Find the diffusion net on each side of every gate, probed one database unit past its edges, and its poly net."""
     fingers, problems = [], []
     for gate in gates:
         box = gate.bbox()
@@ -85,14 +86,14 @@ def fingers_of(layout: db.Layout, l2n: db.LayoutToNetlist, sides: db.Region, gat
             problems.append(f"the gate at {gds.where(layout, box)} has diffusion on "
                             f"{gds.plural(len(nets), 'side')}, not 2")
             continue
-        fingers.append(Finger(gate, nets))
+        fingers.append(Finger(gate, nets, l2n.probe_net(poly, db.Point(cx, cy))))
     return fingers, problems
 
 
-def net_name(layout: db.Layout, net, finger: Finger) -> str:
+def net_name(layout: db.Layout, net, finger: Finger, kind: str = "drain") -> str:
     label = net.expanded_name()
     if label.startswith("$"):
-        return f"the drain net at {gds.where(layout, finger.gate.bbox())}"
+        return f"the {kind} net at {gds.where(layout, finger.gate.bbox())}"
     return label
 
 
@@ -105,8 +106,8 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Result:
     gates = gds.pieces(gds.region(layout, cell, gds.POLY) & gds.region(layout, cell, gds.DIFF))
     if not gates:
         return Result(cell.name, False, [], "no gates found (no poly over diffusion)", [])
-    l2n, sides = diffusion_nets(layout, cell)
-    fingers, problems = fingers_of(layout, l2n, sides, gates)
+    l2n, sides, poly = diffusion_nets(layout, cell)
+    fingers, problems = fingers_of(layout, l2n, sides, poly, gates)
     if problems:
         return Result(cell.name, False, [], "; ".join(problems), [])
 
@@ -117,8 +118,8 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Result:
         return Result(cell.name, False, [], f"{words} beside every gate, so the common source is unknown", [])
     source = shared.pop()
 
-    # devices by drain net, dummies with both sides on the source
-    groups, names, dummies = {}, {}, []
+    # devices by drain and gate net, dummies with both sides on the source
+    groups, names, gate_names, dummies = {}, {}, {}, []
     for finger in fingers:
         drains = [net for net in finger.sides if net.cluster_id != source]
         if not drains:
@@ -127,11 +128,26 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Result:
         if len(drains) == 2:
             problems.append(f"the gate at {gds.where(layout, finger.gate.bbox())} has no side on the source")
             continue
-        key = drains[0].cluster_id
+        if finger.net is None:
+            problems.append(f"the gate at {gds.where(layout, finger.gate.bbox())} has no poly net")
+            continue
+        key = (drains[0].cluster_id, finger.net.cluster_id)
         groups.setdefault(key, []).append(finger)
-        names.setdefault(key, net_name(layout, drains[0], finger))
+        names.setdefault(key[0], net_name(layout, drains[0], finger))
+        gate_names.setdefault(key[1], net_name(layout, finger.net, finger, "gate"))
     if problems:
         return Result(cell.name, False, [], "; ".join(problems), [])
+
+    # one gate net for each drain
+    split = {}
+    for drain, gate in sorted(groups, key=lambda key: (names[key[0]], gate_names[key[1]])):
+        split.setdefault(drain, []).append(gate)
+    for drain, gate_nets in split.items():
+        if len(gate_nets) > 1:
+            counts = ", ".join(f"{gate_names[gate]} ({gds.plural(len(groups[drain, gate]), 'gate')})"
+                               for gate in gate_nets)
+            problems.append(f"the fingers on drain {names[drain]} have their gates on "
+                            f"{len(gate_nets)} nets: {counts}")
     source_name = next(net for net in fingers[0].sides if net.cluster_id == source).expanded_name()
     if source_name.startswith("$"):
         source_name = "unlabelled"
@@ -144,13 +160,15 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Result:
 
     # area-weighted centroid of each device's gates
     devices = []
-    for key, members in sorted(groups.items(), key=lambda item: names[item[0]]):
+    for (drain, gate), members in sorted(groups.items(), key=lambda item: (names[item[0][0]],
+                                                                           gate_names[item[0][1]])):
         area = sum(Fraction(finger.gate.area()) for finger in members)
         x = sum(Fraction(finger.gate.area()) * Fraction(finger.gate.bbox().left + finger.gate.bbox().right, 2)
                 for finger in members) / area
         y = sum(Fraction(finger.gate.area()) * Fraction(finger.gate.bbox().bottom + finger.gate.bbox().top, 2)
                 for finger in members) / area
-        devices.append(Matched(names[key], members, (x - centre[0]) * scale, (y - centre[1]) * scale))
+        name = names[drain] if len(split[drain]) == 1 else f"{names[drain]} gated by {gate_names[gate]}"
+        devices.append(Matched(name, members, (x - centre[0]) * scale, (y - centre[1]) * scale))
 
     lines = [f"{gds.plural(len(gates), 'gate')}, centre {gds.where(layout, box)} um, source {source_name}; "
              f"dummies: {gds.plural(len(dummies), 'gate')} with both sides on the source"]
@@ -158,14 +176,16 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> Result:
         lines.append(f"device {device.name}: {gds.plural(len(device.gates), 'gate')}, "
                      f"dx = {number(device.dx)} nm, dy = {number(device.dy)} nm")
     if len(devices) < 2:
-        return Result(cell.name, False, lines, f"found {gds.plural(len(devices), 'device')}, "
-                                               f"a matched cell needs at least 2", devices)
+        problems.append(f"found {gds.plural(len(devices), 'device')}, a matched cell needs at least 2")
+        return Result(cell.name, False, lines, "; ".join(problems), devices)
 
     # worst offset, ties to the first name
     worst = max(devices, key=lambda device: device.offset)
     verdict = f"worst offset {number(worst.offset)} nm ({worst.name})"
     if worst.offset > GRID:
-        return Result(cell.name, False, lines, f"{verdict} is more than one grid step of {GRID} nm", devices)
+        problems.append(f"{verdict} is more than one grid step of {GRID} nm")
+    if problems:
+        return Result(cell.name, False, lines, "; ".join(problems), devices)
     return Result(cell.name, True, lines, verdict, devices)
 
 

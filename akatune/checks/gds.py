@@ -59,7 +59,7 @@ def check_records(path: Path) -> None:
 
 
 def load(path: Path) -> tuple:
-    """Read a GDS and return its layout and its flattened cell named like the file."""
+    """Read a GDS and return its layout and its one top cell, which must be named like the file, flattened."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing")
@@ -69,10 +69,16 @@ def load(path: Path) -> tuple:
         layout.read(str(path))
     except RuntimeError as error:
         raise CheckError(f"{path} is garbled: {str(error).splitlines()[0]}") from error
+    tops = sorted(top.name for top in layout.top_cells())
     cell = layout.cell(path.stem)
     if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise CheckError(f"{path} has no cell named {path.stem} (top cells: {tops})")
+        raise CheckError(f"{path} has no cell named {path.stem} (top cells: {', '.join(tops) or 'none'})")
+
+    # one top cell, the one named like the file
+    if len(tops) != 1:
+        raise CheckError(f"{path} has {plural(len(tops), 'top cell')} ({', '.join(tops)}), not one")
+    if tops != [path.stem]:
+        raise CheckError(f"{path} has {path.stem} below its top cell {tops[0]}, not as its top cell")
     cell.flatten(True)
     return layout, cell
 

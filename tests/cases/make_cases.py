@@ -143,6 +143,8 @@ def guard_cases(folder: Path) -> dict:
 # the bit of each site, None for the dummies
 SITES = {(0, 0): 0, (0, 1): 1, (0, -1): 1, (1, 0): 2, (-1, 0): 2, (1, 1): 2, (-1, -1): 2,
          (-1, 1): None, (1, -1): None}
+RING_SITES = {**SITES, **{(column, row): None for column in range(-2, 3) for row in range(-2, 3)
+                          if max(abs(column), abs(row)) == 2}}
 
 
 def site_origin(site: tuple, shifts: dict) -> tuple:
@@ -151,23 +153,32 @@ def site_origin(site: tuple, shifts: dict) -> tuple:
     return (ORIGIN[0] + site[0] * PITCH - PLATE // 2 + dx, ORIGIN[1] + site[1] * PITCH - PLATE // 2 + dy)
 
 
-def array_case(folder: Path, name: str, shifts: dict | None = None, sites: dict | None = None) -> Path:
+def array_case(folder: Path, name: str, shifts: dict | None = None, sites: dict | None = None,
+               plates: dict | None = None, base: dict = SITES) -> Path:
     """Draw the array with each plate's own route down to a metal2 bus of its net.
 
     shifts moves single plates with their routes, and sites may give a site
-    another net (a bit, or None for the dummies' net on the ring).
+    another net (a bit, or None for the dummies' net on the ring). plates
+    moves the capm of a site alone, away from its metal3 and route, or leaves
+    it out when given None.
     """
-    shifts = shifts or {}
-    sites = {**SITES, **(sites or {})}
+    shifts, plates = shifts or {}, plates or {}
+    sites = {**base, **(sites or {})}
     drawing = Drawing(name)
     nets = sorted({bit for bit in sites.values() if bit is not None}) + [None]
-    bus_y = {net: ORIGIN[1] - 6000 - index * 500 for index, net in enumerate(nets)}
-    left, right = ORIGIN[0] - 6000, ORIGIN[0] + 6000
+    span = (max(max(abs(column), abs(row)) for column, row in sites) + 1) * PITCH
+    bus_y = {net: ORIGIN[1] - span - index * 500 for index, net in enumerate(nets)}
+    left, right = ORIGIN[0] - span, ORIGIN[0] + span
 
     # plates and their own routes
     for site, net in sites.items():
         x, y = site_origin(site, shifts)
-        mim(drawing, x, y)
+        drawing.add(MET3, x - 140, y - 140, x + PLATE + 140, y + PLATE + 140)
+        if site not in plates:
+            drawing.add(CAPM, x, y, x + PLATE, y + PLATE)
+        elif plates[site] is not None:
+            dx, dy = plates[site]
+            drawing.add(CAPM, x + dx, y + dy, x + dx + PLATE, y + dy + PLATE)
         drawing.add(MET3, x - 140, y - 600, x + PLATE + 140, y)
         route = x + 200 + 400 * (site[1] + 1)
         tab = y - 370
@@ -181,7 +192,7 @@ def array_case(folder: Path, name: str, shifts: dict | None = None, sites: dict 
     # buses and the tie to the ring
     for net, y in bus_y.items():
         drawing.add(MET2, left + 1000, y - 150, right - 1000, y + 150)
-    ring = (left, bus_y[None] - 1500, right, ORIGIN[1] + 6000)
+    ring = (left, bus_y[None] - 1500, right, ORIGIN[1] + span)
     ptap_ring(drawing, *ring)
     tie = bus_y[None]
     drawing.add(MET2, left - 300, tie - 150, left + 1000, tie + 150)
@@ -205,6 +216,53 @@ def centroid_cases(folder: Path) -> dict:
         "pair_worse": array_case(folder, "array_pair_worse", {lsb: (0, 10), **{site: (-20, 0) for site in pair}}),
         "hand": array_case(folder, "array_hand", {(-1, 0): (140, 0)}),
         "three_plates": array_case(folder, "array_three_plates", sites={(-1, 1): 1}),
+        "dummy_ring": array_case(folder, "array_dummy_ring", base=RING_SITES),
+        "dummy_stacked": array_case(folder, "array_dummy_stacked", base=RING_SITES, plates={(-2, -2): (PITCH, 0)}),
+        "dummy_on_weight": array_case(folder, "array_dummy_on_weight", base=RING_SITES,
+                                             plates={(-2, 0): (PITCH, 0)}),
+        "dummy_missing": array_case(folder, "array_dummy_missing", base=RING_SITES, plates={(2, 0): None}),
+        "dummy_step": array_case(folder, "array_dummy_step", base=RING_SITES, plates={(2, 1): (0, 5)}),
+        "dummy_past_step": array_case(folder, "array_dummy_past_step", base=RING_SITES,
+                                           plates={(2, 1): (0, -6)}),
+    }
+
+
+# top-cell cases
+
+def with_stray_top(source: Path, name: str, shapes: tuple) -> Path:
+    """Copy a case to name.gds, renaming its cell, with a second top cell named stray that holds shapes."""
+    layout = db.Layout()
+    layout.read(str(source))
+    layout.top_cell().name = name
+    stray = layout.create_cell("stray")
+    for layer, box in shapes:
+        stray.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    path = source.with_name(f"{name}.gds")
+    layout.write(str(path))
+    return path
+
+
+def below_top(source: Path, name: str) -> Path:
+    """Copy a case to name.gds, renaming its cell, with that cell placed in a top cell named wrapper."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    cell.name = name
+    layout.create_cell("wrapper").insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    path = source.with_name(f"{name}.gds")
+    layout.write(str(path))
+    return path
+
+
+def top_cases(folder: Path) -> dict:
+    """Write GDS files whose cell named like the file is not their one top cell, by case name."""
+    nfet = ((DIFF, (-3000, 1000, -2000, 1840)), (POLY, (-2575, 870, -2425, 1970)))
+    plate = ((MET3, (30000, 30000, 31780, 31780)), (CAPM, (30140, 30140, 31640, 31640)))
+    return {
+        "ring": with_stray_top(ring_case(folder, "tops_ring_source"), "tops_ring", nfet),
+        "empty_stray": with_stray_top(ring_case(folder, "tops_empty_stray_source"), "tops_empty_stray", ()),
+        "array": with_stray_top(array_case(folder, "tops_array_source"), "tops_array", plate),
+        "wrapped": below_top(array_case(folder, "tops_wrapped_source"), "tops_wrapped"),
     }
 
 
@@ -222,7 +280,8 @@ def garbled(folder: Path) -> dict:
 
 
 def main() -> int:
-    for label, write in (("guard-ring", guard_cases), ("centroid", centroid_cases), ("garbled", garbled)):
+    for label, write in (("guard-ring", guard_cases), ("centroid", centroid_cases), ("top-cell", top_cases),
+                         ("garbled", garbled)):
         written = write(HERE)
         print(f"wrote {len(written)} {label} cases to {HERE}", flush=True)
     return 0

@@ -49,7 +49,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 |---|---|
 | `make views` | copies the built views over the committed ones |
 | `make pytest` | runs the tests only |
-| `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank, and the centroid of every device of the common-centroid mirrors and pairs |
+| `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank and one plate on every site of its array and dummy ring, and the centroid of every device (the fingers on one drain and one gate net) of the common-centroid mirrors and pairs. Each GDS must hold one top cell, named like the file |
 | `make signoff` | runs the sign-off only |
 | `make sizing` | sizes the oscillator from the specification and writes `akatune/sized.toml` (`doc/sizing.md`) |
 | `make lock` | copies the locked specification from `../shared/lock` |

@@ -61,6 +61,7 @@ The figures below come from `make test` on this machine: the bench figures from 
 | LSB, (C63 - C0)/63 | 4.470 fF |
 | DNL, greatest and least | +0.291 LSB, -0.324 LSB |
 | Centroid offset of every weight | 0 nm |
+| Sites holding one plate each | 11 x 9, every dummy on its site |
 | DRC, LVS with device sizes, extraction, LEF | pass |
 
 The bench drives TOP at 0.9 V with a 1 V AC source at 10 MHz and steps all 64 codes in one ngspice run. An off switch leaves its bottom plate floating, so an off unit adds its MIM in series with the load on its bottom plate, which is mostly drain junction and route.
