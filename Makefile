@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest klayout
 
 # Run the tools with a home of their own, because CI has an empty HOME and xschem needs ~/.xschem.
-TOOL_HOME := $(CURDIR)/$(BUILD)/home
+TOOL_HOME := $(abspath $(BUILD))/home
 TOOL_ENV := HOME=$(TOOL_HOME) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 
 CELLS := $(shell python3 -m akatune cells)
@@ -39,7 +39,10 @@ $(PYTHON):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # write the Magic and xschem sources of every cell
+# Remove the old sources and views first, so that none of them outlives a drawer that fails.
 $(BUILD)/sources.stamp: $(SOURCES) | $(PYTHON)
+	rm -rf $(BUILD)/magic $(BUILD)/xschem
+	rm -f $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune sources --out $(BUILD) $(CELLS)
 	touch $@
 
@@ -48,20 +51,42 @@ sources: $(BUILD)/sources.stamp
 $(BUILD)/magic/%.tcl $(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
 
 # draw each cell in Magic, then pin the GDS dates
+# Magic reports its errors only on its error stream, and exits 0 after most of
+# them, so any line there fails the cell. The old views go first, so that they
+# can never pass for new ones.
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/magic/%.tcl akatune/tcl/emit.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/log $(TOOL_HOME)
+	rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef
 	$(TOOL_ENV) AKATUNE_CELL=$* AKATUNE_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
-		akatune/tcl/emit.tcl < /dev/null > $(BUILD)/log/magic_$*.log 2>&1
+		akatune/tcl/emit.tcl < /dev/null > $(BUILD)/log/magic_$*.log 2> $(BUILD)/log/magic_$*.err; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || [ -s $(BUILD)/log/magic_$*.err ]; then \
+		cat $(BUILD)/log/magic_$*.err; \
+		echo "magic failed to draw $* (exit $$status), see $(BUILD)/log/magic_$*.log"; \
+		rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef; exit 1; \
+	fi >&2
 	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
 	$(PYTHON) -m akatune.gdsstamp $(BUILD)/gds/$*.gds
 
 # netlist each schematic with xschem in batch mode
+# Xschem writes a netlist even for a missing symbol or an unread record, and
+# says so only in its log, so every log line past the start-up banner fails
+# the cell.
 $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 	@mkdir -p $(BUILD)/spice $(BUILD)/log $(TOOL_HOME)/.xschem
-	$(TOOL_ENV) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	rm -f $@ $(BUILD)/log/xschem_$*.log
+	$(TOOL_ENV) xschem --rcfile $(XSCHEMRC) -n -s -q -x -l $(BUILD)/log/xschem_$*.log \
 		--tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
 		-o $(BUILD)/spice --netlist_filename $*.spice $(BUILD)/xschem/$*.sch \
-		< /dev/null > $(BUILD)/log/xschem_$*.log 2>&1
+		< /dev/null > $(BUILD)/log/xschem_$*.out 2>&1; \
+	status=$$?; \
+	{ cat $(BUILD)/log/xschem_$*.log || echo "xschem wrote no log"; cat $(BUILD)/log/xschem_$*.out; } 2>&1 \
+		| grep -v -e '^Using run time directory ' -e '^Sourcing .* init file$$' > $(BUILD)/log/xschem_$*.err; \
+	if [ $$status -ne 0 ] || [ -s $(BUILD)/log/xschem_$*.err ]; then \
+		cat $(BUILD)/log/xschem_$*.err; \
+		echo "xschem failed to netlist $* (exit $$status), see $(BUILD)/log/xschem_$*.log"; \
+		rm -f $@; exit 1; \
+	fi >&2
 	test -s $@
 
 # merge the catalogue into one library of each view

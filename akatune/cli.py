@@ -12,24 +12,30 @@ from .geometry import LayoutError
 
 
 def build(names, out: Path) -> list:
-    """Draw every named cell first, then write its sources, so that bad input writes nothing."""
-    from .schematic import SchematicError, write_schematic
+    """Draw every named cell and make all its views first, so that bad input writes nothing."""
+    from .schematic import schematic_files
 
     unknown = [name for name in names if name not in CATALOGUE]
     if unknown:
         raise LayoutError(f"unknown cell {', '.join(unknown)}; the catalogue has {', '.join(CATALOGUE)}")
 
-    drawn = []
+    # draw and check every cell
+    files = []
     for name in names:
+        magic.check_name(name)
         entry = CATALOGUE[name]
-        drawn.append((entry.layout(), entry.schematic()))
-        magic.script(drawn[-1][0])
+        layout, schematic = entry.layout(), entry.schematic()
+        if layout.name != name or schematic.cell != name:
+            raise LayoutError(f"catalogue cell {name} draws a layout named {layout.name!r} "
+                              f"and a schematic named {schematic.cell!r}")
+        files.append((out / "magic" / f"{name}.tcl", magic.script(layout)))
+        files.extend(schematic_files(schematic, out / "xschem"))
 
-    written = []
-    for layout, schematic in drawn:
-        written.append(magic.write(layout, out / "magic"))
-        written.extend(write_schematic(schematic, out / "xschem"))
-    return written
+    # write the views
+    for path, text in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return [path for path, _ in files]
 
 
 def main(argv=None) -> int:

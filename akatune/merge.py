@@ -57,9 +57,10 @@ def merge_lef(paths) -> str:
         if start < 0 or end < 0:
             raise MergeError(f"{path} has no MACRO or no END LIBRARY")
         if header is None:
-            header = text[:start]
+            lines = text[:start].splitlines(keepends=True)
+            header = "".join(line for line in lines if not line.startswith("#"))
         macros.append(text[start:end].rstrip() + "\n")
-    return header + "\n".join(macros) + "END LIBRARY\n"
+    return "# akatune catalogue\n" + header + "\n".join(macros) + "END LIBRARY\n"
 
 
 def merge_spice(paths) -> str:

@@ -4,13 +4,16 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 from conftest import kit_file
 
-from akatune.schematic import Device, Port, Schematic, SchematicError, write_schematic
+from akatune.schematic import GENERATED, Device, Port, Schematic, SchematicError, write_schematic
+
+ROOT = Path(__file__).resolve().parents[1]
 
 NFET = Device(
     name="M1",
@@ -234,3 +237,87 @@ def test_ring_only_port_used_by_a_device_is_refused(tmp_path):
     with pytest.raises(SchematicError, match="ring_only"):
         write_schematic(cell, tmp_path / "build" / "xschem")
     assert not (tmp_path / "build").exists()
+
+
+# generator lines
+
+def test_files_say_they_are_generated(tmp_path):
+    sch, sym = write_schematic(CELL, tmp_path)
+    sch_lines = sch.read_text().splitlines()
+    assert sch_lines[0].startswith("v {xschem version=")
+    assert f"T {{{GENERATED}}} 0 -80 0 0 0.3 0.3 {{}}" in sch_lines
+    assert f"T {{{GENERATED}}} -60 -80 0 0 0.2 0.2 {{hide=instance}}" in sym.read_text().splitlines()
+    assert "akatune.schematic" in GENERATED and "do not edit" in GENERATED
+
+
+# missing kit
+
+@pytest.mark.parametrize("pdk_root, message", [
+    (None, "PDK_ROOT is not set"),
+    ("", "PDK_ROOT is not set"),
+    ("{tmp}/nokit", "holds no sky130A kit"),
+])
+def test_missing_kit_writes_nothing(tmp_path, monkeypatch, pdk_root, message):
+    (tmp_path / "nokit").mkdir()
+    if pdk_root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", pdk_root.format(tmp=tmp_path))
+    with pytest.raises(SchematicError, match=message):
+        write_schematic(CELL, tmp_path / "build" / "xschem")
+    assert not (tmp_path / "build").exists()
+
+
+# failed xschem runs
+
+def run_make(build: Path, target: Path, *arguments) -> subprocess.CompletedProcess:
+    """Run the project's Makefile on a build folder of the test's own."""
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    command = ["make", "-C", str(ROOT), f"BUILD={build}", *arguments, str(target)]
+    print("running", " ".join(command))
+    return subprocess.run(command, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          timeout=300)
+
+
+def netlist_rule(tmp_path: Path, edit) -> tuple:
+    """Run the netlist rule on an edited schematic in a build that holds an hour-old netlist."""
+    kit_rcfile()
+    build = tmp_path / "build"
+    sch, _ = write_schematic(CELL, build / "xschem")
+    sch.write_text(edit(sch.read_text()))
+    (build / "sources.stamp").touch()
+
+    # leave a netlist from an earlier build
+    spice = build / "spice" / "nfet_cap.spice"
+    spice.parent.mkdir()
+    spice.write_text(".subckt nfet_cap TOP G VSS\n.ends\n")
+    hour_ago = time.time() - 3600
+    os.utime(spice, (hour_ago, hour_ago))
+
+    run = run_make(build, spice, "-o", str(build / "sources.stamp"))
+    print(run.stderr)
+    return run, spice
+
+
+def test_netlist_rule_passes_a_good_schematic(tmp_path):
+    run, spice = netlist_rule(tmp_path, lambda text: text)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert ".subckt nfet_cap TOP G VSS" in spice.read_text()
+    assert "XM1" in spice.read_text()
+
+
+BROKEN_SCHEMATICS = {
+    "missing symbol": (lambda text: text.replace("sky130_fd_pr/nfet_01v8.sym", "sky130_fd_pr/nokit.sym"),
+                       "Symbol not found: sky130_fd_pr/nokit.sym"),
+    "unread record": (lambda text: text + "Q {nokit} 0 0\n", "SKIP RECORD"),
+    "gate left open": (lambda text: text.replace("{name=l2 lab=G}", "{name=l2 lab=nokit}"), "open net: G"),
+}
+
+
+@pytest.mark.parametrize("edit, message", BROKEN_SCHEMATICS.values(), ids=BROKEN_SCHEMATICS.keys())
+def test_xschem_error_leaves_no_netlist(tmp_path, edit, message):
+    run, spice = netlist_rule(tmp_path, edit)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert "xschem failed to netlist nfet_cap" in run.stderr
+    assert not spice.exists()
