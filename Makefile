@@ -91,7 +91,7 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 	test -s $@
 
 # merge the catalogue into one library of each view
-$(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice: $(GDS) $(LEF) $(SPICE)
+$(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(CELLS)
 
 # own layout checks on the built GDS
