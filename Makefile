@@ -58,7 +58,8 @@ $(BUILD)/magic/%.tcl $(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/magic/%.tcl akatune/tcl/emit.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/log $(TOOL_HOME)
 	rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef
-	$(TOOL_ENV) AKATUNE_CELL=$* AKATUNE_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	@echo "magic: drawing $*"
+	@$(TOOL_ENV) AKATUNE_CELL=$* AKATUNE_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		akatune/tcl/emit.tcl < /dev/null > $(BUILD)/log/magic_$*.log 2> $(BUILD)/log/magic_$*.err; \
 	status=$$?; \
 	if [ $$status -ne 0 ] || [ -s $(BUILD)/log/magic_$*.err ]; then \
@@ -76,7 +77,8 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(BUILD)/magic/%.tcl akatune/tcl/emit.tcl
 $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 	@mkdir -p $(BUILD)/spice $(BUILD)/log $(TOOL_HOME)/.xschem
 	rm -f $@ $(BUILD)/log/xschem_$*.log
-	$(TOOL_ENV) xschem --rcfile $(XSCHEMRC) -n -s -q -x -l $(BUILD)/log/xschem_$*.log \
+	@echo "xschem: netlisting $*"
+	@$(TOOL_ENV) xschem --rcfile $(XSCHEMRC) -n -s -q -x -l $(BUILD)/log/xschem_$*.log \
 		--tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
 		-o $(BUILD)/spice --netlist_filename $*.spice $(BUILD)/xschem/$*.sch \
 		< /dev/null > $(BUILD)/log/xschem_$*.out 2>&1; \
