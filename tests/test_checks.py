@@ -91,6 +91,71 @@ def test_two_devices_outside_are_both_reported(rings, capsys):
     assert "(-1.500, 1.420)" in out and "(1.500, 8.420)" in out
 
 
+def test_gate_touching_the_inner_edge_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["gate_touching"])
+    assert code == 0
+    assert out.startswith("guard ring PASS ring_gate_touching: one closed p-tap ring round all 3 devices (2 gates, ")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("gate_past", "1 device outside the ring at (1.500, 5.581)"),
+    ("plate_past", "1 device outside the ring at (5.251, 3.750)"),
+    ("gate_on_tap", "1 device outside the ring at (6.175, 1.420)"),
+    ("plate_across_tap", "1 device outside the ring at (6.250, 3.750)"),
+])
+def test_device_one_unit_past_the_inner_edge_or_on_the_tap_fails(rings, capsys, case, words):
+    code, out = run_guardring(capsys, rings[case])
+    assert code != 0
+    assert out == f"guard ring FAIL {rings[case].stem}: {words}\n"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("two_rings", "1 device outside the ring at (8.500, 1.420)"),
+    ("two_rings_flipped", "1 device outside the ring at (1.500, 1.420)"),
+])
+def test_ring_holding_more_devices_is_taken_on_either_side(rings, capsys, case, words):
+    code, out = run_guardring(capsys, rings[case])
+    assert code != 0
+    assert out == f"guard ring FAIL {rings[case].stem}: {words}\n"
+
+
+def frame(x0: int, y0: int, x1: int, y1: int) -> db.Polygon:
+    ring = db.Polygon(db.Box(x0 - 340, y0 - 340, x1 + 340, y1 + 340))
+    ring.insert_hole(db.Box(x0, y0, x1, y1))
+    return ring
+
+
+def device(kind: str, x: int, y: int) -> tuple:
+    return kind, db.Polygon(db.Box(x, y, x + 150, y + 840))
+
+
+SMALL = frame(0, 0, 6000, 6000)
+LARGE = frame(7000, 0, 15000, 8000)
+OPEN = db.Polygon(db.Box(-2000, 0, -1000, 9000))
+
+
+@pytest.mark.parametrize("taps", [[SMALL, LARGE], [LARGE, SMALL], [OPEN, LARGE, SMALL], [SMALL, LARGE, OPEN]])
+def test_best_ring_takes_the_ring_holding_more_devices_in_either_order(taps):
+    items = [device("gate", 1000, 1000), device("MIM plate", 3000, 3000), device("gate", 8000, 1000)]
+    ring, outside = guardring.best_ring(taps, items)
+    assert ring == SMALL
+    assert outside == items[2:]
+
+
+@pytest.mark.parametrize("taps", [[SMALL, LARGE], [LARGE, SMALL]])
+def test_best_ring_takes_the_larger_ring_when_both_hold_as_many(taps):
+    items = [device("gate", 1000, 1000), device("gate", 8000, 1000)]
+    ring, outside = guardring.best_ring(taps, items)
+    assert ring == LARGE
+    assert outside == items[:1]
+
+
+def test_best_ring_without_a_closed_ring_leaves_every_device_outside():
+    items = [device("gate", 1000, 1000)]
+    assert guardring.best_ring([OPEN], items) == (None, items)
+    assert guardring.best_ring([], items) == (None, items)
+
+
 def test_nwell_with_its_ntap_ring_passes(rings, capsys):
     code, out = run_guardring(capsys, rings["well"])
     assert code == 0
@@ -212,6 +277,19 @@ def test_abutment_without_its_shared_side_fails_only_as_an_abutment(rings, capsy
 
 
 # n-well within its ring
+
+def test_well_device_touching_the_ntap_inner_edge_passes(rings, capsys):
+    code, out = run_guardring(capsys, rings["well_device_touching"])
+    assert code == 0
+    assert "PASS ring_well_device_touching: " in out
+
+
+def test_well_device_one_unit_past_the_ntap_inner_edge_fails(rings, capsys):
+    code, out = run_guardring(capsys, rings["well_device_past"])
+    assert code != 0
+    assert out == ("guard ring FAIL ring_well_device_past: n-well at (4.250, 1.600) has 1 device outside "
+                   "its n-tap ring at (4.300, 1.781)\n")
+
 
 def test_nwell_at_the_enclosure_limit_passes(rings, capsys):
     code, out = run_guardring(capsys, rings["well_at_limit"])

@@ -32,6 +32,12 @@ PITCH = 3000               # between plate centres of the centroid cases
 ORIGIN = (10000, 20000)    # centre site of the centroid cases, off zero so that sums are not trivial
 
 
+def frame_boxes(x0: int, y0: int, x1: int, y1: int, width: int) -> tuple:
+    """The four sides of a frame of the given width outside the box (x0, y0, x1, y1)."""
+    return ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+            (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1))
+
+
 class Drawing:
     """One cell in a layout of 1 nm database units."""
 
@@ -45,10 +51,8 @@ class Drawing:
 
     def frame(self, layer: tuple, x0: int, y0: int, x1: int, y1: int, width: int) -> None:
         """A closed frame of the given width outside the box (x0, y0, x1, y1)."""
-        self.add(layer, x0 - width, y0 - width, x1 + width, y0)
-        self.add(layer, x0 - width, y1, x1 + width, y1 + width)
-        self.add(layer, x0 - width, y0, x0, y1)
-        self.add(layer, x1, y0, x1 + width, y1)
+        for box in frame_boxes(x0, y0, x1, y1, width):
+            self.add(layer, *box)
 
     def write(self, folder: Path) -> Path:
         folder.mkdir(parents=True, exist_ok=True)
@@ -166,12 +170,17 @@ def ring_case(folder: Path, name: str, gap: int = 0, nfets: tuple = ((1000, 1000
         for x, y in pfets:
             pfet(drawing, x + well_shift, y)
         x0, y0, x1, y1 = WELL_RING
+        ring_box = (x0 + well_shift, y0, x1 + well_shift, y1)
         if well_ring:
-            ntap_ring(drawing, x0 + well_shift, y0, x1 + well_shift, y1)
-            strap(drawing, x0 + well_shift, y0, x1 + well_shift, y1, well_net)
+            ntap_ring(drawing, *ring_box)
+            strap(drawing, *ring_box, well_net)
+
+            # stop the pfet implant at the n-tap, so that a pfet at the ring's edge makes no p-tap there
+            for box in frame_boxes(*ring_box, TAP_WIDTH):
+                cut(drawing, (PSDM,), *box)
         if well_strap_cut:
             middle = (y0 + y1) // 2
-            cut(drawing, (MET1,), x0 + well_shift - TAP_WIDTH, middle, x0 + well_shift, middle + well_strap_cut)
+            cut(drawing, (MET1,), ring_box[0] - TAP_WIDTH, middle, ring_box[0], middle + well_strap_cut)
     return drawing.write(folder)
 
 
@@ -203,6 +212,24 @@ def abut_case(folder: Path, name: str, heights: tuple = (6000, 6000), gap: int =
     return drawing.write(folder)
 
 
+def two_rings_case(folder: Path, name: str, fuller_right: bool = False) -> Path:
+    """Two strapped p-tap rings apart, the smaller round an nfet and a MIM plate and the larger round one nfet.
+
+    fuller_right puts the smaller ring, which holds more devices, on the right.
+    """
+    drawing = Drawing(name)
+    small, large = (0, 0, 6000, 6000), (7000, 0, 15000, 8000)
+    if fuller_right:
+        small, large = (9000, 0, 15000, 6000), (0, 0, 8000, 8000)
+    for box in (small, large):
+        ptap_ring(drawing, *box)
+        strap(drawing, *box, "VSS")
+    nfet(drawing, small[0] + 1000, 1000)
+    mim(drawing, small[0] + 3000, 3000)
+    nfet(drawing, large[0] + 1000, 1000)
+    return drawing.write(folder)
+
+
 def guard_cases(folder: Path) -> dict:
     """Write every guard-ring case and return their paths by case name."""
     outer = RING[2] + TAP_WIDTH
@@ -214,6 +241,13 @@ def guard_cases(folder: Path) -> dict:
         "touching": ring_case(folder, "ring_touching", mims=((RING[2] - PLATE, 3000),)),
         "outside": ring_case(folder, "ring_outside", nfets=((1000, 1000), (outer + 5 - 425, 1000))),
         "two_outside": ring_case(folder, "ring_two_outside", nfets=((1000, 1000), (-2000, 1000), (1000, 8000))),
+        "gate_touching": ring_case(folder, "ring_gate_touching", nfets=((1000, 1000), (1000, RING[3] - 840))),
+        "gate_past": ring_case(folder, "ring_gate_past", nfets=((1000, 1000), (1000, RING[3] - 840 + 1))),
+        "plate_past": ring_case(folder, "ring_plate_past", mims=((RING[2] - PLATE + 1, 3000),)),
+        "gate_on_tap": ring_case(folder, "ring_gate_on_tap", nfets=((1000, 1000), (RING[2] + 100 - 425, 1000))),
+        "plate_across_tap": ring_case(folder, "ring_plate_across_tap", mims=((RING[2] - 500, 3000),)),
+        "two_rings": two_rings_case(folder, "ring_two_rings"),
+        "two_rings_flipped": two_rings_case(folder, "ring_two_rings_flipped", fuller_right=True),
         "well": ring_case(folder, "ring_well", well=True),
         "well_without_ring": ring_case(folder, "ring_well_without_ring", well=True, well_ring=False),
         "no_devices": ring_case(folder, "ring_no_devices", nfets=(), mims=()),
@@ -255,6 +289,10 @@ def guard_cases(folder: Path) -> dict:
         "well_across": ring_case(folder, "ring_well_across", well=True, well_box=(*WELL[:2], RING[2] + 500, WELL[3])),
         "bare_well": ring_case(folder, "ring_bare_well", well=True, well_ring=False, pfets=()),
         "well_outside": ring_case(folder, "ring_well_outside", well=True, pfets=(), well_shift=7000),
+        "well_device_touching": ring_case(folder, "ring_well_device_touching", well=True,
+                                          pfets=((3800, WELL_RING[3] - 840),)),
+        "well_device_past": ring_case(folder, "ring_well_device_past", well=True,
+                                      pfets=((3800, WELL_RING[3] - 840 + 1),)),
     }
 
 

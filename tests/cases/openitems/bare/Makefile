@@ -1,0 +1,2 @@
+# open-items test project without its checks and documents
+all:

@@ -1,0 +1,1 @@
+# magic sources of the test project

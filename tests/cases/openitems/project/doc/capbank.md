@@ -1,0 +1,3 @@
+# Capacitor bank
+
+The bank of the test project.
