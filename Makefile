@@ -108,11 +108,7 @@ views: all
 	cp $(BUILD)/magic/*.tcl magic/
 	cp $(LEF) lef/
 
-# extract the bank for the tests that simulate it
-$(BUILD)/extracted/capbank6.spice: $(BUILD)/gds/capbank6.gds $(BUILD)/spice/capbank6.spice
-	signoff extract signoff/akatune.toml capbank6
-
-pytest: all $(BUILD)/extracted/capbank6.spice
+pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,7 +1,9 @@
 * capbank6 capacitance against code at 10 MHz
-* TOP is driven at half the supply with a 1 V AC source and every code is
-* stepped in one run, because loading the models takes most of the time.
-* Runtime at tt on the extracted bank: about 6 s, most of it loading the models.
+* Every code is stepped in one run, because loading the models takes most of
+* the time. The capacitance of each code is written to caps.txt in fF, and the
+* bench's post line reads it for the LSB and DNL.
+* Runtime at tt on the extracted bank: about 5 s of ngspice on one core, most of
+* it loading the models, and 6 to 7 s for the whole signoff sim.
 .param code=0
 .option reltol=1e-4
 
@@ -17,8 +19,10 @@ xbank top 0 b0 b1 b2 b3 b4 b5 capbank6
 .control
 set num_threads=1
 
-* capacitance at TOP for each code, in fF
+* measure every code
+let codes = vector(64)
 let caps = vector(64)
+setscale codes
 let step = 0
 while step < 64
   alterparam code = $&step
@@ -31,18 +35,9 @@ while step < 64
   let step = step + 1
 end
 
-* LSB from the end points, then DNL of every step
-let cmin = caps[0]
-let cmax = caps[63]
-let lsb = (cmax - cmin) / 63
-let dnl = (caps[1,63] - caps[0,62]) / lsb - 1
-let dnlmax = vecmax(dnl)
-let dnlmin = vecmin(dnl)
-echo "cmin_ff = $&cmin"
-echo "cmax_ff = $&cmax"
-echo "lsb_ff = $&lsb"
-echo "dnl_max_lsb = $&dnlmax"
-echo "dnl_min_lsb = $&dnlmin"
+* write code and capacitance
+* Wrdata stops at the length of the plot's scale, so the codes are made the
+* scale of the const plot above.
 wrdata caps.txt caps
 .endc
 .end

@@ -1,0 +1,1 @@
+"""Own measurements on bench output"""
