@@ -1,7 +1,7 @@
 * capunit on and off capacitance at 10 MHz, extracted netlist, tt
-* Run from the project root after `make` and `signoff extract signoff/akatune.toml capunit`.
-* Runtime: about 12 s, nearly all of it loading the models.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Run from the project root after `signoff extract signoff/akatune.toml capunit`,
+* which writes this netlist.
 .include build/extracted/capunit.spice
 .param gate=1.8
 .option reltol=1e-4
@@ -12,6 +12,8 @@ x1 top g 0 capunit
 
 .control
 set num_threads=1
+
+* measure with the switch on, then off
 foreach level 1.8 0
   alterparam gate = $level
   reset

@@ -85,7 +85,13 @@ def locked_phases(trace):
 
 
 def locked_run(phases, centre):
-    # keep the contiguous run of locked codes around the centre code
+    # keep the locked run around the centre code
+    # The centre code must pass the same lock test as the others. When it fails,
+    # the run is empty.
+    if centre not in phases:
+        raise SystemExit(f"code {centre} is missing from the locked sweeps")
+    if not phases[centre][3]:
+        return [], np.array([])
     low = high = centre
     while low - 1 in phases and phases[low - 1][3]:
         low -= 1
@@ -139,7 +145,11 @@ def main():
     # summarize each waveform
     for wave, name in WAVES.items():
         codes, unwrapped = locked_run(phases[wave], centre)
-        others = [code for code, value in phases[wave].items() if value[3] and code not in codes]
+        others = sorted(code for code, value in phases[wave].items() if value[3] and code not in codes)
+        if not codes:
+            print(f"{name}: centre code {centre} is not locked, so there is no locked run"
+                  f", locked codes {others or 'none'}")
+            continue
         steps = np.diff(unwrapped)
         widest = int(np.argmax(steps))
         bounds = [100 * offset[code] for code in (codes[0], codes[0] - 1, codes[-1], codes[-1] + 1)

@@ -1,5 +1,4 @@
 * Reference waveform study at tt
-* Runtime 160 s on one thread with ngspice 45
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * Set ibias below the 10 MHz centring value (1.86u), because the slow-side lock
 * edge then lies beyond code 63 and the span of neither waveform can be measured.
