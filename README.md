@@ -58,5 +58,5 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 ## Documents
 
 - `doc/design_review.rst` is the project's review table, with the rules that the lock and bias benches follow.
-- `benches/studies/` holds decks that were run once to settle a question, such as the reference drive. They use ideal sources and are not part of sign-off.
+- `benches/studies/` holds decks that were run once to settle a question, such as the reference drive. They use ideal sources and are not part of sign-off. Beside each deck, a record of the same name gives the command, the commit and the result of its run.
 - `signoff/pending` lists every part of the plan that is not built or not met yet, with its reason.

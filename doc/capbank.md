@@ -49,21 +49,21 @@ The switch of bit k is 2^k parallel 0.84/0.15 nfet_01v8 unit devices, drawn as o
 
 ## Figures
 
-The figures below come from `make test` on this machine: the bench figures from the bank bench of `signoff run signoff/akatune.toml` on the extracted bank at tt, the geometry from `make checks`, and the comparisons from `tests/test_bank_bench.py`.
+The figures below were taken at commit a29ef6a after `make all`, each from the run named beside it. The bank bench ran on the extracted bank.
 
-| Figure | Value |
-|---|---|
-| Size | 59.875 um x 43.94 um |
-| Area | 2657 um2 |
-| Wiring capacitance from extraction | 160 fF |
-| Capacitance at TOP, code 0 (cmin_ff) | 109.56 fF |
-| Capacitance at TOP, code 63 (cmax_ff) | 391.19 fF |
-| LSB, (C63 - C0)/63 | 4.470 fF |
-| DNL, greatest and least | +0.291 LSB, -0.324 LSB |
-| Centroid offset of every weight | 0 nm |
-| Sites holding one plate each | 11 x 9, every dummy on its site |
-| DRC, LVS with device sizes, extraction, LEF | pass |
+| Figure | Value | Run |
+|---|---|---|
+| Size | 59.875 um x 43.94 um | the LEF that `make all` builds |
+| Area | 2657 um2 | `signoff run signoff/akatune.toml --only drc,lvs,pex,lef,rebuilt` |
+| Wiring capacitance from extraction | 160 fF | the same sign-off run |
+| Capacitance at TOP, code 0 (cmin_ff) | 109.56 fF | `signoff sim signoff/akatune.toml bank --corner tt` |
+| Capacitance at TOP, code 63 (cmax_ff) | 391.19 fF | the same bank run |
+| LSB, (C63 - C0)/63 | 4.470 fF | the same bank run |
+| DNL, greatest and least | +0.291 LSB, -0.324 LSB | the same bank run |
+| Centroid offset of every weight | 0 nm | `make checks` |
+| Sites holding one plate each | 11 x 9, every dummy on its site | `make checks` |
+| DRC, LVS with device sizes, extraction, LEF | pass | the sign-off run |
 
 The bench drives TOP at 0.9 V with a 1 V AC source at 10 MHz and steps all 64 codes in one ngspice run. An off switch leaves its bottom plate floating, so an off unit adds its MIM in series with the load on its bottom plate, which is mostly drain junction and route.
 
-By hand, one unit is 2 fF/um2 x (1.5 + 0.15) um x (1.5 + 0.15) um = 5.445 fF in the kit's model. With about 0.3 fF of drain junction and 20 um of metal1 route at 60 aF/um on its bottom plate (1.5 fF), an off unit adds 5.445 x 1.5 / 6.945 = 1.18 fF, so each unit adds 4.27 fF when it turns on and C63 - C0 is about 269 fF. The extracted bank gives 281.6 fF, 5% more. The hand figure leaves out the coupling of the metal4 mesh to the bottom plates, which the extraction puts at about 0.5 fF a unit. The schematic netlist, which has no wiring and no junction areas, gives a DNL within 0.001 LSB of zero in the same bench.
+By hand, one unit is 2 fF/um2 x (1.5 + 0.15) um x (1.5 + 0.15) um = 5.445 fF in the kit's model. With about 0.3 fF of drain junction and 20 um of metal1 route at 60 aF/um on its bottom plate (1.5 fF), an off unit adds 5.445 x 1.5 / 6.945 = 1.18 fF, so each unit adds 4.27 fF when it turns on and C63 - C0 is about 269 fF. The extracted bank gives 281.6 fF in the bank run above, 5% more. The hand figure leaves out the coupling of the metal4 mesh to the bottom plates. In the netlist that the sign-off run extracts, TOP couples 32.0 fF to the six bottom-plate nets, which is 0.51 fF a unit. The schematic netlist has no wiring and no junction areas, and in the same bench (`signoff sim signoff/akatune.toml bank --corner tt --schematic` at commit a29ef6a) its greatest and least DNL are +3.7e-10 LSB and -6.0e-12 LSB.

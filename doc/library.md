@@ -40,7 +40,7 @@ layout = resistor_string("resladder", width=0.69, segment_length=2.0, segments=4
 ohms = string_resistance(width=0.69, segment_length=2.0, segments=4, corner="tt")
 ```
 
-The string is a meander of equal straight res_xhigh_po segments joined at their ends by metal1, with one dummy segment at each end tied to VSS. The width must be one of the kit's: 0.35, 0.69, 1.41, 2.85 or 5.73 um. `segment_length` is the kit's L, at least 0.51 um, so that the drawn body stays at the 0.35 um that Magic's rules ask for. The ports are A and B at the ends and T1 to Tn at the taps, T1 nearest A. `string_resistance` evaluates the kit's own model of res_xhigh_po at zero bias for a corner, and `tests/test_resistors.py` compares it with an ngspice operating point of both catalogue strings, which agree within 0.0002%.
+The string is a meander of equal straight res_xhigh_po segments joined at their ends by metal1, with one dummy segment at each end tied to VSS. The width must be one of the kit's: 0.35, 0.69, 1.41, 2.85 or 5.73 um. `segment_length` is the kit's L, at least 0.51 um, so that the drawn body stays at the 0.35 um that Magic's rules ask for. The ports are A and B at the ends and T1 to Tn at the taps, T1 nearest A. `string_resistance` evaluates the kit's own model of res_xhigh_po at zero bias for a corner, and `tests/test_resistors.py` compares it with an ngspice operating point of every catalogue string. At commit a29ef6a, `.venv/bin/python -m pytest -s tests/test_resistors.py -k agrees_with_ngspice` printed a difference of +0.0002% for each string.
 
 ## Guard rings
 
@@ -60,7 +60,7 @@ Two cells abut along their p-tap rings: the right cell is placed so that its rin
 
 ## Catalogue
 
-The sizes are those of each cell's LEF, and the areas are those that `signoff run signoff/akatune.toml` reports. Every cell passes DRC, LVS with device sizes, extraction, LEF and the rebuilt check, and the project's guard-ring check, except the four ring cells, which sign-off's LVS refuses because a ring alone holds no device. Their LVS stays open, and `make checks` holds each of them to one closed ring round an empty box. The finger-centroid check of `make checks` finds an offset of 0 nm for every device of the common-centroid mirrors and of every pair.
+The tables below were taken at commit a29ef6a. The sizes are those of each cell's LEF that `make all` builds, and the areas are those that `signoff run signoff/akatune.toml --only drc,lvs,pex,lef,rebuilt` reports. In that run every cell passed DRC, LVS with device sizes, extraction, LEF and the rebuilt check, except the four ring cells, which sign-off's LVS refuses because a ring alone holds no device. Their LVS stays open. In `make checks` at the same commit, every cell passed the project's guard-ring check, each ring cell was held to one closed ring round an empty box, and the finger-centroid check found an offset of 0 nm for every device of the common-centroid mirrors and of every pair. The resistances are those that `string_resistance` gives at tt.
 
 ### Mirrors
 
