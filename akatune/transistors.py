@@ -21,7 +21,11 @@ PAIR_PATTERNS = ("ABBA", "common-centroid")
 
 # Gate contacts and vias, in nm
 BAR = R.LICON + 2 * 90              # poly bar under a row's gates, its contact 90 in from each side
-BAR_MIN = R.LICON + 2 * R.POLY_ENCLOSE_LICON_END
+
+# Magic grows NPC 100 nm round each poly cut and merges only gaps under 260 nm,
+# so the contacts of neighbouring gate bars end 470 nm apart to clear npc.2 (270 nm).
+GATE_CONTACT_GAP = 470
+FACING_ENCLOSE = (GATE_CONTACT_GAP - SD_STRIP) // 2
 VIA1_CUT = 260                      # Magic's via1 area: a 150 nm cut and the 55 nm metal round it
 VIA1_PAD = 320                      # metal1 under a via1 along its line, 85 nm past the cut
 SIDE_GAP = 300                      # between a row and the links that join two rows
@@ -143,23 +147,9 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
         layout.add("poly", x0, bar_y1, x0 + length, width + R.POLY_ENDCAP)
 
     # gate bars, one for each run of fingers on one gate net
-    start = 0
-    for net, group in itertools.groupby(pattern, key=lambda letter: None if letter == DUMMY else gates[letter]):
-        fingers = len(list(group))
-        x0 = start * pitch + SD_STRIP
-        x1 = (start + fingers - 1) * pitch + SD_STRIP + length
-        if x1 - x0 < BAR_MIN:
-            # widen outward at an end of the row, where no other bar is near
-            if start == 0:
-                x0 = x1 - BAR_MIN
-            elif start + fingers == len(pattern):
-                x1 = x0 + BAR_MIN
-            else:
-                raise LayoutError(f"the run of {fingers} dummy finger at finger {start} is too narrow "
-                                  f"for its gate contact between two devices")
-        start += fingers
+    for net, x0, x1, left, right in gate_bars(pattern, gates, pitch, length):
         layout.add("poly", x0, bar_y0, x1, bar_y1)
-        cut = (x0 + R.POLY_ENCLOSE_LICON_END, bar_y0 + 90, x1 - R.POLY_ENCLOSE_LICON_END, bar_y1 - 90)
+        cut = (x0 + left, bar_y0 + 90, x1 - right, bar_y1 - 90)
         layout.add("pc", *cut)
         layout.add("locali", cut[0] - R.LI_ENCLOSE_LICON_END, cut[1], cut[2] + R.LI_ENCLOSE_LICON_END, cut[3])
         layout.add("mcon", *cut)
@@ -183,6 +173,35 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
         layout.add("metal2", centre_x - BUS // 2, gate_buses[net].y0, centre_x + BUS // 2, drain_buses[net].y1)
 
     return Row(layout, source, drain_buses, gate_buses)
+
+
+def gate_bars(pattern: str, gates: dict, pitch: int, length: int) -> list:
+    """Place the gate bars of a row: the net, the x span and the poly past the contact on each side of each bar.
+
+    A bar spans its run of fingers, so neighbouring bars are SD_STRIP apart,
+    and its contact stops FACING_ENCLOSE short of a side that faces another bar.
+    """
+    runs = [(net, len(list(group))) for net, group in
+            itertools.groupby(pattern, key=lambda letter: None if letter == DUMMY else gates[letter])]
+    bars, start = [], 0
+    for index, (net, fingers) in enumerate(runs):
+        x0 = start * pitch + SD_STRIP
+        x1 = (start + fingers - 1) * pitch + SD_STRIP + length
+        left = FACING_ENCLOSE if index > 0 else R.POLY_ENCLOSE_LICON_END
+        right = FACING_ENCLOSE if index < len(runs) - 1 else R.POLY_ENCLOSE_LICON_END
+        least = R.LICON + left + right
+        if x1 - x0 < least:
+            # widen outward at an end of the row, where no other bar is near
+            if index == 0:
+                x0 = x1 - least
+            elif index == len(runs) - 1:
+                x1 = x0 + least
+            else:
+                raise LayoutError(f"the run of {fingers} dummy finger at finger {start} is too narrow "
+                                  f"for its gate contact between two devices")
+        bars.append((net, x0, x1, left, right))
+        start += fingers
+    return bars
 
 
 def via1(layout: Layout, x: int, y: int) -> None:

@@ -112,25 +112,25 @@ box 6.660um 1.770um 7.160um 3.570um
 paint poly
 box 1.130um 1.420um 1.630um 1.770um
 paint poly
-box 1.210um 1.510um 1.550um 1.680um
+box 1.210um 1.510um 1.540um 1.680um
 paint pc
-box 1.130um 1.510um 1.630um 1.680um
+box 1.130um 1.510um 1.620um 1.680um
 paint locali
-box 1.210um 1.510um 1.550um 1.680um
+box 1.210um 1.510um 1.540um 1.680um
 paint mcon
-box 1.150um 1.480um 1.610um 1.710um
+box 1.150um 1.480um 1.600um 1.710um
 paint metal1
-box 1.150um 1.480um 1.610um 2.350um
+box 1.150um 1.480um 1.600um 2.350um
 paint metal1
 box 1.920um 1.420um 6.370um 1.770um
 paint poly
-box 2.000um 1.510um 6.290um 1.680um
+box 2.010um 1.510um 6.280um 1.680um
 paint pc
-box 1.920um 1.510um 6.370um 1.680um
+box 1.930um 1.510um 6.360um 1.680um
 paint locali
-box 2.000um 1.510um 6.290um 1.680um
+box 2.010um 1.510um 6.280um 1.680um
 paint mcon
-box 1.940um 1.480um 6.350um 1.710um
+box 1.950um 1.480um 6.340um 1.710um
 paint metal1
 box 4.015um 1.005um 4.275um 1.710um
 paint metal1
@@ -140,15 +140,15 @@ box 4.015um 0.845um 4.275um 1.165um
 paint metal1
 box 6.660um 1.420um 7.160um 1.770um
 paint poly
-box 6.740um 1.510um 7.080um 1.680um
+box 6.750um 1.510um 7.080um 1.680um
 paint pc
-box 6.660um 1.510um 7.160um 1.680um
+box 6.670um 1.510um 7.160um 1.680um
 paint locali
-box 6.740um 1.510um 7.080um 1.680um
+box 6.750um 1.510um 7.080um 1.680um
 paint mcon
-box 6.680um 1.480um 7.140um 1.710um
+box 6.690um 1.480um 7.140um 1.710um
 paint metal1
-box 6.680um 1.480um 7.140um 2.350um
+box 6.690um 1.480um 7.140um 2.350um
 paint metal1
 box 2.400um 0.840um 2.730um 4.020um
 paint metal2
@@ -330,25 +330,25 @@ box 21.710um 2.790um 22.710um 4.750um
 paint poly
 box 10.100um 2.440um 11.100um 2.790um
 paint poly
-box 10.180um 2.530um 11.020um 2.700um
+box 10.180um 2.530um 11.010um 2.700um
 paint pc
-box 10.100um 2.530um 11.100um 2.700um
+box 10.100um 2.530um 11.090um 2.700um
 paint locali
-box 10.180um 2.530um 11.020um 2.700um
+box 10.180um 2.530um 11.010um 2.700um
 paint mcon
-box 10.120um 2.500um 11.080um 2.730um
+box 10.120um 2.500um 11.070um 2.730um
 paint metal1
-box 10.120um 2.500um 11.080um 3.370um
+box 10.120um 2.500um 11.070um 3.370um
 paint metal1
 box 11.390um 2.440um 21.420um 2.790um
 paint poly
-box 11.470um 2.530um 21.340um 2.700um
+box 11.480um 2.530um 21.330um 2.700um
 paint pc
-box 11.390um 2.530um 21.420um 2.700um
+box 11.400um 2.530um 21.410um 2.700um
 paint locali
-box 11.470um 2.530um 21.340um 2.700um
+box 11.480um 2.530um 21.330um 2.700um
 paint mcon
-box 11.410um 2.500um 21.400um 2.730um
+box 11.420um 2.500um 21.390um 2.730um
 paint metal1
 box 16.275um 2.025um 16.535um 2.730um
 paint metal1
@@ -358,15 +358,15 @@ box 16.275um 1.865um 16.535um 2.185um
 paint metal1
 box 21.710um 2.440um 22.710um 2.790um
 paint poly
-box 21.790um 2.530um 22.630um 2.700um
+box 21.800um 2.530um 22.630um 2.700um
 paint pc
-box 21.710um 2.530um 22.710um 2.700um
+box 21.720um 2.530um 22.710um 2.700um
 paint locali
-box 21.790um 2.530um 22.630um 2.700um
+box 21.800um 2.530um 22.630um 2.700um
 paint mcon
-box 21.730um 2.500um 22.690um 2.730um
+box 21.740um 2.500um 22.690um 2.730um
 paint metal1
-box 21.730um 2.500um 22.690um 3.370um
+box 21.740um 2.500um 22.690um 3.370um
 paint metal1
 box 17.530um 1.860um 17.860um 5.200um
 paint metal2

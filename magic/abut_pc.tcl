@@ -136,25 +136,25 @@ box 13.760um 2.790um 14.760um 4.750um
 paint poly
 box 2.150um 2.440um 3.150um 2.790um
 paint poly
-box 2.230um 2.530um 3.070um 2.700um
+box 2.230um 2.530um 3.060um 2.700um
 paint pc
-box 2.150um 2.530um 3.150um 2.700um
+box 2.150um 2.530um 3.140um 2.700um
 paint locali
-box 2.230um 2.530um 3.070um 2.700um
+box 2.230um 2.530um 3.060um 2.700um
 paint mcon
-box 2.170um 2.500um 3.130um 2.730um
+box 2.170um 2.500um 3.120um 2.730um
 paint metal1
-box 2.170um 2.500um 3.130um 3.370um
+box 2.170um 2.500um 3.120um 3.370um
 paint metal1
 box 3.440um 2.440um 13.470um 2.790um
 paint poly
-box 3.520um 2.530um 13.390um 2.700um
+box 3.530um 2.530um 13.380um 2.700um
 paint pc
-box 3.440um 2.530um 13.470um 2.700um
+box 3.450um 2.530um 13.460um 2.700um
 paint locali
-box 3.520um 2.530um 13.390um 2.700um
+box 3.530um 2.530um 13.380um 2.700um
 paint mcon
-box 3.460um 2.500um 13.450um 2.730um
+box 3.470um 2.500um 13.440um 2.730um
 paint metal1
 box 8.325um 2.025um 8.585um 2.730um
 paint metal1
@@ -164,15 +164,15 @@ box 8.325um 1.865um 8.585um 2.185um
 paint metal1
 box 13.760um 2.440um 14.760um 2.790um
 paint poly
-box 13.840um 2.530um 14.680um 2.700um
+box 13.850um 2.530um 14.680um 2.700um
 paint pc
-box 13.760um 2.530um 14.760um 2.700um
+box 13.770um 2.530um 14.760um 2.700um
 paint locali
-box 13.840um 2.530um 14.680um 2.700um
+box 13.850um 2.530um 14.680um 2.700um
 paint mcon
-box 13.780um 2.500um 14.740um 2.730um
+box 13.790um 2.500um 14.740um 2.730um
 paint metal1
-box 13.780um 2.500um 14.740um 3.370um
+box 13.790um 2.500um 14.740um 3.370um
 paint metal1
 box 9.580um 1.860um 9.910um 5.200um
 paint metal2

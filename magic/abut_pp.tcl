@@ -136,25 +136,25 @@ box 13.760um 2.790um 14.760um 4.750um
 paint poly
 box 2.150um 2.440um 3.150um 2.790um
 paint poly
-box 2.230um 2.530um 3.070um 2.700um
+box 2.230um 2.530um 3.060um 2.700um
 paint pc
-box 2.150um 2.530um 3.150um 2.700um
+box 2.150um 2.530um 3.140um 2.700um
 paint locali
-box 2.230um 2.530um 3.070um 2.700um
+box 2.230um 2.530um 3.060um 2.700um
 paint mcon
-box 2.170um 2.500um 3.130um 2.730um
+box 2.170um 2.500um 3.120um 2.730um
 paint metal1
-box 2.170um 2.500um 3.130um 3.370um
+box 2.170um 2.500um 3.120um 3.370um
 paint metal1
 box 3.440um 2.440um 13.470um 2.790um
 paint poly
-box 3.520um 2.530um 13.390um 2.700um
+box 3.530um 2.530um 13.380um 2.700um
 paint pc
-box 3.440um 2.530um 13.470um 2.700um
+box 3.450um 2.530um 13.460um 2.700um
 paint locali
-box 3.520um 2.530um 13.390um 2.700um
+box 3.530um 2.530um 13.380um 2.700um
 paint mcon
-box 3.460um 2.500um 13.450um 2.730um
+box 3.470um 2.500um 13.440um 2.730um
 paint metal1
 box 8.325um 2.025um 8.585um 2.730um
 paint metal1
@@ -164,15 +164,15 @@ box 8.325um 1.865um 8.585um 2.185um
 paint metal1
 box 13.760um 2.440um 14.760um 2.790um
 paint poly
-box 13.840um 2.530um 14.680um 2.700um
+box 13.850um 2.530um 14.680um 2.700um
 paint pc
-box 13.760um 2.530um 14.760um 2.700um
+box 13.770um 2.530um 14.760um 2.700um
 paint locali
-box 13.840um 2.530um 14.680um 2.700um
+box 13.850um 2.530um 14.680um 2.700um
 paint mcon
-box 13.780um 2.500um 14.740um 2.730um
+box 13.790um 2.500um 14.740um 2.730um
 paint metal1
-box 13.780um 2.500um 14.740um 3.370um
+box 13.790um 2.500um 14.740um 3.370um
 paint metal1
 box 9.580um 1.860um 9.910um 5.200um
 paint metal2
@@ -396,25 +396,25 @@ box 30.330um 2.790um 31.330um 4.750um
 paint poly
 box 18.720um 2.440um 19.720um 2.790um
 paint poly
-box 18.800um 2.530um 19.640um 2.700um
+box 18.800um 2.530um 19.630um 2.700um
 paint pc
-box 18.720um 2.530um 19.720um 2.700um
+box 18.720um 2.530um 19.710um 2.700um
 paint locali
-box 18.800um 2.530um 19.640um 2.700um
+box 18.800um 2.530um 19.630um 2.700um
 paint mcon
-box 18.740um 2.500um 19.700um 2.730um
+box 18.740um 2.500um 19.690um 2.730um
 paint metal1
-box 18.740um 2.500um 19.700um 3.370um
+box 18.740um 2.500um 19.690um 3.370um
 paint metal1
 box 20.010um 2.440um 30.040um 2.790um
 paint poly
-box 20.090um 2.530um 29.960um 2.700um
+box 20.100um 2.530um 29.950um 2.700um
 paint pc
-box 20.010um 2.530um 30.040um 2.700um
+box 20.020um 2.530um 30.030um 2.700um
 paint locali
-box 20.090um 2.530um 29.960um 2.700um
+box 20.100um 2.530um 29.950um 2.700um
 paint mcon
-box 20.030um 2.500um 30.020um 2.730um
+box 20.040um 2.500um 30.010um 2.730um
 paint metal1
 box 24.895um 2.025um 25.155um 2.730um
 paint metal1
@@ -424,15 +424,15 @@ box 24.895um 1.865um 25.155um 2.185um
 paint metal1
 box 30.330um 2.440um 31.330um 2.790um
 paint poly
-box 30.410um 2.530um 31.250um 2.700um
+box 30.420um 2.530um 31.250um 2.700um
 paint pc
-box 30.330um 2.530um 31.330um 2.700um
+box 30.340um 2.530um 31.330um 2.700um
 paint locali
-box 30.410um 2.530um 31.250um 2.700um
+box 30.420um 2.530um 31.250um 2.700um
 paint mcon
-box 30.350um 2.500um 31.310um 2.730um
+box 30.360um 2.500um 31.310um 2.730um
 paint metal1
-box 30.350um 2.500um 31.310um 3.370um
+box 30.360um 2.500um 31.310um 3.370um
 paint metal1
 box 26.150um 1.860um 26.480um 5.200um
 paint metal2

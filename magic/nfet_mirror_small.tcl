@@ -112,25 +112,25 @@ box 6.660um 1.770um 7.160um 3.570um
 paint poly
 box 1.130um 1.420um 1.630um 1.770um
 paint poly
-box 1.210um 1.510um 1.550um 1.680um
+box 1.210um 1.510um 1.540um 1.680um
 paint pc
-box 1.130um 1.510um 1.630um 1.680um
+box 1.130um 1.510um 1.620um 1.680um
 paint locali
-box 1.210um 1.510um 1.550um 1.680um
+box 1.210um 1.510um 1.540um 1.680um
 paint mcon
-box 1.150um 1.480um 1.610um 1.710um
+box 1.150um 1.480um 1.600um 1.710um
 paint metal1
-box 1.150um 1.480um 1.610um 2.350um
+box 1.150um 1.480um 1.600um 2.350um
 paint metal1
 box 1.920um 1.420um 6.370um 1.770um
 paint poly
-box 2.000um 1.510um 6.290um 1.680um
+box 2.010um 1.510um 6.280um 1.680um
 paint pc
-box 1.920um 1.510um 6.370um 1.680um
+box 1.930um 1.510um 6.360um 1.680um
 paint locali
-box 2.000um 1.510um 6.290um 1.680um
+box 2.010um 1.510um 6.280um 1.680um
 paint mcon
-box 1.940um 1.480um 6.350um 1.710um
+box 1.950um 1.480um 6.340um 1.710um
 paint metal1
 box 4.015um 1.005um 4.275um 1.710um
 paint metal1
@@ -140,15 +140,15 @@ box 4.015um 0.845um 4.275um 1.165um
 paint metal1
 box 6.660um 1.420um 7.160um 1.770um
 paint poly
-box 6.740um 1.510um 7.080um 1.680um
+box 6.750um 1.510um 7.080um 1.680um
 paint pc
-box 6.660um 1.510um 7.160um 1.680um
+box 6.670um 1.510um 7.160um 1.680um
 paint locali
-box 6.740um 1.510um 7.080um 1.680um
+box 6.750um 1.510um 7.080um 1.680um
 paint mcon
-box 6.680um 1.480um 7.140um 1.710um
+box 6.690um 1.480um 7.140um 1.710um
 paint metal1
-box 6.680um 1.480um 7.140um 2.350um
+box 6.690um 1.480um 7.140um 2.350um
 paint metal1
 box 2.400um 0.840um 2.730um 4.020um
 paint metal2

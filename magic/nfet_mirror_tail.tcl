@@ -180,25 +180,25 @@ box 30.900um 1.770um 32.900um 3.730um
 paint poly
 box 1.130um 1.420um 5.420um 1.770um
 paint poly
-box 1.210um 1.510um 5.340um 1.680um
+box 1.210um 1.510um 5.330um 1.680um
 paint pc
-box 1.130um 1.510um 5.420um 1.680um
+box 1.130um 1.510um 5.410um 1.680um
 paint locali
-box 1.210um 1.510um 5.340um 1.680um
+box 1.210um 1.510um 5.330um 1.680um
 paint mcon
-box 1.150um 1.480um 5.400um 1.710um
+box 1.150um 1.480um 5.390um 1.710um
 paint metal1
-box 1.150um 1.480um 5.400um 2.350um
+box 1.150um 1.480um 5.390um 2.350um
 paint metal1
 box 5.710um 1.420um 28.320um 1.770um
 paint poly
-box 5.790um 1.510um 28.240um 1.680um
+box 5.800um 1.510um 28.230um 1.680um
 paint pc
-box 5.710um 1.510um 28.320um 1.680um
+box 5.720um 1.510um 28.310um 1.680um
 paint locali
-box 5.790um 1.510um 28.240um 1.680um
+box 5.800um 1.510um 28.230um 1.680um
 paint mcon
-box 5.730um 1.480um 28.300um 1.710um
+box 5.740um 1.480um 28.290um 1.710um
 paint metal1
 box 16.885um 1.005um 17.145um 1.710um
 paint metal1
@@ -208,15 +208,15 @@ box 16.885um 0.845um 17.145um 1.165um
 paint metal1
 box 28.610um 1.420um 32.900um 1.770um
 paint poly
-box 28.690um 1.510um 32.820um 1.680um
+box 28.700um 1.510um 32.820um 1.680um
 paint pc
-box 28.610um 1.510um 32.900um 1.680um
+box 28.620um 1.510um 32.900um 1.680um
 paint locali
-box 28.690um 1.510um 32.820um 1.680um
+box 28.700um 1.510um 32.820um 1.680um
 paint mcon
-box 28.630um 1.480um 32.880um 1.710um
+box 28.640um 1.480um 32.880um 1.710um
 paint metal1
-box 28.630um 1.480um 32.880um 2.350um
+box 28.640um 1.480um 32.880um 2.350um
 paint metal1
 box 16.850um 0.840um 17.180um 4.180um
 paint metal2

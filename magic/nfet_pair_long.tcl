@@ -110,25 +110,25 @@ box 11.420um 2.350um 12.420um 5.310um
 paint poly
 box 2.390um 2.000um 4.680um 2.350um
 paint poly
-box 2.470um 2.090um 4.600um 2.260um
+box 2.470um 2.090um 4.590um 2.260um
 paint pc
-box 2.390um 2.090um 4.680um 2.260um
+box 2.390um 2.090um 4.670um 2.260um
 paint locali
-box 2.470um 2.090um 4.600um 2.260um
+box 2.470um 2.090um 4.590um 2.260um
 paint mcon
-box 2.410um 2.060um 4.660um 2.290um
+box 2.410um 2.060um 4.650um 2.290um
 paint metal1
-box 2.410um 2.060um 4.660um 2.930um
+box 2.410um 2.060um 4.650um 2.930um
 paint metal1
 box 4.970um 2.000um 7.260um 2.350um
 paint poly
-box 5.050um 2.090um 7.180um 2.260um
+box 5.060um 2.090um 7.170um 2.260um
 paint pc
-box 4.970um 2.090um 7.260um 2.260um
+box 4.980um 2.090um 7.250um 2.260um
 paint locali
-box 5.050um 2.090um 7.180um 2.260um
+box 5.060um 2.090um 7.170um 2.260um
 paint mcon
-box 4.990um 2.060um 7.240um 2.290um
+box 5.000um 2.060um 7.230um 2.290um
 paint metal1
 box 5.985um 1.005um 6.245um 2.290um
 paint metal1
@@ -138,13 +138,13 @@ box 5.985um 0.845um 6.245um 1.165um
 paint metal1
 box 7.550um 2.000um 9.840um 2.350um
 paint poly
-box 7.630um 2.090um 9.760um 2.260um
+box 7.640um 2.090um 9.750um 2.260um
 paint pc
-box 7.550um 2.090um 9.840um 2.260um
+box 7.560um 2.090um 9.830um 2.260um
 paint locali
-box 7.630um 2.090um 9.760um 2.260um
+box 7.640um 2.090um 9.750um 2.260um
 paint mcon
-box 7.570um 2.060um 9.820um 2.290um
+box 7.580um 2.060um 9.810um 2.290um
 paint metal1
 box 8.565um 1.585um 8.825um 2.290um
 paint metal1
@@ -154,15 +154,15 @@ box 8.565um 1.425um 8.825um 1.745um
 paint metal1
 box 10.130um 2.000um 12.420um 2.350um
 paint poly
-box 10.210um 2.090um 12.340um 2.260um
+box 10.220um 2.090um 12.340um 2.260um
 paint pc
-box 10.130um 2.090um 12.420um 2.260um
+box 10.140um 2.090um 12.420um 2.260um
 paint locali
-box 10.210um 2.090um 12.340um 2.260um
+box 10.220um 2.090um 12.340um 2.260um
 paint mcon
-box 10.150um 2.060um 12.400um 2.290um
+box 10.160um 2.060um 12.400um 2.290um
 paint metal1
-box 10.150um 2.060um 12.400um 2.930um
+box 10.160um 2.060um 12.400um 2.930um
 paint metal1
 box 2.100um 7.170um 12.710um 9.170um
 paint ndiff
@@ -272,25 +272,25 @@ box 11.420um 7.040um 12.420um 10.000um
 paint poly
 box 2.390um 10.000um 4.680um 10.350um
 paint poly
-box 2.470um 10.090um 4.600um 10.260um
+box 2.470um 10.090um 4.590um 10.260um
 paint pc
-box 2.390um 10.090um 4.680um 10.260um
+box 2.390um 10.090um 4.670um 10.260um
 paint locali
-box 2.470um 10.090um 4.600um 10.260um
+box 2.470um 10.090um 4.590um 10.260um
 paint mcon
-box 2.410um 10.060um 4.660um 10.290um
+box 2.410um 10.060um 4.650um 10.290um
 paint metal1
-box 2.410um 9.420um 4.660um 10.290um
+box 2.410um 9.420um 4.650um 10.290um
 paint metal1
 box 4.970um 10.000um 7.260um 10.350um
 paint poly
-box 5.050um 10.090um 7.180um 10.260um
+box 5.060um 10.090um 7.170um 10.260um
 paint pc
-box 4.970um 10.090um 7.260um 10.260um
+box 4.980um 10.090um 7.250um 10.260um
 paint locali
-box 5.050um 10.090um 7.180um 10.260um
+box 5.060um 10.090um 7.170um 10.260um
 paint mcon
-box 4.990um 10.060um 7.240um 10.290um
+box 5.000um 10.060um 7.230um 10.290um
 paint metal1
 box 5.985um 10.060um 6.245um 10.765um
 paint metal1
@@ -300,13 +300,13 @@ box 5.985um 10.605um 6.245um 10.925um
 paint metal1
 box 7.550um 10.000um 9.840um 10.350um
 paint poly
-box 7.630um 10.090um 9.760um 10.260um
+box 7.640um 10.090um 9.750um 10.260um
 paint pc
-box 7.550um 10.090um 9.840um 10.260um
+box 7.560um 10.090um 9.830um 10.260um
 paint locali
-box 7.630um 10.090um 9.760um 10.260um
+box 7.640um 10.090um 9.750um 10.260um
 paint mcon
-box 7.570um 10.060um 9.820um 10.290um
+box 7.580um 10.060um 9.810um 10.290um
 paint metal1
 box 8.565um 10.060um 8.825um 11.345um
 paint metal1
@@ -316,15 +316,15 @@ box 8.565um 11.185um 8.825um 11.505um
 paint metal1
 box 10.130um 10.000um 12.420um 10.350um
 paint poly
-box 10.210um 10.090um 12.340um 10.260um
+box 10.220um 10.090um 12.340um 10.260um
 paint pc
-box 10.130um 10.090um 12.420um 10.260um
+box 10.140um 10.090um 12.420um 10.260um
 paint locali
-box 10.210um 10.090um 12.340um 10.260um
+box 10.220um 10.090um 12.340um 10.260um
 paint mcon
-box 10.150um 10.060um 12.400um 10.290um
+box 10.160um 10.060um 12.400um 10.290um
 paint metal1
-box 10.150um 9.420um 12.400um 10.290um
+box 10.160um 9.420um 12.400um 10.290um
 paint metal1
 box 1.470um 2.600um 1.800um 9.750um
 paint metal1

@@ -136,27 +136,27 @@ box 4.650um 2.350um 4.800um 4.150um
 paint poly
 box 5.090um 2.350um 5.240um 4.150um
 paint poly
-box 0.950um 2.000um 1.280um 2.350um
+box 0.940um 2.000um 1.280um 2.350um
 paint poly
-box 1.030um 2.090um 1.200um 2.260um
+box 1.020um 2.090um 1.190um 2.260um
 paint pc
-box 0.950um 2.090um 1.280um 2.260um
+box 0.940um 2.090um 1.270um 2.260um
 paint locali
-box 1.030um 2.090um 1.200um 2.260um
+box 1.020um 2.090um 1.190um 2.260um
 paint mcon
-box 0.970um 2.060um 1.260um 2.290um
+box 0.960um 2.060um 1.250um 2.290um
 paint metal1
-box 0.970um 2.060um 1.260um 2.930um
+box 0.960um 2.060um 1.250um 2.930um
 paint metal1
 box 1.570um 2.000um 2.160um 2.350um
 paint poly
-box 1.650um 2.090um 2.080um 2.260um
+box 1.660um 2.090um 2.070um 2.260um
 paint pc
-box 1.570um 2.090um 2.160um 2.260um
+box 1.580um 2.090um 2.150um 2.260um
 paint locali
-box 1.650um 2.090um 2.080um 2.260um
+box 1.660um 2.090um 2.070um 2.260um
 paint mcon
-box 1.590um 2.060um 2.140um 2.290um
+box 1.600um 2.060um 2.130um 2.290um
 paint metal1
 box 1.735um 1.585um 1.995um 2.290um
 paint metal1
@@ -166,13 +166,13 @@ box 1.735um 1.425um 1.995um 1.745um
 paint metal1
 box 2.450um 2.000um 3.920um 2.350um
 paint poly
-box 2.530um 2.090um 3.840um 2.260um
+box 2.540um 2.090um 3.830um 2.260um
 paint pc
-box 2.450um 2.090um 3.920um 2.260um
+box 2.460um 2.090um 3.910um 2.260um
 paint locali
-box 2.530um 2.090um 3.840um 2.260um
+box 2.540um 2.090um 3.830um 2.260um
 paint mcon
-box 2.470um 2.060um 3.900um 2.290um
+box 2.480um 2.060um 3.890um 2.290um
 paint metal1
 box 3.055um 1.005um 3.315um 2.290um
 paint metal1
@@ -182,13 +182,13 @@ box 3.055um 0.845um 3.315um 1.165um
 paint metal1
 box 4.210um 2.000um 4.800um 2.350um
 paint poly
-box 4.290um 2.090um 4.720um 2.260um
+box 4.300um 2.090um 4.710um 2.260um
 paint pc
-box 4.210um 2.090um 4.800um 2.260um
+box 4.220um 2.090um 4.790um 2.260um
 paint locali
-box 4.290um 2.090um 4.720um 2.260um
+box 4.300um 2.090um 4.710um 2.260um
 paint mcon
-box 4.230um 2.060um 4.780um 2.290um
+box 4.240um 2.060um 4.770um 2.290um
 paint metal1
 box 4.375um 1.585um 4.635um 2.290um
 paint metal1
@@ -196,17 +196,17 @@ box 4.375um 1.455um 4.635um 1.715um
 paint via1
 box 4.375um 1.425um 4.635um 1.745um
 paint metal1
-box 5.090um 2.000um 5.420um 2.350um
+box 5.090um 2.000um 5.430um 2.350um
 paint poly
-box 5.170um 2.090um 5.340um 2.260um
+box 5.180um 2.090um 5.350um 2.260um
 paint pc
-box 5.090um 2.090um 5.420um 2.260um
+box 5.100um 2.090um 5.430um 2.260um
 paint locali
-box 5.170um 2.090um 5.340um 2.260um
+box 5.180um 2.090um 5.350um 2.260um
 paint mcon
-box 5.110um 2.060um 5.400um 2.290um
+box 5.120um 2.060um 5.410um 2.290um
 paint metal1
-box 5.110um 2.060um 5.400um 2.930um
+box 5.120um 2.060um 5.410um 2.930um
 paint metal1
 box 0.000um 0.000um 6.370um 0.340um
 paint psubdiff

@@ -180,25 +180,25 @@ box 31.920um 2.790um 33.920um 5.750um
 paint poly
 box 2.150um 2.440um 6.440um 2.790um
 paint poly
-box 2.230um 2.530um 6.360um 2.700um
+box 2.230um 2.530um 6.350um 2.700um
 paint pc
-box 2.150um 2.530um 6.440um 2.700um
+box 2.150um 2.530um 6.430um 2.700um
 paint locali
-box 2.230um 2.530um 6.360um 2.700um
+box 2.230um 2.530um 6.350um 2.700um
 paint mcon
-box 2.170um 2.500um 6.420um 2.730um
+box 2.170um 2.500um 6.410um 2.730um
 paint metal1
-box 2.170um 2.500um 6.420um 3.370um
+box 2.170um 2.500um 6.410um 3.370um
 paint metal1
 box 6.730um 2.440um 29.340um 2.790um
 paint poly
-box 6.810um 2.530um 29.260um 2.700um
+box 6.820um 2.530um 29.250um 2.700um
 paint pc
-box 6.730um 2.530um 29.340um 2.700um
+box 6.740um 2.530um 29.330um 2.700um
 paint locali
-box 6.810um 2.530um 29.260um 2.700um
+box 6.820um 2.530um 29.250um 2.700um
 paint mcon
-box 6.750um 2.500um 29.320um 2.730um
+box 6.760um 2.500um 29.310um 2.730um
 paint metal1
 box 17.905um 2.025um 18.165um 2.730um
 paint metal1
@@ -208,15 +208,15 @@ box 17.905um 1.865um 18.165um 2.185um
 paint metal1
 box 29.630um 2.440um 33.920um 2.790um
 paint poly
-box 29.710um 2.530um 33.840um 2.700um
+box 29.720um 2.530um 33.840um 2.700um
 paint pc
-box 29.630um 2.530um 33.920um 2.700um
+box 29.640um 2.530um 33.920um 2.700um
 paint locali
-box 29.710um 2.530um 33.840um 2.700um
+box 29.720um 2.530um 33.840um 2.700um
 paint mcon
-box 29.650um 2.500um 33.900um 2.730um
+box 29.660um 2.500um 33.900um 2.730um
 paint metal1
-box 29.650um 2.500um 33.900um 3.370um
+box 29.660um 2.500um 33.900um 3.370um
 paint metal1
 box 17.870um 1.860um 18.200um 6.200um
 paint metal2

@@ -158,25 +158,25 @@ box 17.600um 3.370um 18.600um 6.330um
 paint poly
 box 3.410um 3.020um 5.700um 3.370um
 paint poly
-box 3.490um 3.110um 5.620um 3.280um
+box 3.490um 3.110um 5.610um 3.280um
 paint pc
-box 3.410um 3.110um 5.700um 3.280um
+box 3.410um 3.110um 5.690um 3.280um
 paint locali
-box 3.490um 3.110um 5.620um 3.280um
+box 3.490um 3.110um 5.610um 3.280um
 paint mcon
-box 3.430um 3.080um 5.680um 3.310um
+box 3.430um 3.080um 5.670um 3.310um
 paint metal1
-box 3.430um 3.080um 5.680um 3.950um
+box 3.430um 3.080um 5.670um 3.950um
 paint metal1
 box 5.990um 3.020um 10.860um 3.370um
 paint poly
-box 6.070um 3.110um 10.780um 3.280um
+box 6.080um 3.110um 10.770um 3.280um
 paint pc
-box 5.990um 3.110um 10.860um 3.280um
+box 6.000um 3.110um 10.850um 3.280um
 paint locali
-box 6.070um 3.110um 10.780um 3.280um
+box 6.080um 3.110um 10.770um 3.280um
 paint mcon
-box 6.010um 3.080um 10.840um 3.310um
+box 6.020um 3.080um 10.830um 3.310um
 paint metal1
 box 8.295um 2.025um 8.555um 3.310um
 paint metal1
@@ -186,13 +186,13 @@ box 8.295um 1.865um 8.555um 2.185um
 paint metal1
 box 11.150um 3.020um 16.020um 3.370um
 paint poly
-box 11.230um 3.110um 15.940um 3.280um
+box 11.240um 3.110um 15.930um 3.280um
 paint pc
-box 11.150um 3.110um 16.020um 3.280um
+box 11.160um 3.110um 16.010um 3.280um
 paint locali
-box 11.230um 3.110um 15.940um 3.280um
+box 11.240um 3.110um 15.930um 3.280um
 paint mcon
-box 11.170um 3.080um 16.000um 3.310um
+box 11.180um 3.080um 15.990um 3.310um
 paint metal1
 box 13.455um 2.605um 13.715um 3.310um
 paint metal1
@@ -202,15 +202,15 @@ box 13.455um 2.445um 13.715um 2.765um
 paint metal1
 box 16.310um 3.020um 18.600um 3.370um
 paint poly
-box 16.390um 3.110um 18.520um 3.280um
+box 16.400um 3.110um 18.520um 3.280um
 paint pc
-box 16.310um 3.110um 18.600um 3.280um
+box 16.320um 3.110um 18.600um 3.280um
 paint locali
-box 16.390um 3.110um 18.520um 3.280um
+box 16.400um 3.110um 18.520um 3.280um
 paint mcon
-box 16.330um 3.080um 18.580um 3.310um
+box 16.340um 3.080um 18.580um 3.310um
 paint metal1
-box 16.330um 3.080um 18.580um 3.950um
+box 16.340um 3.080um 18.580um 3.950um
 paint metal1
 box 3.120um 8.190um 18.890um 10.190um
 paint pdiff
@@ -368,25 +368,25 @@ box 17.600um 8.060um 18.600um 11.020um
 paint poly
 box 3.410um 11.020um 5.700um 11.370um
 paint poly
-box 3.490um 11.110um 5.620um 11.280um
+box 3.490um 11.110um 5.610um 11.280um
 paint pc
-box 3.410um 11.110um 5.700um 11.280um
+box 3.410um 11.110um 5.690um 11.280um
 paint locali
-box 3.490um 11.110um 5.620um 11.280um
+box 3.490um 11.110um 5.610um 11.280um
 paint mcon
-box 3.430um 11.080um 5.680um 11.310um
+box 3.430um 11.080um 5.670um 11.310um
 paint metal1
-box 3.430um 10.440um 5.680um 11.310um
+box 3.430um 10.440um 5.670um 11.310um
 paint metal1
 box 5.990um 11.020um 10.860um 11.370um
 paint poly
-box 6.070um 11.110um 10.780um 11.280um
+box 6.080um 11.110um 10.770um 11.280um
 paint pc
-box 5.990um 11.110um 10.860um 11.280um
+box 6.000um 11.110um 10.850um 11.280um
 paint locali
-box 6.070um 11.110um 10.780um 11.280um
+box 6.080um 11.110um 10.770um 11.280um
 paint mcon
-box 6.010um 11.080um 10.840um 11.310um
+box 6.020um 11.080um 10.830um 11.310um
 paint metal1
 box 8.295um 11.080um 8.555um 11.785um
 paint metal1
@@ -396,13 +396,13 @@ box 8.295um 11.625um 8.555um 11.945um
 paint metal1
 box 11.150um 11.020um 16.020um 11.370um
 paint poly
-box 11.230um 11.110um 15.940um 11.280um
+box 11.240um 11.110um 15.930um 11.280um
 paint pc
-box 11.150um 11.110um 16.020um 11.280um
+box 11.160um 11.110um 16.010um 11.280um
 paint locali
-box 11.230um 11.110um 15.940um 11.280um
+box 11.240um 11.110um 15.930um 11.280um
 paint mcon
-box 11.170um 11.080um 16.000um 11.310um
+box 11.180um 11.080um 15.990um 11.310um
 paint metal1
 box 13.455um 11.080um 13.715um 12.365um
 paint metal1
@@ -412,15 +412,15 @@ box 13.455um 12.205um 13.715um 12.525um
 paint metal1
 box 16.310um 11.020um 18.600um 11.370um
 paint poly
-box 16.390um 11.110um 18.520um 11.280um
+box 16.400um 11.110um 18.520um 11.280um
 paint pc
-box 16.310um 11.110um 18.600um 11.280um
+box 16.320um 11.110um 18.600um 11.280um
 paint locali
-box 16.390um 11.110um 18.520um 11.280um
+box 16.400um 11.110um 18.520um 11.280um
 paint mcon
-box 16.330um 11.080um 18.580um 11.310um
+box 16.340um 11.080um 18.580um 11.310um
 paint metal1
-box 16.330um 10.440um 18.580um 11.310um
+box 16.340um 10.440um 18.580um 11.310um
 paint metal1
 box 2.490um 3.620um 2.820um 10.770um
 paint metal1

@@ -158,25 +158,25 @@ box 6.990um 3.370um 7.140um 5.170um
 paint poly
 box 2.150um 3.020um 2.740um 3.370um
 paint poly
-box 2.230um 3.110um 2.660um 3.280um
+box 2.230um 3.110um 2.650um 3.280um
 paint pc
-box 2.150um 3.110um 2.740um 3.280um
+box 2.150um 3.110um 2.730um 3.280um
 paint locali
-box 2.230um 3.110um 2.660um 3.280um
+box 2.230um 3.110um 2.650um 3.280um
 paint mcon
-box 2.170um 3.080um 2.720um 3.310um
+box 2.170um 3.080um 2.710um 3.310um
 paint metal1
-box 2.170um 3.080um 2.720um 3.950um
+box 2.170um 3.080um 2.710um 3.950um
 paint metal1
 box 3.030um 3.020um 3.620um 3.370um
 paint poly
-box 3.110um 3.110um 3.540um 3.280um
+box 3.120um 3.110um 3.530um 3.280um
 paint pc
-box 3.030um 3.110um 3.620um 3.280um
+box 3.040um 3.110um 3.610um 3.280um
 paint locali
-box 3.110um 3.110um 3.540um 3.280um
+box 3.120um 3.110um 3.530um 3.280um
 paint mcon
-box 3.050um 3.080um 3.600um 3.310um
+box 3.060um 3.080um 3.590um 3.310um
 paint metal1
 box 3.195um 2.605um 3.455um 3.310um
 paint metal1
@@ -186,13 +186,13 @@ box 3.195um 2.445um 3.455um 2.765um
 paint metal1
 box 3.910um 3.020um 5.380um 3.370um
 paint poly
-box 3.990um 3.110um 5.300um 3.280um
+box 4.000um 3.110um 5.290um 3.280um
 paint pc
-box 3.910um 3.110um 5.380um 3.280um
+box 3.920um 3.110um 5.370um 3.280um
 paint locali
-box 3.990um 3.110um 5.300um 3.280um
+box 4.000um 3.110um 5.290um 3.280um
 paint mcon
-box 3.930um 3.080um 5.360um 3.310um
+box 3.940um 3.080um 5.350um 3.310um
 paint metal1
 box 4.515um 2.025um 4.775um 3.310um
 paint metal1
@@ -202,13 +202,13 @@ box 4.515um 1.865um 4.775um 2.185um
 paint metal1
 box 5.670um 3.020um 6.260um 3.370um
 paint poly
-box 5.750um 3.110um 6.180um 3.280um
+box 5.760um 3.110um 6.170um 3.280um
 paint pc
-box 5.670um 3.110um 6.260um 3.280um
+box 5.680um 3.110um 6.250um 3.280um
 paint locali
-box 5.750um 3.110um 6.180um 3.280um
+box 5.760um 3.110um 6.170um 3.280um
 paint mcon
-box 5.690um 3.080um 6.240um 3.310um
+box 5.700um 3.080um 6.230um 3.310um
 paint metal1
 box 5.835um 2.605um 6.095um 3.310um
 paint metal1
@@ -218,15 +218,15 @@ box 5.835um 2.445um 6.095um 2.765um
 paint metal1
 box 6.550um 3.020um 7.140um 3.370um
 paint poly
-box 6.630um 3.110um 7.060um 3.280um
+box 6.640um 3.110um 7.060um 3.280um
 paint pc
-box 6.550um 3.110um 7.140um 3.280um
+box 6.560um 3.110um 7.140um 3.280um
 paint locali
-box 6.630um 3.110um 7.060um 3.280um
+box 6.640um 3.110um 7.060um 3.280um
 paint mcon
-box 6.570um 3.080um 7.120um 3.310um
+box 6.580um 3.080um 7.120um 3.310um
 paint metal1
-box 6.570um 3.080um 7.120um 3.950um
+box 6.580um 3.080um 7.120um 3.950um
 paint metal1
 box 1.020um 1.020um 8.270um 1.360um
 paint nsubdiff
