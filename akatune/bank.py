@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from numbers import Integral
 
 from . import rules as R
-from .devices import check_mos, mim_cap, mosfet, ring_around
-from .geometry import Layout, LayoutError, nm, snap
+from .devices import check_mim_side, check_mos, mosfet, ring_around
+from .geometry import GRID, Layout, LayoutError, nm, snap
 from .schematic import Device, Port, Schematic
 
 # Site geometry, in nm. The bottom plate reaches TAB below its capm so that
@@ -226,7 +226,12 @@ def check_inputs(bits, columns, rows, unit_w, unit_l, switch_device, switch_w, s
                           f"must be at least {2 * limits.w_min} um and split evenly on the 5 nm grid")
     if not isinstance(dummy_ring, bool):
         raise LayoutError(f"dummy_ring must be true or false, got {dummy_ring!r}")
-    mim_cap(unit_w, unit_l)
+
+    # refuse a unit side whose half is off the grid, because plates and top straps are centred on their sites
+    for label, value in (("unit_w", unit_w), ("unit_l", unit_l)):
+        if check_mim_side(label, value) % (2 * GRID):
+            raise LayoutError(f"{label} = {value} um is not a multiple of {2 * GRID} nm: the array centres each "
+                              f"unit on its site, so half of {label} must fall on the {GRID} nm grid")
     return bits, columns, rows
 
 

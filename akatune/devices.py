@@ -146,19 +146,23 @@ def mosfet(device: str, w: float, l: float, fingers: int = 1, name: str = "mos")
     return Drawn(layout, {"D": drain_bus, "S": source_bus, "G": gate_bus})
 
 
+def check_mim_side(label: str, value) -> int:
+    """Refuse a plate side that the kit cannot draw, naming it by label, and return it in nm."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"{label} must be a number in um, got {value!r}")
+    if value < R.CAPM_WIDTH / 1000.0 - 1e-9:
+        raise LayoutError(f"{label} = {value} um is below the kit's smallest plate "
+                          f"of {R.CAPM_WIDTH / 1000.0} um (capm.1)")
+    if value > R.MIM_MAX_UM + 1e-9:
+        raise LayoutError(f"{label} = {value} um is above {R.MIM_MAX_UM} um")
+    if abs(nm(value) - value * 1000.0) > 1e-6:
+        raise LayoutError(f"{label} = {value} um is off the 5 nm grid")
+    return nm(value)
+
+
 def mim_cap(w: float, l: float, name: str = "mim") -> Drawn:
     """Draw one cap_mim_m3_1 plate: bottom plate on metal3, top plate reached on metal4."""
-    for label, value in (("W", w), ("L", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LayoutError(f"cap_mim_m3_1 {label} must be a number in um, got {value!r}")
-        if value < R.CAPM_WIDTH / 1000.0 - 1e-9:
-            raise LayoutError(f"cap_mim_m3_1 {label} = {value} um is below the kit's smallest plate "
-                              f"of {R.CAPM_WIDTH / 1000.0} um (capm.1)")
-        if value > R.MIM_MAX_UM + 1e-9:
-            raise LayoutError(f"cap_mim_m3_1 {label} = {value} um is above {R.MIM_MAX_UM} um")
-        if abs(nm(value) - value * 1000.0) > 1e-6:
-            raise LayoutError(f"cap_mim_m3_1 {label} = {value} um is off the 5 nm grid")
-    width, length = nm(w), nm(l)
+    width, length = check_mim_side("cap_mim_m3_1 W", w), check_mim_side("cap_mim_m3_1 L", l)
     layout = Layout(name)
     plate = layout.add("mimcap", 0, 0, width, length)
     bottom = layout.add("metal3", -R.M3_ENCLOSE_CAPM, -R.M3_ENCLOSE_CAPM,

@@ -53,6 +53,32 @@ def test_unit_below_the_smallest_mim_is_refused(unit_w, unit_l):
         bank.common_centroid_array("bad", unit_w, unit_l, 3, 3, 3)
 
 
+@pytest.mark.parametrize("unit_w, unit_l, message", [
+    (1.005, 1.5, r"unit_w = 1.005 um is not a multiple of 10 nm: .* half of unit_w must fall on the 5 nm grid"),
+    (1.5, 1.005, r"unit_l = 1.005 um is not a multiple of 10 nm: .* half of unit_l must fall on the 5 nm grid"),
+    (1.015, 1.015, r"unit_w = 1.015 um is not a multiple of 10 nm"),
+    (1.003, 1.5, r"unit_w = 1.003 um is off the 5 nm grid"),
+    (0.995, 1.5, r"unit_w = 0.995 um is below the kit's smallest plate"),
+])
+def test_unit_side_off_the_grid_is_refused_by_name(unit_w, unit_l, message):
+    with pytest.raises(LayoutError, match=message):
+        bank.common_centroid_array("bad", unit_w, unit_l, 1, 1, 1)
+
+
+@pytest.mark.parametrize("unit_w, unit_l", [("1.5", 1.5), (1.5, None), (True, 1.5)])
+def test_unit_side_that_is_no_number_is_refused_by_name(unit_w, unit_l):
+    name = "unit_w" if unit_l == 1.5 else "unit_l"
+    with pytest.raises(LayoutError, match=f"{name} must be a number in um"):
+        bank.common_centroid_array("bad", unit_w, unit_l, 1, 1, 1)
+
+
+@pytest.mark.parametrize("unit_w, unit_l", [(1.01, 1.5), (1.5, 1.01)])
+def test_unit_side_on_the_10_nm_step_is_drawn(unit_w, unit_l):
+    design = bank.common_centroid_array("edge", unit_w, unit_l, 1, 1, 1)
+    plates = [rect for rect in design.layout.rects if rect.layer == "mimcap"]
+    assert {(rect.width, rect.height) for rect in plates} == {(round(unit_w * 1000), round(unit_l * 1000))}
+
+
 @pytest.mark.parametrize("switch_w", [0.8, 0.845])
 def test_switch_that_cannot_split_for_the_lsb_is_refused(switch_w):
     with pytest.raises(LayoutError, match="half the unit width"):

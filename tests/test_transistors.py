@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from akatune import cells, cli, transistors
-from akatune.geometry import LayoutError
+from akatune.geometry import Layout, LayoutError
 from akatune.transistors import DUMMY
 
 MIRROR = ("nfet_01v8", 1.0, 2.0, 2, 4, "common-centroid", 2)
@@ -222,3 +222,62 @@ def test_ntap_ring_is_closed_and_labelled_vdd():
 def test_same_call_draws_the_same_cell():
     first, second = transistors.pair("p", *PAIR), transistors.pair("p", *PAIR)
     assert first[0].rects == second[0].rects and first[1] == second[1]
+
+
+# gate-bar contacts
+
+NPC_CALLS = [
+    (transistors.pair, ("nfet_01v8", 0.42, 0.205, 4, "ABBA", 0)),
+    (transistors.pair, ("nfet_01v8", 0.42, 0.375, 4, "ABBA", 0)),
+    (transistors.pair, ("nfet_01v8", 0.42, 3.945, 4, "ABBA", 0)),
+    (transistors.mirror, ("nfet_01v8", 0.42, 0.205, 2, 1, "interdigitated", 2)),
+    (transistors.mirror, ("pfet_01v8", 0.42, 0.205, 2, 1, "interdigitated", 2)),
+    (transistors.pair, ("pfet_01v8", 0.42, 0.15, 4, "ABBA", 1)),
+    (transistors.pair, ("nfet_01v8", 0.42, 0.205, 8, "common-centroid", 1)),
+    (transistors.mirror, ("nfet_01v8", 0.42, 0.15, 2, 4, "common-centroid", 1)),
+]
+
+
+def contact_gaps(layout) -> list:
+    """The gap between each poly contact and the next one to its right on the same bar line."""
+    contacts = sorted((rect for rect in layout.rects if rect.layer == "pc"), key=lambda rect: (rect.y0, rect.x0))
+    return [right.x0 - left.x1 for left, right in zip(contacts, contacts[1:])
+            if (left.y0, left.y1) == (right.y0, right.y1)]
+
+
+def test_contact_gaps_are_measured_on_each_bar_line():
+    layout = Layout("gaps")
+    for x0, y0 in ((0, 0), (635, 0), (2000, 0), (0, 900)):
+        layout.add("pc", x0, y0, x0 + 170, y0 + 170)
+    assert contact_gaps(layout) == [465, 1195]
+
+
+@pytest.mark.parametrize("builder, arguments", NPC_CALLS)
+def test_gate_bar_contacts_end_far_enough_apart_for_npc(builder, arguments):
+    layout, _ = builder("cell", *arguments)
+    gaps = contact_gaps(layout)
+    print(f"{builder.__name__}{arguments}: contact gaps {gaps} nm")
+    assert gaps and min(gaps) >= transistors.GATE_CONTACT_GAP == 470
+
+
+@pytest.mark.parametrize("builder, arguments", NPC_CALLS)
+def test_every_gate_contact_fits_its_bar(builder, arguments):
+    layout, _ = builder("cell", *arguments)
+    bars = [rect for rect in layout.rects if rect.layer == "poly" and rect.height == transistors.BAR]
+    for contact in (rect for rect in layout.rects if rect.layer == "pc"):
+        assert contact.width >= 170 and contact.height >= 170
+        (bar,) = [bar for bar in bars if bar.x0 <= contact.x0 and contact.x1 <= bar.x1
+                  and bar.y0 <= contact.y0 and contact.y1 <= bar.y1]
+        assert min(contact.x0 - bar.x0, bar.x1 - contact.x1) >= 80
+
+
+@pytest.mark.parametrize("length", [round(0.15 + 0.005 * step, 3) for step in range(35)])
+def test_abba_pair_contacts_clear_npc_over_one_period(length):
+    layout, _ = transistors.pair("cell", "nfet_01v8", 0.42, length, 4, "ABBA", 0)
+    assert min(contact_gaps(layout)) >= 470
+
+
+def test_contacts_facing_at_the_bar_enclosure_would_break_npc(monkeypatch):
+    monkeypatch.setattr(transistors, "FACING_ENCLOSE", 80)
+    layout, _ = transistors.pair("cell", "nfet_01v8", 0.42, 0.205, 4, "ABBA", 0)
+    assert min(contact_gaps(layout)) == 450 < 470

@@ -13,7 +13,9 @@ design.layout      # the drawing, written out by akatune.magic
 design.schematic   # the xschem schematic, written out by akatune.schematic
 ```
 
-The catalogue cell is `cells.capbank6_design()`, and `make` builds its GDS, LEF and netlist with the rest of the catalogue. The call refuses, with a `LayoutError` and before anything is written, a bit count outside 1 to 8, an even number of columns or rows, an array too small for its units, a unit below the 1 um plate that capm.1 allows, and a switch width that does not split into two fingers of at least the kit's minimum width.
+The catalogue cell is `cells.capbank6_design()`, and `make` builds its GDS, LEF and netlist with the rest of the catalogue. The call refuses, with a `LayoutError` and before anything is written, a bit count outside 1 to 8, an even number of columns or rows, an array too small for its units, a unit below the 1 um plate that capm.1 allows, a unit_w or unit_l that is not a multiple of 10 nm, and a switch width that does not split into two fingers of at least the kit's minimum width.
+
+Every unit is centred on its site, and the metal4 straps meet at its centre, so half of each unit side must fall on the kit's 5 nm grid. A side such as `unit_w=1.005` is therefore refused with a message that names the argument and the 10 nm step, rather than drawn.
 
 ## Ports
 

@@ -31,6 +31,10 @@ layout, schematic = pair("nfet_pair_long", device="nfet_01v8", w=2.0, l=1.0, fin
 
 Devices A and B share the source S and have their own gates (GA, GB) and drains (DA, DB). `ABBA` draws one symmetric row, and `common-centroid` draws two rows, A B over B A. The fingers of each device must be a multiple of 4. The ports of a pfet pair add VDD for its n-well and body.
 
+## Gate bars
+
+In a mirror or pair row, the fingers of each run on one gate net are joined by a poly bar below the row, and neighbouring bars are 0.29 um apart. The poly contact of a bar stops 0.09 um short of a side that faces another bar, so that the contacts of neighbouring bars end at least 0.47 um apart. Magic grows NPC 0.1 um round each poly cut and merges only gaps under 0.26 um, and closer contacts would leave an NPC gap under the 0.27 um of npc.2 at some gate lengths. A bar at an end of the row is widened outward when its run is too short to hold its contact.
+
 ## Resistor string
 
 ```python
