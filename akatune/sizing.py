@@ -10,6 +10,8 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, fields
 from functools import lru_cache
@@ -23,25 +25,26 @@ from .resistors import INJECTION, KitError, MIN_LENGTH, string_resistance
 
 ROOT = Path(__file__).resolve().parent
 SIZED = ROOT / "sized.toml"
+LIMITS = ROOT.parent / "signoff" / "akatune.limits.toml"
 BANK_LEF = ROOT.parent / "lef" / "capbank6.lef"
 CORNERS = ("tt", "ss", "ff")
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 
-# bank as built: capbank6, doc/capbank.md
+# capacitor bank as built
 BITS = 6
 CODES = 2 ** BITS
 MID_CODE = (CODES - 1) / 2
 UNIT_SIDE = 1.5
 SWITCH = (0.84, 0.15)
 
-# Off-state load on one unit's bottom plate, the estimate of the capacitor
-# bank's section "Figures": 0.3 fF of drain junction and 20 um of metal1 route
-# at 60 aF/um.
+# Off-state load on one unit's bottom plate, as the capacitor bank's section
+# "Figures" estimates it. It is 0.3 fF of drain junction and 20 um of metal1
+# route at 60 aF/um.
 JUNCTION_FF = 0.3
 ROUTE_FF = 20 * 0.060
 OFF_LOAD_FF = JUNCTION_FF + ROUTE_FF
 
-# signed-off extraction at tt, the capacitor bank's section "Figures"
+# signed-off extraction at tt
 EXTRACTED_C0_FF = 109.56
 EXTRACTED_C63_FF = 391.19
 
@@ -51,8 +54,9 @@ INVERTER_NFET = (0.42, 0.15)
 PFET_UNIT = (1.0, 2.0)
 NFET_UNIT = (0.5, 2.0)
 
-# the shrunk MSB switch of the planned fault
-FAULT_SWITCH = (0.42, 20.0)
+# Shrunk MSB switch of the fault. It is 15 um long because the kit's ss
+# models stop ngspice on a 0.42/20 nfet (Pclm is not positive).
+FAULT_SWITCH = (0.42, 15.0)
 
 # injection and reference strings
 INJECTION_WIDTH = 0.35
@@ -66,13 +70,13 @@ LONGEST_SEGMENT_UM = 100.0
 REFERENCE_RATIO = 4
 REFERENCE_CURRENT_UA = 1.0
 
-# Current allowances outside the ring, in uA. The buffer is not sized here;
-# it is allowed this much, and each of the two ring bias branches this much
-# at most, which sets the starving multiplier.
+# Current allowances outside the ring, in uA. The buffer is not sized here,
+# so it is given a fixed allowance. Each of the two bias branches of the ring
+# may carry at most its allowance, which sets the starving multiplier.
 BUFFER_ALLOWANCE_UA = 1.0
 BRANCH_ALLOWANCE_UA = 0.75
 
-# trim: 3 binary legs
+# binary trim legs
 TRIM_BITS = 3
 TRIM_CODES = 2 ** TRIM_BITS
 
@@ -91,15 +95,64 @@ class SizingError(ValueError):
     """The specification cannot be sized, or a characterisation could not be read."""
 
 
+# Locked limits
+
+def check_number(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise SizingError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def locked_limits() -> dict:
+    if not LIMITS.is_file():
+        raise SizingError(f"the locked limits {LIMITS} are missing")
+    try:
+        return tomllib.loads(LIMITS.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"cannot read the locked limits {LIMITS}: {error}") from None
+
+
+def limit(name: str, bound: str, unit: str) -> float:
+    """One bound of a row of the locked limits, which must state exactly this unit."""
+    rows = locked_limits().get("spec", [])
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name] if isinstance(rows, list) else []
+    if len(found) != 1:
+        raise SizingError(f"the locked limits {LIMITS} hold {len(found)} rows named {name}, not one")
+    row = found[0]
+    if row.get("unit", "") != unit:
+        raise SizingError(f"the row {name} of {LIMITS} is in {row.get('unit', '')!r}, not {unit!r}")
+    if bound not in row:
+        raise SizingError(f"the row {name} of {LIMITS} has no {bound}")
+    return check_number(f"the {bound} of the row {name} of {LIMITS}", row[bound])
+
+
+def locked_supply() -> float:
+    """The supply of the corners tt, ss and ff of the locked limits, which must agree."""
+    rows = locked_limits().get("corner", [])
+    corners = {row.get("name"): row for row in rows if isinstance(row, dict)} if isinstance(rows, list) else {}
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise SizingError(f"the locked limits {LIMITS} have no corner {', '.join(missing)}")
+    supplies = {check_number(f"the vdd of the corner {corner} of {LIMITS}", corners[corner].get("vdd"))
+                for corner in CORNERS}
+    if len(supplies) != 1:
+        raise SizingError(f"the corners of {LIMITS} run at {sorted(supplies)} V, and the sizing needs one supply")
+    return supplies.pop()
+
+
 @dataclass(frozen=True)
 class Specification:
-    """The locked specification: reference in MHz, supply in V, current in uA, span in degrees, area in mm2."""
+    """Reference in MHz, supply in V, current in uA, span in degrees and area in mm2.
+
+    Every field but the reference is read from the locked limits. They hold no
+    row for the reference, so its frequency is stated here.
+    """
     reference_mhz: float = 10.0
-    supply_volts: float = 1.8
-    supply_limit_ua: float = 25.0
-    tuning_ratio: float = 1.3
-    phase_span_degrees: float = 120.0
-    area_mm2: float = 0.012
+    supply_volts: float = field(default_factory=locked_supply)
+    supply_limit_ua: float = field(default_factory=lambda: limit("supply_current", "max", "uA"))
+    tuning_ratio: float = field(default_factory=lambda: limit("tuning_ratio", "min", ""))
+    phase_span_degrees: float = field(default_factory=lambda: limit("phase_span", "min", "deg"))
+    area_mm2: float = field(default_factory=lambda: limit("area", "max", "um2") / 1e6)
 
 
 @dataclass(frozen=True)
@@ -151,12 +204,6 @@ class Sizing:
 
 
 # Input checks
-
-def check_number(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise SizingError(f"{name} must be a finite number, got {value!r}")
-    return float(value)
-
 
 def check_specification(specification: Specification) -> None:
     """Refuse what no sizing can meet, before any simulation."""
@@ -320,7 +367,7 @@ def ring_netlist(multiplier: int, loads: tuple) -> str:
 
 
 def characterisation_deck(corner: str, probe: Probe | None, vdd: float) -> str:
-    """One deck for one corner: device thresholds and switches, the square law, and the probe ring."""
+    """One deck for one corner, of the device figures, the square law and, with a probe, the probe ring."""
     thresholds = {
         "vth_inverter_nfet": ("xtinvn", "nfet", INVERTER_NFET),
         "vth_inverter_pfet": ("xtinvp", "pfet", INVERTER_PFET),
@@ -347,22 +394,23 @@ def characterisation_deck(corner: str, probe: Probe | None, vdd: float) -> str:
         control += [f"let {name} = abs(@m.{instance}.msky130_fd_pr__{kind}_01v8[vth])",
                     f'echo "{name} = $&{name}"']
 
-    # switch on-resistance at a full gate and 10 mV
+    # measure switch on-resistance at a full gate and 10 mV
     lines += ["vgs gs 0 {vdd}", "vmsb dmsb 0 0.01",
               device("xmsb", "dmsb", "gs", "0", "0", "nfet", SWITCH, 2 ** (BITS - 1))]
     control += ["let ron_msb = 0.01 / abs(i(vmsb))", 'echo "ron_msb = $&ron_msb"']
 
-    # The kit's ss and ff bins of a 0.42/20 nfet stop ngspice (Pclm below
-    # zero), so the planned fault's switch is characterised at tt only.
-    if corner == "tt":
+    # Measure the fault switch only in the deck without the ring. Any device
+    # added beside the probe ring changes its time steps, which moves Γ1 by
+    # as much as 1%.
+    if probe is None:
         lines += ["vfault dfault 0 0.01", device("xfault", "dfault", "gs", "0", "0", "nfet", FAULT_SWITCH)]
         control += ["let ron_fault = 0.01 / abs(i(vfault))", 'echo "ron_fault = $&ron_fault"']
 
-    # square law of the reference unit
+    # sweep the square law of the reference unit
     lines += ["vsq 0 gsq dc 1.2", "vsqs vsq 0 0", device("xsq", "gsq", "gsq", "vsq", "vsq", "pfet", PFET_UNIT)]
     control += ["dc vsq 0.6 1.7 0.005", "wrdata square.txt i(vsqs)"]
 
-    # probe ring at mid code
+    # run the probe ring at mid code
     if probe is not None:
         period = 1 / probe.reference
         first = 20 * period
@@ -414,11 +462,15 @@ def read_columns(path: Path, count: int) -> np.ndarray:
     if not path.is_file():
         raise SizingError(f"ngspice wrote no {path.name}")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SizingError(f"cannot read {path.name}: {error}") from None
     if data.shape[1] < count or len(data) < 10:
         raise SizingError(f"{path.name} holds {data.shape} values, not the {count} columns expected")
+    if not np.isfinite(data).all():
+        raise SizingError(f"{path.name} holds values that are not finite numbers")
     return data
 
 
@@ -431,13 +483,19 @@ def rising(time: np.ndarray, voltage: np.ndarray, level: float) -> np.ndarray:
 
 
 def square_law(data: np.ndarray, ratio: int, current: float, size: tuple) -> tuple:
-    """Fit sqrt(I) against Vsg over the currents a reference unit carries: µCox and Vt."""
+    """Return µCox and Vt, fitting sqrt(I) against Vsg over the currents that a reference unit carries."""
+    if data.ndim != 2 or data.shape[1] < 2 or not np.isfinite(data[:, :2]).all():
+        raise SizingError("the square-law sweep is not two columns of finite numbers")
     voltage, drain = data[:, 0], np.abs(data[:, 1])
+    if not (np.diff(voltage) > 0).all():
+        raise SizingError("the square-law sweep does not rise in Vsg from each point to the next")
     window = (drain >= current / ratio) & (drain <= current)
     if window.sum() < 5:
         raise SizingError(f"the square-law sweep holds {window.sum()} points between "
                           f"{current / ratio * 1e6:.2f} and {current * 1e6:.2f} uA")
     slope, intercept = np.polyfit(voltage[window], np.sqrt(drain[window]), 1)
+    if not slope > 0:
+        raise SizingError(f"the square-law fit has a slope of {slope:.4g}, so the current does not rise with Vsg")
     return 2 * slope ** 2 * size[1] / size[0], -intercept / slope
 
 
@@ -488,27 +546,43 @@ def impulse_sensitivity(free: np.ndarray, kicked: np.ndarray, probe: Probe, ever
     return math.hypot(cosine, sine)
 
 
+def parse_figures(output: str, expected: list, corner: str) -> dict:
+    """Read each expected figure from its one `name = value` line of the deck's output."""
+    figures = {}
+    for name in expected:
+        found = re.findall(rf"^{re.escape(name)} = (.*?)\s*$", output, flags=re.M)
+        if len(found) != 1:
+            raise SizingError(f"the {corner} characterisation printed {len(found)} lines of {name}, not one:\n"
+                              f"{output[-1500:]}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SizingError(f"the {corner} characterisation printed {name} = {found[0]!r}, not a finite number")
+        figures[name] = value
+    return figures
+
+
 @lru_cache(maxsize=None)
 def characterise(corner: str, probe: Probe | None, vdd: float) -> dict:
     """Run one corner's deck and return its figures."""
     with tempfile.TemporaryDirectory(prefix=f"akatune_sizing_{corner}_") as name:
         folder = Path(name)
         output = run_ngspice(characterisation_deck(corner, probe, vdd), folder)
-        figures = {key: float(value) for key, value in
-                   re.findall(r"^(\w+) = (\S+)\s*$", output, flags=re.M)}
         expected = ["vth_inverter_nfet", "vth_inverter_pfet", "vth_unit_nfet", "vth_unit_pfet", "vth_switch",
-                    "ron_msb"] + (["ron_fault"] if corner == "tt" else []) + (["every"] if probe else [])
-        missing = [key for key in expected if key not in figures or not math.isfinite(figures[key])]
-        if missing:
-            raise SizingError(f"the {corner} characterisation printed no {', '.join(missing)}:\n{output[-1500:]}")
+                    "ron_msb"] + (["every"] if probe else ["ron_fault"])
+        figures = parse_figures(output, expected, corner)
         result = dict(figures)
+        if probe is not None:
+            result["ron_fault"] = characterise(corner, None, vdd)["ron_fault"]
         mobility, threshold = square_law(read_columns(folder / "square.txt", 2), REFERENCE_RATIO,
                                          REFERENCE_CURRENT_UA * 1e-6, PFET_UNIT)
         result.update(mobility=mobility, vth_square_law=threshold)
         if probe is None:
             return result
 
-        # free-running frequency and supply current over whole periods
+        # measure frequency and supply current over whole periods
         free = read_columns(folder / "free.txt", 6)
         time, node, supply = free[:, 0], free[:, 1], -free[:, 5]
         edges = rising(time, node, probe.supply / 2)
@@ -520,7 +594,7 @@ def characterise(corner: str, probe: Probe | None, vdd: float) -> dict:
         current = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         result.update(frequency=(len(window) - 1) / (end - begin), supply_current=current)
 
-        # impulse sensitivity of n2
+        # measure the impulse sensitivity of n2
         kicked = read_columns(folder / "kicked.txt", 4)
         result["gamma1"] = impulse_sensitivity(free[:, [0, 1, 3]], kicked[:, [0, 1, 3]], probe, figures["every"])
         return result
@@ -539,7 +613,7 @@ def worst_span(relative: np.ndarray, lock_fraction: float, half_step: float, poi
     """Worst phase span over the centring errors within half a trim step.
 
     relative holds each code's free-running frequency against the code that
-    the trim centres; a centring error e moves every code by the factor 1 + e.
+    the trim centres, and a centring error e moves every code by 1 + e.
     A code locks when its offset from the reference is within ωL, and it then
     settles at ψ = arcsin(Δω/ωL). Returns the span in degrees, the sines of the
     outermost locked codes and the error that gives the worst span.
@@ -579,23 +653,22 @@ def string_length(target: float, width: float, segments: int, below: bool) -> fl
 
 
 def lef_area(path: Path) -> float:
-    """Area in um2 of a committed LEF's SIZE."""
+    """Area in um2 of the SIZE of a committed LEF of one macro."""
     if not path.is_file():
         raise SizingError(f"{path} is missing, so the area cannot be estimated")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), flags=re.M)
-    if not match:
-        raise SizingError(f"{path} has no SIZE statement")
+    lines = [line.strip() for line in path.read_text().splitlines() if re.match(r"\s*SIZE\b", line)]
+    if len(lines) != 1:
+        raise SizingError(f"{path} holds {len(lines)} SIZE statements, not one")
+    match = re.fullmatch(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", lines[0])
+    if not match or float(match.group(1)) <= 0 or float(match.group(2)) <= 0:
+        raise SizingError(f"{path} has a garbled SIZE statement: {lines[0]!r}")
     return float(match.group(1)) * float(match.group(2))
 
 
 # Sizing
 
-# The trim also covers a reference current off its design value by as much as
-# the specification's stretch row reference_spread allows.
-REFERENCE_SPREAD = 0.15
-
-# Catalogue cells whose drawn density the area estimate borrows: the tail
-# mirror holds 14 fingers of 1/2 um, resinject 10 segments of 6.8 um.
+# Catalogue cells whose drawn density the area estimate borrows. The tail
+# mirror holds 14 fingers of 1/2 um, and resinject 10 segments of 6.8 um.
 MIRROR_LEF = ROOT.parent / "lef" / "nfet_mirror_tail.lef"
 MIRROR_GATE_UM2 = 14 * 1.0 * 2.0
 RESISTOR_LEF = ROOT.parent / "lef" / "resinject.lef"
@@ -605,11 +678,20 @@ RESISTOR_LENGTH_UM = 10 * 6.8
 def thresholds() -> dict:
     """Thresholds of the ring's devices at each corner, at a bias that does not depend on the supply."""
     found = {}
-    for corner, figures in characterise_corners(None, Specification().supply_volts).items():
+    for corner, figures in characterise_corners(None, locked_supply()).items():
         for key, value in figures.items():
             if key.startswith("vth_") and key != "vth_square_law":
                 found[(key[4:], corner)] = value
     return found
+
+
+def check_supply(vdd: float, found: dict) -> tuple:
+    """Refuse a supply at or below the greatest threshold, and return that device, its corner and threshold."""
+    (device_name, where), highest = max(found.items(), key=lambda item: item[1])
+    if vdd <= highest:
+        raise SizingError(f"a supply of {vdd} V is below the threshold of the ring's devices: "
+                          f"{device_name.replace('_', ' ')} has {highest:.3f} V at {where}")
+    return device_name, where, highest
 
 
 def put_inputs(sizing: Sizing) -> None:
@@ -621,7 +703,8 @@ def put_inputs(sizing: Sizing) -> None:
             sizing.put(block, item.name, getattr(inputs, item.name), units[item.name])
 
 
-def put_bank(sizing: Sizing, bank: Bank) -> None:
+def size_bank(sizing: Sizing) -> Bank:
+    bank = bank_as_built()
     put = sizing.put
     put("bank", "unit_side", UNIT_SIDE, "um", "capbank6's cap_mim_m3_1 unit, W = L")
     put("bank", "switch_width", SWITCH[0], "um", "nfet_01v8 unit of every bit's switch")
@@ -641,6 +724,291 @@ def put_bank(sizing: Sizing, bank: Bank) -> None:
         "the hand figure leaves out the top-plate wiring")
     put("bank", "step_against_extracted", 100 * (bank.step_ff / extracted_step - 1), "%",
         "the hand figure leaves out the mesh coupling to the bottom plates")
+    return bank
+
+
+@dataclass(frozen=True)
+class Corners:
+    """Figures of the first pass, each a dict over the corners."""
+    measured: dict
+    gain: dict
+    kappa: dict
+    gamma: dict
+    mobility: dict
+
+
+def size_characterisation(sizing: Sizing, probe: Probe, measured: dict, greatest: tuple) -> Corners:
+    vdd = sizing.specification.supply_volts
+    nominal_branch = probe.multiplier * probe.branch
+    ring_current = {corner: measured[corner]["supply_current"] - 2 * probe.branch for corner in CORNERS}
+    corners = Corners(
+        measured=measured,
+        gain={corner: ring_current[corner] / nominal_branch for corner in CORNERS},
+        kappa={corner: measured[corner]["frequency"] * vdd * sum(probe.node_ff) * 1e-15 / ring_current[corner]
+               for corner in CORNERS},
+        gamma={corner: measured[corner]["gamma1"] for corner in CORNERS},
+        mobility={corner: measured[corner]["mobility"] for corner in CORNERS})
+
+    put = sizing.put
+    for corner in CORNERS:
+        put("characterisation", f"mirror_gain_{corner}", corners.gain[corner], "",
+            "ring supply current against the starving devices' nominal mirror current")
+        put("characterisation", f"frequency_factor_{corner}", corners.kappa[corner], "", "f·V·ΣC/I of the probe ring")
+        put("characterisation", f"gamma1_{corner}", corners.gamma[corner], "",
+            "first Fourier coefficient of the ISF of n2")
+        put("characterisation", f"mobility_{corner}", corners.mobility[corner] * 1e6, "uA/V2",
+            "µCox of the pfet unit, square-law fit")
+        put("characterisation", f"switch_threshold_{corner}", measured[corner]["vth_switch"], "V", "nfet 0.84/0.15")
+        put("characterisation", f"msb_switch_on_{corner}", measured[corner]["ron_msb"], "ohm", "32 x 0.84/0.15 nfet")
+    device_name, where, highest = greatest
+    put("characterisation", "threshold_greatest", highest, "V", f"{device_name} at {where}")
+    put("characterisation", "probe_node", probe.node_ff[1], "fF", "each node of the probe ring")
+    put("characterisation", "probe_branch", probe.branch * 1e6, "uA", "ideal bias branch of the probe ring")
+    put("characterisation", "probe_multiplier", probe.multiplier, "", "starving devices of the probe ring")
+    catalogue = string_resistance(CATALOGUE_INJECTION[0], CATALOGUE_INJECTION[1] * CATALOGUE_INJECTION[2], 1)
+    put("characterisation", "probe_injection", catalogue / 1e3, "kohm",
+        "one device as long as resinject, from REF held at VDD/2 to n2")
+    return corners
+
+
+@dataclass(frozen=True)
+class Reference:
+    segment_length: float
+    current: dict
+
+
+def size_reference(sizing: Sizing, corners: Corners) -> Reference:
+    """Size the beta-multiplier's resistor from the square law of the pfet unit at tt."""
+    mobility = corners.mobility
+    unit_ratio = PFET_UNIT[0] / PFET_UNIT[1]
+    factor = (1 - 1 / math.sqrt(REFERENCE_RATIO)) ** 2
+    design_current = REFERENCE_CURRENT_UA * 1e-6
+    resistance = math.sqrt(2 * factor / (mobility["tt"] * unit_ratio * design_current))
+    length = string_length(resistance, REFERENCE_WIDTH, REFERENCE_SEGMENTS, below=False)
+    strings = {corner: string_resistance(REFERENCE_WIDTH, length, REFERENCE_SEGMENTS, corner) for corner in CORNERS}
+    current = {corner: 2 * factor / (mobility[corner] * unit_ratio * strings[corner] ** 2) for corner in CORNERS}
+    overdrive = math.sqrt(2 * design_current / (mobility["tt"] * unit_ratio))
+    threshold = corners.measured["tt"]["vth_square_law"]
+
+    put = sizing.put
+    put("reference", "branch_current", REFERENCE_CURRENT_UA, "uA", "each of the two branches")
+    put("reference", "ratio", REFERENCE_RATIO, "", "K, the degenerated pfet against the diode pfet")
+    put("reference", "unit_width", PFET_UNIT[0], "um", "pfet unit, W")
+    put("reference", "unit_length", PFET_UNIT[1], "um", "pfet unit, L")
+    put("reference", "mobility", mobility["tt"] * 1e6, "uA/V2", "µCox at tt")
+    put("reference", "threshold", threshold, "V", "pfet unit at tt, square-law fit")
+    put("reference", "overdrive", overdrive, "V", "diode pfet at the branch current")
+    put("reference", "gate_source", threshold + overdrive, "V", "diode pfet, |Vgs|")
+    put("reference", "resistance_design", resistance / 1e3, "kohm", "from the square law")
+    put("reference", "resistor_width", REFERENCE_WIDTH, "um", "res_xhigh_po")
+    put("reference", "resistor_segments", REFERENCE_SEGMENTS, "")
+    put("reference", "resistor_segment_length", length, "um")
+    put("reference", "resistance", strings["tt"] / 1e3, "kohm", "the string at tt")
+    for corner in CORNERS:
+        put("reference", f"current_{corner}", current[corner] * 1e6, "uA", "square law at the corner")
+    return Reference(segment_length=length, current=current)
+
+
+def trim_base(need: dict) -> int:
+    """Units always on, so that the trim legs centre every corner.
+
+    need holds each corner's legs for f0 up to a common factor. Its spread
+    against tt does not depend on ΣC, so the base is set before ΣC. The trim
+    also covers a reference current off its design value by as much as the
+    stretch row reference_spread allows.
+    """
+    high = max(need.values()) / need["tt"] / (1 + limit("reference_spread", "min", "%") / 100)
+    low = min(need.values()) / need["tt"] / (1 + limit("reference_spread", "max", "%") / 100)
+    half = TRIM_CODES / 2 - 0.5
+    base = math.floor(min((TRIM_CODES - 1.5 - half) / (high - 1), (half - 0.5) / (1 - low)) - half)
+    return max(base, 1)
+
+
+@dataclass(frozen=True)
+class Ring:
+    total: float            # fF, ΣC at mid code
+    node: float             # fF, each node at mid code
+    extra: float            # fF, fixed MIM on n1
+    tail_need: dict         # A, tail that centres f0 at mid code
+    ratio: float
+
+
+def size_ring(sizing: Sizing, bank: Bank, probe: Probe, kappa: dict, half_step: float) -> Ring:
+    """Set ΣC between the tail target and the tuning-ratio target, and the fixed MIMs."""
+    specification, targets = sizing.specification, sizing.targets
+    vdd, reference = specification.supply_volts, specification.reference_mhz * 1e6
+    ratio_target = max(specification.tuning_ratio, targets.tuning_ratio)
+    floor = 3 * bank.at(MID_CODE)
+    least = targets.tail_ua * 1e-6 * max(kappa.values()) / (vdd * reference * (1 - half_step)) * 1e15
+    most = total_for_ratio(ratio_target, bank)
+    total = choose_total(least, most, floor)
+    node = total / 3
+    extra = node - bank.at(MID_CODE)
+    tail_need = {corner: total * 1e-15 * vdd * reference / kappa[corner] for corner in CORNERS}
+    power = total * 1e-15 * vdd ** 2 * reference
+    ratio = ratio_of(total, bank)
+
+    put = sizing.put
+    put("ring", "sum_capacitance", total, "fF", "ΣC at mid code, the MIM of the three nodes")
+    put("ring", "sum_least", least, "fF", "least ΣC for the tail target at every corner after trim")
+    put("ring", "sum_most", most, "fF", "greatest ΣC for the tuning-ratio target")
+    put("ring", "sum_floor", floor, "fF", "ΣC with no fixed MIM on n1")
+    put("ring", "node", node, "fF", "load of each node at mid code")
+    put("ring", "n1_fixed", extra, "fF", "fixed MIM on n1 beside the bank")
+    put("ring", "n1_fixed_side", mim_side(extra) if extra >= SMALLEST_PLATE_FF else 0, "um",
+        "square plate; none below the smallest plate")
+    put("ring", "n2_n3_fixed", node, "fF", "fixed MIM on n2 and on n3, the load of n1 at mid code")
+    put("ring", "n2_n3_fixed_side", mim_side(node), "um", "square plate")
+    put("ring", "power", power * 1e6, "uW", "C·V²·f at mid code")
+    put("ring", "tail_ideal", power / vdd * 1e6, "uA", "f = I/(V·ΣC) with κ = 1")
+    for corner in CORNERS:
+        put("ring", f"tail_needed_{corner}", tail_need[corner] * 1e6, "uA", "ring supply current for f0 at mid code")
+    put("ring", "multiplier", probe.multiplier, "", "starving devices in bias-diode units, each stage")
+    put("ring", "pfet_unit_width", PFET_UNIT[0], "um")
+    put("ring", "pfet_unit_length", PFET_UNIT[1], "um")
+    put("ring", "nfet_unit_width", NFET_UNIT[0], "um")
+    put("ring", "nfet_unit_length", NFET_UNIT[1], "um")
+    put("ring", "inverter_pfet_width", INVERTER_PFET[0], "um")
+    put("ring", "inverter_pfet_length", INVERTER_PFET[1], "um")
+    put("ring", "inverter_nfet_width", INVERTER_NFET[0], "um")
+    put("ring", "inverter_nfet_length", INVERTER_NFET[1], "um")
+    put("ring", "tuning_ratio", ratio, "", "f(0)/f(63) = ΣC(63)/ΣC(0)")
+    put("ring", "tuning_ratio_extracted_bank", (total - bank.at(MID_CODE) + EXTRACTED_C63_FF) /
+        (total - bank.at(MID_CODE) + EXTRACTED_C0_FF), "", "the same fixed MIMs on the extracted bank")
+    return Ring(total=total, node=node, extra=extra, tail_need=tail_need, ratio=ratio)
+
+
+@dataclass(frozen=True)
+class Trim:
+    reference_diode: int
+    base: int
+    code: dict
+    branch: dict            # A, bias branch after trim
+    tail: dict              # A, ring tail after trim
+
+
+def size_trim(sizing: Sizing, tail_need: dict, gain: dict, multiplier: int, reference_current: dict,
+              base: int) -> Trim:
+    """Set the reference's diode so that tt sits at mid trim, and commit each corner's trim code."""
+    half = TRIM_CODES / 2 - 0.5
+    reference_diode = max(1, round((base + half) * gain["tt"] * multiplier * reference_current["tt"]
+                                   / tail_need["tt"]))
+    legs = {corner: tail_need[corner] * reference_diode / (gain[corner] * multiplier * reference_current[corner])
+            for corner in CORNERS}
+    code = {corner: min(max(round(legs[corner] - base), 0), TRIM_CODES - 1) for corner in CORNERS}
+    branch = {corner: reference_current[corner] * (base + code[corner]) / reference_diode for corner in CORNERS}
+    tail = {corner: gain[corner] * multiplier * branch[corner] for corner in CORNERS}
+    centring = {corner: (base + code[corner]) / legs[corner] - 1 for corner in CORNERS}
+
+    put = sizing.put
+    put("tail", "reference_diode", reference_diode, "", "nfet units of the reference's diode, which the legs copy")
+    put("tail", "unit_width", NFET_UNIT[0], "um", "nfet unit of the diode and the legs")
+    put("tail", "unit_length", NFET_UNIT[1], "um")
+    put("tail", "base_legs", base, "", "nfet units always on")
+    for bit in range(TRIM_BITS):
+        put("tail", f"leg{bit}", 2 ** bit, "", f"nfet units switched by TRIM{bit}")
+    put("tail", "step", 100 / (base + half), "%", "one trim code at mid trim")
+    put("tail", "range_low", 100 * (base / (base + half) - 1), "%", "trim 0 against mid trim")
+    put("tail", "range_high", 100 * ((base + TRIM_CODES - 1) / (base + half) - 1), "%", "trim 7 against mid trim")
+    for corner in CORNERS:
+        put("tail", f"legs_needed_{corner}", legs[corner] - base, "", "trim code that centres f0, before rounding")
+        put("tail", f"trim_{corner}", code[corner], "", "committed trim")
+        put("tail", f"branch_{corner}", branch[corner] * 1e6, "uA", "bias branch after trim")
+        put("tail", f"current_{corner}", tail[corner] * 1e6, "uA", "ring tail current after trim")
+        put("tail", f"centring_{corner}", 100 * centring[corner], "%", "free-running error at mid code after trim")
+    return Trim(reference_diode=reference_diode, base=base, code=code, branch=branch, tail=tail)
+
+
+def code_sums(bank: Bank, total: float) -> np.ndarray:
+    """ΣC of every code, in fF."""
+    return total + (np.arange(CODES) - MID_CODE) * bank.step_ff
+
+
+def predict_frequencies(sizing: Sizing, bank: Bank, total: float, kappa: float, tail: float) -> None:
+    """Free-running frequencies at tt after trim."""
+    frequency = kappa * tail / (sizing.specification.supply_volts * code_sums(bank, total) * 1e-15)
+    put = sizing.put
+    put("ring", "frequency_code0_tt", frequency[0] / 1e6, "MHz", "after trim, REF at half the supply")
+    put("ring", "frequency_code32_tt", frequency[32] / 1e6, "MHz", "after trim")
+    put("ring", "frequency_code63_tt", frequency[-1] / 1e6, "MHz", "after trim")
+
+
+def size_lock(sizing: Sizing, node: float, gamma: dict) -> tuple:
+    """Size the injection string for the lock target with the least Γ1.
+
+    Returns ωL/ω0 at each corner and the segment length of the string.
+    """
+    vdd = sizing.specification.supply_volts
+    omega = 2 * math.pi * sizing.specification.reference_mhz * 1e6
+    charge = node * 1e-15 * vdd
+    injected = 2 * sizing.targets.lock_fraction * omega * charge / min(gamma.values())
+    ceiling = vdd / 2 / injected
+    length = string_length(ceiling, INJECTION_WIDTH, INJECTION_SEGMENTS, below=True)
+    injection = {corner: string_resistance(INJECTION_WIDTH, length, INJECTION_SEGMENTS, corner) for corner in CORNERS}
+    lock = {corner: gamma[corner] * vdd / 2 / injection[corner] / (2 * charge * omega) for corner in CORNERS}
+
+    put = sizing.put
+    put("injection", "charge", charge * 1e15, "fC", "q_max = C_n2·VDD")
+    put("injection", "gamma1_least", min(gamma.values()), "", "over the corners")
+    put("injection", "current_needed", injected * 1e6, "uA", "Iinj for the lock target with the least Γ1")
+    put("injection", "resistance_most", ceiling / 1e3, "kohm", "REF amplitude over that current")
+    put("injection", "width", INJECTION_WIDTH, "um", "res_xhigh_po")
+    put("injection", "segments", INJECTION_SEGMENTS, "")
+    put("injection", "segment_length", length, "um")
+    put("injection", "resistance", injection["tt"] / 1e3, "kohm", "the string at tt, the kit's model")
+    put("injection", "current", vdd / 2 / injection["tt"] * 1e6, "uA", "amplitude through the string")
+    for corner in CORNERS:
+        put("injection", f"lock_fraction_{corner}", lock[corner], "", "ωL/ω0 = Γ1·Iinj/(2·q_max·ω0)")
+    return lock, length
+
+
+def size_switch(sizing: Sizing, bank: Bank, node: float, tail: float, measured: dict) -> None:
+    """State the MSB switch resistance that hides the MSB at tt, against the drawn and the fault switch."""
+    vdd = sizing.specification.supply_volts
+    msb = 2 ** (BITS - 1) * bank.unit_ff
+    displacement = tail * msb / node
+    hiding = (vdd - measured["tt"]["vth_switch"]) / (2 * displacement)
+
+    put = sizing.put
+    put("msb_switch", "plates", msb, "fF", "the 32 MSB units")
+    put("msb_switch", "slew", tail / (node * 1e-15) / 1e6, "V/us", "n1 edge, tail current over the node load")
+    put("msb_switch", "displacement", displacement * 1e6, "uA", "MSB plates' current during an edge")
+    put("msb_switch", "hiding_resistance", hiding / 1e3, "kohm",
+        "on-resistance whose square-law saturation current (VDD - Vth)/(2·Ron) equals the displacement current")
+    put("msb_switch", "drawn_resistance", measured["tt"]["ron_msb"], "ohm", "32 x 0.84/0.15 nfet at tt")
+    put("msb_switch", "drawn_margin", hiding / measured["tt"]["ron_msb"], "", "hiding over drawn")
+    put("msb_switch", "fault_width", FAULT_SWITCH[0], "um", "the shrunk switch of the planned fault")
+    put("msb_switch", "fault_length", FAULT_SWITCH[1], "um")
+    for corner in CORNERS:
+        put("msb_switch", f"fault_resistance_{corner}", measured[corner]["ron_fault"] / 1e3, "kohm",
+            "that switch at the corner")
+
+
+def size_phase(sizing: Sizing, bank: Bank, total: float, lock: dict, base: int, code: dict) -> None:
+    """Worst phase span of each corner on the code grid, within half a trim step of centring."""
+    sums = code_sums(bank, total)
+    relative = sums[32] / sums
+    put = sizing.put
+    for corner in CORNERS:
+        half_trim = 0.5 / (base + code[corner])
+        span, top, bottom, error = worst_span(relative, lock[corner], half_trim)
+        put("phase", f"code_step_{corner}", bank.step_ff / total / lock[corner], "ωL", "one code at mid code")
+        put("phase", f"half_trim_step_{corner}", 100 * half_trim, "%", "centring error allowed")
+        put("phase", f"worst_span_{corner}", span, "deg", "outermost locked codes, worst centring")
+        put("phase", f"sine_high_{corner}", top, "", "sin ψ of the upper outermost locked code")
+        put("phase", f"sine_low_{corner}", bottom, "", "sin ψ of the lower outermost locked code")
+
+
+def size_supply(sizing: Sizing, reference_current: dict, branch: dict, tail: dict) -> None:
+    elsewhere = {corner: 2 * reference_current[corner] + 2 * branch[corner] + BUFFER_ALLOWANCE_UA * 1e-6
+                 for corner in CORNERS}
+    put = sizing.put
+    put("supply", "buffer_allowance", BUFFER_ALLOWANCE_UA, "uA", "output buffer with its 20 fF load")
+    for corner in CORNERS:
+        put("supply", f"elsewhere_{corner}", elsewhere[corner] * 1e6, "uA", "reference, bias branches and buffer")
+        put("supply", f"total_{corner}", (tail[corner] + elsewhere[corner]) * 1e6, "uA", "committed trim")
+        put("supply", f"doubled_{corner}", (2 * tail[corner] + elsewhere[corner]) * 1e6, "uA",
+            "tail mirror ratio doubled")
 
 
 def parts_area(multiplier: int, reference_diode: int, base: int, loads: tuple, lengths: tuple) -> dict:
@@ -663,259 +1031,113 @@ def parts_area(multiplier: int, reference_diode: int, base: int, loads: tuple, l
     return {"bank": lef_area(BANK_LEF), "fixed_mim": plates, "transistors": transistors, "resistors": strings}
 
 
-def size(specification: Specification = Specification(), targets: Targets = Targets(),
-         report=lambda text: None) -> Sizing:
-    """Size the ring, its bank loads, injection, switch, trim and reference from the specification."""
-    check_specification(specification)
-    check_targets(targets)
-    vdd = specification.supply_volts
-    report("reading the thresholds of the ring's devices at tt, ss and ff")
-    found = thresholds()
-    (device_name, where), highest = max(found.items(), key=lambda item: item[1])
-    if vdd <= highest:
-        raise SizingError(f"a supply of {vdd} V is below the threshold of the ring's devices: "
-                          f"{device_name.replace('_', ' ')} has {highest:.3f} V at {where}")
-
-    sizing = Sizing(specification, targets)
-    reference = specification.reference_mhz * 1e6
-    omega = 2 * math.pi * reference
-    put = sizing.put
-    put_inputs(sizing)
-    bank = bank_as_built()
-    put_bank(sizing, bank)
-
-    # first pass and characterisation
-    probe = first_pass(specification, targets, bank)
-    report(f"characterising the first pass at tt, ss and ff: {probe.node_ff[0]:g} fF on each node, "
-           f"{probe.branch * 1e6:.3f} uA in each bias branch")
-    measured = characterise_corners(probe, vdd)
-    nominal_branch = probe.multiplier * probe.branch
-    ring_current = {corner: measured[corner]["supply_current"] - 2 * probe.branch for corner in CORNERS}
-    gain = {corner: ring_current[corner] / nominal_branch for corner in CORNERS}
-    kappa = {corner: measured[corner]["frequency"] * vdd * sum(probe.node_ff) * 1e-15 / ring_current[corner]
-             for corner in CORNERS}
-    gamma = {corner: measured[corner]["gamma1"] for corner in CORNERS}
-    mobility = {corner: measured[corner]["mobility"] for corner in CORNERS}
-    for corner in CORNERS:
-        put("characterisation", f"mirror_gain_{corner}", gain[corner], "",
-            "ring supply current against the starving devices' nominal mirror current")
-        put("characterisation", f"frequency_factor_{corner}", kappa[corner], "", "f·V·ΣC/I of the probe ring")
-        put("characterisation", f"gamma1_{corner}", gamma[corner], "", "first Fourier coefficient of the ISF of n2")
-        put("characterisation", f"mobility_{corner}", mobility[corner] * 1e6, "uA/V2",
-            "µCox of the pfet unit, square-law fit")
-        put("characterisation", f"switch_threshold_{corner}", measured[corner]["vth_switch"], "V", "nfet 0.84/0.15")
-        put("characterisation", f"msb_switch_on_{corner}", measured[corner]["ron_msb"], "ohm", "32 x 0.84/0.15 nfet")
-    put("characterisation", "threshold_greatest", highest, "V", f"{device_name} at {where}")
-    put("characterisation", "probe_node", probe.node_ff[1], "fF", "each node of the probe ring")
-    put("characterisation", "probe_branch", probe.branch * 1e6, "uA", "ideal bias branch of the probe ring")
-    put("characterisation", "probe_multiplier", probe.multiplier, "", "starving devices of the probe ring")
-    catalogue = string_resistance(CATALOGUE_INJECTION[0], CATALOGUE_INJECTION[1] * CATALOGUE_INJECTION[2], 1)
-    put("characterisation", "probe_injection", catalogue / 1e3, "kohm",
-        "one device as long as resinject, from REF held at VDD/2 to n2")
-
-    # reference, from the square law
-    unit_ratio = PFET_UNIT[0] / PFET_UNIT[1]
-    factor = (1 - 1 / math.sqrt(REFERENCE_RATIO)) ** 2
-    design_current = REFERENCE_CURRENT_UA * 1e-6
-    resistance = math.sqrt(2 * factor / (mobility["tt"] * unit_ratio * design_current))
-    reference_length = string_length(resistance, REFERENCE_WIDTH, REFERENCE_SEGMENTS, below=False)
-    reference_resistance = {corner: string_resistance(REFERENCE_WIDTH, reference_length, REFERENCE_SEGMENTS, corner)
-                            for corner in CORNERS}
-    reference_current = {corner: 2 * factor / (mobility[corner] * unit_ratio * reference_resistance[corner] ** 2)
-                         for corner in CORNERS}
-    overdrive = math.sqrt(2 * design_current / (mobility["tt"] * unit_ratio))
-    put("reference", "branch_current", REFERENCE_CURRENT_UA, "uA", "each of the two branches")
-    put("reference", "ratio", REFERENCE_RATIO, "", "K, the degenerated pfet against the diode pfet")
-    put("reference", "unit_width", PFET_UNIT[0], "um", "pfet unit, W")
-    put("reference", "unit_length", PFET_UNIT[1], "um", "pfet unit, L")
-    put("reference", "mobility", mobility["tt"] * 1e6, "uA/V2", "µCox at tt")
-    put("reference", "threshold", measured["tt"]["vth_square_law"], "V", "pfet unit at tt, square-law fit")
-    put("reference", "overdrive", overdrive, "V", "diode pfet at the branch current")
-    put("reference", "gate_source", measured["tt"]["vth_square_law"] + overdrive, "V", "diode pfet, |Vgs|")
-    put("reference", "resistance_design", resistance / 1e3, "kohm", "from the square law")
-    put("reference", "resistor_width", REFERENCE_WIDTH, "um", "res_xhigh_po")
-    put("reference", "resistor_segments", REFERENCE_SEGMENTS, "")
-    put("reference", "resistor_segment_length", reference_length, "um")
-    put("reference", "resistance", reference_resistance["tt"] / 1e3, "kohm", "the string at tt")
-    for corner in CORNERS:
-        put("reference", f"current_{corner}", reference_current[corner] * 1e6, "uA", "square law at the corner")
-
-    # trim legs, from the spread of the current that centres each corner
-    # Each corner needs (legs) = ΣC·V·f0/κ · N1/(g·M·Iref); its spread against
-    # tt does not depend on ΣC, so the legs are set before ΣC.
-    need = {corner: 1 / (kappa[corner] * gain[corner] * reference_current[corner]) for corner in CORNERS}
-    high = max(need.values()) / need["tt"] / (1 - REFERENCE_SPREAD)
-    low = min(need.values()) / need["tt"] / (1 + REFERENCE_SPREAD)
-    half = TRIM_CODES / 2 - 0.5
-    base = math.floor(min((TRIM_CODES - 1.5 - half) / (high - 1), (half - 0.5) / (1 - low)) - half)
-    base = max(base, 1)
-    half_step = 0.5 / base
-
-    # ΣC between the tail target and the tuning-ratio target
-    ratio_target = max(specification.tuning_ratio, targets.tuning_ratio)
-    floor = 3 * bank.at(MID_CODE)
-    least = targets.tail_ua * 1e-6 * max(kappa.values()) / (vdd * reference * (1 - half_step)) * 1e15
-    most = total_for_ratio(ratio_target, bank)
-    total = choose_total(least, most, floor)
-    node = total / 3
-    put("ring", "sum_capacitance", total, "fF", "ΣC at mid code, the MIM of the three nodes")
-    put("ring", "sum_least", least, "fF", "least ΣC for the tail target at every corner after trim")
-    put("ring", "sum_most", most, "fF", "greatest ΣC for the tuning-ratio target")
-    put("ring", "sum_floor", floor, "fF", "ΣC with no fixed MIM on n1")
-    put("ring", "node", node, "fF", "load of each node at mid code")
-    extra = put("ring", "n1_fixed", node - bank.at(MID_CODE), "fF", "fixed MIM on n1 beside the bank")
-    put("ring", "n1_fixed_side", mim_side(extra) if extra >= SMALLEST_PLATE_FF else 0, "um",
-        "square plate; none below the smallest plate")
-    put("ring", "n2_n3_fixed", node, "fF", "fixed MIM on n2 and on n3, the load of n1 at mid code")
-    put("ring", "n2_n3_fixed_side", mim_side(node), "um", "square plate")
-    tail_need = {corner: total * 1e-15 * vdd * reference / kappa[corner] for corner in CORNERS}
-    power = total * 1e-15 * vdd ** 2 * reference
-    put("ring", "power", power * 1e6, "uW", "C·V²·f at mid code")
-    put("ring", "tail_ideal", power / vdd * 1e6, "uA", "f = I/(V·ΣC) with κ = 1")
-    for corner in CORNERS:
-        put("ring", f"tail_needed_{corner}", tail_need[corner] * 1e6, "uA", "ring supply current for f0 at mid code")
-    put("ring", "multiplier", probe.multiplier, "", "starving devices in bias-diode units, each stage")
-    put("ring", "pfet_unit_width", PFET_UNIT[0], "um")
-    put("ring", "pfet_unit_length", PFET_UNIT[1], "um")
-    put("ring", "nfet_unit_width", NFET_UNIT[0], "um")
-    put("ring", "nfet_unit_length", NFET_UNIT[1], "um")
-    put("ring", "inverter_pfet_width", INVERTER_PFET[0], "um")
-    put("ring", "inverter_pfet_length", INVERTER_PFET[1], "um")
-    put("ring", "inverter_nfet_width", INVERTER_NFET[0], "um")
-    put("ring", "inverter_nfet_length", INVERTER_NFET[1], "um")
-    ratio = ratio_of(total, bank)
-    put("ring", "tuning_ratio", ratio, "", "f(0)/f(63) = ΣC(63)/ΣC(0)")
-    put("ring", "tuning_ratio_extracted_bank", (total - bank.at(MID_CODE) + EXTRACTED_C63_FF) /
-        (total - bank.at(MID_CODE) + EXTRACTED_C0_FF), "", "the same fixed MIMs on the extracted bank")
-
-    # diode units of the trim mirror, putting tt at the middle of the legs
-    reference_diode = max(1, round((base + half) * gain["tt"] * probe.multiplier * reference_current["tt"]
-                                   / tail_need["tt"]))
-    legs = {corner: tail_need[corner] * reference_diode / (gain[corner] * probe.multiplier * reference_current[corner])
-            for corner in CORNERS}
-    trim = {corner: min(max(round(legs[corner] - base), 0), TRIM_CODES - 1) for corner in CORNERS}
-    branch = {corner: reference_current[corner] * (base + trim[corner]) / reference_diode for corner in CORNERS}
-    tail = {corner: gain[corner] * probe.multiplier * branch[corner] for corner in CORNERS}
-    centring = {corner: (base + trim[corner]) / legs[corner] - 1 for corner in CORNERS}
-    put("tail", "reference_diode", reference_diode, "", "nfet units of the reference's diode, which the legs copy")
-    put("tail", "unit_width", NFET_UNIT[0], "um", "nfet unit of the diode and the legs")
-    put("tail", "unit_length", NFET_UNIT[1], "um")
-    put("tail", "base_legs", base, "", "nfet units always on")
-    for bit in range(TRIM_BITS):
-        put("tail", f"leg{bit}", 2 ** bit, "", f"nfet units switched by TRIM{bit}")
-    put("tail", "step", 100 / (base + half), "%", "one trim code at mid trim")
-    put("tail", "range_low", 100 * (base / (base + half) - 1), "%", "trim 0 against mid trim")
-    put("tail", "range_high", 100 * ((base + TRIM_CODES - 1) / (base + half) - 1), "%", "trim 7 against mid trim")
-    for corner in CORNERS:
-        put("tail", f"legs_needed_{corner}", legs[corner] - base, "", "trim code that centres f0, before rounding")
-        put("tail", f"trim_{corner}", trim[corner], "", "committed trim")
-        put("tail", f"branch_{corner}", branch[corner] * 1e6, "uA", "bias branch after trim")
-        put("tail", f"current_{corner}", tail[corner] * 1e6, "uA", "ring tail current after trim")
-        put("tail", f"centring_{corner}", 100 * centring[corner], "%", "free-running error at mid code after trim")
-
-    # predicted free-running frequencies at tt after trim
-    codes = np.arange(CODES)
-    sums = total + (codes - MID_CODE) * bank.step_ff
-    frequency = kappa["tt"] * tail["tt"] / (vdd * sums * 1e-15)
-    put("ring", "frequency_code0_tt", frequency[0] / 1e6, "MHz", "after trim, REF at half the supply")
-    put("ring", "frequency_code32_tt", frequency[32] / 1e6, "MHz", "after trim")
-    put("ring", "frequency_code63_tt", frequency[-1] / 1e6, "MHz", "after trim")
-
-    # injection resistor from the locking range
-    charge = node * 1e-15 * vdd
-    injected = 2 * targets.lock_fraction * omega * charge / min(gamma.values())
-    ceiling = vdd / 2 / injected
-    length = string_length(ceiling, INJECTION_WIDTH, INJECTION_SEGMENTS, below=True)
-    injection = {corner: string_resistance(INJECTION_WIDTH, length, INJECTION_SEGMENTS, corner) for corner in CORNERS}
-    lock = {corner: gamma[corner] * vdd / 2 / injection[corner] / (2 * charge * omega) for corner in CORNERS}
-    put("injection", "charge", charge * 1e15, "fC", "q_max = C_n2·VDD")
-    put("injection", "gamma1_least", min(gamma.values()), "", "over the corners")
-    put("injection", "current_needed", injected * 1e6, "uA", "Iinj for the lock target with the least Γ1")
-    put("injection", "resistance_most", ceiling / 1e3, "kohm", "REF amplitude over that current")
-    put("injection", "width", INJECTION_WIDTH, "um", "res_xhigh_po")
-    put("injection", "segments", INJECTION_SEGMENTS, "")
-    put("injection", "segment_length", length, "um")
-    put("injection", "resistance", injection["tt"] / 1e3, "kohm", "the string at tt, the kit's model")
-    put("injection", "current", vdd / 2 / injection["tt"] * 1e6, "uA", "amplitude through the string")
-    for corner in CORNERS:
-        put("injection", f"lock_fraction_{corner}", lock[corner], "", "ωL/ω0 = Γ1·Iinj/(2·q_max·ω0)")
-
-    # switch that hides the MSB
-    msb = 2 ** (BITS - 1) * bank.unit_ff
-    displacement = tail["tt"] * msb / node
-    hiding = (vdd - measured["tt"]["vth_switch"]) / (2 * displacement)
-    put("msb_switch", "plates", msb, "fF", "the 32 MSB units")
-    put("msb_switch", "slew", tail["tt"] / (node * 1e-15) / 1e6, "V/us", "n1 edge, tail current over the node load")
-    put("msb_switch", "displacement", displacement * 1e6, "uA", "MSB plates' current during an edge")
-    put("msb_switch", "hiding_resistance", hiding / 1e3, "kohm",
-        "on-resistance whose square-law saturation current (VDD - Vth)/(2·Ron) equals the displacement current")
-    put("msb_switch", "drawn_resistance", measured["tt"]["ron_msb"], "ohm", "32 x 0.84/0.15 nfet at tt")
-    put("msb_switch", "drawn_margin", hiding / measured["tt"]["ron_msb"], "", "hiding over drawn")
-    put("msb_switch", "fault_width", FAULT_SWITCH[0], "um", "the shrunk switch of the planned fault")
-    put("msb_switch", "fault_length", FAULT_SWITCH[1], "um")
-    put("msb_switch", "fault_resistance", measured["tt"]["ron_fault"] / 1e3, "kohm", "that switch at tt")
-
-    # phase span on the code grid
-    relative = sums[32] / sums
-    spans = {}
-    for corner in CORNERS:
-        half_trim = 0.5 / (base + trim[corner])
-        span, top, bottom, error = worst_span(relative, lock[corner], half_trim)
-        spans[corner] = span
-        put("phase", f"code_step_{corner}", bank.step_ff / total / lock[corner], "ωL", "one code at mid code")
-        put("phase", f"half_trim_step_{corner}", 100 * half_trim, "%", "centring error allowed")
-        put("phase", f"worst_span_{corner}", span, "deg", "outermost locked codes, worst centring")
-        put("phase", f"sine_high_{corner}", top, "", "sin ψ of the upper outermost locked code")
-        put("phase", f"sine_low_{corner}", bottom, "", "sin ψ of the lower outermost locked code")
-
-    # supply currents
-    elsewhere = {corner: 2 * reference_current[corner] + 2 * branch[corner] + BUFFER_ALLOWANCE_UA * 1e-6
-                 for corner in CORNERS}
-    supply = {corner: tail[corner] + elsewhere[corner] for corner in CORNERS}
-    doubled = {corner: 2 * tail[corner] + elsewhere[corner] for corner in CORNERS}
-    put("supply", "buffer_allowance", BUFFER_ALLOWANCE_UA, "uA", "output buffer with its 20 fF load")
-    for corner in CORNERS:
-        put("supply", f"elsewhere_{corner}", elsewhere[corner] * 1e6, "uA", "reference, bias branches and buffer")
-        put("supply", f"total_{corner}", supply[corner] * 1e6, "uA", "committed trim")
-        put("supply", f"doubled_{corner}", doubled[corner] * 1e6, "uA", "tail mirror ratio doubled")
-
-    # area of the parts
-    parts = parts_area(probe.multiplier, reference_diode, base, (node, node, extra),
-                       (INJECTION_SEGMENTS * length, REFERENCE_SEGMENTS * reference_length))
+def size_area(sizing: Sizing, multiplier: int, trim: Trim, ring: Ring, injection_length: float,
+              reference: Reference) -> None:
+    parts = parts_area(multiplier, trim.reference_diode, trim.base, (ring.node, ring.node, ring.extra),
+                       (INJECTION_SEGMENTS * injection_length, REFERENCE_SEGMENTS * reference.segment_length))
     for name, value in parts.items():
-        put("area", name, value, "um2")
-    area = put("area", "parts", sum(parts.values()), "um2", "parts only, before the wiring between them")
+        sizing.put("area", name, value, "um2")
+    sizing.put("area", "parts", sum(parts.values()), "um2", "parts only, before the wiring between them")
 
-    # shortfalls
+
+def judge(sizing: Sizing) -> list:
+    """Shortfalls of the sized values against the specification and the targets, worst corner of each."""
+    specification, targets = sizing.specification, sizing.targets
+    found = []
+
     def short(name, required, achieved, bound, unit, holds):
         if not holds:
-            sizing.shortfalls.append(Shortfall(name, required, achieved, bound, unit))
+            found.append(Shortfall(name, required, achieved, bound, unit))
 
+    def corners(block, name):
+        return [sizing.value(block, f"{name}_{corner}") for corner in CORNERS]
+
+    # hold the ratio to the greater of limit and target
+    ratio = sizing.value("ring", "tuning_ratio")
+    ratio_target = max(specification.tuning_ratio, targets.tuning_ratio)
     short("tuning_ratio", "at least", ratio, ratio_target, "", ratio >= ratio_target * (1 - 1e-9))
-    least_tail = min(tail.values())
-    short("tail_current", "at every corner after trim at least", least_tail * 1e6, targets.tail_ua, "uA",
-          least_tail * 1e6 >= targets.tail_ua)
-    most_elsewhere = max(elsewhere.values()) * 1e6
+
+    # hold the currents at their worst corners
+    least_tail = min(corners("tail", "current"))
+    short("tail_current", "at every corner after trim at least", least_tail, targets.tail_ua, "uA",
+          least_tail >= targets.tail_ua)
+    most_elsewhere = max(corners("supply", "elsewhere"))
     short("elsewhere_current", "at most", most_elsewhere, targets.elsewhere_ua, "uA",
           most_elsewhere <= targets.elsewhere_ua)
-    least_lock = min(lock.values())
+    least_lock = min(corners("injection", "lock_fraction"))
     short("lock_fraction", "ωL/ω0 at least", least_lock, targets.lock_fraction, "",
           least_lock >= targets.lock_fraction)
-    most_supply = max(supply.values()) * 1e6
+    most_supply = max(corners("supply", "total"))
     short("supply_current", "at most", most_supply, specification.supply_limit_ua, "uA",
           most_supply <= specification.supply_limit_ua)
-    least_doubled = min(doubled.values()) * 1e6
+    least_doubled = min(corners("supply", "doubled"))
     short("doubled_supply", "at least", least_doubled, targets.doubled_supply_ua, "uA",
           least_doubled >= targets.doubled_supply_ua)
     short("doubled_over_limit", "above the supply limit", least_doubled, specification.supply_limit_ua, "uA",
           least_doubled > specification.supply_limit_ua)
-    least_span = min(spans.values())
+
+    # hold the span, trim range and area
+    least_span = min(corners("phase", "worst_span"))
     short("phase_span", "at least", least_span, specification.phase_span_degrees, "deg",
           least_span >= specification.phase_span_degrees)
-    trimmed = all(abs(legs[corner] - base - trim[corner]) <= 0.5 for corner in CORNERS)
+    needed, committed = corners("tail", "legs_needed"), corners("tail", "trim")
+    trimmed = all(abs(need - code) <= 0.5 for need, code in zip(needed, committed))
+    half = TRIM_CODES / 2 - 0.5
     short("trim_range", "every corner centred within half a step, worst error",
-          max(abs(centring[corner]) for corner in CORNERS) * 100, 50 / (base + half), "%", trimmed)
+          max(abs(error) for error in corners("tail", "centring")), 50 / (sizing.value("tail", "base_legs") + half),
+          "%", trimmed)
+    area = sizing.value("area", "parts")
     short("area", "at most", area, specification.area_mm2 * 1e6, "um2", area <= specification.area_mm2 * 1e6)
+    return found
+
+
+def size(specification: Specification | None = None, targets: Targets | None = None,
+         report=lambda text: None) -> Sizing:
+    """Size the ring, its bank loads, injection, switch, trim and reference from the specification."""
+    specification = Specification() if specification is None else specification
+    targets = Targets() if targets is None else targets
+    check_specification(specification)
+    check_targets(targets)
+    vdd = specification.supply_volts
+    report("reading the thresholds of the ring's devices at tt, ss and ff")
+    greatest = check_supply(vdd, thresholds())
+
+    # take the bank as built
+    sizing = Sizing(specification, targets)
+    put_inputs(sizing)
+    bank = size_bank(sizing)
+
+    # characterise the first pass
+    probe = first_pass(specification, targets, bank)
+    report(f"characterising the first pass at tt, ss and ff: {probe.node_ff[0]:g} fF on each node, "
+           f"{probe.branch * 1e6:.3f} uA in each bias branch")
+    corners = size_characterisation(sizing, probe, characterise_corners(probe, vdd), greatest)
+
+    # size the reference
+    reference = size_reference(sizing, corners)
+
+    # set the trim base, then the ring
+    need = {corner: 1 / (corners.kappa[corner] * corners.gain[corner] * reference.current[corner])
+            for corner in CORNERS}
+    base = trim_base(need)
+    ring = size_ring(sizing, bank, probe, corners.kappa, 0.5 / base)
+
+    # commit the trim
+    trim = size_trim(sizing, ring.tail_need, corners.gain, probe.multiplier, reference.current, base)
+    predict_frequencies(sizing, bank, ring.total, corners.kappa["tt"], trim.tail["tt"])
+
+    # size the injection for lock
+    lock, injection_length = size_lock(sizing, ring.node, corners.gamma)
+
+    # state the MSB switch, phase span and supply
+    size_switch(sizing, bank, ring.node, trim.tail["tt"], corners.measured)
+    size_phase(sizing, bank, ring.total, lock, base, trim.code)
+    size_supply(sizing, reference.current, trim.branch, trim.tail)
+
+    # estimate the area
+    size_area(sizing, probe.multiplier, trim, ring, injection_length, reference)
+
+    sizing.shortfalls = judge(sizing)
     return sizing
 
 

@@ -16,7 +16,9 @@ from scipy.optimize import least_squares
 
 from akatune import sizing
 from akatune.resistors import string_resistance
-from akatune.sizing import Specification, SizingError, Targets
+from akatune.sizing import Specification, Sizing, SizingError, Targets
+
+CASES = Path(__file__).parent / "cases" / "sizing"
 
 # Tolerances of the predictions against the simulation. Each catches a
 # prediction off by a factor of 2.
@@ -252,7 +254,7 @@ def simulation(sized, tmp_path_factory):
 
     # MSB switch at code 32: one 0.42 um device near twice and near half the hiding resistance
     hiding = switch["hiding_resistance"] * 1e3
-    per_ohm = switch["fault_length"] / (switch["fault_resistance"] * 1e3)
+    per_ohm = switch["fault_length"] / (switch["fault_resistance_tt"] * 1e3)
     probes = {"twice": round(2 * hiding * per_ohm / 0.005) * 0.005, "half": round(hiding / 2 * per_ohm / 0.005) * 0.005}
 
     # free-running from code 32, then 0, 63 and every swept code, REF held at half the supply
@@ -335,6 +337,23 @@ def test_tuning_ratio(sized, simulation):
     assert abs(measured / predicted - 1) < RATIO_TOLERANCE
 
 
+def test_trim_centring_has_the_sign_of_the_simulation(sized, simulation):
+    # Take the free-running error at mid code from code 32, half a step above it.
+    ring, bank = sized["ring"], sized["bank"]
+    reference = simulation["reference"]
+    total = ring["sum_capacitance"]
+    at_32 = total + 0.5 * bank["step"]
+    centring = sized["tail"]["centring_tt"] / 100
+    allowed = sized["phase"]["half_trim_step_tt"] / 100
+    predicted = reference * (1 + centring) * total / at_32 / 1e6
+    simulated = simulation["free"][32] * at_32 / total / reference - 1
+    print(f"centring at tt after trim: sized {centring:+.2%}, f(32) {ring['frequency_code32_tt']:.3f} MHz "
+          f"(from the centring {predicted:.3f} MHz); simulated {simulated:+.2%}, half a trim step {allowed:.2%}")
+    assert ring["frequency_code32_tt"] == pytest.approx(predicted, rel=1e-3)
+    assert np.sign(simulated) == np.sign(centring)
+    assert abs(simulated - centring) < allowed
+
+
 def test_supply_current(sized, simulation):
     tail, branch = sized["tail"]["current_tt"], sized["tail"]["branch_tt"]
     predicted = tail + 2 * branch
@@ -402,7 +421,23 @@ def test_msb_shown_at_half_the_hiding_resistance(sized, simulation):
 def test_drawn_msb_switch_is_far_below_the_hiding_resistance(sized):
     switch = sized["msb_switch"]
     assert switch["drawn_resistance"] * 100 < switch["hiding_resistance"] * 1e3
-    assert switch["fault_resistance"] > switch["hiding_resistance"]
+
+
+def test_fault_switch_hides_the_msb_at_every_corner(sized):
+    switch = sized["msb_switch"]
+    for corner in sizing.CORNERS:
+        resistance = switch[f"fault_resistance_{corner}"]
+        print(f"fault switch {switch['fault_width']}/{switch['fault_length']} at {corner}: {resistance:.1f} kohm, "
+              f"{resistance / switch['hiding_resistance']:.2f} x the hiding resistance")
+        assert resistance > switch["hiding_resistance"]
+
+
+def test_longer_fault_switch_stops_ngspice_at_ss(monkeypatch):
+    # A 0.42/20 nfet stops the kit's ss models, and the stop must fail the sizing.
+    monkeypatch.setattr(sizing, "FAULT_SWITCH", (0.42, 20.0))
+    with pytest.raises(SizingError, match="Pclm") as error:
+        sizing.characterise.__wrapped__("ss", None, 1.8)
+    print(next(line for line in str(error.value).splitlines() if "Pclm" in line))
 
 
 # Code-grid arithmetic
@@ -485,11 +520,36 @@ def test_tuning_ratio_past_the_bank_is_short():
     assert "tuning_ratio" not in names(sizing.size(Specification(tuning_ratio=best - 0.002)))
 
 
-def test_tail_past_what_the_ratio_allows_is_short():
+def greatest_tail(fresh, ratio: float) -> float:
+    """Least tail over the corners after trim, in uA, for the greatest ΣC of a ratio, by the document's equations."""
+    value = fresh.value
+    vdd = value("specification", "supply_volts")
+    reference = value("specification", "reference_mhz") * 1e6
+    multiplier, base = value("ring", "multiplier"), value("tail", "base_legs")
+    total = 31.5 * value("bank", "step") * (ratio + 1) / (ratio - 1)
+    gain = {corner: value("characterisation", f"mirror_gain_{corner}") for corner in sizing.CORNERS}
+    kappa = {corner: value("characterisation", f"frequency_factor_{corner}") for corner in sizing.CORNERS}
+    current = {corner: value("reference", f"current_{corner}") * 1e-6 for corner in sizing.CORNERS}
+
+    # put tt at mid trim, then round each corner's legs to a trim code
+    need = {corner: total * 1e-15 * vdd * reference / kappa[corner] for corner in sizing.CORNERS}
+    diode = round((base + 3.5) * gain["tt"] * multiplier * current["tt"] / need["tt"])
+    tails = []
+    for corner in sizing.CORNERS:
+        mirror = gain[corner] * multiplier * current[corner]
+        code = min(max(round(need[corner] * diode / mirror - base), 0), 7)
+        tails.append(mirror * (base + code) / diode * 1e6)
+    return min(tails)
+
+
+def test_tail_past_what_the_ratio_allows_is_short(fresh):
     # A ratio target of 1.447 puts the greatest ΣC on the default first pass, which is characterised already.
+    most = greatest_tail(fresh, 1.447)
     result = sizing.size(targets=Targets(tail_ua=30.0, tuning_ratio=1.447))
-    most = next(item for item in result.shortfalls if item.name == "tail_current").achieved
-    print(f"greatest tail at every corner that a tuning-ratio target of 1.447 allows: {most:.3f} uA")
+    achieved = next(item for item in result.shortfalls if item.name == "tail_current").achieved
+    print(f"greatest tail at every corner that a tuning-ratio target of 1.447 allows: {most:.3f} uA by hand, "
+          f"{achieved:.3f} uA sized")
+    assert achieved == pytest.approx(most, rel=1e-6)
     assert "tail_current" in names(sizing.size(targets=Targets(tail_ua=most * 1.002, tuning_ratio=1.447)))
     assert "tail_current" not in names(sizing.size(targets=Targets(tail_ua=most * 0.998, tuning_ratio=1.447)))
 
@@ -539,3 +599,365 @@ def test_area_past_the_limit_is_short(fresh):
     parts = fresh.value("area", "parts") / 1e6
     assert "area" in names(sizing.size(Specification(area_mm2=parts * 0.999)))
     assert "area" not in names(sizing.size(Specification(area_mm2=parts * 1.001)))
+
+
+# Locked limits
+
+def test_specification_reads_the_locked_limits():
+    with sizing.LIMITS.open("rb") as handle:
+        table = tomllib.load(handle)
+    rows = {row["name"]: row for row in table["spec"]}
+    specification = Specification()
+    print(f"specification from the locked limits: {specification}")
+    assert specification.supply_limit_ua == rows["supply_current"]["max"]
+    assert specification.tuning_ratio == rows["tuning_ratio"]["min"]
+    assert specification.phase_span_degrees == rows["phase_span"]["min"]
+    assert specification.area_mm2 * 1e6 == pytest.approx(rows["area"]["max"])
+    assert {corner["vdd"] for corner in table["corner"]} == {specification.supply_volts}
+
+
+def test_other_limits_are_read(monkeypatch):
+    monkeypatch.setattr(sizing, "LIMITS", CASES / "limits_other.toml")
+    specification = Specification()
+    assert (specification.supply_volts, specification.supply_limit_ua, specification.tuning_ratio,
+            specification.phase_span_degrees) == (1.7, 30.0, 1.25, 110.0)
+    assert specification.area_mm2 == pytest.approx(0.015)
+    # With a spread of 10% to cover, 3 / (1.0339 / 0.9 - 1) - 3.5 = 16.7 units can stay on.
+    need = {"tt": 1.0, "ss": 1.0339, "ff": 0.9957}
+    assert sizing.trim_base(need) == 16
+
+
+def without_row(text: str, name: str) -> str:
+    blocks = text.split("[[spec]]")
+    return "[[spec]]".join(block for block in blocks if f'name = "{name}"' not in block)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: without_row(text, "area"), "0 rows named area"),
+    (lambda text: without_row(text, "supply_current"), "0 rows named supply_current"),
+    (lambda text: without_row(text, "tuning_ratio"), "0 rows named tuning_ratio"),
+    (lambda text: without_row(text, "phase_span"), "0 rows named phase_span"),
+    (lambda text: text.replace("max = 15000\n", ""), "row area .* has no max"),
+    (lambda text: text.replace("min = 110\n", "max = 110\n"), "row phase_span .* has no min"),
+    (lambda text: text.replace('max = 30\nunit = "uA"', 'max = 0.03\nunit = "mA"'), "is in 'mA', not 'uA'"),
+    (lambda text: text.replace("max = 15000", 'max = "15000"'), "must be a finite number"),
+    (lambda text: text + '\n[[spec]]\nname = "area"\nmax = 9000\nunit = "um2"\n', "2 rows named area"),
+    (lambda text: text.replace("min = 1.25", "min = 1.25 1.3"), "cannot read the locked limits"),
+    (lambda text: text.replace('name = "ss"', 'name = "sf"'), "no corner ss"),
+    (lambda text: text.replace("vdd = 1.7\ntemp = 27\n\n[[corner]]\nname = \"ff\"",
+                               "vdd = 1.8\ntemp = 27\n\n[[corner]]\nname = \"ff\""), "needs one supply"),
+])
+def test_bad_limits_are_refused(tmp_path, monkeypatch, change, message):
+    text = (CASES / "limits_other.toml").read_text()
+    changed = change(text)
+    assert changed != text
+    path = tmp_path / "akatune.limits.toml"
+    path.write_text(changed)
+    monkeypatch.setattr(sizing, "LIMITS", path)
+    with pytest.raises(SizingError, match=message):
+        sizing.size()
+
+
+def test_missing_limits_are_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "LIMITS", tmp_path / "akatune.limits.toml")
+    with pytest.raises(SizingError, match="locked limits .* are missing"):
+        Specification()
+
+
+def test_trim_without_the_reference_spread_row_is_refused(tmp_path, monkeypatch):
+    path = tmp_path / "akatune.limits.toml"
+    path.write_text(without_row((CASES / "limits_other.toml").read_text(), "reference_spread"))
+    monkeypatch.setattr(sizing, "LIMITS", path)
+    with pytest.raises(SizingError, match="0 rows named reference_spread"):
+        sizing.trim_base({"tt": 1.0, "ss": 1.0339, "ff": 0.9957})
+
+
+# Worst corners, each with unequal values in both orders
+
+def both_orders(values: dict) -> list:
+    """The corner values as given, and with ss and ff swapped."""
+    return [values, {**values, "ss": values["ff"], "ff": values["ss"]}]
+
+
+@pytest.mark.parametrize("found", [
+    {("switch", "tt"): 0.77, ("unit_pfet", "ss"): 0.98, ("unit_pfet", "ff"): 0.93},
+    {("unit_pfet", "ss"): 0.98, ("switch", "tt"): 0.77, ("unit_pfet", "ff"): 0.93},
+    {("unit_pfet", "ff"): 0.93, ("switch", "tt"): 0.77, ("unit_pfet", "ss"): 0.98},
+])
+def test_greatest_threshold_decides_the_supply(found):
+    assert sizing.check_supply(1.8, found) == ("unit_pfet", "ss", 0.98)
+    with pytest.raises(SizingError, match="unit pfet has 0.980 V at ss"):
+        sizing.check_supply(0.95, found)
+
+
+@pytest.mark.parametrize("ratios", [(1.6, 1.4), (1.4, 1.6)])
+def test_first_pass_takes_the_greater_ratio(ratios):
+    # A ratio of 1.6 leaves no fixed MIM on n1, so each node is the bank's 208.6 fF at mid code, rounded to 210 fF.
+    specification, target = ratios
+    probe = sizing.first_pass(Specification(tuning_ratio=specification), Targets(tuning_ratio=target),
+                              sizing.bank_as_built())
+    assert probe.node_ff == (210.0, 210.0, 210.0)
+
+
+@pytest.mark.parametrize("least, most, floor, chosen", [
+    (600.0, 800.0, 500.0, math.sqrt(600.0 * 800.0)),
+    (900.0, 800.0, 500.0, 800.0),
+    (600.0, 400.0, 500.0, 500.0),
+    (100.0, 800.0, 500.0, 500.0),
+])
+def test_sum_between_least_and_most(least, most, floor, chosen):
+    assert sizing.choose_total(least, most, floor) == pytest.approx(chosen)
+
+
+@pytest.mark.parametrize("need, base", [
+    # the high side decides: 3 / (1.0339 / 0.85 - 1) - 3.5 = 10.4
+    *[(values, 10) for values in both_orders({"tt": 1.0, "ss": 1.0339, "ff": 0.9957})],
+    # the low side decides: 3 / (1 - 0.8 / 1.15) - 3.5 = 6.4
+    *[(values, 6) for values in both_orders({"tt": 1.0, "ss": 1.02, "ff": 0.8})],
+])
+def test_trim_base_takes_the_extreme_corners(need, base):
+    assert sizing.trim_base(need) == base
+
+
+@pytest.mark.parametrize("kappa", both_orders({"tt": 0.93, "ss": 0.96, "ff": 0.86}))
+def test_least_sum_takes_the_greatest_kappa(kappa):
+    # 12 uA with κ = 0.96 at 1.8 V and 10 MHz, less 5% for half a trim step
+    result = Sizing(Specification(), Targets())
+    sizing.size_ring(result, sizing.bank_as_built(), sizing.first_pass(Specification(), Targets(),
+                                                                        sizing.bank_as_built()), kappa, 0.05)
+    assert result.value("ring", "sum_least") == pytest.approx(673.68, abs=0.01)
+
+
+@pytest.mark.parametrize("limit, target", [(1.3, 1.4), (1.4, 1.3)])
+def test_most_sum_takes_the_greater_ratio(limit, target):
+    # 31.5 steps of 4.269 fF times (1.4 + 1) / (1.4 - 1)
+    result = Sizing(Specification(tuning_ratio=limit), Targets(tuning_ratio=target))
+    bank = sizing.bank_as_built()
+    kappa = {corner: 0.93 for corner in sizing.CORNERS}
+    sizing.size_ring(result, bank, sizing.first_pass(Specification(), Targets(), bank), kappa, 0.05)
+    assert result.value("ring", "sum_most") == pytest.approx(806.8, abs=0.1)
+
+
+@pytest.mark.parametrize("need", both_orders({"tt": 13.6e-6, "ss": 19e-6, "ff": 8e-6}))
+def test_trim_code_stays_within_its_legs(need):
+    # With one unit of gain and 1 uA in 18 starving devices the reference diode is 18 units, so the legs
+    # needed are the tail in uA: 13.6 - 10 rounds to 4, 19 - 10 is clipped to 7 and 8 - 10 to 0.
+    result = Sizing(Specification(), Targets())
+    ones = {corner: 1.0 for corner in sizing.CORNERS}
+    trim = sizing.size_trim(result, need, ones, 18, {corner: 1e-6 for corner in sizing.CORNERS}, 10)
+    assert trim.reference_diode == 18
+    assert trim.code == {corner: 4 if corner == "tt" else 7 if need[corner] > 15e-6 else 0
+                         for corner in sizing.CORNERS}
+
+
+@pytest.mark.parametrize("gamma", both_orders({"tt": 1.64, "ss": 1.53, "ff": 1.74}))
+def test_injection_takes_the_least_gamma(gamma):
+    # 2 · 0.06 · 2π · 10 MHz · 246.1 fF · 1.8 V / 1.53 = 2.183 uA
+    result = Sizing(Specification(), Targets())
+    lock, _ = sizing.size_lock(result, 246.1, gamma)
+    assert result.value("injection", "gamma1_least") == 1.53
+    assert result.value("injection", "current_needed") == pytest.approx(2.183, abs=0.001)
+    least = min(gamma, key=gamma.get)
+    assert lock[least] == min(lock.values()) and 0.06 <= lock[least] < 0.0605
+
+
+# sized values that meet every limit and target
+CLEAN = {
+    ("ring", "tuning_ratio"): 1.45,
+    ("tail", "base_legs"): 10,
+    ("area", "parts"): 4700.0,
+    ("tail", "current"): {"tt": 14.7, "ss": 13.7, "ff": 15.9},
+    ("supply", "elsewhere"): {"tt": 4.5, "ss": 4.6, "ff": 4.4},
+    ("injection", "lock_fraction"): {"tt": 0.064, "ss": 0.0601, "ff": 0.068},
+    ("supply", "total"): {"tt": 19.2, "ss": 18.3, "ff": 20.2},
+    ("supply", "doubled"): {"tt": 34.0, "ss": 32.0, "ff": 36.1},
+    ("phase", "worst_span"): {"tt": 131.0, "ss": 130.7, "ff": 133.0},
+    ("tail", "legs_needed"): {"tt": 3.6, "ss": 4.1, "ff": 3.6},
+    ("tail", "trim"): {"tt": 4, "ss": 4, "ff": 4},
+    ("tail", "centring"): {"tt": 2.8, "ss": -0.6, "ff": 3.2},
+}
+
+
+def judged(changes: dict, specification=None, targets=None) -> dict:
+    """Shortfalls of the clean values with some replaced, by name."""
+    result = Sizing(specification or Specification(), targets or Targets())
+    for (block, name), value in {**CLEAN, **changes}.items():
+        if isinstance(value, dict):
+            for corner, each in value.items():
+                result.put(block, f"{name}_{corner}", each, "")
+        else:
+            result.put(block, name, value, "")
+    return {shortfall.name: shortfall for shortfall in sizing.judge(result)}
+
+
+def test_clean_values_have_no_shortfall():
+    assert judged({}) == {}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("key, values, expected, achieved", [
+    (("tail", "current"), {"tt": 14.7, "ss": 11.0, "ff": 15.9}, {"tail_current"}, 11.0),
+    (("supply", "elsewhere"), {"tt": 4.5, "ss": 5.5, "ff": 4.4}, {"elsewhere_current"}, 5.5),
+    (("injection", "lock_fraction"), {"tt": 0.064, "ss": 0.055, "ff": 0.068}, {"lock_fraction"}, 0.055),
+    (("supply", "total"), {"tt": 19.2, "ss": 26.0, "ff": 18.3}, {"supply_current"}, 26.0),
+    (("supply", "doubled"), {"tt": 34.0, "ss": 28.0, "ff": 36.1}, {"doubled_supply"}, 28.0),
+    (("supply", "doubled"), {"tt": 34.0, "ss": 24.0, "ff": 36.1}, {"doubled_supply", "doubled_over_limit"}, 24.0),
+    (("phase", "worst_span"), {"tt": 131.0, "ss": 118.0, "ff": 133.0}, {"phase_span"}, 118.0),
+])
+def test_worst_corner_decides(order, key, values, expected, achieved):
+    found = judged({key: both_orders(values)[order]})
+    print(f"{key[1]} {both_orders(values)[order]}: " + "; ".join(str(item) for item in found.values()))
+    assert set(found) == expected
+    assert all(item.achieved == achieved for item in found.values())
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_trim_corner_decides(order):
+    found = judged({("tail", "legs_needed"): both_orders({"tt": 3.6, "ss": 4.7, "ff": 3.6})[order],
+                    ("tail", "centring"): both_orders({"tt": 2.8, "ss": -6.0, "ff": 3.2})[order]})
+    assert set(found) == {"trim_range"}
+    assert found["trim_range"].achieved == 6.0
+    assert found["trim_range"].bound == pytest.approx(50 / 13.5)
+
+
+@pytest.mark.parametrize("limit, target", [(1.3, 1.4), (1.4, 1.3)])
+def test_tuning_ratio_takes_the_greater_bound(limit, target):
+    found = judged({("ring", "tuning_ratio"): 1.35}, Specification(tuning_ratio=limit), Targets(tuning_ratio=target))
+    assert set(found) == {"tuning_ratio"} and found["tuning_ratio"].bound == 1.4
+
+
+def skewed_grid(lock: float, mirrored: bool) -> np.ndarray:
+    """Codes 0.16 ωL apart above code 32 and 0.23 ωL apart below it, or the mirror image."""
+    offsets = np.where(np.arange(64) >= 32, 0.16, 0.23) * (np.arange(64) - 32)
+    return 1 + (-offsets if mirrored else offsets) * lock
+
+
+def test_worst_span_of_a_skewed_grid_in_both_orders():
+    lock = 1e-5
+    first = sizing.worst_span(skewed_grid(lock, False), lock, half_step=0.2 * lock, points=8001)
+    second = sizing.worst_span(skewed_grid(lock, True), lock, half_step=0.2 * lock, points=8001)
+    print(f"skewed grid: worst span {first[0]:.2f} deg at error {first[3] / lock:+.3f} ωL, "
+          f"mirrored {second[0]:.2f} deg at {second[3] / lock:+.3f} ωL")
+    assert abs(first[3]) > 0.01 * lock
+    assert second[0] == pytest.approx(first[0], abs=0.01)
+    assert second[1] == pytest.approx(-first[2], abs=1e-3) and second[2] == pytest.approx(-first[1], abs=1e-3)
+    assert second[3] == pytest.approx(-first[3], abs=1e-3 * lock)
+    centred = sizing.worst_span(skewed_grid(lock, False), lock, half_step=0.0, points=1)[0]
+    assert first[0] < centred
+
+
+# Readers of the characterisation
+
+def test_columns_are_read():
+    data = sizing.read_columns(CASES / "square_tt.txt", 2)
+    assert data.shape == (221, 2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:5] + ["6.25e-01 abc"] + lines[6:], "cannot read"),
+    (lambda lines: lines[:5] + ["6.25e-01"] + lines[6:], "cannot read"),
+    (lambda lines: lines[:5] + ["6.25e-01 nan"] + lines[6:], "not finite"),
+    (lambda lines: lines[:8], "not the 2 columns expected"),
+    (lambda lines: [], "not the 2 columns expected"),
+])
+def test_garbled_columns_are_refused(tmp_path, change, message):
+    path = tmp_path / "square.txt"
+    path.write_text("\n".join(change((CASES / "square_tt.txt").read_text().splitlines())) + "\n")
+    with pytest.raises(SizingError, match=message):
+        sizing.read_columns(path, 2)
+
+
+def test_missing_columns_are_refused(tmp_path):
+    with pytest.raises(SizingError, match="ngspice wrote no square.txt"):
+        sizing.read_columns(tmp_path / "square.txt", 2)
+
+
+def square_law(data):
+    return sizing.square_law(data, sizing.REFERENCE_RATIO, sizing.REFERENCE_CURRENT_UA * 1e-6, sizing.PFET_UNIT)
+
+
+def test_square_law_of_the_case():
+    mobility, threshold = square_law(sizing.read_columns(CASES / "square_tt.txt", 2))
+    print(f"square law at tt: µCox {mobility * 1e6:.2f} uA/V2, Vt {threshold:.4f} V")
+    assert mobility * 1e6 == pytest.approx(53.5, abs=0.1) and threshold == pytest.approx(0.922, abs=0.002)
+
+
+def test_square_law_of_a_missing_sweep_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="ngspice wrote no"):
+        square_law(sizing.read_columns(tmp_path / "square.txt", 2))
+
+
+def test_square_law_of_a_garbled_line_is_refused(tmp_path):
+    lines = (CASES / "square_tt.txt").read_text().splitlines()
+    path = tmp_path / "square.txt"
+    path.write_text("\n".join(lines[:100] + [lines[100].replace("e-", "x-")] + lines[101:]) + "\n")
+    with pytest.raises(SizingError, match="cannot read"):
+        square_law(sizing.read_columns(path, 2))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: np.vstack([data[:100], data[[101, 100]], data[102:]]), "does not rise in Vsg"),
+    (lambda data: np.where(np.arange(len(data))[:, None] == 120, np.nan, data), "not two columns of finite"),
+    (lambda data: data[:, :1], "not two columns of finite"),
+    (lambda data: np.column_stack([data[:, 0], data[:, 1] * 1e-3]), "holds 0 points"),
+    (lambda data: np.column_stack([data[:, 0], data[::-1, 1]]), "does not rise with Vsg"),
+])
+def test_bad_square_law_sweep_is_refused(change, message):
+    data = sizing.read_columns(CASES / "square_tt.txt", 2)
+    with pytest.raises(SizingError, match=message):
+        square_law(change(data))
+
+
+DEVICE_FIGURES = ["vth_inverter_nfet", "vth_inverter_pfet", "vth_unit_nfet", "vth_unit_pfet", "vth_switch",
+                  "ron_msb", "ron_fault"]
+
+
+def test_figures_are_read():
+    figures = sizing.parse_figures((CASES / "device_deck_tt.out").read_text(), DEVICE_FIGURES, "tt")
+    assert figures["ron_fault"] == 144721 and figures["vth_switch"] == 0.766411
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "", "printed 0 lines of vth_inverter_nfet"),
+    (lambda text: re.sub(r"^ron_fault = .*\n", "", text, flags=re.M), "printed 0 lines of ron_fault"),
+    (lambda text: text.replace("ron_fault = 144721", "ron_fault = 1447x21"), "ron_fault = '1447x21'"),
+    (lambda text: text.replace("ron_fault = 144721", "ron_fault = "), "ron_fault = ''"),
+    (lambda text: text.replace("vth_switch = 0.766411", "vth_switch = nan"), "vth_switch = 'nan'"),
+    (lambda text: text.replace("ron_msb = 31.78", "ron_msb = 31.78\nron_msb = 32.5"), "printed 2 lines of ron_msb"),
+])
+def test_garbled_figures_are_refused(change, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.parse_figures(change((CASES / "device_deck_tt.out").read_text()), DEVICE_FIGURES, "tt")
+
+
+def test_characterisation_without_ngspice_is_refused(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(SizingError, match="ngspice is not on PATH"):
+        sizing.characterise.__wrapped__("tt", None, 1.8)
+
+
+def test_lef_area_is_read():
+    assert sizing.lef_area(sizing.BANK_LEF) == pytest.approx(2631, abs=1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"SIZE ([\d.]+) BY", r"SIZE \1 BY abc ; #", text), "garbled SIZE"),
+    (lambda text: re.sub(r"SIZE ([\d.]+)", "SIZE 1.2.3", text), "garbled SIZE"),
+    (lambda text: re.sub(r"SIZE ([\d.]+)", "SIZE 0", text), "garbled SIZE"),
+    (lambda text: re.sub(r"SIZE (.*);", r"SIZE \1", text), "garbled SIZE"),
+    (lambda text: re.sub(r"\s*SIZE .*\n", "\n", text), "holds 0 SIZE statements"),
+    (lambda text: re.sub(r"(\s*SIZE .*\n)", r"\1\1", text), "holds 2 SIZE statements"),
+])
+def test_garbled_lef_is_refused(tmp_path, change, message):
+    text = sizing.BANK_LEF.read_text()
+    changed = change(text)
+    assert changed != text
+    path = tmp_path / "capbank6.lef"
+    path.write_text(changed)
+    with pytest.raises(SizingError, match=message):
+        sizing.lef_area(path)
+
+
+def test_missing_lef_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="is missing, so the area cannot be estimated"):
+        sizing.lef_area(tmp_path / "capbank6.lef")
