@@ -400,8 +400,8 @@ def characterisation_deck(corner: str, probe: Probe | None, vdd: float) -> str:
     control += ["let ron_msb = 0.01 / abs(i(vmsb))", 'echo "ron_msb = $&ron_msb"']
 
     # Measure the fault switch only in the deck without the ring. Any device
-    # added beside the probe ring changes its time steps, which moves Γ1 by
-    # as much as 1%.
+    # added beside the probe ring changes the ring's time steps and with them
+    # Γ1 in its third digit.
     if probe is None:
         lines += ["vfault dfault 0 0.01", device("xfault", "dfault", "gs", "0", "0", "nfet", FAULT_SWITCH)]
         control += ["let ron_fault = 0.01 / abs(i(vfault))", 'echo "ron_fault = $&ron_fault"']
