@@ -15,11 +15,13 @@ PACKAGES := numpy scipy matplotlib pytest klayout
 TOOL_HOME := $(abspath $(BUILD))/home
 TOOL_ENV := HOME=$(TOOL_HOME) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 
-CELLS := $(shell python3 -m akatune cells)
+# The cells of one list: the catalogue, or the edge cells with LIST=edges.
+LIST := cells
+CELLS := $(shell python3 -m akatune $(LIST))
 ifeq ($(CELLS),)
-$(error the catalogue could not be listed: run python3 -m akatune cells)
+$(error the $(LIST) list could not be read: run python3 -m akatune $(LIST))
 endif
-RINGS := ptap_ring ptap_ring_long ntap_ring ntap_ring_long
+RINGS := $(strip $(foreach cell,$(CELLS),$(if $(findstring tap_ring,$(cell)),$(cell))))
 ABUTMENTS := $(filter abut_%,$(CELLS))
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
@@ -28,11 +30,17 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all sources views test pytest signoff lock clean checks print-cells sizing
+EDGE_BUILD := build/edges
+EDGE_CELLS = $(shell python3 -m akatune edges)
+EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
+
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(GDS) $(LEF) $(SPICE) $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice
+all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice
+
+listed: $(GDS) $(LEF) $(SPICE)
 
 # set up the Python environment
 $(PYTHON):
@@ -44,7 +52,7 @@ $(PYTHON):
 $(BUILD)/sources.stamp: $(SOURCES) | $(PYTHON)
 	rm -rf $(BUILD)/magic $(BUILD)/xschem
 	rm -f $(GDS) $(LEF) $(SPICE)
-	$(PYTHON) -m akatune sources --out $(BUILD) $(CELLS)
+	$(PYTHON) -m akatune sources --list $(LIST) --out $(BUILD) $(CELLS)
 	touch $@
 
 sources: $(BUILD)/sources.stamp
@@ -97,8 +105,10 @@ $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: 
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(CELLS)
 
 # own layout checks on the built GDS
-checks: $(GDS)
+guardring: $(GDS)
 	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS)
+
+checks: guardring
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
 	$(PYTHON) -m akatune.checks.fingers $(CENTROID_CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -116,7 +126,15 @@ pytest: all
 signoff: all
 	signoff run signoff/akatune.toml
 
-test: pytest checks signoff
+# edge cells of the drawers, built apart from the catalogue and signed off in their own configuration
+edges: | $(PYTHON)
+	$(MAKE) --no-print-directory LIST=edges BUILD=$(EDGE_BUILD) listed guardring
+	$(PYTHON) -m akatune.checks.fingers $(EDGE_ROWS:%=$(EDGE_BUILD)/gds/%.gds)
+	$(PYTHON) -m akatune.checks.centroid --bits 1 $(EDGE_BUILD)/gds/edge_array_1bit.gds $(EDGE_BUILD)/gds/edge_array_1bit_bare.gds
+	$(PYTHON) -m akatune.checks.centroid --bits 8 $(EDGE_BUILD)/gds/edge_array_8bit.gds
+	signoff run signoff/edges.toml --only drc,lvs,pex,lef
+
+test: pytest checks signoff edges
 
 # size the oscillator from the specification
 sizing: | $(PYTHON)

@@ -8,25 +8,30 @@ from pathlib import Path
 
 from . import magic
 from .cells import CATALOGUE
+from .edges import EDGES
 from .geometry import LayoutError
 
+LISTS = {"cells": CATALOGUE, "edges": EDGES}
+TITLES = {"cells": "catalogue", "edges": "edge list"}
 
-def build(names, out: Path) -> list:
-    """Draw every named cell and make all its views first, so that bad input writes nothing."""
+
+def build(names, out: Path, listed: str = "cells") -> list:
+    """Draw every named cell of a list and make all its views first, so that bad input writes nothing."""
     from .schematic import schematic_files
 
-    unknown = [name for name in names if name not in CATALOGUE]
+    table = LISTS[listed]
+    unknown = [name for name in names if name not in table]
     if unknown:
-        raise LayoutError(f"unknown cell {', '.join(unknown)}; the catalogue has {', '.join(CATALOGUE)}")
+        raise LayoutError(f"unknown cell {', '.join(unknown)}; the {TITLES[listed]} has {', '.join(table)}")
 
     # draw and check every cell
     files = []
     for name in names:
         magic.check_name(name)
-        entry = CATALOGUE[name]
+        entry = table[name]
         layout, schematic = entry.layout(), entry.schematic()
         if layout.name != name or schematic.cell != name:
-            raise LayoutError(f"catalogue cell {name} draws a layout named {layout.name!r} "
+            raise LayoutError(f"{TITLES[listed]} cell {name} draws a layout named {layout.name!r} "
                               f"and a schematic named {schematic.cell!r}")
         files.append((out / "magic" / f"{name}.tcl", magic.script(layout)))
         files.extend(schematic_files(schematic, out / "xschem"))
@@ -43,10 +48,14 @@ def main(argv=None) -> int:
 
     parser = argparse.ArgumentParser(prog="akatune")
     commands = parser.add_subparsers(dest="command", required=True)
-    sources = commands.add_parser("sources", help="write the Magic and xschem sources of catalogue cells")
+    sources = commands.add_parser("sources", help="write the Magic and xschem sources of catalogue or edge cells")
     sources.add_argument("--out", default="build", type=Path)
+    sources.add_argument("--list", dest="listed", choices=tuple(TITLES), default="cells",
+                         help="the list that the cells are taken from")
     sources.add_argument("cells", nargs="*")
     commands.add_parser("cells", help="list the catalogue")
+    edges = commands.add_parser("edges", help="list the edge cells, which are built and signed off apart")
+    edges.add_argument("--calls", action="store_true", help="print each cell's call beside its name")
     array = commands.add_parser("map", help="print the bit of each site of a common-centroid array")
     array.add_argument("bits", type=int)
     array.add_argument("columns", type=int)
@@ -67,8 +76,13 @@ def main(argv=None) -> int:
             print(name)
         return 0
 
+    if args.command == "edges":
+        for name, cell in LISTS["edges"].items():
+            print(f"{name} {cell.about}" if args.calls else name)
+        return 0
+
     try:
-        for path in build(args.cells or list(CATALOGUE), args.out):
+        for path in build(args.cells or list(LISTS[args.listed]), args.out, args.listed):
             print(f"wrote {path}")
     except (LayoutError, SchematicError) as error:
         print(f"akatune: {error}", file=sys.stderr)
