@@ -114,3 +114,24 @@ The tables below were taken at commit a29ef6a. The sizes are those of each cell'
 | abut_rr | 16.1 x 7.84 | 132 | resladder and resladder side by side on one shared p-tap ring side |
 | abut_rc | 11.34 x 7.84 | 94 | resladder and capunit side by side on one shared p-tap ring side |
 | abut_cc | 6.58 x 6.495 | 46 | capunit and capunit side by side on one shared p-tap ring side |
+
+## Edge cells
+
+The catalogue holds two sizes of each primitive, so the edge list adds calls at the edges of the rules that the drawers depend on. The list is fixed in `akatune/edges.py`, and `python -m akatune edges --calls` prints each cell's name and call. The cells are test cells, not library cells. `make edges` builds them with the catalogue's own rules into build/edges, which the catalogue's rebuilt comparison never reads, and no view of them is committed.
+
+| Cells | Count | Calls |
+|---|---|---|
+| edge_npair_abba_l150 to l315, edge_ppair_abba_l150 to l315 | 68 | nfet_01v8 and pfet_01v8 ABBA pairs, W 0.42 um, 4 fingers each, no dummies, L from 0.15 um to 0.315 um in 5 nm steps |
+| edge_nmirror_inter_l150 to l315, edge_pmirror_inter_l150 to l315 | 68 | nfet_01v8 and pfet_01v8 interdigitated 1:1 mirrors, W 0.42 um, 2 fingers each, 2 dummies at each end, the same lengths |
+| edge_npair_cc_wmin, edge_ppair_cc_wmin, edge_nmirror_cc_wmin, edge_pmirror_cc_wmin | 4 | common-centroid pairs of 4 fingers and 1:2 mirrors of 2 reference fingers, W 0.42 um, L 0.15 um, 1 dummy at each end |
+| edge_npair_abba_most, edge_nmirror_cc_most, edge_ppair_cc_most, edge_pmirror_inter_most | 4 | each pattern once with 128 device fingers (pairs of 64 fingers each, 1:7 mirrors of 16 reference fingers), W 0.42 um, L 0.15 um, 8 dummies at each end |
+| edge_array_1bit, edge_array_1bit_bare | 2 | a 1-bit array of 1 um x 1 um units, with and without its dummy ring |
+| edge_array_8bit | 1 | an 8-bit array of 1 um x 1 um units on 17 x 15 sites, 255 units and 68 dummies |
+| edge_res_narrow, edge_res_wide | 2 | 0.35 um and 5.73 um res_xhigh_po strings of 0.51 um segments, one segment without dummies and three segments with two taps and a dummy at each end |
+| edge_ptap_ring_min, edge_ntap_ring_min | 2 | the p-tap and n-tap rings round the smallest box that the ring drawers draw round, 0.34 um x 0.405 um |
+
+Magic fills a gate bar's contact area with cuts at a 0.34 um pitch, so the contacts of a two-finger bar end at the same places again after 0.17 um of L. The four sweeps therefore meet every contact position that a bar of two or four fingers can take, and they hold the three calls of the npc.2 repair. They make up 136 of the 151 cells, which is why the list is slightly longer than 150. The drawers set no upper bound on fingers or dummies, so the longest rows take 128 device fingers, the MSB switch of the 8-bit bank and the longest row of the plan. The 8-bit array has the most bits that the array drawer allows, on the fewest sites that hold them.
+
+`make edges` runs the guard-ring check on every edge cell, with the two rings as rings alone, the finger-centroid check on every pair and every common-centroid mirror, and the centroid check on the three arrays. It then runs `signoff run signoff/edges.toml --only drc,lvs,pex,lef`. That configuration includes the project's limits file and lists the edge cells in the order of `python -m akatune edges`. It ends in SIGNOFF PARTIAL when everything that it ran passed or is open, and in SIGNOFF FAIL, which fails `make edges` and `make test`, when any cell fails DRC, LVS, extraction or LEF. The two rings are open in LVS on tool: rows in signoff/pending, for the reason that holds the catalogue's rings open.
+
+At commit c468c7c, `rm -rf build/edges && time taskset -c 0,1 make edges` took 2 min 27 s on 2 cores of a machine that other jobs shared, at a load of about 4. Every one of the 151 cells passed the guard-ring check, DRC, extraction and LEF, 149 passed LVS with device sizes, and the two rings stayed open. The sign-off part took 60 s of that time.
