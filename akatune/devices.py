@@ -187,12 +187,17 @@ def ptap_ring(x0: int, y0: int, x1: int, y1: int, name: str = "ptap_ring") -> Dr
     """Draw a closed p-tap ring whose inner edge is the box (x0, y0, x1, y1), strapped on metal1."""
     if x1 - x0 < 2 * R.LICON or y1 - y0 < 2 * R.LICON:
         raise LayoutError(f"ring inner box {(x0, y0, x1, y1)} is too small")
+
+    # The side contacts stop this far short of each corner, so a lower box leaves them no length.
+    corner_gap = 200
+    if y1 - y0 <= 2 * corner_gap:
+        raise LayoutError(f"ring inner box is {(y1 - y0) / 1000:g} um high, which leaves no room for the side "
+                          f"contacts: it must be over {2 * corner_gap / 1000:g} um high")
     layout = Layout(name)
     taps = frame(layout, "psubdiff", x0, y0, x1, y1, TAP_WIDTH)
 
     # contacts, kept off the corners
     inset = (TAP_WIDTH - R.LICON) // 2
-    corner_gap = 200
     for index, side in enumerate(taps):
         if index < 2:
             end = 40 + R.LI_ENCLOSE_LICON_END + 10

@@ -140,6 +140,17 @@ def test_smallest_transistor_is_drawn():
     assert {"D", "S", "G"} <= set(drawn.terminals)
 
 
+@pytest.mark.parametrize("height", [340, 400])
+def test_ring_too_low_for_its_side_contacts_is_refused(height):
+    with pytest.raises(LayoutError, match="high, which leaves no room for the side contacts"):
+        devices.ptap_ring(0, 0, 340, height)
+
+
+def test_lowest_ring_with_side_contacts_is_drawn():
+    drawn = devices.ptap_ring(0, 0, 340, 405)
+    assert [rect for rect in drawn.layout.rects if rect.layer == "psc"]
+
+
 @pytest.mark.parametrize("w, l", [(0.995, 1.5), (1.5, 0.995), (30.005, 1.5), ("1.5", 1.5)])
 def test_bad_mim_is_refused(w, l):
     with pytest.raises(LayoutError):
