@@ -65,6 +65,7 @@ LONGEST_SEGMENT_UM = 100.0
 # beta-multiplier reference
 REFERENCE_RATIO = 4
 REFERENCE_CURRENT_UA = 1.0
+STARTUP_NFET = (0.42, 4.0)
 
 # Current allowances outside the ring, in uA. The buffer is not sized here;
 # it is allowed this much, and each of the two ring bias branches this much
@@ -739,6 +740,8 @@ def size(specification: Specification = Specification(), targets: Targets = Targ
     put("reference", "resistance", reference_resistance["tt"] / 1e3, "kohm", "the string at tt")
     for corner in CORNERS:
         put("reference", f"current_{corner}", reference_current[corner] * 1e6, "uA", "square law at the corner")
+    put("reference", "startup_width", STARTUP_NFET[0], "um", "start-up nfet diode from PG to NBIAS, W")
+    put("reference", "startup_length", STARTUP_NFET[1], "um")
 
     # trim legs, from the spread of the current that centres each corner
     # Each corner needs (legs) = ΣC·V·f0/κ · N1/(g·M·Iref); its spread against

@@ -292,14 +292,17 @@ def body(device: str) -> str:
 
 
 def transistor(name: str, device: str, w: float, l: float, fingers: int, drain: str, gate: str,
-               source: str) -> Device:
-    """A kit symbol for fingers parallel devices of one finger each, which LVS merges."""
+               source: str, bulk: str | None = None) -> Device:
+    """A kit symbol for fingers parallel devices of one finger each, which LVS merges.
+
+    The body is the device's supply rail unless bulk names another net.
+    """
     return Device(
         name=name,
         symbol=f"sky130_fd_pr/{device}.sym",
         params=(("L", f"{l:g}"), ("W", f"{w:g}"), ("nf", "1"), ("mult", str(fingers)),
                 ("model", device), ("spiceprefix", "X")),
-        pins=(("D", drain), ("G", gate), ("S", source), ("B", body(device))),
+        pins=(("D", drain), ("G", gate), ("S", source), ("B", bulk or body(device))),
     )
 
 
