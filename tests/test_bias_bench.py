@@ -1,0 +1,77 @@
+"""Bias bench against the sizing's square law"""
+
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/akatune.toml"
+FIGURES = {"iref_ua", "iref_dev_pct", "load_ua", "startup_op_us", "startup_zero_us", "startup_us"}
+
+# The square law leaves out channel-length modulation and the moderate
+# inversion of the 1/2 um pfets, which put the simulated current about 3% above
+# it at tt. A 10% band holds that with room, and still fails a factor of 2 either
+# way, or a string one segment short (10% less resistance, about 23% more current).
+TOLERANCE = 0.10
+
+
+def square_law(corner: str) -> float:
+    sized = tomllib.loads((ROOT / "akatune" / "sized.toml").read_text(encoding="utf-8"))
+    return sized["reference"][f"current_{corner}"]["value"]
+
+
+def simulate(*options: str) -> dict:
+    """Run the bias bench at tt through signoff and return the figures it prints."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    command = ["signoff", "sim", CONFIG, "bias", "--corner", "tt", *options]
+    print(f"running {' '.join(command)}", flush=True)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+    # The exit status also carries the rows' verdict, which is sign-off's to
+    # judge, so only a missing figure fails here.
+    lines = re.findall(r"^bias tt: (.*)$", run.stdout, flags=re.M)
+    pairs = re.findall(r"(\w+)=(\S+?)(?:,|$)", lines[0]) if len(lines) == 1 else []
+    try:
+        figures = {name: float(value) for name, value in pairs}
+    except ValueError:
+        figures = {}
+    if not FIGURES <= set(figures):
+        pytest.fail(f"{' '.join(command)} gave no {', '.join(sorted(FIGURES - set(figures)))} "
+                    f"(exit {run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+    print(f"  {lines[0]}")
+    return figures
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    return simulate()
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    return simulate("--schematic")
+
+
+def test_tolerance_catches_a_factor_of_two():
+    hand = square_law("tt")
+    for wrong in (hand / 2, hand * 2):
+        assert abs(wrong / hand - 1) > TOLERANCE
+
+
+@pytest.mark.parametrize("view", ["extracted", "schematic"])
+def test_current_matches_the_square_law(view, request):
+    figures = request.getfixturevalue(view)
+    hand = square_law("tt")
+    print(f"{view} branch current {figures['iref_ua']:.4f} uA, square law {hand} uA")
+    assert abs(figures["iref_ua"] / hand - 1) < TOLERANCE
+
+
+def test_extraction_barely_moves_the_current(extracted, schematic):
+    # the string and the mirrors are the same devices, and wiring adds no DC path
+    print(f"branch current {extracted['iref_ua']:.4f} uA extracted, {schematic['iref_ua']:.4f} uA schematic")
+    assert extracted["iref_ua"] == pytest.approx(schematic["iref_ua"], rel=0.02)
