@@ -11,10 +11,10 @@ WINDOW_US = 5.0
 STEP_US = 0.01
 
 
-def waveform(points: list) -> list:
+def waveform(points: list, length: float = LENGTH_US) -> list:
     """Sample a piecewise-linear current, given as (us, uA) corners, every 10 ns over the run."""
     samples = []
-    for index in range(round(LENGTH_US / STEP_US) + 1):
+    for index in range(round(length / STEP_US) + 1):
         time = index * STEP_US
         for (t0, v0), (t1, v1) in zip(points, points[1:]):
             if t0 <= time <= t1:
@@ -30,15 +30,16 @@ def entering_at(time: float, final: float = 1.0) -> list:
     return [(0, 0), (time - 0.9, 0), (time + 0.1, final), (LENGTH_US, final)]
 
 
-def write_run(path, current: list, load_ratio: float = 1.03) -> None:
+def write_run(path, current: list, load_ratio: float = 1.03, length: float = LENGTH_US) -> None:
     """Write a run as the deck's wrdata does, with the load current a fixed ratio of the branch current."""
     rows = [" time              iref              load             "]
-    rows += [f" {time * 1e-6:.10e}  {value:.10e}  {value * load_ratio:.10e} " for time, value in waveform(current)]
+    rows += [f" {time * 1e-6:.10e}  {value:.10e}  {value * load_ratio:.10e} "
+             for time, value in waveform(current, length)]
     path.write_text("\n".join(rows) + "\n")
 
 
-def measure(tmp_path, current: list) -> dict:
-    write_run(tmp_path / "run.txt", current)
+def measure(tmp_path, current: list, length: float = LENGTH_US) -> dict:
+    write_run(tmp_path / "run.txt", current, length=length)
     run = bias.read_run(tmp_path / "run.txt")
     result = bias.startup(run, DESIGN_UA, WINDOW_US)
     print(f"settled {result['iref_ua']:.4f} uA, start-up {result['startup_us']:.3f} us")
@@ -113,6 +114,28 @@ def test_current_still_out_of_band_at_the_end_takes_the_whole_run(tmp_path):
     result = measure(tmp_path, [(0, 0), (5, 1.0), (27.5, 1.0), (28.75, 0.75), (LENGTH_US, 1.25)])
     assert result["started"]
     assert result["startup_us"] == LENGTH_US
+
+
+# traces of the second review's third case, on a 30 us ramp of 0.06 V/us held for 20 us
+
+def test_fast_reference_within_its_design_band_but_not_its_own_misses(tmp_path):
+    # 0.9 of design at 1.10 V (18.33 us), 90% of its own 1.2 at 1.25 V (20.83 us)
+    result = measure(tmp_path, [(0, 0), (18.33, 0.9), (20.83, 1.08), (25, 1.2), (50, 1.2)], length=50)
+    assert result["iref_ua"] == pytest.approx(1.2, rel=1e-9)
+    assert result["startup_us"] == pytest.approx(20.83, abs=1e-6)
+    assert result["startup_us"] > 20
+
+
+def test_slow_reference_below_90_percent_of_design_starts(tmp_path):
+    result = measure(tmp_path, [(0, 0), (10, 0.88), (50, 0.88)], length=50)
+    assert result["started"]
+    assert result["startup_us"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_reference_that_never_starts_takes_the_whole_run(tmp_path):
+    result = measure(tmp_path, [(0, 0), (30, 0.003), (50, 0.003)], length=50)
+    assert not result["started"]
+    assert result["startup_us"] == 50
 
 
 # the worse of the two runs
