@@ -21,6 +21,8 @@ $(error the catalogue could not be listed: run python3 -m akatune cells)
 endif
 RINGS := ptap_ring ptap_ring_long ntap_ring ntap_ring_long
 ABUTMENTS := $(filter abut_%,$(CELLS))
+# n-wells tied to a net other than VDD, as CELL:NET
+WELL_NETS := betaref:RS
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
@@ -98,7 +100,7 @@ $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: 
 
 # own layout checks on the built GDS
 checks: $(GDS)
-	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS)
+	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS) --wells $(WELL_NETS)
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
 	$(PYTHON) -m akatune.checks.fingers $(CENTROID_CELLS:%=$(BUILD)/gds/%.gds)
 

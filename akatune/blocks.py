@@ -5,10 +5,11 @@ from __future__ import annotations
 import tomllib
 from pathlib import Path
 
-from .geometry import LayoutError
-from .resistors import resistor_string_schematic
+from .compose import Composition, Part
+from .geometry import Layout, LayoutError
+from .resistors import resistor_string, resistor_string_schematic
 from .schematic import Device, Port, Schematic
-from .transistors import transistor
+from .transistors import device_cell, mirror, transistor
 
 SIZED = Path(__file__).with_name("sized.toml")
 
@@ -67,3 +68,46 @@ def betaref_schematic() -> Schematic:
     )
     ports = (Port("VDD", "inout"), Port("NBIAS", "out"), Port("VSS", "inout"))
     return Schematic(cell="betaref", ports=ports, devices=devices)
+
+
+def betaref_layout() -> Layout:
+    sizes = betaref_sizes()
+    pfet, nfet, diode = sizes["pfet"], sizes["nfet"], sizes["diode"]
+
+    # Split the nfet diode and its copy into two stacked interdigitated
+    # mirrors of about half the units each, because one row of 19 and 19
+    # fingers would be near twice as wide as the pfets and the string.
+    halves = [diode - diode // 2, diode // 2]
+    mirrors = [Part(f"mirror{index}", mirror(f"mirror{index}", "nfet_01v8", *nfet, units, 1, "interdigitated", 1)[0],
+                    {"IN": "NBIAS", "OUT": "PG"})
+               for index, units in enumerate(halves) if units]
+    top = [
+        Part("startup", device_cell("startup", "nfet_01v8", *sizes["startup"], 1, dummies=0, diode=True, tied=False),
+             {"D": "PG", "S": "NBIAS"}),
+        Part("diode", device_cell("diode", "pfet_01v8", *pfet, 1, diode=True), {"D": "PG", "S": "VDD"}),
+        Part("degenerated", device_cell("degenerated", "pfet_01v8", *pfet, sizes["ratio"]),
+             {"D": "NBIAS", "G": "PG", "S": "RS"}),
+        Part("string", resistor_string("string", **sizes["string"], name_nodes=True), {"A": "VDD", "B": "RS"},
+             {node: net for node, net in string_nets(sizes["string"]["segments"]).items() if node not in "AB"}),
+    ]
+
+    cell = Composition("betaref")
+    cell.rows([[part] for part in mirrors] + [top])
+    for net in ("PG", "NBIAS", "RS", "VDD"):
+        cell.route(net)
+
+    # ports, and the inner nets named where the bench holds them
+    cell.port("VDD", "diode", "S", use="power")
+    cell.port("NBIAS", "mirror0", "IN", direction="output")
+    cell.port("VSS", "mirror0", "VSS", use="ground")
+    cell.label("PG", "diode", "D")
+    cell.label("RS", "degenerated", "S")
+    return cell.finish()
+
+
+CATALOGUE_CELLS = {
+    "betaref": (betaref_layout, betaref_schematic,
+                "the beta-multiplier reference: 1/2 um pfet units with K = 4, the degenerated device in a well "
+                "tied to its source, a 10-segment res_xhigh_po string, an nfet diode of 19 units of 0.5/2 um on "
+                "NBIAS, and a start-up nfet diode from PG to NBIAS"),
+}

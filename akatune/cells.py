@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from numbers import Integral
 from typing import Callable
 
-from . import resistors, transistors
+from . import blocks, resistors, transistors
 from .abutment import abut
 from . import rules as R
 from .bank import common_centroid_array
@@ -213,3 +213,7 @@ for _index, _first in enumerate(_kinds):
     for _second in _kinds[_index:]:
         _name = f"abut_{_first}{_second}"
         CATALOGUE[_name] = abutment_cell(_name, EDGES[_first], EDGES[_second])
+
+# blocks of the oscillator
+for _name, (_layout, _schematic, _about) in blocks.CATALOGUE_CELLS.items():
+    CATALOGUE[_name] = CatalogueCell(_name, _layout, _schematic, _about)

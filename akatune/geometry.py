@@ -74,6 +74,7 @@ class Layout:
     name: str
     rects: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    labels: list = field(default_factory=list)      # (net, rect): names an inner net, not a port
 
     def add(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> Rect:
         rect = Rect(layer, x0, y0, x1, y1)
@@ -85,11 +86,16 @@ class Layout:
         return rect
 
     def port(self, name: str, rect: Rect, use: str = "signal", direction: str = "inout") -> Port:
-        if any(existing.name == name for existing in self.ports):
+        if any(existing.name == name for existing in self.ports) or any(net == name for net, _ in self.labels):
             raise LayoutError(f"{self.name}: port {name} is labelled twice")
         pin = Port(name, rect, use, direction)
         self.ports.append(pin)
         return pin
+
+    def label(self, name: str, rect: Rect) -> None:
+        if any(existing == name for existing, _ in self.labels) or any(port.name == name for port in self.ports):
+            raise LayoutError(f"{self.name}: net {name} is labelled twice")
+        self.labels.append((name, rect))
 
     def place(self, other: "Layout", dx: int, dy: int) -> None:
         """Copy another drawing in flat, shifted by (dx, dy); its ports are dropped."""
@@ -106,4 +112,5 @@ class Layout:
     def moved(self, dx: int, dy: int) -> "Layout":
         shifted = Layout(self.name, [r.moved(dx, dy) for r in self.rects])
         shifted.ports = [Port(p.name, p.rect.moved(dx, dy), p.use, p.direction) for p in self.ports]
+        shifted.labels = [(name, rect.moved(dx, dy)) for name, rect in self.labels]
         return shifted

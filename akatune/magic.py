@@ -44,6 +44,15 @@ def script(layout: Layout) -> str:
         lines.append(f"port make {index}")
         lines.append(f"port {port.name} class {port.direction}")
         lines.append(f"port {port.name} use {port.use}")
+
+    # inner net names
+    for name, rect in layout.labels:
+        if rect.layer not in LABEL_LAYERS:
+            raise LayoutError(f"{layout.name}: net label {name} is on {rect.layer}, not on metal")
+        if not isinstance(name, str) or not CELL_NAME.match(name):
+            raise LayoutError(f"{layout.name}: net label {name!r} is not a plain identifier")
+        lines.append(f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
+        lines.append(f"label {name} c {LABEL_LAYERS[rect.layer]}")
     return "\n".join(lines) + "\n"
 
 

@@ -117,12 +117,13 @@ def check_string(name, width, segment_length, segments, taps, dummies) -> String
 # Layout
 
 def resistor_string(name: str, width: float, segment_length: float, segments: int, taps=(),
-                    dummies: int = 1) -> Layout:
+                    dummies: int = 1, name_nodes: bool = False) -> Layout:
     """Draw a meander of equal res_xhigh_po segments inside a p-tap ring.
 
     Segments stand side by side and metal1 joins their ends, so no poly bends.
     Tap position k is the node after k segments from A. Dummy segments at both
-    ends have both terminals on VSS.
+    ends have both terminals on VSS. With name_nodes, each inner node that is
+    not a tap carries a label N1 and up, as the schematic names it.
     """
     plan = check_string(name, width, segment_length, segments, taps, dummies)
     cell = Layout(name)
@@ -174,6 +175,10 @@ def resistor_string(name: str, width: float, segment_length: float, segments: in
     for index in range(1, len(plan.taps) + 1):
         cell.port(f"T{index}", shapes[f"T{index}"])
     cell.port("VSS", ring.terminals["VSS"], use="ground")
+    if name_nodes:
+        for node in range(1, plan.segments):
+            if node not in plan.taps:
+                cell.label(nets[node], shapes[nets[node]])
     x0, y0, _, _ = cell.bbox()
     return cell.moved(-x0, -y0)
 

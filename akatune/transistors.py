@@ -15,6 +15,7 @@ from .geometry import Layout, LayoutError, Rect, nm, snap
 from .schematic import Device, Port, Schematic
 
 DUMMY = "D"
+BREAK = "|"                         # a gap in the diffusion between two fingers
 DIFFUSIONS = {"nfet_01v8": ("ndiff", "ndc"), "pfet_01v8": ("pdiff", "pdc")}
 MIRROR_PATTERNS = ("interdigitated", "common-centroid")
 PAIR_PATTERNS = ("ABBA", "common-centroid")
@@ -47,23 +48,50 @@ def count(name: str, value, least: int) -> int:
     return int(value)
 
 
-def strip_roles(pattern: str) -> list:
+def strip_roles(pattern: str, open_ends: bool = False) -> list:
     """Give each diffusion strip of a row the device whose drain it is, or None for the source rail.
 
     Strips alternate source and drain inside a run of one device, so a drain
     is only ever shared by two fingers of that device, and every run must
-    hold an even number of fingers to end on a source.
+    hold an even number of fingers to end on a source. A BREAK ends one
+    diffusion and starts the next, each with strips of its own, and a run
+    may end on a drain at a break, or at an end of the row when open_ends is
+    set. The roles of every diffusion follow each other in one list.
     """
-    roles, start = [None], 0
-    for letter, group in itertools.groupby(pattern):
-        length = len(list(group))
-        if letter != DUMMY and length % 2:
-            raise LayoutError(f"device {letter} has a run of {length} fingers from finger {start}; fingers "
-                              f"pair up round a shared drain, so every run of one device must be even")
-        for index in range(1, length + 1):
-            roles.append(letter if letter != DUMMY and index % 2 else None)
-        start += length
+    segments = pattern.split(BREAK)
+    if any(not segment for segment in segments):
+        raise LayoutError(f"row pattern {pattern} has a break with no fingers beside it")
+    roles, start = [], 0
+    for index, segment in enumerate(segments):
+        left_open = index > 0 or open_ends
+        right_open = index < len(segments) - 1 or open_ends
+        roles.extend(segment_roles(segment, start, left_open, right_open))
+        start += len(segment)
     return roles
+
+
+def segment_roles(segment: str, start: int, left_open: bool, right_open: bool) -> list:
+    """The strip roles of one diffusion, starting on a drain only where the first run needs it."""
+    runs = [(letter, len(list(group))) for letter, group in itertools.groupby(segment)]
+    failure = None
+    for first in ([None, runs[0][0]] if left_open and runs[0][0] != DUMMY else [None]):
+        roles, finger, failure = [first], start, None
+        for number, (letter, length) in enumerate(runs):
+            if letter == DUMMY:
+                roles.extend([None] * length)
+            else:
+                for _ in range(length):
+                    roles.append(letter if roles[-1] is None else None)
+            finger += length
+            if roles[-1] is not None and not (number == len(runs) - 1 and right_open):
+                failure = (letter, length, finger - length)
+                break
+        if failure is None:
+            return roles
+    letter, length, finger = failure
+    raise LayoutError(f"device {letter} has a run of {length} fingers from finger {finger}; fingers "
+                      f"pair up round a shared drain, so every run of one device must be even "
+                      f"unless it ends at a break")
 
 
 def flipped(row: Row, axis: int) -> Row:
@@ -76,7 +104,7 @@ def flipped(row: Row, axis: int) -> Row:
 
 
 def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gates: dict,
-               diodes: tuple = (), name: str = "row") -> Row:
+               diodes: tuple = (), name: str = "row", open_ends: bool = False) -> Row:
     """Draw one diffusion row whose fingers belong to the devices named by pattern, one letter a finger.
 
     drains and gates give each device letter its nets; DUMMY fingers have gate,
@@ -84,20 +112,21 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
     buses downward on metal2, in the order their nets are first named, and
     the source bus is metal1 between the row and its gate bars. A net in
     diodes has its drain bus joined to its gate bus by a metal2 strap across
-    the row, so both of its buses must be the nearest ones.
+    the row, so both of its buses must be the nearest ones. A BREAK in the
+    pattern splits the diffusion, as strip_roles describes.
     """
     check_mos(device, w, l)
     if device not in DIFFUSIONS:
         raise LayoutError(f"{device} has no finger-row drawing")
     if not isinstance(pattern, str) or not pattern:
         raise LayoutError(f"a row pattern must be a string of device letters, got {pattern!r}")
-    letters = set(pattern) - {DUMMY}
+    letters = set(pattern) - {DUMMY, BREAK}
     unnamed = sorted(letters - set(drains) | letters - set(gates))
     if unnamed:
         raise LayoutError(f"row pattern {pattern} has devices {', '.join(unnamed)} without drain and gate nets")
     diffusion, contact = DIFFUSIONS[device]
     width, length = nm(w), nm(l)
-    roles = strip_roles(pattern)
+    roles = strip_roles(pattern, open_ends)
     drain_order = list(dict.fromkeys(drains[letter] for letter in drains if letter in letters))
     gate_order = list(dict.fromkeys(gates[letter] for letter in gates if letter in letters))
     for net in diodes:
@@ -106,8 +135,17 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
 
     layout = Layout(name)
     pitch = SD_STRIP + length
-    right = len(pattern) * pitch + SD_STRIP
-    layout.add(diffusion, 0, 0, right, width)
+
+    # diffusions, with the left edge of each strip and gate
+    strip_x, finger_x, x = [], [], 0
+    for segment in pattern.split(BREAK):
+        strip_x.extend(x + index * pitch for index in range(len(segment) + 1))
+        finger_x.extend(x + index * pitch + SD_STRIP for index in range(len(segment)))
+        end = x + len(segment) * pitch + SD_STRIP
+        layout.add(diffusion, x, 0, end, width)
+        x = end + R.DIFF_SPACE
+    right = end
+    fingers = pattern.replace(BREAK, "")
 
     # buses
     source = Rect("metal1", 0, -BUS_GAP - BUS, right, -BUS_GAP)
@@ -123,7 +161,7 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
 
     # source and drain strips, each drain up to its bus
     for strip, role in enumerate(roles):
-        x0 = strip * pitch + (SD_STRIP - R.LICON) // 2
+        x0 = strip_x[strip] + (SD_STRIP - R.LICON) // 2
         x1 = x0 + R.LICON
         y0, y1 = R.DIFF_ENCLOSE_LICON_END, width - R.DIFF_ENCLOSE_LICON_END
         layout.add(contact, x0, y0, x1, y1)
@@ -138,26 +176,25 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
         via1(layout, centre_x, centre_y)
 
     # gate fingers
-    for finger in range(len(pattern)):
-        x0 = finger * pitch + SD_STRIP
+    for x0 in finger_x:
         layout.add("poly", x0, bar_y1, x0 + length, width + R.POLY_ENDCAP)
 
     # gate bars, one for each run of fingers on one gate net
     start = 0
-    for net, group in itertools.groupby(pattern, key=lambda letter: None if letter == DUMMY else gates[letter]):
-        fingers = len(list(group))
-        x0 = start * pitch + SD_STRIP
-        x1 = (start + fingers - 1) * pitch + SD_STRIP + length
+    for net, group in itertools.groupby(fingers, key=lambda letter: None if letter == DUMMY else gates[letter]):
+        run = len(list(group))
+        x0 = finger_x[start]
+        x1 = finger_x[start + run - 1] + length
         if x1 - x0 < BAR_MIN:
             # widen outward at an end of the row, where no other bar is near
             if start == 0:
                 x0 = x1 - BAR_MIN
-            elif start + fingers == len(pattern):
+            elif start + run == len(fingers):
                 x1 = x0 + BAR_MIN
             else:
-                raise LayoutError(f"the run of {fingers} dummy finger at finger {start} is too narrow "
+                raise LayoutError(f"the run of {run} dummy finger at finger {start} is too narrow "
                                   f"for its gate contact between two devices")
-        start += fingers
+        start += run
         layout.add("poly", x0, bar_y0, x1, bar_y1)
         cut = (x0 + R.POLY_ENCLOSE_LICON_END, bar_y0 + 90, x1 - R.POLY_ENCLOSE_LICON_END, bar_y1 - 90)
         layout.add("pc", *cut)
@@ -178,8 +215,8 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
     # diode straps at the drain strip nearest the row centre
     for net in diodes:
         strips = [strip for strip, role in enumerate(roles) if role is not None and drains[role] == net]
-        strip = min(strips, key=lambda index: (abs(2 * index - len(pattern)), index))
-        centre_x = strip * pitch + SD_STRIP // 2
+        strip = min(strips, key=lambda index: (abs(2 * strip_x[index] + SD_STRIP - right), index))
+        centre_x = strip_x[strip] + SD_STRIP // 2
         layout.add("metal2", centre_x - BUS // 2, gate_buses[net].y0, centre_x + BUS // 2, drain_buses[net].y1)
 
     return Row(layout, source, drain_buses, gate_buses)
@@ -253,13 +290,20 @@ def fingers_of(units: str, dummies: int) -> str:
 
 
 def mirror_pattern(fingers, ratio, pattern, dummies) -> str:
-    """The finger pattern of a mirror row: A for the reference, B for the output, D for a dummy."""
+    """The finger pattern of a mirror row: A for the reference, B for the output, D for a dummy.
+
+    An odd device keeps one finger whose drain is an edge of the diffusion,
+    the reference's at the left and the output's at the right, with breaks
+    before the dummies beside them.
+    """
     fingers, ratio, dummies = check_fingers(fingers), count("ratio", ratio, 1), count("dummies", dummies, 0)
     if pattern not in MIRROR_PATTERNS:
         raise LayoutError(f"unknown mirror pattern {pattern!r}; the mirror has {', '.join(MIRROR_PATTERNS)}")
     if fingers % 2:
-        raise LayoutError(f"the reference has {fingers} fingers; fingers pair up round a shared drain, "
-                          f"so the mirror needs an even finger count")
+        if pattern != "interdigitated":
+            raise LayoutError(f"the reference has {fingers} fingers; fingers pair up round a shared drain, "
+                              f"so a {pattern} mirror needs an even finger count")
+        return odd_mirror_pattern(fingers, ratio, dummies)
     units = {"A": fingers // 2, "B": ratio * fingers // 2}
     if pattern == "interdigitated":
         return fingers_of(interdigitated(units), dummies)
@@ -268,6 +312,30 @@ def mirror_pattern(fingers, ratio, pattern, dummies) -> str:
         raise LayoutError(f"a common-centroid mirror of {fingers} reference and {ratio * fingers} output fingers "
                           f"has {units['A']} and {units['B']} drain pairs, both odd, which no symmetric row holds")
     return fingers_of(row, dummies)
+
+
+def odd_mirror_pattern(fingers: int, ratio: int, dummies: int) -> str:
+    """An interdigitated mirror row with an odd reference: the pair order whose centroids lie closest."""
+    outputs = ratio * fingers
+    units = {"A": fingers // 2, "B": outputs // 2}
+    if units["A"] == 0:
+        middles = ["B" * units["B"]]
+    else:
+        middle = interdigitated(units)
+        middles = [middle, middle[::-1]]
+
+    def spread(row):
+        def centre(letter):
+            places = [index for index, found in enumerate(row) if found == letter]
+            return sum(places) / len(places)
+        return abs(centre("A") - centre("B"))
+
+    tail = "B" if outputs % 2 else ""
+    rows = ["A" + "".join(letter * 2 for letter in middle) + tail for middle in middles]
+    row = min(rows, key=spread)
+    if not dummies:
+        return row
+    return DUMMY * dummies + BREAK + row + (BREAK if tail else "") + DUMMY * dummies
 
 
 def pair_pattern(fingers, pattern, dummies) -> list:
@@ -345,7 +413,7 @@ def mirror(name: str, device: str, w: float, l: float, fingers: int, ratio: int,
     row_pattern = mirror_pattern(fingers, ratio, pattern, dummies)
     rail = body(device)
     row = finger_row(device, w, l, row_pattern, drains={"A": "IN", "B": "OUT"}, gates={"A": "IN", "B": "IN"},
-                     diodes=("IN",), name=name)
+                     diodes=("IN",), name=name, open_ends=not dummies)
     cell = Layout(name)
     cell.place(row.layout, 0, 0)
 
@@ -413,6 +481,48 @@ def pair(name: str, device: str, w: float, l: float, fingers: int, pattern: str,
         transistor("MB", device, w, l, fingers, "DB", "GB", "S"),
     ))
     return at_origin(cell), schematic
+
+
+def device_cell(name: str, device: str, w: float, l: float, fingers: int, dummies: int = 1,
+                diode: bool = False, tied: bool = True) -> Layout:
+    """Draw one device of fingers in parallel in its rings, with ports D, G and S and the p-tap ring's VSS.
+
+    A diode has no G port, its gate bus being joined to its drain bus. A tied
+    device has its source rail strapped to the ring of its body: the p-tap
+    ring of an nfet, or the n-tap ring of a pfet, which is then the S port, so
+    that the pfet's well follows its source. An untied pfet has its n-tap ring
+    as port B. Dummies sit on the source rail, and an odd device ends on a
+    drain at a break before the dummies of its right end.
+    """
+    check_mos(device, w, l)
+    fingers, dummies = check_fingers(fingers), count("dummies", dummies, 0)
+    units = "A" * fingers
+    if fingers % 2 and dummies:
+        pattern = DUMMY * dummies + units + BREAK + DUMMY * dummies
+    else:
+        pattern = DUMMY * dummies + units + DUMMY * dummies
+    gate = "D" if diode else "G"
+    row = finger_row(device, w, l, pattern, drains={"A": "D"}, gates={"A": gate},
+                     diodes=("D",) if diode else (), name=name, open_ends=not dummies)
+    cell = Layout(name)
+    cell.place(row.layout, 0, 0)
+
+    # rings, with the source rail strapped to its body's
+    well, ring = enclose(cell, device)
+    if tied:
+        strap(cell, (well or ring).terminals["left"], row.source)
+
+    cell.port("D", row.drains["D"])
+    if not diode:
+        cell.port("G", row.gates["G"], direction="input")
+    if well is not None and tied:
+        cell.port("S", well.terminals["VDD"])
+    else:
+        cell.port("S", row.source)
+    if well is not None and not tied:
+        cell.port("B", well.terminals["VDD"])
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    return at_origin(cell)
 
 
 def link(cell: Layout, layer: str, x0: int, lower: Rect, upper: Rect) -> None:

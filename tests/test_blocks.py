@@ -91,3 +91,55 @@ def test_betaref_refuses_an_absent_sizing(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "SIZED", tmp_path / "absent.toml")
     with pytest.raises(LayoutError, match="absent.toml"):
         blocks.betaref_schematic()
+
+
+def gates(layout) -> dict:
+    """Count the poly fingers that cross each diffusion, by diffusion layer and gate length in nm."""
+    found = {}
+    rows = [rect for rect in layout.rects if rect.layer in ("ndiff", "pdiff")]
+    for rect in layout.rects:
+        if rect.layer != "poly":
+            continue
+        for row in rows:
+            if rect.y0 < row.y0 and rect.y1 > row.y1 and row.x0 < rect.x0 and rect.x1 < row.x1:
+                key = (row.layer, rect.width)
+                found[key] = found.get(key, 0) + 1
+    return found
+
+
+def test_betaref_layout_ports_and_inner_names():
+    print("drawing betaref")
+    layout = blocks.betaref_layout()
+    assert [port.name for port in layout.ports] == [port.name for port in blocks.betaref_schematic().ports]
+    assert sorted(name for name, _ in layout.labels) == sorted(["PG", "RS"] + [f"RN{node}" for node in range(1, 10)])
+    assert layout.bbox()[:2] == (0, 0)
+
+
+def test_betaref_layout_draws_the_sized_devices(tmp_path, monkeypatch):
+    print("drawing betaref from the committed and an edited sizing")
+    # Each pfet cell and each nfet mirror has one dummy at each end.
+    assert gates(blocks.betaref_layout()) == {("pdiff", 2000): 1 + 4 + 2 * 2, ("ndiff", 2000): 2 * 19 + 2 * 2,
+                                              ("ndiff", 4000): 1}
+    changes = {("reference", "ratio"): 8, ("reference", "startup_length"): 6.0, ("tail", "reference_diode"): 11,
+               ("tail", "unit_length"): 1.0}
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
+    assert gates(blocks.betaref_layout()) == {("pdiff", 2000): 1 + 8 + 2 * 2, ("ndiff", 1000): 2 * 11 + 2 * 2,
+                                              ("ndiff", 6000): 1}
+
+
+def test_inner_labels_are_written_without_a_port():
+    from akatune import magic
+    from akatune.geometry import Layout, Rect
+
+    cell = Layout("cell")
+    bar = cell.add("metal1", 0, 0, 1000, 300)
+    cell.port("A", bar)
+    cell.label("INNER", cell.add("metal2", 0, 0, 1000, 300))
+    text = magic.script(cell)
+    assert "label INNER c metal2" in text
+    assert text.count("port make") == 1
+    with pytest.raises(LayoutError, match="labelled twice"):
+        cell.label("A", bar)
+    with pytest.raises(LayoutError, match="not on metal"):
+        cell.label("POLY", Rect("poly", 0, 0, 100, 100))
+        magic.script(cell)

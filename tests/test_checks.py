@@ -242,6 +242,34 @@ def test_strap_fault_fails_and_is_named(rings, capsys, case, words):
     assert out == f"guard ring FAIL {rings[case].stem}: {words}\n"
 
 
+def test_well_tied_to_another_net_passes_only_where_it_is_named(rings, capsys):
+    path = rings["well_source_label"]
+    code, out = run_guardring(capsys, path)
+    assert code != 0
+    assert out == (f"guard ring FAIL {path.stem}: the metal1 strap over the n-tap ring of the n-well at "
+                   f"(4.250, 1.600) is labelled RS, not VDD\n")
+    capsys.readouterr()
+    code, out = run_guardring(capsys, path, "--wells", f"{path.stem}:RS")
+    assert code == 0 and out.startswith(f"guard ring PASS {path.stem}: ")
+    capsys.readouterr()
+    code, out = run_guardring(capsys, path, "--wells", f"{path.stem}:NBIAS", "other:RS")
+    assert code != 0 and "is labelled RS, not VDD or NBIAS" in out
+
+
+def test_well_net_does_not_excuse_a_ground_label(rings, capsys):
+    path = rings["well_ground_label"]
+    code, out = run_guardring(capsys, path, "--wells", f"{path.stem}:RS")
+    assert code != 0 and "is labelled VSS, not VDD or RS" in out
+
+
+@pytest.mark.parametrize("entry", ["ring_well_source_label", "ring_well_source_label:", ":RS", "a:b:c"])
+def test_garbled_well_net_is_refused(rings, capsys, entry):
+    with pytest.raises(SystemExit) as stop:
+        guardring.main([str(rings["well_source_label"]), "--wells", entry])
+    assert stop.value.code != 0
+    assert "--wells takes CELL:NET" in capsys.readouterr().err
+
+
 # shared side of an abutment
 
 @pytest.mark.parametrize("case", ["abut", "abut_unequal", "abut_unequal_flipped"])

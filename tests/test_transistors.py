@@ -6,7 +6,7 @@ import pytest
 
 from akatune import cells, cli, transistors
 from akatune.geometry import LayoutError
-from akatune.transistors import DUMMY
+from akatune.transistors import BREAK, DUMMY
 
 MIRROR = ("nfet_01v8", 1.0, 2.0, 2, 4, "common-centroid", 2)
 PAIR = ("nfet_01v8", 0.84, 0.15, 4, "ABBA", 2)
@@ -75,6 +75,76 @@ def test_odd_run_of_a_device_is_refused(pattern):
         transistors.strip_roles(pattern)
 
 
+@pytest.mark.parametrize("fingers, ratio, dummies", [(19, 1, 1), (9, 1, 2), (3, 4, 1), (1, 1, 0), (1, 2, 1)])
+def test_odd_mirror_ends_on_drains_at_breaks(fingers, ratio, dummies):
+    pattern = transistors.mirror_pattern(fingers, ratio, "interdigitated", dummies)
+    print(f"{fingers} x {ratio}: {pattern}")
+    assert Counter(pattern.replace(BREAK, "")) == {"A": fingers, "B": ratio * fingers,
+                                                   **({DUMMY: 2 * dummies} if dummies else {})}
+    roles = transistors.strip_roles(pattern, open_ends=not dummies)
+    assert len(roles) == len(pattern.replace(BREAK, "")) + pattern.count(BREAK) + 1
+    assert pattern.startswith(DUMMY * dummies + (BREAK if dummies else "") + "A")
+
+
+def test_odd_mirror_of_the_reference_keeps_its_centroids_together():
+    row = transistors.mirror_pattern(19, 1, "interdigitated", 1).strip(DUMMY + BREAK)
+    places = {letter: [index for index, found in enumerate(row) if found == letter] for letter in "AB"}
+    centres = {letter: sum(found) / len(found) for letter, found in places.items()}
+    assert abs(centres["A"] - centres["B"]) < 0.1
+
+
+@pytest.mark.parametrize("pattern, open_ends, roles", [
+    ("DA|D", False, [None, None, "A", None, None]),
+    ("D|ABBA|D", False, [None, None, "A", None, "B", None, "A", None, None]),
+    ("A", True, [None, "A"]),
+    ("AB", True, ["A", None, "B"]),
+    ("DDAADD", True, [None] * 3 + ["A"] + [None] * 3),
+])
+def test_runs_may_end_on_a_drain_only_at_a_break_or_an_open_end(pattern, open_ends, roles):
+    assert transistors.strip_roles(pattern, open_ends) == roles
+
+
+@pytest.mark.parametrize("pattern, open_ends, words", [
+    ("A", False, "every run of one device must be even unless it ends at a break"),
+    ("DAD", True, "every run of one device must be even"),
+    ("D|ABBBA|D", False, "device B has a run of 3 fingers from finger 2"),
+    ("A||A", False, "has a break with no fingers beside it"),
+    ("|A", True, "has a break with no fingers beside it"),
+])
+def test_drain_inside_a_diffusion_is_refused(pattern, open_ends, words):
+    with pytest.raises(LayoutError, match=words):
+        transistors.strip_roles(pattern, open_ends)
+
+
+def test_break_splits_the_diffusion_by_its_spacing():
+    row = transistors.finger_row("nfet_01v8", 0.5, 2.0, "DA|D", {"A": "D1"}, {"A": "G1"})
+    diffusions = sorted(rect for rect in row.layout.rects if rect.layer == "ndiff")
+    assert len(diffusions) == 2
+    assert diffusions[1].x0 - diffusions[0].x1 == transistors.R.DIFF_SPACE
+
+
+@pytest.mark.parametrize("device, fingers, dummies, diode, tied, ports", [
+    ("pfet_01v8", 1, 1, True, True, ["D", "S", "VSS"]),
+    ("pfet_01v8", 4, 1, False, True, ["D", "G", "S", "VSS"]),
+    ("pfet_01v8", 2, 0, False, False, ["D", "G", "S", "B", "VSS"]),
+    ("nfet_01v8", 1, 0, True, False, ["D", "S", "VSS"]),
+])
+def test_device_cell_ports(device, fingers, dummies, diode, tied, ports):
+    cell = transistors.device_cell("one", device, 1.0, 2.0, fingers, dummies, diode, tied)
+    assert [port.name for port in cell.ports] == ports
+    assert len(gate_centres(cell, 2000)) == fingers + 2 * dummies
+    source = next(port.rect for port in cell.ports if port.name == "S")
+    on_well = any(rect.layer == "nsubdiff" and rect.x0 <= source.x0 and source.x1 <= rect.x1
+                  and rect.y0 <= source.y0 and source.y1 <= rect.y1 for rect in cell.rects)
+    assert on_well == (device == "pfet_01v8" and tied)
+
+
+def test_transistor_takes_another_body():
+    device = transistors.transistor("M", "pfet_01v8", 1.0, 2.0, 4, "D", "G", "S", bulk="S")
+    assert dict(device.pins)["B"] == "S"
+    assert dict(transistors.transistor("M", "pfet_01v8", 1.0, 2.0, 4, "D", "G", "S").pins)["B"] == "VDD"
+
+
 # bad requests
 
 @pytest.mark.parametrize("arguments, message", [
@@ -85,7 +155,7 @@ def test_odd_run_of_a_device_is_refused(pattern):
     (("pfet_01v8", 1.0, 20.005, 2, 4, "common-centroid", 2), "L = 20.005 um is above the kit's maximum"),
     (("nfet_01v8", 1.0, 2.0, 2, 4, "centroid", 2), "unknown mirror pattern 'centroid'"),
     (("nfet_01v8", 1.0, 2.0, 2, 3, "common-centroid", 2), "no symmetric row holds"),
-    (("nfet_01v8", 1.0, 2.0, 3, 4, "interdigitated", 2), "needs an even finger count"),
+    (("nfet_01v8", 1.0, 2.0, 3, 4, "common-centroid", 2), "a common-centroid mirror needs an even finger count"),
     (("nfet_01v8", 1.0, 2.0, 2.0, 4, "common-centroid", 2), "fingers must be a positive integer"),
     (("nfet_01v8", 1.0, 2.0, 0, 4, "common-centroid", 2), "fingers must be a positive integer"),
     (("nfet_01v8", 1.0, 2.0, 2, 0, "common-centroid", 2), "ratio must be a positive integer"),

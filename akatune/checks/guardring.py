@@ -178,23 +178,29 @@ def closes(strap: db.Polygon, hole: db.Polygon, others: list) -> bool:
     return False
 
 
-def label_faults(names: list, net: str, what: str) -> list:
-    """The library labels a p-tap strap VSS and an n-tap strap VDD, the latter with an abutment's L_ or R_."""
+def label_faults(names: list, net: str, what: str, others: tuple = ()) -> list:
+    """The library labels a p-tap strap VSS and an n-tap strap VDD, the latter with an abutment's L_ or R_.
+
+    others are further nets that the strap may carry instead, such as the
+    source of a device whose n-well is tied to it.
+    """
     def matches(name):
-        return name == net or (net == POWER and name in (f"L_{net}", f"R_{net}"))
+        return name == net or name in others or (net == POWER and name in (f"L_{net}", f"R_{net}"))
 
     right = [name for name in names if matches(name)]
     wrong = [name for name in names if not matches(name)]
+    wanted = " or ".join((net, *others))
     if not names:
-        return [f"the metal1 strap over the {what} carries no {net} label"]
+        return [f"the metal1 strap over the {what} carries no {wanted} label"]
     if not right:
-        return [f"the metal1 strap over the {what} is labelled {', '.join(wrong)}, not {net}"]
+        return [f"the metal1 strap over the {what} is labelled {', '.join(wrong)}, not {wanted}"]
     if wrong or len(right) > 1:
         return [f"the metal1 strap over the {what} carries labels of {len(names)} nets ({', '.join(names)})"]
     return []
 
 
-def strap_faults(layout: db.Layout, ring: db.Polygon, metal: db.Region, labels: list, what: str, net: str) -> list:
+def strap_faults(layout: db.Layout, ring: db.Polygon, metal: db.Region, labels: list, what: str, net: str,
+                 others: tuple = ()) -> list:
     """Hold the metal1 over a ring to one loop round each of the ring's holes, labelled with the ring's net.
 
     Holes that are not rectangles are named by broken_sides and left out here.
@@ -224,7 +230,7 @@ def strap_faults(layout: db.Layout, ring: db.Polygon, metal: db.Region, labels: 
     wires = [piece for piece in gds.pieces(metal)
              if db.Region(piece).interacting(db.Region(straps)).count() > 0]
     names = sorted({name for name, at in labels if any(wire.inside(at) for wire in wires)})
-    problems.extend(label_faults(names, net, what))
+    problems.extend(label_faults(names, net, what, others))
     return problems
 
 
@@ -242,12 +248,14 @@ def shared_side(ring: db.Polygon, items: list) -> list:
     return []
 
 
-def check_cell(layout: db.Layout, cell: db.Cell, ring_only: bool = False, abutment: bool = False) -> tuple:
+def check_cell(layout: db.Layout, cell: db.Cell, ring_only: bool = False, abutment: bool = False,
+               well_nets: tuple = ()) -> tuple:
     """Return what is wrong with the cell's guard rings, and what was found when nothing is.
 
     A ring-only cell is a guard ring drawn alone: it must hold no device, and
     its rings must still be closed. An abutment is two ringed cells on one
     shared ring side, and each must keep a hole of the ring to itself.
+    well_nets are nets other than VDD that an n-tap strap may be labelled with.
     """
     items = find_devices(layout, cell).items()
     if ring_only and items:
@@ -300,7 +308,7 @@ def check_cell(layout: db.Layout, cell: db.Cell, ring_only: bool = False, abutme
             if past:
                 problems.append(f"n-well at {at} reaches more than {WELL_PAST_TAP / 1000:.3f} um past its n-tap ring "
                                 f"at {places(layout, [piece.bbox() for piece in past])}")
-            problems.extend(strap_faults(layout, ring, metal, labels, what, POWER))
+            problems.extend(strap_faults(layout, ring, metal, labels, what, POWER, well_nets))
         across = gds.pieces(shapes & drawn)
         if across:
             problems.append(f"n-well at {at} reaches over the p-tap ring at "
@@ -318,11 +326,11 @@ def check_cell(layout: db.Layout, cell: db.Cell, ring_only: bool = False, abutme
                       f"({summary(items)}), {wells_found}, {straps}")
 
 
-def check_file(path: Path, ring_only: bool = False, abutment: bool = False) -> tuple:
+def check_file(path: Path, ring_only: bool = False, abutment: bool = False, well_nets: tuple = ()) -> tuple:
     """Check one GDS, returning the cell name, whether it passed, and the words of its line."""
     try:
         layout, cell = gds.load(path)
-        problems, found = check_cell(layout, cell, ring_only, abutment)
+        problems, found = check_cell(layout, cell, ring_only, abutment, well_nets)
     except CheckError as error:
         return path.stem, False, str(error)
     except RuntimeError as error:
@@ -340,11 +348,20 @@ def main(argv=None) -> int:
                         help="cells that are a guard ring alone, which must hold no device")
     parser.add_argument("--abutments", nargs="*", default=[], metavar="CELL",
                         help="cells that are two ringed cells on one shared ring side")
+    parser.add_argument("--wells", nargs="*", default=[], metavar="CELL:NET",
+                        help="a net besides VDD that an n-tap strap of the cell may carry, for a well tied to it")
     arguments = parser.parse_args(argv)
+    well_nets = {}
+    for entry in arguments.wells:
+        cell, _, net = entry.partition(":")
+        if not cell or not net or ":" in net:
+            parser.error(f"--wells takes CELL:NET, got {entry!r}")
+        well_nets.setdefault(cell, []).append(net)
 
     failed = 0
     for path in arguments.gds:
-        name, passed, words = check_file(path, path.stem in arguments.rings, path.stem in arguments.abutments)
+        name, passed, words = check_file(path, path.stem in arguments.rings, path.stem in arguments.abutments,
+                                         tuple(well_nets.get(path.stem, ())))
         print(f"guard ring {'PASS' if passed else 'FAIL'} {name}: {words}", flush=True)
         failed += not passed
     return 1 if failed else 0

@@ -265,6 +265,7 @@ def guard_cases(folder: Path) -> dict:
         "well_strap_cut": ring_case(folder, "ring_well_strap_cut", well=True, well_strap_cut=5),
         "well_no_label": ring_case(folder, "ring_well_no_label", well=True, well_net=None),
         "well_ground_label": ring_case(folder, "ring_well_ground_label", well=True, well_net="VSS"),
+        "well_source_label": ring_case(folder, "ring_well_source_label", well=True, well_net="RS"),
         "sliver_below": ring_case(folder, "ring_sliver_below", slivers=((1000, -20, 2000, -5),)),
         "sliver_above": ring_case(folder, "ring_sliver_above", slivers=((1000, 6005, 2000, 6020),)),
 

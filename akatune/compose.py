@@ -1,0 +1,366 @@
+"""Composition of ringed parts"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import rules as R
+from .devices import TAP_WIDTH
+from .geometry import Layout, LayoutError, Rect, snap
+
+CONTACT_CLEARANCE = 200     # from a shared ring side to the later part's first tap contact
+RING_CONTACTS = ("psc", "mcon")
+METALS = ("metal1", "metal2", "metal3", "metal4")
+
+# Routing shapes, in nm: every via stack ends in a square pad, and each
+# vertical and trunk is as wide as the pad, so that a via3 lands anywhere.
+PAD = 400
+CUTS = {"metal1": ("via1", 260), "metal2": ("via2", 280), "metal3": ("via3", 320)}
+SPACE = {"metal1": R.M1_SPACE, "metal2": R.M2_SPACE, "metal3": R.M3_SPACE, "metal4": R.M4_SPACE}
+# shapes that carry each metal, contacts included
+CARRIERS = {"metal1": ("metal1", "mcon", "via1"), "metal2": ("metal2", "via1", "via2"),
+            "metal3": ("metal3", "via2", "via3", "mimcc"), "metal4": ("metal4", "via3", "mimcc")}
+RUN = 650                   # least length of a vertical or trunk, for the metal3 and metal4 area rules
+TAP_STEP = 50               # between the tap points tried along a port
+TRUNK_STEP = 50             # between the trunk heights tried
+TRUNK_REACH = 20000         # how far past its pins a trunk may be moved
+
+
+@dataclass
+class Part:
+    """A finished cell at the origin, closed in its own p-tap ring, and the net of each port used.
+
+    labels gives the composition's name for inner nets that the cell labels;
+    the cell's other labels are dropped.
+    """
+    name: str
+    layout: Layout
+    nets: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+
+
+@dataclass
+class Placed:
+    part: Part
+    x: int
+    y: int
+
+    @property
+    def box(self) -> tuple:
+        x0, y0, x1, y1 = self.part.layout.bbox()
+        return (x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
+
+    def port(self, name: str) -> Rect:
+        for port in self.part.layout.ports:
+            if port.name == name:
+                return port.rect.moved(self.x, self.y)
+        known = ", ".join(port.name for port in self.part.layout.ports)
+        raise LayoutError(f"part {self.part.name} has no port {name}; it has {known}")
+
+
+def ring_sides(layout: Layout) -> set:
+    """The sides of a cell's box along which its p-tap ring runs."""
+    x0, y0, x1, y1 = layout.bbox()
+    found = set()
+    for rect in layout.rects:
+        if rect.layer != "psubdiff":
+            continue
+        if rect.width == TAP_WIDTH and rect.height >= (y1 - y0) // 2:
+            found |= {side for side, edge in (("left", x0), ("right", x1)) if edge in (rect.x0, rect.x1)}
+        if rect.height == TAP_WIDTH and rect.width >= (x1 - x0) // 2:
+            found |= {side for side, edge in (("bottom", y0), ("top", y1)) if edge in (rect.y0, rect.y1)}
+    return found
+
+
+def shared_side(new: tuple, old: tuple) -> str | None:
+    """The side of the new box that lies on a ring side of the old one.
+
+    Boxes that are apart give None, and boxes that overlap by anything but
+    one ring side give "overlap".
+    """
+    width = min(new[2], old[2]) - max(new[0], old[0])
+    height = min(new[3], old[3]) - max(new[1], old[1])
+    if width <= 0 or height <= 0:
+        return None
+    if width == TAP_WIDTH and height > TAP_WIDTH:
+        if new[0] == old[2] - TAP_WIDTH:
+            return "left"
+        if new[2] == old[0] + TAP_WIDTH:
+            return "right"
+    if height == TAP_WIDTH and width > TAP_WIDTH:
+        if new[1] == old[3] - TAP_WIDTH:
+            return "bottom"
+        if new[3] == old[1] + TAP_WIDTH:
+            return "top"
+    return "overlap"
+
+
+def trimmed(rect: Rect, sides: set, box: tuple) -> Rect | None:
+    """Cut a ring contact back from the shared sides, or drop it where too little is left."""
+    clear = TAP_WIDTH + CONTACT_CLEARANCE
+    x0, y0, x1, y1 = rect.box
+    if "left" in sides:
+        x0 = max(x0, box[0] + clear)
+    if "right" in sides:
+        x1 = min(x1, box[2] - clear)
+    if "bottom" in sides:
+        y0 = max(y0, box[1] + clear)
+    if "top" in sides:
+        y1 = min(y1, box[3] - clear)
+    if x1 - x0 < R.LICON or y1 - y0 < R.LICON:
+        return None
+    return Rect(rect.layer, x0, y0, x1, y1)
+
+
+def gap(first: tuple, second: tuple) -> int:
+    """The distance between two boxes, negative when they overlap.
+
+    Corners count by the larger of the two offsets, which is never more than
+    the true distance, so that a rule held here holds in every deck.
+    """
+    dx = max(first[0] - second[2], second[0] - first[2])
+    dy = max(first[1] - second[3], second[1] - first[3])
+    return max(dx, dy)
+
+
+class Composition:
+    """Parts placed so that their p-tap rings abut, and nets routed between their ports on metal.
+
+    Each net rises from every port on a via stack to metal3, runs on a metal3
+    vertical to a metal4 trunk of its own, and joins its other ports there.
+    """
+
+    def __init__(self, name: str):
+        self.name = name
+        self.placed: dict = {}
+        self.layout = Layout(name)
+        self.wires: list = []          # (net, rect) drawn by the router
+
+    # placement
+
+    def place(self, part: Part, x: int, y: int) -> Placed:
+        if part.name in self.placed:
+            raise LayoutError(f"{self.name}: part {part.name} is placed twice")
+        for port, net in part.nets.items():
+            rect = Placed(part, 0, 0).port(port)
+            if rect.layer not in METALS:
+                raise LayoutError(f"{self.name}: port {port} of part {part.name} is on {rect.layer}, "
+                                  f"not on metal, so net {net} cannot reach it")
+        missing = {"left", "right", "bottom", "top"} - ring_sides(part.layout)
+        if missing:
+            raise LayoutError(f"{self.name}: part {part.name} has no p-tap ring along its "
+                              f"{', '.join(sorted(missing))} side, so it cannot abut")
+        here = Placed(part, snap(x), snap(y))
+        sides = set()
+        for other in self.placed.values():
+            side = shared_side(here.box, other.box)
+            if side == "overlap":
+                raise LayoutError(f"{self.name}: part {part.name} at {here.box} overlaps part "
+                                  f"{other.part.name} at {other.box} by more than one ring side")
+            if side:
+                sides.add(side)
+        if self.placed and not sides:
+            raise LayoutError(f"{self.name}: part {part.name} at {here.box} does not abut any placed part; "
+                              f"its p-tap ring must lie on one side of another part's")
+
+        # Cut the later part's ring contacts back from every shared side,
+        # because two contact strips laid partly over each other break the
+        # contact spacing.
+        for rect in part.layout.rects:
+            rect = rect.moved(here.x, here.y)
+            if rect.layer in RING_CONTACTS and sides and on_ring(rect, here.box):
+                rect = trimmed(rect, sides, here.box)
+                if rect is None:
+                    continue
+            self.layout.add_rect(rect)
+        for label, rect in part.layout.labels:
+            if label in part.labels:
+                self.layout.label(part.labels[label], rect.moved(here.x, here.y))
+        self.placed[part.name] = here
+        return here
+
+    def rows(self, rows: list) -> None:
+        """Place rows of parts from the bottom up, each row left to right from x = 0.
+
+        The first row is aligned on its top edge and every later row on its
+        bottom edge, so that each row meets the one below along one line.
+        """
+        top = None
+        for row in rows:
+            heights = [part.layout.bbox()[3] for part in row]
+            x = 0
+            for part, height in zip(row, heights):
+                y = max(heights) - height if top is None else top - TAP_WIDTH
+                self.place(part, x, y)
+                x += part.layout.bbox()[2] - TAP_WIDTH
+            bottom = 0 if top is None else top - TAP_WIDTH
+            top = bottom + max(heights)
+
+    # ports and labels
+
+    def pin(self, part: str, port: str) -> Rect:
+        if part not in self.placed:
+            raise LayoutError(f"{self.name}: no part {part} is placed")
+        return self.placed[part].port(port)
+
+    def port(self, net: str, part: str, port: str, use: str = "signal", direction: str = "inout") -> None:
+        self.layout.port(net, self.pin(part, port), use, direction)
+
+    def label(self, net: str, part: str, port: str) -> None:
+        self.layout.label(net, self.pin(part, port))
+
+    def pins(self, net: str) -> list:
+        return [(name, port, here.port(port)) for name, here in self.placed.items()
+                for port, value in here.part.nets.items() if value == net]
+
+    # routing
+
+    def route(self, net: str) -> None:
+        """Join every port on a net: a via stack to metal3 at each, metal3 verticals and one metal4 trunk."""
+        pins = self.pins(net)
+        if len(pins) < 2:
+            raise LayoutError(f"{self.name}: net {net} has {len(pins)} port, nothing to route")
+        centre = sum((rect.x0 + rect.x1) // 2 for _, _, rect in pins) // len(pins)
+        taps = []
+        for part, port, rect in pins:
+            found = self.taps(rect, centre)
+            if not found:
+                raise LayoutError(f"{self.name}: net {net} cannot be routed: port {port} of part {part} "
+                                  f"has no free place for a via stack to metal3")
+            taps.append((part, port, rect, found))
+
+        # trunk heights nearest the pins first
+        levels = [y for _, _, _, found in taps for _, y in found[:1]]
+        low, high = min(levels) - TRUNK_REACH, max(levels) + TRUNK_REACH
+        heights = sorted(range(snap(low), snap(high) + 1, TRUNK_STEP),
+                         key=lambda y: (sum(abs(y - level) for level in levels), y))
+        for height in heights:
+            chosen = self.verticals(net, taps, height)
+            if chosen is None:
+                continue
+            xs = [x for x, _ in chosen]
+            left, right = stretched(min(xs) - PAD // 2, max(xs) + PAD // 2)
+            trunk = Rect("metal4", left, height - PAD // 2, right, height + PAD // 2)
+            if not self.clear(trunk, net):
+                continue
+            self.draw(net, taps, chosen, trunk)
+            return
+        raise LayoutError(f"{self.name}: net {net} cannot be routed: no metal4 trunk within "
+                          f"{TRUNK_REACH / 1000:g} um of its ports clears the other nets")
+
+    def taps(self, rect: Rect, centre: int) -> list:
+        """Places along a port where its via stack clears everything drawn, nearest the net's centre first."""
+        along_x = rect.width >= rect.height
+        # Keep PAD / 2 from the port's ends, which leaves the cut the metal's end enclosure.
+        if along_x:
+            y = snap((rect.y0 + rect.y1) // 2)
+            points = [(x, y) for x in range(rect.x0 + PAD // 2, rect.x1 - PAD // 2 + 1, TAP_STEP)]
+        else:
+            x = snap((rect.x0 + rect.x1) // 2)
+            points = [(x, y) for y in range(rect.y0 + PAD // 2, rect.y1 - PAD // 2 + 1, TAP_STEP)]
+        points.sort(key=lambda point: (abs(point[0] - centre), point))
+        return [point for point in points if self.stack_clear(rect, *point)]
+
+    def stack(self, layer: str, x: int, y: int) -> list:
+        """The shapes of a via stack from a port's layer to metal3, centred on (x, y), from a pad on the port."""
+        shapes = [Rect(layer, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)]
+        order = METALS[METALS.index(layer):METALS.index("metal3")]
+        for lower in order:
+            cut, size = CUTS[lower]
+            shapes.append(Rect(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+            upper = METALS[METALS.index(lower) + 1]
+            shapes.append(Rect(upper, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
+        return shapes
+
+    def stack_clear(self, port: Rect, x: int, y: int) -> bool:
+        if port.layer not in ("metal1", "metal2", "metal3"):
+            return False
+        for shape in self.stack(port.layer, x, y):
+            if shape.layer in SPACE and not self.clear(shape, None, port):
+                return False
+        return True
+
+    def clear(self, shape: Rect, net: str | None, port: Rect | None = None) -> bool:
+        """Whether a new metal shape keeps the rules' spacing from everything it must not touch.
+
+        The router's own wires of the same net may overlap it, and so may
+        anything joined to the port that it stands on, on the port's metal.
+        """
+        space = SPACE[shape.layer]
+        own = [rect for value, rect in self.wires if value == net and net is not None]
+        for rect in self.layout.rects:
+            if rect.layer not in CARRIERS[shape.layer]:
+                continue
+            if port is not None and shape.layer == port.layer and gap(rect.box, port.box) <= 0:
+                continue
+            distance = gap(shape.box, rect.box)
+            if distance >= space:
+                continue
+            if rect in own and distance <= 0:
+                continue
+            return False
+        return True
+
+    def verticals(self, net: str, taps: list, height: int) -> list | None:
+        """Pick for each port the first tap whose stack and metal3 vertical to the trunk clear the rest."""
+        chosen, shapes = [], []
+        for _, _, rect, found in taps:
+            for x, y in found:
+                vertical = column((x, y), height)
+                new = [shape for shape in self.stack(rect.layer, x, y) if shape.layer in SPACE] + [vertical]
+                if self.clear(vertical, net) and all(apart(shape, other) for shape in new for other in shapes):
+                    chosen.append((x, y))
+                    shapes.extend(new)
+                    break
+            else:
+                return None
+        return chosen
+
+    def draw(self, net: str, taps: list, chosen: list, trunk: Rect) -> None:
+        for (_, _, rect, _), (x, y) in zip(taps, chosen):
+            for shape in self.stack(rect.layer, x, y):
+                self.wire(net, shape)
+            self.wire(net, column((x, y), trunk.y0 + PAD // 2))
+            cut, size = CUTS["metal3"]
+            self.wire(net, Rect(cut, x - size // 2, trunk.y0 + PAD // 2 - size // 2,
+                                x + size // 2, trunk.y0 + PAD // 2 + size // 2))
+        self.wire(net, trunk)
+
+    def wire(self, net: str, rect: Rect) -> None:
+        self.layout.add_rect(rect)
+        self.wires.append((net, rect))
+
+    def finish(self) -> Layout:
+        """The composed cell, moved so that its lower-left corner is the origin."""
+        x0, y0, _, _ = self.layout.bbox()
+        return self.layout.moved(-x0, -y0)
+
+
+def column(point: tuple, height: int) -> Rect:
+    """The metal3 vertical from a via stack at point to a trunk at height."""
+    x, y = point
+    low, high = stretched(min(y, height) - PAD // 2, max(y, height) + PAD // 2)
+    return Rect("metal3", x - PAD // 2, low, x + PAD // 2, high)
+
+
+def stretched(low: int, high: int) -> tuple:
+    """Lengthen a run about its middle to RUN at least."""
+    short = RUN - (high - low)
+    if short <= 0:
+        return low, high
+    grow = snap(short / 2 + 2)
+    return low - grow, high + grow
+
+
+def apart(first: Rect, second: Rect) -> bool:
+    """Two shapes of one net: on different layers, merged, or the rules' spacing apart."""
+    if first.layer != second.layer:
+        return True
+    distance = gap(first.box, second.box)
+    return distance <= 0 or distance >= SPACE[first.layer]
+
+
+def on_ring(rect: Rect, box: tuple) -> bool:
+    """Whether a shape lies in the band of a part's p-tap ring along its box."""
+    return (rect.x0 < box[0] + TAP_WIDTH or rect.x1 > box[2] - TAP_WIDTH
+            or rect.y0 < box[1] + TAP_WIDTH or rect.y1 > box[3] - TAP_WIDTH)

@@ -1,0 +1,169 @@
+"""Composer tests"""
+
+import pytest
+
+from akatune.compose import PAD, SPACE, Composition, Part, gap
+from akatune.devices import TAP_WIDTH, ring_around
+from akatune.geometry import Layout, LayoutError, Rect
+
+
+def ringed(name: str, width: int = 6000, height: int = 4000, ports: dict | None = None, extra: tuple = ()) -> Layout:
+    """A box of the given inner size in its own p-tap ring, with a metal1 bar for each port."""
+    cell = Layout(name)
+    bars = {}
+    for index, (port, layer) in enumerate((ports or {}).items()):
+        y = 800 + index * 1200
+        bars[port] = cell.add(layer, 500, y, width - 500, y + 330)
+    for rect in extra:
+        cell.add_rect(rect)
+    box = Layout("box", [Rect("metal1", 0, 0, width, height)])
+    ring = ring_around(box, margin=0)
+    cell.place(ring.layout, 0, 0)
+    for port, rect in bars.items():
+        cell.port(port, rect)
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    x0, y0, _, _ = cell.bbox()
+    return cell.moved(-x0, -y0)
+
+
+def width_of(layout: Layout) -> int:
+    return layout.bbox()[2]
+
+
+def test_two_parts_share_a_ring_side_and_a_routed_net():
+    print("two abutting parts joined on net N")
+    left = Part("left", ringed("left", ports={"P": "metal1"}), {"P": "N"})
+    right = Part("right", ringed("right", ports={"Q": "metal2"}), {"Q": "N"})
+    cell = Composition("pair")
+    cell.rows([[left, right]])
+    assert cell.placed["right"].x == width_of(left.layout) - TAP_WIDTH
+    cell.route("N")
+
+    # one trunk, a via3 under it at each port, and every shape of the net on the rules' spacing
+    trunks = [rect for net, rect in cell.wires if rect.layer == "metal4"]
+    cuts = [rect for net, rect in cell.wires if rect.layer == "via3"]
+    assert len(trunks) == 1 and len(cuts) == 2
+    assert all(trunks[0].x0 <= cut.x0 and cut.x1 <= trunks[0].x1 for cut in cuts)
+    for layer in ("metal2", "metal3"):
+        shapes = [rect for net, rect in cell.wires if rect.layer == layer]
+        for index, first in enumerate(shapes):
+            for second in shapes[index + 1:]:
+                assert gap(first.box, second.box) <= 0 or gap(first.box, second.box) >= SPACE[layer]
+
+
+def test_shared_side_keeps_one_contact_strip():
+    print("contacts of the later part cut back from the shared side")
+    left = Part("left", ringed("left"))
+    right = Part("right", ringed("right"))
+    cell = Composition("pair")
+    cell.rows([[left, right]])
+    edge = width_of(left.layout) - TAP_WIDTH
+    inside = [rect for rect in cell.layout.rects
+              if rect.layer == "psc" and rect.x0 < width_of(left.layout) and rect.x1 > edge]
+    assert len(inside) == 3      # the left part's right side, and its top and bottom sides' ends
+
+
+def test_rows_meet_along_one_line():
+    print("a short and a tall part under a wide one")
+    short = Part("short", ringed("short", height=3000))
+    tall = Part("tall", ringed("tall", height=5000))
+    wide = Part("wide", ringed("wide", width=20000))
+    cell = Composition("rows")
+    cell.rows([[short, tall], [wide]])
+    tops = {name: cell.placed[name].box[3] for name in ("short", "tall")}
+    assert tops["short"] == tops["tall"]
+    assert cell.placed["wide"].box[1] == tops["tall"] - TAP_WIDTH
+
+
+def test_parts_that_do_not_abut_are_refused():
+    cell = Composition("apart")
+    cell.place(Part("first", ringed("first")), 0, 0)
+    with pytest.raises(LayoutError, match="part second at .* does not abut any placed part"):
+        cell.place(Part("second", ringed("second")), 20000, 0)
+
+
+@pytest.mark.parametrize("shift", [TAP_WIDTH + 5, TAP_WIDTH - 5])
+def test_parts_one_step_off_the_shared_side_are_refused(shift):
+    cell = Composition("off")
+    first = ringed("first")
+    cell.place(Part("first", first), 0, 0)
+    with pytest.raises(LayoutError, match="part second"):
+        cell.place(Part("second", ringed("second")), width_of(first) - shift, 0)
+
+
+def test_part_without_a_ring_is_refused():
+    bare = Layout("bare", [Rect("metal1", 0, 0, 4000, 4000)])
+    with pytest.raises(LayoutError, match="part bare has no p-tap ring along its bottom, left, right, top side"):
+        Composition("bare").place(Part("bare", bare), 0, 0)
+
+
+def test_port_on_no_metal_is_refused():
+    part = Part("gate", ringed("gate", ports={"G": "poly"}), {"G": "N"})
+    with pytest.raises(LayoutError, match="port G of part gate is on poly, not on metal, so net N cannot reach it"):
+        Composition("poly").place(part, 0, 0)
+
+
+def test_missing_port_is_refused():
+    part = Part("gate", ringed("gate", ports={"G": "metal1"}), {"H": "N"})
+    with pytest.raises(LayoutError, match="part gate has no port H; it has G, VSS"):
+        Composition("missing").place(part, 0, 0)
+
+
+def test_port_under_foreign_metal_cannot_be_routed():
+    print("a port covered by a metal2 plate of another net")
+    plate = Rect("metal2", 0, 0, 6000, 4000)
+    covered = Part("covered", ringed("covered", ports={"P": "metal1"}, extra=(plate,)), {"P": "N"})
+    other = Part("other", ringed("other", ports={"Q": "metal1"}), {"Q": "N"})
+    cell = Composition("blocked")
+    cell.rows([[covered, other]])
+    with pytest.raises(LayoutError, match="net N cannot be routed: port P of part covered has no free place "
+                                          "for a via stack to metal3"):
+        cell.route("N")
+
+
+def test_net_without_a_free_trunk_cannot_be_routed():
+    print("two parts under a metal4 sheet drawn over the composition")
+    first = Part("first", ringed("first", ports={"P": "metal1"}), {"P": "N"})
+    second = Part("second", ringed("second", ports={"Q": "metal1"}), {"Q": "N"})
+    cell = Composition("sheet")
+    cell.rows([[first, second]])
+    cell.layout.add("metal4", -60000, -60000, 60000, 60000)
+    with pytest.raises(LayoutError, match="net N cannot be routed: no metal4 trunk within 20 um"):
+        cell.route("N")
+
+
+def test_two_nets_keep_apart():
+    print("nets A and B on two ports of each part")
+    ports = {"P": "metal2", "Q": "metal2"}
+    first = Part("first", ringed("first", ports=ports), {"P": "A", "Q": "B"})
+    second = Part("second", ringed("second", ports=ports), {"P": "B", "Q": "A"})
+    cell = Composition("crossed")
+    cell.rows([[first, second]])
+    cell.route("A")
+    cell.route("B")
+    for layer in ("metal3", "metal4"):
+        a = [rect for net, rect in cell.wires if net == "A" and rect.layer == layer]
+        b = [rect for net, rect in cell.wires if net == "B" and rect.layer == layer]
+        assert all(gap(one.box, two.box) >= SPACE[layer] for one in a for two in b)
+
+
+def test_net_with_one_port_is_refused():
+    cell = Composition("lonely")
+    cell.place(Part("only", ringed("only", ports={"P": "metal1"}), {"P": "N"}), 0, 0)
+    with pytest.raises(LayoutError, match="net N has 1 port, nothing to route"):
+        cell.route("N")
+
+
+def test_short_vertical_meets_the_metal3_area_rule():
+    print("a trunk level with its ports")
+    ports = {"P": "metal2"}
+    first = Part("first", ringed("first", ports=ports), {"P": "N"})
+    second = Part("second", ringed("second", ports=ports), {"P": "N"})
+    cell = Composition("level")
+    cell.rows([[first, second]])
+    cell.route("N")
+    for layer in ("metal3", "metal4"):
+        shapes = [rect for net, rect in cell.wires if rect.layer == layer]
+        for shape in shapes:
+            assert any(other.x0 <= shape.x0 and other.y0 <= shape.y0 and shape.x1 <= other.x1
+                       and shape.y1 <= other.y1 and other.width * other.height >= 240000 for other in shapes)
