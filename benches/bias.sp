@@ -6,11 +6,13 @@
 * xop and the second for xzero, because .ic also pins its nodes during the
 * operating point of a run without uic.
 * Each copy feeds a load of 19 nfet units, a copy of its own diode, whose
-* drain is held at 0.7 V, the gate voltage of the biaschain's pfet diode at
-* 1.8 V. The branch current is half the supply current of the reference.
+* drain is held at 0.7 V, near the drain of the biaschain's pfet diode at
+* 1.8 V, because the load current grows by about 30% with its drain at 1.8 V.
+* The branch current is half the supply current of the reference.
 * Each run writes time, branch current and load current in uA to bias_op.txt
 * and bias_zero.txt, which the bench's post line reads.
-* Runtime at tt on the extracted reference: RUNTIME
+* Runtime at tt on the extracted reference: about 5 s of ngspice on one core,
+* and about 8 s for the whole signoff sim.
 .param tramp=10u
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})

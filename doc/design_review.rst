@@ -92,8 +92,12 @@ Findings of the first review
        zero-current state held by .ic. The plan measured startup_us against
        the design current, and finding 11 replaces that with the rule under
        `Start-up time`_, which still fails a reference that never starts.
-     - The startup_removed fault, which must fail reference_startup. Not
-       built yet.
+     - The bias bench, which ramps the supply from 0 to 1.8 V over 10 us,
+       once from the operating point at the start of the ramp and once from
+       the zero-current state held by .ic, and the startup_removed fault,
+       which removes the start-up device from the reference and must fail
+       reference_startup at tt, ss and ff. Both are built. Without the
+       device, neither run starts at any corner.
    * - 6
      - If Python writes the views straight into the committed folders, CI
        overwrites them before sign-off. The rebuilt check then compares each
@@ -185,9 +189,11 @@ Cases of the second review
        row, not the plan, defines the figure. It is now defined under
        `Start-up time`_, whose floor at half the design current keeps the
        fix of finding 5.
-     - The bias bench's startup_us, the startup_removed fault, and a
-       measurement test on synthetic current traces of the three examples
-       above and of a reference that never starts. None is built yet.
+     - The bias bench's startup_us, the startup_removed fault, and the
+       measurement tests in tests/test_measure_bias.py on hand-made current
+       traces of the three examples above and of a reference that never
+       starts. All are built. The ff trace gives 20.83 us, a miss, the ss
+       trace 9.0 us, a pass, and the dead reference the run's full length.
 
 Rules for the lock and bias benches
 -----------------------------------
