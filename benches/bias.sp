@@ -7,7 +7,7 @@
 * operating point of a run without uic.
 * Each copy feeds a load of 19 nfet units, a copy of its own diode, whose
 * drain is held at 0.7 V, near the drain of the biaschain's pfet diode at
-* 1.8 V, because the load current grows by about 30% with its drain at 1.8 V.
+* 1.8 V, because the load carries about 24% more at tt with its drain at 1.8 V.
 * The branch current is half the supply current of the reference.
 * Each run writes time, branch current and load current in uA to bias_op.txt
 * and bias_zero.txt, which the bench's post line reads.
