@@ -23,6 +23,8 @@ $(error the $(LIST) list could not be read: run python3 -m akatune $(LIST))
 endif
 RINGS := $(strip $(foreach cell,$(CELLS),$(if $(findstring tap_ring,$(cell)),$(cell))))
 ABUTMENTS := $(filter abut_%,$(CELLS))
+# n-wells tied to a net other than VDD, as CELL:NET
+WELL_NETS := $(if $(filter betaref,$(CELLS)),betaref:RS)
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
@@ -106,7 +108,8 @@ $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: 
 
 # own layout checks on the built GDS
 guardring: $(GDS)
-	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS)
+	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS) \
+		$(if $(WELL_NETS),--wells $(WELL_NETS))
 
 checks: guardring
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds

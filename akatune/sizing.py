@@ -69,6 +69,7 @@ LONGEST_SEGMENT_UM = 100.0
 # beta-multiplier reference
 REFERENCE_RATIO = 4
 REFERENCE_CURRENT_UA = 1.0
+STARTUP_NFET = (0.42, 4.0)
 
 # Current allowances outside the ring, in uA. The buffer is not sized here,
 # so it is given a fixed allowance. Each of the two bias branches of the ring
@@ -806,6 +807,8 @@ def size_reference(sizing: Sizing, corners: Corners) -> Reference:
     put("reference", "resistance", strings["tt"] / 1e3, "kohm", "the string at tt")
     for corner in CORNERS:
         put("reference", f"current_{corner}", current[corner] * 1e6, "uA", "square law at the corner")
+    put("reference", "startup_width", STARTUP_NFET[0], "um", "start-up nfet diode from PG to NBIAS, W")
+    put("reference", "startup_length", STARTUP_NFET[1], "um")
     return Reference(segment_length=length, current=current)
 
 
