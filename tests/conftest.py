@@ -1,7 +1,9 @@
 """Shared test helpers"""
 
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -18,3 +20,28 @@ def kit_file(tool: str, relative: str) -> Path:
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     return path
+
+
+def bench_figures(config: str, bench: str, wanted: set, *options: str, corner: str = "tt") -> dict:
+    """Run one bench through signoff sim and return the figures it prints, failing when one is missing.
+
+    The exit status also carries the rows' verdict, which is sign-off's to
+    judge, so only a missing figure fails here.
+    """
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    command = ["signoff", "sim", config, bench, "--corner", corner, *options]
+    print(f"running {' '.join(command)}", flush=True)
+    root = Path(__file__).resolve().parent.parent
+    run = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
+    lines = re.findall(rf"^{bench} {corner}: (.*)$", run.stdout, flags=re.M)
+    pairs = re.findall(r"(\w+)=(\S+?)(?:,|$)", lines[0]) if len(lines) == 1 else []
+    try:
+        figures = {name: float(value) for name, value in pairs}
+    except ValueError:
+        figures = {}
+    if not wanted <= set(figures):
+        pytest.fail(f"{' '.join(command)} gave no {', '.join(sorted(wanted - set(figures)))} "
+                    f"(exit {run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+    print(f"  {lines[0]}")
+    return figures

@@ -1,11 +1,9 @@
 """Bank bench against a hand calculation and the schematic"""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import bench_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/akatune.toml"
@@ -22,26 +20,7 @@ STEP_FF = UNIT_FF - UNIT_FF * LOAD_FF / (UNIT_FF + LOAD_FF)
 
 
 def simulate(*options: str) -> dict:
-    """Run the bank bench at tt through signoff and return the figures it prints."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, "bank", "--corner", "tt", *options]
-    print(f"running {' '.join(command)}", flush=True)
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-
-    # The exit status also carries the DNL rows' verdict, which is sign-off's to
-    # judge, so only a missing figure fails here.
-    lines = re.findall(r"^bank tt: (.*)$", run.stdout, flags=re.M)
-    pairs = re.findall(r"(\w+)=(\S+?)(?:,|$)", lines[0]) if len(lines) == 1 else []
-    try:
-        figures = {name: float(value) for name, value in pairs}
-    except ValueError:
-        figures = {}
-    if not FIGURES <= set(figures):
-        pytest.fail(f"{' '.join(command)} gave no {', '.join(sorted(FIGURES - set(figures)))} "
-                    f"(exit {run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
-    print(f"  {lines[0]}")
-    return figures
+    return bench_figures(CONFIG, "bank", FIGURES, *options)
 
 
 @pytest.fixture(scope="module")
