@@ -184,9 +184,9 @@ def finger_row(device: str, w: float, l: float, pattern: str, drains: dict, gate
         layout.add("poly", x0, bar_y1, x0 + length, width + R.POLY_ENDCAP)
 
     # gate bars, one for each run of fingers on one gate net
-    for net, x0, x1, left, right in gate_bars(fingers, gates, finger_x, length):
+    for net, x0, x1, left_enclose, right_enclose in gate_bars(fingers, gates, finger_x, length):
         layout.add("poly", x0, bar_y0, x1, bar_y1)
-        cut = (x0 + left, bar_y0 + 90, x1 - right, bar_y1 - 90)
+        cut = (x0 + left_enclose, bar_y0 + 90, x1 - right_enclose, bar_y1 - 90)
         layout.add("pc", *cut)
         layout.add("locali", cut[0] - R.LI_ENCLOSE_LICON_END, cut[1], cut[2] + R.LI_ENCLOSE_LICON_END, cut[3])
         layout.add("mcon", *cut)

@@ -280,25 +280,25 @@ box 49.220um 1.770um 51.220um 3.230um
 paint poly
 box 1.130um 1.420um 3.130um 1.770um
 paint poly
-box 1.210um 1.510um 3.050um 1.680um
+box 1.210um 1.510um 3.040um 1.680um
 paint pc
-box 1.130um 1.510um 3.130um 1.680um
+box 1.130um 1.510um 3.120um 1.680um
 paint locali
-box 1.210um 1.510um 3.050um 1.680um
+box 1.210um 1.510um 3.040um 1.680um
 paint mcon
-box 1.150um 1.480um 3.110um 1.710um
+box 1.150um 1.480um 3.100um 1.710um
 paint metal1
-box 1.150um 1.480um 3.110um 2.350um
+box 1.150um 1.480um 3.100um 2.350um
 paint metal1
 box 3.420um 1.420um 48.930um 1.770um
 paint poly
-box 3.500um 1.510um 48.850um 1.680um
+box 3.510um 1.510um 48.840um 1.680um
 paint pc
-box 3.420um 1.510um 48.930um 1.680um
+box 3.430um 1.510um 48.920um 1.680um
 paint locali
-box 3.500um 1.510um 48.850um 1.680um
+box 3.510um 1.510um 48.840um 1.680um
 paint mcon
-box 3.440um 1.480um 48.910um 1.710um
+box 3.450um 1.480um 48.900um 1.710um
 paint metal1
 box 26.045um 1.005um 26.305um 1.710um
 paint metal1
@@ -308,15 +308,15 @@ box 26.045um 0.845um 26.305um 1.165um
 paint metal1
 box 49.220um 1.420um 51.220um 1.770um
 paint poly
-box 49.300um 1.510um 51.140um 1.680um
+box 49.310um 1.510um 51.140um 1.680um
 paint pc
-box 49.220um 1.510um 51.220um 1.680um
+box 49.230um 1.510um 51.220um 1.680um
 paint locali
-box 49.300um 1.510um 51.140um 1.680um
+box 49.310um 1.510um 51.140um 1.680um
 paint mcon
-box 49.240um 1.480um 51.200um 1.710um
+box 49.250um 1.480um 51.200um 1.710um
 paint metal1
-box 49.240um 1.480um 51.200um 2.350um
+box 49.250um 1.480um 51.200um 2.350um
 paint metal1
 box 23.720um 0.840um 24.050um 3.680um
 paint metal2
@@ -642,25 +642,25 @@ box 45.760um 6.530um 47.760um 7.990um
 paint poly
 box 1.130um 6.180um 3.130um 6.530um
 paint poly
-box 1.210um 6.270um 3.050um 6.440um
+box 1.210um 6.270um 3.040um 6.440um
 paint pc
-box 1.130um 6.270um 3.130um 6.440um
+box 1.130um 6.270um 3.120um 6.440um
 paint locali
-box 1.210um 6.270um 3.050um 6.440um
+box 1.210um 6.270um 3.040um 6.440um
 paint mcon
-box 1.150um 6.240um 3.110um 6.470um
+box 1.150um 6.240um 3.100um 6.470um
 paint metal1
-box 1.150um 6.240um 3.110um 7.110um
+box 1.150um 6.240um 3.100um 7.110um
 paint metal1
 box 3.980um 6.180um 44.910um 6.530um
 paint poly
-box 4.060um 6.270um 44.830um 6.440um
+box 4.070um 6.270um 44.820um 6.440um
 paint pc
-box 3.980um 6.270um 44.910um 6.440um
+box 3.990um 6.270um 44.900um 6.440um
 paint locali
-box 4.060um 6.270um 44.830um 6.440um
+box 4.070um 6.270um 44.820um 6.440um
 paint mcon
-box 4.000um 6.240um 44.890um 6.470um
+box 4.010um 6.240um 44.880um 6.470um
 paint metal1
 box 24.315um 5.765um 24.575um 6.470um
 paint metal1
@@ -670,15 +670,15 @@ box 24.315um 5.605um 24.575um 5.925um
 paint metal1
 box 45.760um 6.180um 47.760um 6.530um
 paint poly
-box 45.840um 6.270um 47.680um 6.440um
+box 45.850um 6.270um 47.680um 6.440um
 paint pc
-box 45.760um 6.270um 47.760um 6.440um
+box 45.770um 6.270um 47.760um 6.440um
 paint locali
-box 45.840um 6.270um 47.680um 6.440um
+box 45.850um 6.270um 47.680um 6.440um
 paint mcon
-box 45.780um 6.240um 47.740um 6.470um
+box 45.790um 6.240um 47.740um 6.470um
 paint metal1
-box 45.780um 6.240um 47.740um 7.110um
+box 45.790um 6.240um 47.740um 7.110um
 paint metal1
 box 21.990um 5.600um 22.320um 8.440um
 paint metal2
@@ -866,25 +866,25 @@ box 13.230um 12.310um 15.230um 14.270um
 paint poly
 box 8.090um 11.960um 10.090um 12.310um
 paint poly
-box 8.170um 12.050um 10.010um 12.220um
+box 8.170um 12.050um 10.000um 12.220um
 paint pc
-box 8.090um 12.050um 10.090um 12.220um
+box 8.090um 12.050um 10.080um 12.220um
 paint locali
-box 8.170um 12.050um 10.010um 12.220um
+box 8.170um 12.050um 10.000um 12.220um
 paint mcon
-box 8.110um 12.020um 10.070um 12.250um
+box 8.110um 12.020um 10.060um 12.250um
 paint metal1
-box 8.110um 12.020um 10.070um 12.890um
+box 8.110um 12.020um 10.060um 12.890um
 paint metal1
 box 10.380um 11.960um 12.380um 12.310um
 paint poly
-box 10.460um 12.050um 12.300um 12.220um
+box 10.470um 12.050um 12.290um 12.220um
 paint pc
-box 10.380um 12.050um 12.380um 12.220um
+box 10.390um 12.050um 12.370um 12.220um
 paint locali
-box 10.460um 12.050um 12.300um 12.220um
+box 10.470um 12.050um 12.290um 12.220um
 paint mcon
-box 10.400um 12.020um 12.360um 12.250um
+box 10.410um 12.020um 12.350um 12.250um
 paint metal1
 box 11.250um 11.545um 11.510um 12.250um
 paint metal1
@@ -894,15 +894,15 @@ box 11.250um 11.385um 11.510um 11.705um
 paint metal1
 box 13.230um 11.960um 15.230um 12.310um
 paint poly
-box 13.310um 12.050um 15.150um 12.220um
+box 13.320um 12.050um 15.150um 12.220um
 paint pc
-box 13.230um 12.050um 15.230um 12.220um
+box 13.240um 12.050um 15.230um 12.220um
 paint locali
-box 13.310um 12.050um 15.150um 12.220um
+box 13.320um 12.050um 15.150um 12.220um
 paint mcon
-box 13.250um 12.020um 15.210um 12.250um
+box 13.260um 12.020um 15.210um 12.250um
 paint metal1
-box 13.250um 12.020um 15.210um 12.890um
+box 13.260um 12.020um 15.210um 12.890um
 paint metal1
 box 12.360um 11.380um 12.690um 14.720um
 paint metal2
@@ -1068,25 +1068,25 @@ box 30.640um 12.310um 32.640um 14.270um
 paint poly
 box 19.190um 11.960um 21.190um 12.310um
 paint poly
-box 19.270um 12.050um 21.110um 12.220um
+box 19.270um 12.050um 21.100um 12.220um
 paint pc
-box 19.190um 12.050um 21.190um 12.220um
+box 19.190um 12.050um 21.180um 12.220um
 paint locali
-box 19.270um 12.050um 21.110um 12.220um
+box 19.270um 12.050um 21.100um 12.220um
 paint mcon
-box 19.210um 12.020um 21.170um 12.250um
+box 19.210um 12.020um 21.160um 12.250um
 paint metal1
-box 19.210um 12.020um 21.170um 12.890um
+box 19.210um 12.020um 21.160um 12.890um
 paint metal1
 box 21.480um 11.960um 30.350um 12.310um
 paint poly
-box 21.560um 12.050um 30.270um 12.220um
+box 21.570um 12.050um 30.260um 12.220um
 paint pc
-box 21.480um 12.050um 30.350um 12.220um
+box 21.490um 12.050um 30.340um 12.220um
 paint locali
-box 21.560um 12.050um 30.270um 12.220um
+box 21.570um 12.050um 30.260um 12.220um
 paint mcon
-box 21.500um 12.020um 30.330um 12.250um
+box 21.510um 12.020um 30.320um 12.250um
 paint metal1
 box 25.785um 11.545um 26.045um 12.250um
 paint metal1
@@ -1096,15 +1096,15 @@ box 25.785um 11.385um 26.045um 11.705um
 paint metal1
 box 30.640um 11.960um 32.640um 12.310um
 paint poly
-box 30.720um 12.050um 32.560um 12.220um
+box 30.730um 12.050um 32.560um 12.220um
 paint pc
-box 30.640um 12.050um 32.640um 12.220um
+box 30.650um 12.050um 32.640um 12.220um
 paint locali
-box 30.720um 12.050um 32.560um 12.220um
+box 30.730um 12.050um 32.560um 12.220um
 paint mcon
-box 30.660um 12.020um 32.620um 12.250um
+box 30.670um 12.020um 32.620um 12.250um
 paint metal1
-box 30.660um 12.020um 32.620um 12.890um
+box 30.670um 12.020um 32.620um 12.890um
 paint metal1
 box 18.060um 10.540um 33.770um 10.880um
 paint nsubdiff
