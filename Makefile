@@ -19,13 +19,18 @@ CELLS := $(shell python3 -m akatune cells)
 ifeq ($(CELLS),)
 $(error the catalogue could not be listed: run python3 -m akatune cells)
 endif
+DRAWN := $(shell python3 -m akatune cells --drawn)
+ifeq ($(DRAWN),)
+$(error the drawn cells could not be listed: run python3 -m akatune cells --drawn)
+endif
+SCHEMATIC_ONLY := $(filter-out $(DRAWN),$(CELLS))
 RINGS := ptap_ring ptap_ring_long ntap_ring ntap_ring_long
 ABUTMENTS := $(filter abut_%,$(CELLS))
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all sources views test pytest signoff lock clean checks print-cells sizing
@@ -49,7 +54,8 @@ $(BUILD)/sources.stamp: $(SOURCES) | $(PYTHON)
 
 sources: $(BUILD)/sources.stamp
 
-$(BUILD)/magic/%.tcl $(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
+$(BUILD)/magic/%.tcl: $(BUILD)/sources.stamp ;
+$(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
 
 # draw each cell in Magic, then pin the GDS dates
 # Magic reports its errors only on its error stream, and exits 0 after most of
@@ -94,7 +100,7 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 
 # merge the catalogue into one library of each view
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
-	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(CELLS)
+	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
 
 # own layout checks on the built GDS
 checks: $(GDS)

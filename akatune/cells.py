@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from numbers import Integral
 from typing import Callable
 
-from . import resistors, transistors
+from . import blocks, resistors, transistors
 from .abutment import abut
 from . import rules as R
 from .bank import common_centroid_array
@@ -152,7 +152,7 @@ def ring_schematic(kind: str) -> Schematic:
 @dataclass(frozen=True)
 class CatalogueCell:
     name: str
-    layout: Callable[[], Layout]
+    layout: Callable[[], Layout] | None     # None for a cell that has a schematic only, not drawn yet
     schematic: Callable[[], Schematic]
     about: str
 
@@ -213,3 +213,8 @@ for _index, _first in enumerate(_kinds):
     for _second in _kinds[_index:]:
         _name = f"abut_{_first}{_second}"
         CATALOGUE[_name] = abutment_cell(_name, EDGES[_first], EDGES[_second])
+
+
+# blocks with a schematic only
+CATALOGUE["ilro"] = CatalogueCell("ilro", None, blocks.ilro_schematic,
+                                  "the injection-locked ring oscillator as one flat schematic, not drawn yet")

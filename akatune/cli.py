@@ -24,11 +24,13 @@ def build(names, out: Path) -> list:
     for name in names:
         magic.check_name(name)
         entry = CATALOGUE[name]
-        layout, schematic = entry.layout(), entry.schematic()
-        if layout.name != name or schematic.cell != name:
-            raise LayoutError(f"catalogue cell {name} draws a layout named {layout.name!r} "
+        layout = entry.layout() if entry.layout else None
+        schematic = entry.schematic()
+        if (layout and layout.name != name) or schematic.cell != name:
+            raise LayoutError(f"catalogue cell {name} draws a layout named {layout and layout.name!r} "
                               f"and a schematic named {schematic.cell!r}")
-        files.append((out / "magic" / f"{name}.tcl", magic.script(layout)))
+        if layout:
+            files.append((out / "magic" / f"{name}.tcl", magic.script(layout)))
         files.extend(schematic_files(schematic, out / "xschem"))
 
     # write the views
@@ -46,7 +48,8 @@ def main(argv=None) -> int:
     sources = commands.add_parser("sources", help="write the Magic and xschem sources of catalogue cells")
     sources.add_argument("--out", default="build", type=Path)
     sources.add_argument("cells", nargs="*")
-    commands.add_parser("cells", help="list the catalogue")
+    listing = commands.add_parser("cells", help="list the catalogue")
+    listing.add_argument("--drawn", action="store_true", help="only the cells that have a layout")
     array = commands.add_parser("map", help="print the bit of each site of a common-centroid array")
     array.add_argument("bits", type=int)
     array.add_argument("columns", type=int)
@@ -63,8 +66,9 @@ def main(argv=None) -> int:
         return 0
 
     if args.command == "cells":
-        for name in CATALOGUE:
-            print(name)
+        for name, entry in CATALOGUE.items():
+            if entry.layout or not args.drawn:
+                print(name)
         return 0
 
     try:

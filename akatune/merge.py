@@ -78,12 +78,23 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="akatune.merge")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--schematic-only", action="append", default=[], metavar="CELL",
+                        help="a cell that has a schematic but no layout yet")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
+    unknown = [cell for cell in args.schematic_only if cell not in args.cells]
+    drawn = [cell for cell in args.cells if cell not in args.schematic_only]
+    if unknown:
+        print(f"akatune.merge: schematic-only {' '.join(unknown)} is not among the cells to merge", file=sys.stderr)
+        return 2
+    if not drawn:
+        print("akatune.merge: no cell to merge has a layout", file=sys.stderr)
+        return 2
+
     try:
-        gds = merge_gds([args.build / "gds" / f"{cell}.gds" for cell in args.cells])
-        lef = merge_lef([args.build / "lef" / f"{cell}.lef" for cell in args.cells])
+        gds = merge_gds([args.build / "gds" / f"{cell}.gds" for cell in drawn])
+        lef = merge_lef([args.build / "lef" / f"{cell}.lef" for cell in drawn])
         spice = merge_spice([args.build / "spice" / f"{cell}.spice" for cell in args.cells])
     except (MergeError, StampError, OSError) as error:
         print(f"akatune.merge: {error}", file=sys.stderr)

@@ -63,6 +63,65 @@ class SchematicError(ValueError):
     pass
 
 
+# Flat composition
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    schematic: Schematic
+    nets: tuple = ()        # (port, net) pairs for ports that join a net of another name
+
+
+def joined(part: Part) -> tuple:
+    """The devices of a part with its name as prefix and its nets as the cell above sees them.
+
+    Each port joins the net of its own name unless the part gives another, and
+    every other net takes the part's name as prefix, so parts meet only at ports.
+    """
+    ports = [port.name for port in part.schematic.ports]
+    given = dict(part.nets)
+    unknown = [port for port in given if port not in ports]
+    if unknown or len(given) != len(part.nets):
+        raise SchematicError(f"part {part.name}: {', '.join(unknown) or 'a port'} given twice or not a port "
+                             f"of {part.schematic.cell} ({' '.join(ports)})")
+    outer = {port: given.get(port, port) for port in ports}
+
+    def net(name):
+        return outer.get(name, f"{part.name}_{name}")
+
+    return tuple(Device(f"{part.name}_{device.name}", device.symbol, device.params,
+                        tuple((pin, net(value)) for pin, value in device.pins))
+                 for device in part.schematic.devices)
+
+
+def flattened(cell: str, ports: tuple, parts) -> Schematic:
+    """Join parts into one flat schematic, refusing a part placed twice or an inner net named like a joined one."""
+    names = [part.name for part in parts]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SchematicError(f"{cell}: part {', '.join(twice)} is placed twice")
+
+    # join the parts
+    devices = ()
+    outer, inner = set(), set()
+    for part in parts:
+        given = dict(part.nets)
+        own = {port.name for port in part.schematic.ports}
+        outer.update(given.get(port, port) for port in own)
+        inner.update(f"{part.name}_{net}" for device in part.schematic.devices for _, net in device.pins
+                     if net not in own)
+        devices += joined(part)
+
+    # refuse nets that meet by accident
+    clash = sorted(outer & inner)
+    if clash:
+        raise SchematicError(f"{cell}: inner net {', '.join(clash)} has the name of a joined net")
+    missing = [port.name for port in ports if port.name not in outer]
+    if missing:
+        raise SchematicError(f"{cell}: port {', '.join(missing)} is no port of any part")
+    return Schematic(cell=cell, ports=tuple(ports), devices=devices)
+
+
 def write_schematic(schematic: Schematic, folder) -> list:
     files = schematic_files(schematic, folder)
     _write_all(Path(folder), files)

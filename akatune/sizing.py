@@ -81,6 +81,19 @@ BRANCH_ALLOWANCE_UA = 0.75
 TRIM_BITS = 3
 TRIM_CODES = 2 ** TRIM_BITS
 
+# Each trim leg reaches the legs' drain through one nfet switch. The largest leg
+# carries 4/19 of the reference current, so a minimum device drops under a
+# millivolt and leaves the leg in saturation beside the base.
+TRIM_SWITCH = (0.42, 0.15)
+
+# Output buffer. The first stage is starved by one unit on each side, so it
+# draws at most about one bias branch while n3 slews. Its own output edges are
+# then slow, so the second stage is built of long devices to keep its crowbar
+# current within the buffer's allowance.
+BUFFER_UNITS = 1
+BUFFER_PFET = (0.42, 1.0)
+BUFFER_NFET = (0.42, 1.0)
+
 # characterisation
 KICK_FRACTION = 0.02       # injected charge of one kick against C_n2 * VDD
 KICKS = 48
@@ -910,6 +923,8 @@ def size_trim(sizing: Sizing, tail_need: dict, gain: dict, multiplier: int, refe
     put("tail", "base_legs", base, "", "nfet units always on")
     for bit in range(TRIM_BITS):
         put("tail", f"leg{bit}", 2 ** bit, "", f"nfet units switched by TRIM{bit}")
+    put("tail", "switch_width", TRIM_SWITCH[0], "um", "nfet_01v8 switch at the drain of each leg")
+    put("tail", "switch_length", TRIM_SWITCH[1], "um")
     put("tail", "step", 100 / (base + half), "%", "one trim code at mid trim")
     put("tail", "range_low", 100 * (base / (base + half) - 1), "%", "trim 0 against mid trim")
     put("tail", "range_high", 100 * ((base + TRIM_CODES - 1) / (base + half) - 1), "%", "trim 7 against mid trim")
@@ -1012,6 +1027,15 @@ def size_supply(sizing: Sizing, reference_current: dict, branch: dict, tail: dic
         put("supply", f"total_{corner}", (tail[corner] + elsewhere[corner]) * 1e6, "uA", "committed trim")
         put("supply", f"doubled_{corner}", (2 * tail[corner] + elsewhere[corner]) * 1e6, "uA",
             "tail mirror ratio doubled")
+
+
+def size_buffer(sizing: Sizing) -> None:
+    put = sizing.put
+    put("buffer", "starving_units", BUFFER_UNITS, "", "first stage, bias-diode units on each side of a ring inverter")
+    put("buffer", "output_pfet_width", BUFFER_PFET[0], "um", "second stage, a plain inverter driving OUT")
+    put("buffer", "output_pfet_length", BUFFER_PFET[1], "um")
+    put("buffer", "output_nfet_width", BUFFER_NFET[0], "um")
+    put("buffer", "output_nfet_length", BUFFER_NFET[1], "um")
 
 
 def parts_area(multiplier: int, reference_diode: int, base: int, loads: tuple, lengths: tuple) -> dict:
@@ -1136,6 +1160,7 @@ def size(specification: Specification | None = None, targets: Targets | None = N
     size_switch(sizing, bank, ring.node, trim.tail["tt"], corners.measured)
     size_phase(sizing, bank, ring.total, lock, base, trim.code)
     size_supply(sizing, reference.current, trim.branch, trim.tail)
+    size_buffer(sizing)
 
     # estimate the area
     size_area(sizing, probe.multiplier, trim, ring, injection_length, reference)
