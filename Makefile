@@ -26,6 +26,7 @@ endif
 SCHEMATIC_ONLY := $(filter-out $(DRAWN),$(CELLS))
 RINGS := ptap_ring ptap_ring_long ntap_ring ntap_ring_long
 ABUTMENTS := $(filter abut_%,$(CELLS))
+FLAT_CELLS := ilro
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
@@ -102,11 +103,12 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
 
-# own layout checks on the built GDS
-checks: $(GDS)
+# own checks on the built GDS and the flat netlists
+checks: $(GDS) $(FLAT_CELLS:%=$(BUILD)/spice/%.spice)
 	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS)
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
 	$(PYTHON) -m akatune.checks.fingers $(CENTROID_CELLS:%=$(BUILD)/gds/%.gds)
+	$(PYTHON) -m akatune.checks.netlist $(FLAT_CELLS:%=$(BUILD)/spice/%.spice)
 
 # copy the built views over the committed ones
 views: all

@@ -14,7 +14,7 @@ def sizes_of(schematic) -> dict:
     found = {}
     for device in schematic.devices:
         params = dict(device.params)
-        found[device.name] = (params.get("W"), params["L"], params["mult"], dict(device.pins))
+        found[device.name] = (params.get("W"), params["L"], params.get("mult", params.get("MF")), dict(device.pins))
     return found
 
 
@@ -91,3 +91,199 @@ def test_betaref_refuses_an_absent_sizing(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "SIZED", tmp_path / "absent.toml")
     with pytest.raises(LayoutError, match="absent.toml"):
         blocks.betaref_schematic()
+
+
+# parts of the oscillator
+
+def committed(block: str, name: str):
+    import tomllib
+    return tomllib.loads(blocks.SIZED.read_text(encoding="utf-8"))[block][name]["value"]
+
+
+def size(block: str, width: str, length: str) -> tuple:
+    return (f"{committed(block, width):g}", f"{committed(block, length):g}")
+
+
+def test_trimlegs_take_the_committed_sizes():
+    print("trimlegs schematic against the committed sizing")
+    schematic = blocks.trimlegs_schematic()
+    devices = sizes_of(schematic)
+    unit = size("tail", "unit_width", "unit_length")
+    switch = size("tail", "switch_width", "switch_length")
+    assert len(devices) == 7
+    assert devices["MB"][:3] == (*unit, str(committed("tail", "base_legs")))
+    for bit in range(3):
+        assert devices[f"ML{bit}"][:3] == (*unit, str(committed("tail", f"leg{bit}")))
+        assert devices[f"MS{bit}"][:3] == (*switch, "1")
+        assert devices[f"ML{bit}"][3] == {"D": f"LEG{bit}", "G": "NBIAS", "S": "VSS", "B": "VSS"}
+        assert devices[f"MS{bit}"][3] == {"D": "LEGS", "G": f"TRIM{bit}", "S": f"LEG{bit}", "B": "VSS"}
+    assert devices["MB"][3] == {"D": "LEGS", "G": "NBIAS", "S": "VSS", "B": "VSS"}
+    assert [port.name for port in schematic.ports] == ["NBIAS", "LEGS", "TRIM0", "TRIM1", "TRIM2", "VSS"]
+
+
+def test_biaschain_takes_the_committed_sizes():
+    print("biaschain schematic against the committed sizing")
+    schematic = blocks.biaschain_schematic()
+    devices = sizes_of(schematic)
+    pfet = size("ring", "pfet_unit_width", "pfet_unit_length")
+    nfet = size("ring", "nfet_unit_width", "nfet_unit_length")
+    assert devices == {
+        "MPD": (*pfet, "1", {"D": "PBIAS", "G": "PBIAS", "S": "VDD", "B": "VDD"}),
+        "MPC": (*pfet, "1", {"D": "NB", "G": "PBIAS", "S": "VDD", "B": "VDD"}),
+        "MND": (*nfet, "1", {"D": "NB", "G": "NB", "S": "VSS", "B": "VSS"}),
+    }
+    assert [port.name for port in schematic.ports] == ["PBIAS", "NB", "VDD", "VSS"]
+
+
+def test_ringstage_takes_the_committed_sizes():
+    print("ringstage schematic against the committed sizing")
+    schematic = blocks.ringstage_schematic()
+    devices = sizes_of(schematic)
+    units = str(committed("ring", "multiplier"))
+    assert devices == {
+        "MPS": (*size("ring", "pfet_unit_width", "pfet_unit_length"), units,
+                {"D": "SP", "G": "PBIAS", "S": "VDD", "B": "VDD"}),
+        "MP": (*size("ring", "inverter_pfet_width", "inverter_pfet_length"), "1",
+               {"D": "OUT", "G": "IN", "S": "SP", "B": "VDD"}),
+        "MN": (*size("ring", "inverter_nfet_width", "inverter_nfet_length"), "1",
+               {"D": "OUT", "G": "IN", "S": "SN", "B": "VSS"}),
+        "MNS": (*size("ring", "nfet_unit_width", "nfet_unit_length"), units,
+                {"D": "SN", "G": "NB", "S": "VSS", "B": "VSS"}),
+    }
+    assert [port.name for port in schematic.ports] == ["IN", "OUT", "PBIAS", "NB", "VDD", "VSS"]
+
+
+def test_cfix_takes_the_committed_sizes():
+    print("cfix schematic against the committed sizing")
+    schematic = blocks.cfix_schematic()
+    n1 = f"{committed('ring', 'n1_fixed_side'):g}"
+    n2_n3 = f"{committed('ring', 'n2_n3_fixed_side'):g}"
+    found = {device.name: (dict(device.params)["W"], dict(device.params)["L"], dict(device.pins))
+             for device in schematic.devices}
+    assert found == {"C1": (n1, n1, {"c0": "N1", "c1": "VSS"}),
+                     "C2": (n2_n3, n2_n3, {"c0": "N2", "c1": "VSS"}),
+                     "C3": (n2_n3, n2_n3, {"c0": "N3", "c1": "VSS"})}
+    assert {device.symbol for device in schematic.devices} == {"sky130_fd_pr/cap_mim_m3_1.sym"}
+    assert [port.name for port in schematic.ports] == ["N1", "N2", "N3", "VSS"]
+
+
+def test_outbuf_takes_the_committed_sizes():
+    print("outbuf schematic against the committed sizing")
+    schematic = blocks.outbuf_schematic()
+    devices = sizes_of(schematic)
+    units = str(committed("buffer", "starving_units"))
+    assert devices == {
+        "MPS": (*size("ring", "pfet_unit_width", "pfet_unit_length"), units,
+                {"D": "SP", "G": "PBIAS", "S": "VDD", "B": "VDD"}),
+        "MP": (*size("ring", "inverter_pfet_width", "inverter_pfet_length"), "1",
+               {"D": "MID", "G": "IN", "S": "SP", "B": "VDD"}),
+        "MN": (*size("ring", "inverter_nfet_width", "inverter_nfet_length"), "1",
+               {"D": "MID", "G": "IN", "S": "SN", "B": "VSS"}),
+        "MNS": (*size("ring", "nfet_unit_width", "nfet_unit_length"), units,
+                {"D": "SN", "G": "NB", "S": "VSS", "B": "VSS"}),
+        "MPO": (*size("buffer", "output_pfet_width", "output_pfet_length"), "1",
+                {"D": "OUT", "G": "MID", "S": "VDD", "B": "VDD"}),
+        "MNO": (*size("buffer", "output_nfet_width", "output_nfet_length"), "1",
+                {"D": "OUT", "G": "MID", "S": "VSS", "B": "VSS"}),
+    }
+    assert [port.name for port in schematic.ports] == ["IN", "OUT", "PBIAS", "NB", "VDD", "VSS"]
+
+
+def test_parts_follow_an_edited_sizing(tmp_path, monkeypatch):
+    print("parts against an edited sizing")
+    changes = {("tail", "base_legs"): 8, ("tail", "leg2"): 5, ("tail", "switch_width"): 0.84,
+               ("tail", "switch_length"): 0.3, ("ring", "multiplier"): 12, ("ring", "pfet_unit_length"): 3.0,
+               ("ring", "inverter_nfet_width"): 0.64, ("ring", "n2_n3_fixed_side"): 9.5,
+               ("buffer", "starving_units"): 2, ("buffer", "output_nfet_length"): 2.5}
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
+    legs = sizes_of(blocks.trimlegs_schematic())
+    assert legs["MB"][2] == "8" and legs["ML2"][2] == "5"
+    assert legs["MS1"][:2] == ("0.84", "0.3")
+    stage = sizes_of(blocks.ringstage_schematic())
+    assert stage["MPS"][1:3] == ("3", "12") and stage["MNS"][2] == "12"
+    assert stage["MN"][0] == "0.64"
+    assert sizes_of(blocks.biaschain_schematic())["MPC"][1] == "3"
+    loads = {device.name: dict(device.params)["W"] for device in blocks.cfix_schematic().devices}
+    assert loads["C2"] == loads["C3"] == "9.5"
+    buffer = sizes_of(blocks.outbuf_schematic())
+    assert buffer["MPS"][2] == buffer["MNS"][2] == "2"
+    assert buffer["MNO"][1] == "2.5" and buffer["MN"][0] == "0.64"
+
+
+def test_cfix_leaves_n1_out_without_a_plate(tmp_path, monkeypatch):
+    print("cfix with no plate on n1")
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, {("ring", "n1_fixed_side"): 0}))
+    schematic = blocks.cfix_schematic()
+    assert [device.name for device in schematic.devices] == ["C2", "C3"]
+    assert [port.name for port in schematic.ports] == ["N2", "N3", "VSS"]
+
+
+@pytest.mark.parametrize("build, block", [(blocks.trimlegs_schematic, "tail"),
+                                          (blocks.ringstage_schematic, "ring"),
+                                          (blocks.cfix_schematic, "ring"),
+                                          (blocks.outbuf_schematic, "buffer")])
+def test_parts_refuse_a_sizing_without_their_block(tmp_path, monkeypatch, build, block):
+    print(f"{build.__name__} without [{block}]")
+    text = blocks.SIZED.read_text(encoding="utf-8").replace(f"[{block}]", "[elsewhere]")
+    path = tmp_path / "sized.toml"
+    path.write_text(text, encoding="utf-8")
+    monkeypatch.setattr(blocks, "SIZED", path)
+    with pytest.raises(LayoutError, match=rf"\[{block}\]"):
+        build()
+
+
+# the oscillator
+
+ILRO_PINS = ["VDD", "VSS", "REF", "OUT", "CODE0", "CODE1", "CODE2", "CODE3", "CODE4", "CODE5",
+             "TRIM0", "TRIM1", "TRIM2"]
+NETLIST = Path(__file__).resolve().parents[1] / "build" / "spice" / "ilro.spice"
+
+
+def test_ilro_pins():
+    print("ilro pins")
+    schematic = blocks.ilro_schematic()
+    assert [port.name for port in schematic.ports] == ILRO_PINS
+    assert {port.name: port.direction for port in schematic.ports}["OUT"] == "out"
+
+
+def test_ilro_holds_every_part():
+    print("ilro devices by part")
+    schematic = blocks.ilro_schematic()
+    parts = {}
+    for device in schematic.devices:
+        part = device.name.split("_", 1)[0]
+        parts[part] = parts.get(part, 0) + 1
+    print(f"  {len(schematic.devices)} devices: {parts}")
+    resistors = int(committed("injection", "segments")), int(committed("reference", "resistor_segments"))
+    assert parts == {"ref": 5 + resistors[1], "legs": 7, "bias": 3, "stage1": 4, "stage2": 4, "stage3": 4,
+                     "bank": 13, "fix": 3, "inject": resistors[0], "buf": 6}
+    units = sum(int(sizes_of(schematic)[device.name][2]) for device in schematic.devices)
+    print(f"  {units} unit devices")
+    assert {device.symbol.split("/")[0] for device in schematic.devices} == {"sky130_fd_pr"}
+    assert {dict(device.params)["spiceprefix"] for device in schematic.devices} == {"X"}
+
+
+def test_ilro_joins_the_parts_on_their_nodes():
+    print("ilro nets")
+    devices = sizes_of(blocks.ilro_schematic())
+    assert devices["stage1_MP"][3]["G"] == "N1" and devices["stage1_MP"][3]["D"] == "N2"
+    assert devices["stage2_MP"][3]["G"] == "N2" and devices["stage2_MN"][3]["D"] == "N3"
+    assert devices["stage3_MN"][3]["G"] == "N3" and devices["stage3_MN"][3]["D"] == "N1"
+    assert devices["legs_MB"][3]["D"] == "PBIAS" and devices["legs_MB"][3]["G"] == "NBIAS"
+    assert devices["ref_MN2"][3]["D"] == "NBIAS"
+    assert devices["buf_MP"][3]["G"] == "N3" and devices["buf_MPO"][3]["D"] == "OUT"
+    assert devices["bank_M5"][3]["G"] == "CODE5"
+    assert devices["stage2_MNS"][3]["G"] == devices["bias_MND"][3]["D"] == "NB"
+
+
+def test_ilro_netlist_has_no_lone_net_and_no_ideal_element():
+    from akatune.checks import netlist
+
+    print(f"ilro netlist {NETLIST}")
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make all"
+    subcircuit = netlist.read_subcircuit(NETLIST.read_text(encoding="utf-8"), "ilro")
+    print(f"  {len(subcircuit.elements)} elements, ports {' '.join(subcircuit.ports)}")
+    assert list(subcircuit.ports) == ILRO_PINS
+    assert netlist.lone_nets(subcircuit) == []
+    assert netlist.ideal_elements(subcircuit) == []
+    assert len(subcircuit.elements) == len(blocks.ilro_schematic().devices)

@@ -374,3 +374,57 @@ def test_merged_lef_drops_the_cells_generator_lines(tmp_path):
 def test_merge_command_fails_on_missing_view(tmp_path):
     assert merge.main(["--out", str(tmp_path / "lib"), "--build", str(tmp_path), "nokit"]) == 2
     assert not (tmp_path / "lib").exists()
+
+
+def schematic_only_build(tmp_path) -> Path:
+    """Views of two drawn cells and the netlist of one with a schematic only."""
+    build = tmp_path / "build"
+    for folder in ("gds", "lef", "spice"):
+        (build / folder).mkdir(parents=True)
+    for name in ("alpha", "beta"):
+        (build / "gds" / f"{name}.gds").write_bytes(library(name))
+        (build / "lef" / f"{name}.lef").write_text(f"VERSION 5.7 ;\nMACRO {name}\nEND {name}\nEND LIBRARY\n")
+    for name in ("alpha", "beta", "flat"):
+        (build / "spice" / f"{name}.spice").write_text(f".subckt {name} A\nXM1 A A A A model\n.ends\n")
+    return build
+
+
+def test_merge_takes_a_schematic_only_cell_into_the_netlist_alone(tmp_path):
+    build = schematic_only_build(tmp_path)
+    code = merge.main(["--out", str(tmp_path / "lib"), "--build", str(build), "--schematic-only", "flat",
+                       "alpha", "flat", "beta"])
+    assert code == 0
+    assert (tmp_path / "lib" / "akatune.gds").read_bytes() == library("alpha", "beta")
+    assert "MACRO flat" not in (tmp_path / "lib" / "akatune.lef").read_text()
+    assert ".subckt flat A" in (tmp_path / "lib" / "akatune.spice").read_text()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--schematic-only", "gamma", "alpha", "flat"], "gamma is not among"),
+    (["--schematic-only", "flat", "flat"], "no cell to merge has a layout"),
+    (["alpha", "flat"], "flat.gds"),
+])
+def test_merge_refuses_a_wrong_schematic_only_list(tmp_path, capsys, arguments, message):
+    build = schematic_only_build(tmp_path)
+    assert merge.main(["--out", str(tmp_path / "lib"), "--build", str(build), *arguments]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_schematic_only_cell_gets_no_drawing(tmp_path, capsys):
+    code = cli.main(["sources", "--out", str(tmp_path / "build"), "capunit", "ilro"])
+    assert code == 0
+    assert sorted(path.name for path in (tmp_path / "build" / "magic").iterdir()) == ["capunit.tcl"]
+    assert sorted(path.name for path in (tmp_path / "build" / "xschem").iterdir()) == [
+        "capunit.sch", "capunit.sym", "ilro.sch", "ilro.sym"]
+
+
+def test_cell_listing_marks_the_drawn_cells(capsys):
+    assert cli.main(["cells"]) == 0
+    every = capsys.readouterr().out.split()
+    assert cli.main(["cells", "--drawn"]) == 0
+    drawn = capsys.readouterr().out.split()
+    print(f"{len(every)} cells, {len(drawn)} drawn")
+    assert every == list(cells.CATALOGUE)
+    assert drawn == [name for name in every if name != "ilro"]
+    assert cells.CATALOGUE["ilro"].layout is None

@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 from conftest import kit_file
 
-from akatune.schematic import GENERATED, Device, Port, Schematic, SchematicError, write_schematic
+from akatune.schematic import (GENERATED, Device, Part, Port, Schematic, SchematicError, flattened, joined,
+                               write_schematic)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -321,3 +322,55 @@ def test_xschem_error_leaves_no_netlist(tmp_path, edit, message):
     assert message in run.stderr
     assert "xschem failed to netlist nfet_cap" in run.stderr
     assert not spice.exists()
+
+
+# flat composition
+
+def test_parts_join_by_port_name_and_keep_inner_nets_apart():
+    print("two parts joined flat")
+    inner = replace(CELL, devices=(replace(NFET, pins=(("D", "MID"), ("G", "G"), ("S", "VSS"), ("B", "VSS"))),
+                                   replace(CAP, pins=(("c0", "TOP"), ("c1", "MID")))))
+    cell = flattened("pair", (Port("A", "inout"), Port("B", "inout"), Port("G", "in"), Port("VSS", "inout")),
+                     (Part("one", inner, (("TOP", "A"),)), Part("two", inner, (("TOP", "B"),))))
+    nets = {device.name: dict(device.pins) for device in cell.devices}
+    assert nets["one_M1"] == {"D": "one_MID", "G": "G", "S": "VSS", "B": "VSS"}
+    assert nets["two_M1"] == {"D": "two_MID", "G": "G", "S": "VSS", "B": "VSS"}
+    assert nets["one_C1"] == {"c0": "A", "c1": "one_MID"}
+    assert nets["two_C1"] == {"c0": "B", "c1": "two_MID"}
+    assert [device.params for device in cell.devices] == [NFET.params, CAP.params] * 2
+
+
+def test_a_net_given_for_no_port_is_refused():
+    with pytest.raises(SchematicError, match="BOTTOM"):
+        joined(Part("one", CELL, (("BOTTOM", "X"),)))
+
+
+def test_a_port_given_twice_is_refused():
+    with pytest.raises(SchematicError, match="twice"):
+        joined(Part("one", CELL, (("TOP", "A"), ("TOP", "B"))))
+
+
+def test_a_part_placed_twice_is_refused():
+    with pytest.raises(SchematicError, match="part one is placed twice"):
+        flattened("pair", PORTS, (Part("one", CELL), Part("one", CELL)))
+
+
+def test_an_inner_net_named_like_a_joined_net_is_refused():
+    inner = replace(CELL, devices=(replace(NFET, pins=(("D", "MID"), ("G", "G"), ("S", "VSS"), ("B", "VSS"))),
+                                   CAP))
+    with pytest.raises(SchematicError, match="one_MID"):
+        flattened("pair", PORTS, (Part("one", inner), Part("two", CELL, (("TOP", "one_MID"),))))
+
+
+def test_a_cell_port_that_no_part_reaches_is_refused():
+    with pytest.raises(SchematicError, match="port OUT"):
+        flattened("single", PORTS + (Port("OUT", "out"),), (Part("one", CELL),))
+
+
+def test_flat_cell_netlists(tmp_path):
+    print("a flat cell through xschem")
+    cell = flattened("flat", PORTS, (Part("one", CELL), Part("two", CELL)))
+    write_schematic(cell, tmp_path / "build" / "xschem")
+    cards = netlist(tmp_path, "flat")
+    devices = [card for card in cards if card[0].startswith("X")]
+    assert [card[0] for card in devices] == ["Xone_M1", "Xone_C1", "Xtwo_M1", "Xtwo_C1"]

@@ -49,10 +49,13 @@ echo "op: iref1_ua=$&iref1 iref2_ua=$&iref2 ilegs_ua=$&ilegs icopy_ua=$&icopy ir
 echo "op: nbias_v=$&nbias pbias_v=$&pbias nb_v=$&nb n1_v=$&n1"
 
 * free-running transient
-tran 1n 10u
+tran 0.5n 10u
+* take 40 whole periods of OUT after 5 us
 meas tran t1 when v(out)=0.9 rise=1 td=5u
 meas tran t2 when v(out)=0.9 rise=41 td=5u
 let f_mhz = 40 / (t2 - t1) / 1e6
+
+* average the currents over the same periods
 meas tran idd avg i(vdd) from=t1 to=t2
 meas tran iref1 avg @m.x1.xref_mp1.msky130_fd_pr__pfet_01v8[id] from=t1 to=t2
 meas tran iref2 avg @m.x1.xref_mp2.msky130_fd_pr__pfet_01v8[id] from=t1 to=t2
@@ -65,6 +68,10 @@ meas tran ibuf1 avg @m.x1.xbuf_mps.msky130_fd_pr__pfet_01v8[id] from=t1 to=t2
 meas tran ibuf2 avg @m.x1.xbuf_mpo.msky130_fd_pr__pfet_01v8[id] from=t1 to=t2
 meas tran high max v(x1.n3) from=t1 to=t2
 meas tran low min v(x1.n3) from=t1 to=t2
+meas tran out_high max v(out) from=t1 to=t2
+meas tran out_low min v(out) from=t1 to=t2
+
+* report in uA
 let idd_ua = -idd * 1e6
 let iref1_ua = iref1 * 1e6
 let iref2_ua = iref2 * 1e6
@@ -73,6 +80,6 @@ let icopy_ua = icopy * 1e6
 let iring_ua = (iring1 + iring2 + iring3) * 1e6
 let ibuf_ua = (ibuf1 + ibuf2) * 1e6
 echo "tran: f_mhz=$&f_mhz idd_ua=$&idd_ua iring_ua=$&iring_ua ibuf_ua=$&ibuf_ua"
-echo "tran: iref1_ua=$&iref1_ua iref2_ua=$&iref2_ua ilegs_ua=$&ilegs_ua icopy_ua=$&icopy_ua n3_high_v=$&high n3_low_v=$&low"
+echo "tran: iref1_ua=$&iref1_ua iref2_ua=$&iref2_ua ilegs_ua=$&ilegs_ua icopy_ua=$&icopy_ua n3_high_v=$&high n3_low_v=$&low out_high_v=$&out_high out_low_v=$&out_low"
 .endc
 .end

@@ -1,0 +1,2 @@
+.subckt empty A VSS
+.ends

@@ -1,0 +1,3 @@
++ L=0.15
+.subckt leading_plus A VSS
+.ends
