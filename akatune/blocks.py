@@ -9,7 +9,7 @@ from .compose import Composition, Part
 from .geometry import Layout, LayoutError
 from .resistors import resistor_string, resistor_string_schematic
 from .schematic import Device, Port, Schematic, flattened
-from .transistors import device_cell, mirror, transistor
+from .transistors import BREAK, DUMMY, at_origin, count, device_cell, enclose, finger_row, mirror, strap, transistor
 
 SIZED = Path(__file__).with_name("sized.toml")
 
@@ -132,6 +132,86 @@ def trimlegs_schematic() -> Schematic:
     return Schematic(cell="trimlegs", ports=ports, devices=tuple(devices))
 
 
+LEG_LETTERS = "BXYZ"            # the always-on base, then the legs of TRIM0 to TRIM2
+
+
+def legs_pattern(units: dict, dummies: int) -> str:
+    """Interdigitate devices of one gate and source in drain pairs, with dummies at both ends.
+
+    The largest device fills the pairs that the others leave, and each other
+    device takes pairs spread evenly along the row, a tie going to the pair
+    nearer the middle. A device of an odd count keeps one finger whose drain
+    is an edge of the diffusion, at a break before the dummies: the first
+    such device at the left end and a second at the right.
+    """
+    for letter, value in units.items():
+        count(f"units of device {letter}", value, 1)
+    dummies = count("dummies", dummies, 0)
+    odd = [letter for letter, value in units.items() if value % 2]
+    if len(odd) > 2:
+        raise LayoutError(f"devices {', '.join(odd)} have odd unit counts; a row holds a single finger "
+                          f"only at each of its two ends")
+    pairs = {letter: value // 2 for letter, value in units.items()}
+    filler = max(units, key=lambda letter: (pairs[letter], units[letter]))
+    total = sum(pairs.values())
+
+    # smaller devices first, each on evenly spread free pairs
+    slots = [None] * total
+    for letter in sorted((name for name in pairs if name != filler and pairs[name]), key=lambda name: pairs[name]):
+        for index in range(pairs[letter]):
+            wanted = (index + 0.5) * total / pairs[letter] - 0.5
+            free = min((slot for slot in range(total) if slots[slot] is None),
+                       key=lambda slot: (abs(slot - wanted), abs(2 * slot - total + 1), slot))
+            slots[free] = letter
+    row = "".join(2 * (letter or filler) for letter in slots)
+
+    # single fingers at the ends, behind a break from the dummies
+    if odd:
+        row = odd[0] + row
+    if len(odd) > 1:
+        row = row + odd[1]
+    left = DUMMY * dummies + (BREAK if odd and dummies else "")
+    right = (BREAK if len(odd) > 1 and dummies else "") + DUMMY * dummies
+    return left + row + right
+
+
+def trimlegs_layout() -> Layout:
+    sizes = trimlegs_sizes()
+    drains = dict(zip(LEG_LETTERS, ("LEGS", "LEG0", "LEG1", "LEG2")))
+    units = dict(zip(LEG_LETTERS, (sizes["base"], *sizes["legs"])))
+
+    # every unit in one interdigitated row
+    pattern = legs_pattern(units, 1)
+    row = finger_row("nfet_01v8", *sizes["unit"], pattern, drains=drains, gates=dict.fromkeys(drains, "NBIAS"),
+                     name="legs")
+    legs = Layout("legs")
+    legs.place(row.layout, 0, 0)
+    _, ring = enclose(legs, "nfet_01v8")
+    strap(legs, ring.terminals["left"], row.source)
+    for net, bus in row.drains.items():
+        legs.port(net, bus)
+    legs.port("NBIAS", row.gates["NBIAS"], direction="input")
+    legs.port("VSS", ring.terminals["VSS"], use="ground")
+
+    # a switch at the drain of each leg, beside the row
+    switches = [Part(f"switch{bit}", device_cell(f"switch{bit}", "nfet_01v8", *sizes["switch"], 1, dummies=0,
+                                                 tied=False),
+                     {"D": "LEGS", "G": f"TRIM{bit}", "S": f"LEG{bit}"})
+                for bit in range(3)]
+    cell = Composition("trimlegs")
+    cell.rows([[Part("legs", at_origin(legs), {"LEGS": "LEGS", "LEG0": "LEG0", "LEG1": "LEG1", "LEG2": "LEG2"}),
+                *switches]])
+    for net in ("LEGS", "LEG0", "LEG1", "LEG2"):
+        cell.route(net)
+
+    cell.port("NBIAS", "legs", "NBIAS", direction="input")
+    cell.port("LEGS", "legs", "LEGS")
+    for bit in range(3):
+        cell.port(f"TRIM{bit}", f"switch{bit}", "G", direction="input")
+    cell.port("VSS", "legs", "VSS", use="ground")
+    return cell.finish()
+
+
 # bias chain and ring
 
 def ring_sizes() -> dict:
@@ -157,6 +237,23 @@ def biaschain_schematic() -> Schematic:
     )
     ports = (Port("PBIAS", "inout"), Port("NB", "out"), Port("VDD", "inout"), Port("VSS", "inout"))
     return Schematic(cell="biaschain", ports=ports, devices=devices)
+
+
+def biaschain_layout() -> Layout:
+    sizes = ring_sizes()
+
+    # the pfet diode and its copy as a one-to-one mirror, beside the nfet diode
+    copy = mirror("copy", "pfet_01v8", *sizes["pfet_unit"], 1, 1, "interdigitated", 1)[0]
+    diode = device_cell("diode", "nfet_01v8", *sizes["nfet_unit"], 1, diode=True)
+    cell = Composition("biaschain")
+    cell.rows([[Part("diode", diode, {"D": "NB"}), Part("copy", copy, {"IN": "PBIAS", "OUT": "NB"})]])
+    cell.route("NB")
+
+    cell.port("PBIAS", "copy", "IN")
+    cell.port("NB", "copy", "OUT", direction="output")
+    cell.port("VDD", "copy", "VDD", use="power")
+    cell.port("VSS", "diode", "VSS", use="ground")
+    return cell.finish()
 
 
 def starved_inverter(units: int, sizes: dict, inverter_in: str, inverter_out: str) -> tuple:
@@ -258,4 +355,11 @@ CATALOGUE_CELLS = {
                 "the beta-multiplier reference: 1/2 um pfet units with K = 4, the degenerated device in a well "
                 "tied to its source, a 10-segment res_xhigh_po string, an nfet diode of 19 units of 0.5/2 um on "
                 "NBIAS, and a start-up nfet diode from PG to NBIAS"),
+    "trimlegs": (trimlegs_layout, trimlegs_schematic,
+                 "the trim legs on NBIAS: 10 nfet units of 0.5/2 um always on and legs of 1, 2 and 4 units, "
+                 "interdigitated in one row with a dummy at each end, each leg reaching LEGS through a 0.42/0.15 "
+                 "nfet switch gated by TRIM0 to TRIM2"),
+    "biaschain": (biaschain_layout, biaschain_schematic,
+                  "the bias chain: the 1/2 um pfet diode on PBIAS and its one-unit copy into NB as a mirror "
+                  "with a dummy at each end, and the 0.5/2 um nfet diode on NB"),
 }

@@ -284,16 +284,22 @@ class Composition:
         """Whether a new metal shape keeps the rules' spacing from everything it must not touch.
 
         The router's own wires of the same net may overlap it, and so may
-        anything joined to the port that it stands on, on the port's metal.
+        anything joined to the port that it stands on, on the port's metal,
+        which must otherwise keep the spacing too.
         """
         space = SPACE[shape.layer]
         own = [rect for value, rect in self.wires if value == net and net is not None]
         for rect in self.layout.rects:
             if rect.layer not in CARRIERS[shape.layer]:
                 continue
-            if port is not None and shape.layer == port.layer and gap(rect.box, port.box) <= 0:
-                continue
             distance = gap(shape.box, rect.box)
+
+            # Metal joined to the port merges with a shape that it meets,
+            # but one that stops short of it by less than the spacing leaves a notch.
+            if port is not None and shape.layer == port.layer and gap(rect.box, port.box) <= 0:
+                if rect.layer == shape.layer and 0 < distance < space:
+                    return False
+                continue
             if distance >= space:
                 continue
             if rect in own and distance <= 0:

@@ -337,3 +337,108 @@ def test_ilro_netlist_has_no_lone_net_and_no_ideal_element():
     assert netlist.lone_nets(subcircuit) == []
     assert netlist.ideal_elements(subcircuit) == []
     assert len(subcircuit.elements) == len(blocks.ilro_schematic().devices)
+
+
+# trim legs and bias chain
+
+def gate_sizes(layout) -> dict:
+    """Count the poly fingers that cross each diffusion, by diffusion layer, W and L in nm."""
+    found = {}
+    rows = [rect for rect in layout.rects if rect.layer in ("ndiff", "pdiff")]
+    for rect in layout.rects:
+        if rect.layer != "poly":
+            continue
+        for row in rows:
+            if rect.y0 < row.y0 and rect.y1 > row.y1 and row.x0 < rect.x0 and rect.x1 < row.x1:
+                key = (row.layer, row.height, rect.width)
+                found[key] = found.get(key, 0) + 1
+    return found
+
+
+def fingers(pattern: str, letter: str) -> list:
+    """Positions of one device's fingers among the devices' fingers, dummies and breaks left out."""
+    devices = [found for found in pattern if found not in (blocks.DUMMY, blocks.BREAK)]
+    return [index for index, found in enumerate(devices) if found == letter]
+
+
+def test_legs_pattern_spreads_the_committed_legs():
+    units = {"B": 10, "X": 1, "Y": 2, "Z": 4}
+    pattern = blocks.legs_pattern(units, 1)
+    print(f"trim legs row {pattern}")
+    assert {letter: len(fingers(pattern, letter)) for letter in units} == units
+    assert pattern.startswith("D|X") and pattern.endswith("BD") and pattern.count("D") == 2
+
+    # every device of pairs centred within one finger of the pairs' middle
+    middle = (1 + 16) / 2
+    for letter in "BYZ":
+        places = fingers(pattern, letter)
+        assert abs(sum(places) / len(places) - middle) <= 1.0, letter
+
+
+def test_legs_pattern_puts_two_odd_devices_at_the_two_ends():
+    pattern = blocks.legs_pattern({"B": 8, "X": 3, "Y": 2, "Z": 5}, 2)
+    print(f"two odd devices: {pattern}")
+    assert pattern.startswith("DD|X") and pattern.endswith("Z|DD")
+    assert [len(fingers(pattern, letter)) for letter in "BXYZ"] == [8, 3, 2, 5]
+
+
+@pytest.mark.parametrize("units", [{"A": 2, "B": 10}, {"B": 10, "A": 2}])
+def test_legs_pattern_fills_with_the_largest_in_either_order(units):
+    assert blocks.legs_pattern(units, 1) == "DBBBBAABBBBBBD"
+
+
+def test_legs_pattern_without_dummies():
+    assert blocks.legs_pattern({"B": 4, "X": 1}, 0) == "XBBBB"
+
+
+@pytest.mark.parametrize("units, message", [
+    ({"B": 8, "X": 1, "Y": 3, "Z": 5}, "devices X, Y, Z have odd unit counts"),
+    ({"B": 8, "X": 0}, "units of device X must be a positive integer"),
+    ({"B": 8, "X": True}, "units of device X must be a positive integer"),
+    ({"B": 8, "X": 2.0}, "units of device X must be a positive integer"),
+])
+def test_legs_pattern_refuses_counts_that_no_row_holds(units, message):
+    with pytest.raises(LayoutError, match=message):
+        blocks.legs_pattern(units, 1)
+
+
+def test_trimlegs_layout_ports_are_the_schematic_ones():
+    print("drawing trimlegs")
+    layout = blocks.trimlegs_layout()
+    assert [port.name for port in layout.ports] == [port.name for port in blocks.trimlegs_schematic().ports]
+    assert layout.bbox()[:2] == (0, 0)
+
+
+def test_trimlegs_layout_draws_the_schematic_devices(tmp_path, monkeypatch):
+    print("drawing trimlegs from the committed and an edited sizing")
+    devices = sizes_of(blocks.trimlegs_schematic())
+    units = sum(int(devices[name][2]) for name in ("MB", "ML0", "ML1", "ML2"))
+    assert {devices[name][:3] for name in ("MS0", "MS1", "MS2")} == {("0.42", "0.15", "1")}
+
+    # 17 units and a dummy at each end, and one finger for each switch
+    assert units == 17
+    assert gate_sizes(blocks.trimlegs_layout()) == {("ndiff", 500, 2000): units + 2, ("ndiff", 420, 150): 3}
+    changes = {("tail", "base_legs"): 8, ("tail", "leg0"): 3, ("tail", "leg2"): 5, ("tail", "unit_length"): 1.0}
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
+    assert gate_sizes(blocks.trimlegs_layout()) == {("ndiff", 500, 1000): 8 + 3 + 2 + 5 + 2, ("ndiff", 420, 150): 3}
+
+
+def test_biaschain_layout_ports_are_the_schematic_ones():
+    print("drawing biaschain")
+    layout = blocks.biaschain_layout()
+    assert [port.name for port in layout.ports] == [port.name for port in blocks.biaschain_schematic().ports]
+    assert layout.bbox()[:2] == (0, 0)
+
+
+def test_biaschain_layout_draws_the_schematic_devices(tmp_path, monkeypatch):
+    print("drawing biaschain from the committed and an edited sizing")
+    devices = sizes_of(blocks.biaschain_schematic())
+    assert devices["MPD"][:3] == devices["MPC"][:3] == ("1", "2", "1")
+    assert devices["MND"][:3] == ("0.5", "2", "1")
+
+    # each unit with a dummy at each end of its row
+    assert gate_sizes(blocks.biaschain_layout()) == {("pdiff", 1000, 2000): 2 + 2, ("ndiff", 500, 2000): 1 + 2}
+    changes = {("ring", "pfet_unit_width"): 2.0, ("ring", "pfet_unit_length"): 1.0,
+               ("ring", "nfet_unit_length"): 1.5}
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
+    assert gate_sizes(blocks.biaschain_layout()) == {("pdiff", 2000, 1000): 2 + 2, ("ndiff", 500, 1500): 1 + 2}

@@ -167,3 +167,23 @@ def test_short_vertical_meets_the_metal3_area_rule():
         for shape in shapes:
             assert any(other.x0 <= shape.x0 and other.y0 <= shape.y0 and shape.x1 <= other.x1
                        and shape.y1 <= other.y1 and other.width * other.height >= 240000 for other in shapes)
+
+
+def test_pad_meets_or_clears_the_metal_joined_to_its_port():
+    print("a via stack on a port with metal1 strips rising from it every 700 nm")
+    strips = tuple(Rect("metal1", x, 800, x + 230, 2400) for x in range(635, 5500, 700))
+    first = Part("first", ringed("first", ports={"P": "metal1"}, extra=strips), {"P": "N"})
+    second = Part("second", ringed("second", ports={"Q": "metal1"}), {"Q": "N"})
+    cell = Composition("strips")
+    cell.rows([[first, second]])
+    cell.route("N")
+
+    # A pad between two strips would stop 35 nm short of each.
+    shift = cell.pin("first", "P").x0 - 500
+    placed = [strip.moved(shift, shift) for strip in strips]
+    pads = [rect for net, rect in cell.wires if rect.layer == "metal1"]
+    assert len(pads) == 2
+    for pad in pads:
+        for strip in placed:
+            distance = gap(pad.box, strip.box)
+            assert distance <= 0 or distance >= SPACE["metal1"], (pad, strip)
