@@ -155,7 +155,7 @@ def legs_pattern(units: dict, dummies: int) -> str:
     filler = max(units, key=lambda letter: (pairs[letter], units[letter]))
     total = sum(pairs.values())
 
-    # smaller devices first, each on evenly spread free pairs
+    # spread the smaller devices first over free pairs
     slots = [None] * total
     for letter in sorted((name for name in pairs if name != filler and pairs[name]), key=lambda name: pairs[name]):
         for index in range(pairs[letter]):
@@ -165,7 +165,7 @@ def legs_pattern(units: dict, dummies: int) -> str:
             slots[free] = letter
     row = "".join(2 * (letter or filler) for letter in slots)
 
-    # single fingers at the ends, behind a break from the dummies
+    # put single fingers at the ends, behind a break from the dummies
     if odd:
         row = odd[0] + row
     if len(odd) > 1:
@@ -180,7 +180,7 @@ def trimlegs_layout() -> Layout:
     drains = dict(zip(LEG_LETTERS, ("LEGS", "LEG0", "LEG1", "LEG2")))
     units = dict(zip(LEG_LETTERS, (sizes["base"], *sizes["legs"])))
 
-    # every unit in one interdigitated row
+    # place every unit in one interdigitated row
     pattern = legs_pattern(units, 1)
     row = finger_row("nfet_01v8", *sizes["unit"], pattern, drains=drains, gates=dict.fromkeys(drains, "NBIAS"),
                      name="legs")
@@ -193,7 +193,7 @@ def trimlegs_layout() -> Layout:
     legs.port("NBIAS", row.gates["NBIAS"], direction="input")
     legs.port("VSS", ring.terminals["VSS"], use="ground")
 
-    # a switch at the drain of each leg, beside the row
+    # put a switch at the drain of each leg, beside the row
     switches = [Part(f"switch{bit}", device_cell(f"switch{bit}", "nfet_01v8", *sizes["switch"], 1, dummies=0,
                                                  tied=False),
                      {"D": "LEGS", "G": f"TRIM{bit}", "S": f"LEG{bit}"})
@@ -242,7 +242,7 @@ def biaschain_schematic() -> Schematic:
 def biaschain_layout() -> Layout:
     sizes = ring_sizes()
 
-    # the pfet diode and its copy as a one-to-one mirror, beside the nfet diode
+    # pair the pfet diode with its copy as a one-to-one mirror, beside the nfet diode
     copy = mirror("copy", "pfet_01v8", *sizes["pfet_unit"], 1, 1, "interdigitated", 1)[0]
     diode = device_cell("diode", "nfet_01v8", *sizes["nfet_unit"], 1, diode=True)
     cell = Composition("biaschain")

@@ -368,7 +368,7 @@ def test_legs_pattern_spreads_the_committed_legs():
     assert {letter: len(fingers(pattern, letter)) for letter in units} == units
     assert pattern.startswith("D|X") and pattern.endswith("BD") and pattern.count("D") == 2
 
-    # every device of pairs centred within one finger of the pairs' middle
+    # hold every device of pairs within one finger of the pairs' middle
     middle = (1 + 16) / 2
     for letter in "BYZ":
         places = fingers(pattern, letter)
@@ -415,7 +415,7 @@ def test_trimlegs_layout_draws_the_schematic_devices(tmp_path, monkeypatch):
     units = sum(int(devices[name][2]) for name in ("MB", "ML0", "ML1", "ML2"))
     assert {devices[name][:3] for name in ("MS0", "MS1", "MS2")} == {("0.42", "0.15", "1")}
 
-    # 17 units and a dummy at each end, and one finger for each switch
+    # count 17 units and a dummy at each end, and one finger for each switch
     assert units == 17
     assert gate_sizes(blocks.trimlegs_layout()) == {("ndiff", 500, 2000): units + 2, ("ndiff", 420, 150): 3}
     changes = {("tail", "base_legs"): 8, ("tail", "leg0"): 3, ("tail", "leg2"): 5, ("tail", "unit_length"): 1.0}
@@ -436,7 +436,7 @@ def test_biaschain_layout_draws_the_schematic_devices(tmp_path, monkeypatch):
     assert devices["MPD"][:3] == devices["MPC"][:3] == ("1", "2", "1")
     assert devices["MND"][:3] == ("0.5", "2", "1")
 
-    # each unit with a dummy at each end of its row
+    # count each unit with a dummy at each end of its row
     assert gate_sizes(blocks.biaschain_layout()) == {("pdiff", 1000, 2000): 2 + 2, ("ndiff", 500, 2000): 1 + 2}
     changes = {("ring", "pfet_unit_width"): 2.0, ("ring", "pfet_unit_length"): 1.0,
                ("ring", "nfet_unit_length"): 1.5}
