@@ -78,7 +78,7 @@ R_hide = (VDD − Vth) / (2·I_d) = 49.5 kohm.
 
 The drawn MSB switch has 31.8 ohm, 1558 times less. The shrunk switch of the planned fault, one 0.42/15 nfet, has 144.7 kohm at tt, 165.9 kohm at ss and 127.7 kohm at ff, which is 2.9, 3.4 and 2.6 times more. A 0.42/20 nfet is not used, because the kit's ss model of it stops ngspice with "Pclm = -0.00432268 is not positive" (`test_longer_fault_switch_stops_ngspice_at_ss`).
 
-The tail is I = g·18·I_ref·(10 + t)/19, where t is the trim code and 19 is the number of units in the reference's nfet diode. Its 3-bit trim spans −25.9% to +25.9% of mid trim in steps of 7.4%. That range keeps every corner inside with the reference current up to 15% off its design value, as the specification's stretch row reference_spread allows.
+The tail is I = g·18·I_ref·(10 + t)/19, where t is the trim code and 19 is the number of units in the reference's nfet diode. Its 3-bit trim spans −25.9% to +25.9% of mid trim in steps of 7.4%. That range keeps every corner inside with the reference current up to 15% off its design value, as the specification's stretch row reference_spread allows. Each switched leg reaches the legs' drain through one 0.42/0.15 nfet switch. The largest leg carries 4/19 of the reference current, so the switch drops under a millivolt and the leg stays in saturation beside the base.
 
 | Trim, from `make sizing` at commit e408049 | tt | ss | ff |
 |---|---|---|---|
@@ -96,7 +96,9 @@ with K = 4, W/L = 1/2 and µCox = 53.5 uA/V2 at tt. A branch current of 1 uA nee
 
 On the code grid, code k runs free at f_k, and the trim leaves a centring error e of up to half a trim step, 3.57%. A code locks when x_k = ((1 + e)·f_k/f_32 − 1) / (ωL/ω0) lies within ±1, and it settles at ψ_k = arcsin(x_k). The span is the difference of ψ between the outermost locked codes, and the sizing takes the worst over e. One code is 0.090 ωL at tt, and the worst span is 131.1 deg at tt, 130.8 deg at ss and 134.3 deg at ff. On a uniform grid the same arithmetic gives the plan's example, sin ψ = ±0.880 and 123.3 deg for a step of 0.16 ωL, and 114.7 deg with 5% less ωL (`test_plans_example_of_the_code_grid` and `test_five_percent_less_lock_loses_span`).
 
-The supply current is the tail plus two reference branches, two bias branches and an allowance of 1 uA for the output buffer with its 20 fF load, which is not sized here. That gives 19.23 uA at tt, 18.33 uA at ss and 20.21 uA at ff, and with the tail doubled 33.97 uA, 32.04 uA and 36.08 uA.
+The supply current is the tail plus two reference branches, two bias branches and an allowance of 1 uA for the output buffer with its 20 fF load. That gives 19.23 uA at tt, 18.33 uA at ss and 20.21 uA at ff, and with the tail doubled 33.97 uA, 32.04 uA and 36.08 uA.
+
+The buffer's devices are stated but its current is not computed here. Its first stage is a ring inverter starved by one unit on each side, so it draws at most about one bias branch while n3 slews. Its output edges are then slow, so the second stage is a plain inverter of 0.42/1 devices, long enough to keep its crowbar current small. The run of `ngspice -b benches/studies/ilro_op_tt.sp` at commit bed0ab4 averaged 0.695 uA in the buffer at tt, code 32 and trim 4 (ilro schematic at tt).
 
 ## Check against simulation
 
