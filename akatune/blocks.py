@@ -143,6 +143,9 @@ def ringstage_schematic() -> Schematic:
 # fixed loads
 
 def cfix_schematic() -> Schematic:
+    # Import from the catalogue here, because the catalogue imports this module.
+    from .cells import mim_device
+
     ring = sized("ring", "n1_fixed_side", "n2_n3_fixed_side")
 
     # The sizing gives n1 no plate when its load is below the smallest MIM.
@@ -151,15 +154,6 @@ def cfix_schematic() -> Schematic:
     devices = tuple(mim_device(name, side, side, node, "VSS") for name, node, side in loads if side > 0)
     ports = tuple(Port(device.pins[0][1], "inout") for device in devices) + (Port("VSS", "inout"),)
     return Schematic(cell="cfix", ports=ports, devices=devices)
-
-
-def mim_device(name: str, w: float, l: float, top: str, bottom: str) -> Device:
-    return Device(
-        name=name,
-        symbol="sky130_fd_pr/cap_mim_m3_1.sym",
-        params=(("W", f"{w:g}"), ("L", f"{l:g}"), ("MF", "1"), ("model", "cap_mim_m3_1"), ("spiceprefix", "X")),
-        pins=(("c0", top), ("c1", bottom)),
-    )
 
 
 # output buffer
@@ -194,6 +188,7 @@ ILRO_PORTS = ((Port("VDD", "inout"), Port("VSS", "inout"), Port("REF", "in"), Po
 
 
 def ilro_parts() -> tuple:
+    # Import from the catalogue here, because the catalogue imports this module.
     from .cells import capbank6_design
     from .resistors import resinject_sized_schematic
 
