@@ -21,15 +21,22 @@ CELLS := $(shell python3 -m akatune $(LIST))
 ifeq ($(CELLS),)
 $(error the $(LIST) list could not be read: run python3 -m akatune $(LIST))
 endif
+# Edge cells are all drawn; the catalogue may hold cells that are schematics only.
+DRAWN := $(if $(filter cells,$(LIST)),$(shell python3 -m akatune cells --drawn),$(CELLS))
+ifeq ($(DRAWN),)
+$(error the drawn cells could not be listed: run python3 -m akatune cells --drawn)
+endif
+SCHEMATIC_ONLY := $(filter-out $(DRAWN),$(CELLS))
 RINGS := $(strip $(foreach cell,$(CELLS),$(if $(findstring tap_ring,$(cell)),$(cell))))
 ABUTMENTS := $(filter abut_%,$(CELLS))
 # n-wells tied to a net other than VDD, as CELL:NET
 WELL_NETS := $(if $(filter betaref,$(CELLS)),betaref:RS)
+FLAT_CELLS := $(filter ilro,$(CELLS))
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
 EDGE_BUILD := build/edges
@@ -59,7 +66,8 @@ $(BUILD)/sources.stamp: $(SOURCES) | $(PYTHON)
 
 sources: $(BUILD)/sources.stamp
 
-$(BUILD)/magic/%.tcl $(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
+$(BUILD)/magic/%.tcl: $(BUILD)/sources.stamp ;
+$(BUILD)/xschem/%.sch: $(BUILD)/sources.stamp ;
 
 # draw each cell in Magic, then pin the GDS dates
 # Magic reports its errors only on its error stream, and exits 0 after most of
@@ -104,16 +112,17 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 
 # merge the catalogue into one library of each view
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
-	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(CELLS)
+	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
 
-# own layout checks on the built GDS
+# own checks on the built GDS and the flat netlists
 guardring: $(GDS)
 	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS) \
 		$(if $(WELL_NETS),--wells $(WELL_NETS))
 
-checks: guardring
+checks: guardring $(FLAT_CELLS:%=$(BUILD)/spice/%.spice)
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
 	$(PYTHON) -m akatune.checks.fingers $(CENTROID_CELLS:%=$(BUILD)/gds/%.gds)
+	$(PYTHON) -m akatune.checks.netlist $(FLAT_CELLS:%=$(BUILD)/spice/%.spice)
 
 # copy the built views over the committed ones
 views: all

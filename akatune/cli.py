@@ -29,11 +29,13 @@ def build(names, out: Path, listed: str = "cells") -> list:
     for name in names:
         magic.check_name(name)
         entry = table[name]
-        layout, schematic = entry.layout(), entry.schematic()
-        if layout.name != name or schematic.cell != name:
-            raise LayoutError(f"{TITLES[listed]} cell {name} draws a layout named {layout.name!r} "
+        layout = entry.layout() if entry.layout else None
+        schematic = entry.schematic()
+        if (layout and layout.name != name) or schematic.cell != name:
+            raise LayoutError(f"{TITLES[listed]} cell {name} draws a layout named {layout and layout.name!r} "
                               f"and a schematic named {schematic.cell!r}")
-        files.append((out / "magic" / f"{name}.tcl", magic.script(layout)))
+        if layout:
+            files.append((out / "magic" / f"{name}.tcl", magic.script(layout)))
         files.extend(schematic_files(schematic, out / "xschem"))
 
     # write the views
@@ -53,7 +55,8 @@ def main(argv=None) -> int:
     sources.add_argument("--list", dest="listed", choices=tuple(TITLES), default="cells",
                          help="the list that the cells are taken from")
     sources.add_argument("cells", nargs="*")
-    commands.add_parser("cells", help="list the catalogue")
+    listing = commands.add_parser("cells", help="list the catalogue")
+    listing.add_argument("--drawn", action="store_true", help="only the cells that have a layout")
     edges = commands.add_parser("edges", help="list the edge cells, which are built and signed off apart")
     edges.add_argument("--calls", action="store_true", help="print each cell's call beside its name")
     array = commands.add_parser("map", help="print the bit of each site of a common-centroid array")
@@ -72,8 +75,9 @@ def main(argv=None) -> int:
         return 0
 
     if args.command == "cells":
-        for name in CATALOGUE:
-            print(name)
+        for name, entry in CATALOGUE.items():
+            if entry.layout or not args.drawn:
+                print(name)
         return 0
 
     if args.command == "edges":
