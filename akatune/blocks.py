@@ -6,12 +6,15 @@ import tomllib
 from pathlib import Path
 
 from .compose import Composition, Part
-from .geometry import Layout, LayoutError
+from .devices import TAP_WIDTH, mim_cap, ring_around, via_stack
+from .geometry import Layout, LayoutError, snap
 from .resistors import resistor_string, resistor_string_schematic
 from .schematic import Device, Port, Schematic
-from .transistors import device_cell, mirror, transistor
+from .transistors import at_origin, device_cell, enclose, finger_row, mirror, transistor
 
 SIZED = Path(__file__).with_name("sized.toml")
+VIA_PAD = 400               # nm, the metal pads of a via stack
+INVERTER_REACH = 1500       # nm, how far an inverter device's buses run past its finger
 
 
 def sized(block: str, *names: str) -> dict:
@@ -105,9 +108,210 @@ def betaref_layout() -> Layout:
     return cell.finish()
 
 
+# ring stage
+
+def ring_sizes() -> dict:
+    ring = sized("ring", "multiplier", "pfet_unit_width", "pfet_unit_length", "nfet_unit_width",
+                 "nfet_unit_length", "inverter_pfet_width", "inverter_pfet_length", "inverter_nfet_width",
+                 "inverter_nfet_length")
+    return {
+        "multiplier": int(ring["multiplier"]),
+        "pfet_unit": (ring["pfet_unit_width"], ring["pfet_unit_length"]),
+        "nfet_unit": (ring["nfet_unit_width"], ring["nfet_unit_length"]),
+        "pfet": (ring["inverter_pfet_width"], ring["inverter_pfet_length"]),
+        "nfet": (ring["inverter_nfet_width"], ring["inverter_nfet_length"]),
+    }
+
+
+def starved_inverter(units: int, sizes: dict, inverter_in: str, inverter_out: str) -> tuple:
+    return (
+        transistor("MPS", "pfet_01v8", *sizes["pfet_unit"], units, "SP", "PBIAS", "VDD"),
+        transistor("MP", "pfet_01v8", *sizes["pfet"], 1, inverter_out, inverter_in, "SP"),
+        transistor("MN", "nfet_01v8", *sizes["nfet"], 1, inverter_out, inverter_in, "SN"),
+        transistor("MNS", "nfet_01v8", *sizes["nfet_unit"], units, "SN", "NB", "VSS"),
+    )
+
+
+def ringstage_schematic() -> Schematic:
+    sizes = ring_sizes()
+    ports = (Port("IN", "in"), Port("OUT", "out"), Port("PBIAS", "in"), Port("NB", "in"),
+             Port("VDD", "inout"), Port("VSS", "inout"))
+    return Schematic(cell="ringstage", ports=ports,
+                     devices=starved_inverter(sizes["multiplier"], sizes, "IN", "OUT"))
+
+
+def starving_halves(name: str, device: str, unit: tuple, units: int, nets: dict) -> list:
+    """A starving device as two finger rows of about half its units, each with a dummy at both ends.
+
+    Every finger is one unit of the bias diode that the device copies, drawn
+    at the diode's pitch, so that only the count differs from the diode.
+    """
+    halves = [units - units // 2, units // 2]
+    return [Part(f"{name}{index}", device_cell(f"{name}{index}", device, *unit, count), nets)
+            for index, count in enumerate(halves) if count]
+
+
+def inverter_device(name: str, device: str, w: float, l: float, reach: int = INVERTER_REACH) -> Layout:
+    """Draw a one-finger inverter device in its rings, with ports D, G and S, B for a pfet's well, and VSS.
+
+    A lone short finger leaves its buses only as wide as the row, where the
+    via stacks of three nets cannot stand side by side, so each bus runs on
+    by reach at both ends.
+    """
+    row = finger_row(device, w, l, "A", drains={"A": "D"}, gates={"A": "G"}, name=name, open_ends=True)
+    cell = Layout(name)
+    cell.place(row.layout, 0, 0)
+    buses = {port: cell.add_rect(bus.grown(reach, 0)) for port, bus in
+             (("D", row.drains["D"]), ("G", row.gates["G"]), ("S", row.source))}
+
+    well, ring = enclose(cell, device)
+    cell.port("D", buses["D"])
+    cell.port("G", buses["G"], direction="input")
+    cell.port("S", buses["S"])
+    if well is not None:
+        cell.port("B", well.terminals["VDD"])
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    return at_origin(cell)
+
+
+def starved_inverter_parts(units: int, sizes: dict, inverter_in: str, inverter_out: str) -> tuple:
+    """The parts of a current-starved inverter: the nfet rows, then the pfet rows, the inverter at the right."""
+    nstarve = starving_halves("nstarve", "nfet_01v8", sizes["nfet_unit"], units, {"D": "SN", "G": "NB"})
+    pstarve = starving_halves("pstarve", "pfet_01v8", sizes["pfet_unit"], units,
+                              {"D": "SP", "G": "PBIAS", "S": "VDD"})
+    ninv = Part("ninv", inverter_device("ninv", "nfet_01v8", *sizes["nfet"]),
+                {"D": inverter_out, "G": inverter_in, "S": "SN"})
+    pinv = Part("pinv", inverter_device("pinv", "pfet_01v8", *sizes["pfet"]),
+                {"D": inverter_out, "G": inverter_in, "S": "SP", "B": "VDD"})
+    return nstarve, ninv, pstarve, pinv
+
+
+def place_starved_inverter(cell: Composition, nstarve: list, ninv: Part, pstarve: list, pinv: Part) -> None:
+    """Stack the starving rows, nfets below pfets, and hang the inverter on the right of the first pfet row.
+
+    The pfet of the inverter sits against the first pfet row with its top on
+    the next row's bottom, and the nfet hangs from it flush at the right, so
+    that neither meets another part at a corner alone.
+    """
+    cell.rows([[part] for part in nstarve + pstarve])
+    below = cell.placed[pstarve[0].name].box
+    above = cell.placed[pstarve[-1].name].box if len(pstarve) > 1 else (0, 0, 0, below[3])
+    x = below[2] - TAP_WIDTH
+    top = min(below[3], above[1])
+    cell.place(pinv, x, top - pinv.layout.bbox()[3])
+    _, bottom, right, _ = cell.placed[pinv.name].box
+    cell.place(ninv, right - ninv.layout.bbox()[2], bottom + TAP_WIDTH - ninv.layout.bbox()[3])
+
+
+def label_wells(cell: Composition) -> None:
+    """Label VDD on the n-tap ring of every pfet part but the one that holds the port.
+
+    The parts' wells meet only on metal3 and metal4, and the guard-ring
+    check looks for the net's name on each ring's own metal1.
+    """
+    port = next(port.rect for port in cell.layout.ports if port.name == "VDD")
+    for name, here in cell.placed.items():
+        for pin, net in here.part.nets.items():
+            if net == "VDD" and here.port(pin) != port:
+                cell.label("VDD", name, pin, again=True)
+
+
+def ringstage_layout() -> Layout:
+    sizes = ring_sizes()
+    nstarve, ninv, pstarve, pinv = starved_inverter_parts(sizes["multiplier"], sizes, "IN", "OUT")
+
+    cell = Composition("ringstage")
+    place_starved_inverter(cell, nstarve, ninv, pstarve, pinv)
+    for net in ("SP", "SN", "IN", "OUT", "NB", "PBIAS", "VDD"):
+        if len(cell.pins(net)) > 1:
+            cell.route(net)
+
+    # ports, and the inner nets named
+    cell.port("IN", "pinv", "G", direction="input")
+    cell.port("OUT", "pinv", "D", direction="output")
+    cell.port("PBIAS", "pstarve0", "G", direction="input")
+    cell.port("NB", "nstarve0", "G", direction="input")
+    cell.port("VDD", "pstarve0", "S", use="power")
+    cell.port("VSS", "nstarve0", "VSS", use="ground")
+    cell.label("SP", "pstarve0", "D")
+    cell.label("SN", "nstarve0", "D")
+    label_wells(cell)
+    return cell.finish()
+
+
+# fixed loads
+
+def cfix_schematic() -> Schematic:
+    ring = sized("ring", "n1_fixed_side", "n2_n3_fixed_side")
+
+    # The sizing gives n1 no plate when its load is below the smallest MIM.
+    loads = (("C1", "N1", ring["n1_fixed_side"]), ("C2", "N2", ring["n2_n3_fixed_side"]),
+             ("C3", "N3", ring["n2_n3_fixed_side"]))
+    devices = tuple(mim_device(name, side, side, node, "VSS") for name, node, side in loads if side > 0)
+    ports = tuple(Port(device.pins[0][1], "inout") for device in devices) + (Port("VSS", "inout"),)
+    return Schematic(cell="cfix", ports=ports, devices=devices)
+
+
+def mim_device(name: str, w: float, l: float, top: str, bottom: str) -> Device:
+    return Device(
+        name=name,
+        symbol="sky130_fd_pr/cap_mim_m3_1.sym",
+        params=(("W", f"{w:g}"), ("L", f"{l:g}"), ("MF", "1"), ("model", "cap_mim_m3_1"), ("spiceprefix", "X")),
+        pins=(("c0", top), ("c1", bottom)),
+    )
+
+
+def grounded_mim(name: str, side: float) -> Layout:
+    """Draw one square cap_mim_m3_1 in a p-tap ring, its bottom plate tied down to the ring, with port TOP.
+
+    The bottom plate reaches the ring's lower side on a metal3 tab and a via
+    stack there, because the composer keeps metal4 off the plates and so
+    cannot route a net that ends on them.
+    """
+    cap = mim_cap(side, side, name)
+    cell = Layout(name)
+    cell.place(cap.layout, 0, 0)
+    ring = ring_around(cell)
+    cell.place(ring.layout, 0, 0)
+
+    bottom, strap = cap.terminals["BOTTOM"], ring.terminals["bottom"]
+    x, y = snap((bottom.x0 + bottom.x1) // 2), strap.y0 + VIA_PAD // 2
+    cell.add("metal1", x - VIA_PAD // 2, strap.y0, x + VIA_PAD // 2, strap.y0 + VIA_PAD)
+    pad = via_stack(cell, x, y, "metal1", "metal3")
+    cell.add("metal3", pad.x0, pad.y0, pad.x1, bottom.y0 + pad.width)
+
+    cell.port("TOP", cap.terminals["TOP"])
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    return at_origin(cell)
+
+
+def cfix_layout() -> Layout:
+    schematic = cfix_schematic()
+    parts = []
+    for device in schematic.devices:
+        params, pins = dict(device.params), dict(device.pins)
+        side = float(params["W"])
+        parts.append(Part(device.name, grounded_mim(device.name, side), {"TOP": pins["c0"]}))
+
+    # plates in a row, each node's port on its own top plate
+    cell = Composition("cfix")
+    cell.rows([parts])
+    for part in parts:
+        cell.port(part.nets["TOP"], part.name, "TOP")
+    cell.port("VSS", parts[0].name, "VSS", use="ground")
+    return cell.finish()
+
+
 CATALOGUE_CELLS = {
     "betaref": (betaref_layout, betaref_schematic,
                 "the beta-multiplier reference: 1/2 um pfet units with K = 4, the degenerated device in a well "
                 "tied to its source, a 10-segment res_xhigh_po string, an nfet diode of 19 units of 0.5/2 um on "
                 "NBIAS, and a start-up nfet diode from PG to NBIAS"),
+    "ringstage": (ringstage_layout, ringstage_schematic,
+                  "one current-starved inverter of the ring: starving devices of 18 bias-diode units each "
+                  "(pfet 1/2 um on PBIAS, nfet 0.5/2 um on NB) in finger rows with dummies at the ends, "
+                  "and a 0.84/0.15 pfet over a 0.42/0.15 nfet from IN to OUT"),
+    "cfix": (cfix_layout, cfix_schematic,
+             "the fixed loads of the ring nodes: square cap_mim_m3_1 plates of 4.185 um (37.58 fF) on N1 and "
+             "10.945 um (246.1 fF) on N2 and N3, each bottom plate on VSS"),
 }

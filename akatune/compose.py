@@ -206,8 +206,8 @@ class Composition:
     def port(self, net: str, part: str, port: str, use: str = "signal", direction: str = "inout") -> None:
         self.layout.port(net, self.pin(part, port), use, direction)
 
-    def label(self, net: str, part: str, port: str) -> None:
-        self.layout.label(net, self.pin(part, port))
+    def label(self, net: str, part: str, port: str, again: bool = False) -> None:
+        self.layout.label(net, self.pin(part, port), again)
 
     def pins(self, net: str) -> list:
         return [(name, port, here.port(port)) for name, here in self.placed.items()

@@ -92,9 +92,13 @@ class Layout:
         self.ports.append(pin)
         return pin
 
-    def label(self, name: str, rect: Rect) -> None:
-        if any(existing == name for existing, _ in self.labels) or any(port.name == name for port in self.ports):
+    def label(self, name: str, rect: Rect, again: bool = False) -> None:
+        """Name an inner net on a shape; again names once more a net that already has its port or label."""
+        known = any(existing == name for existing, _ in self.labels) or any(port.name == name for port in self.ports)
+        if known and not again:
             raise LayoutError(f"{self.name}: net {name} is labelled twice")
+        if again and not known:
+            raise LayoutError(f"{self.name}: net {name} is labelled again but has no port or label yet")
         self.labels.append((name, rect))
 
     def place(self, other: "Layout", dx: int, dy: int) -> None:
