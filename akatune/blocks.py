@@ -9,7 +9,8 @@ from .compose import Composition, Part
 from .devices import TAP_WIDTH, mim_cap, ring_around, via_stack
 from .geometry import Layout, LayoutError, snap
 from .resistors import resistor_string, resistor_string_schematic
-from .schematic import Device, Port, Schematic
+from .schematic import Device, Port, Schematic, flattened
+from .schematic import Part as Instance
 from .transistors import at_origin, device_cell, enclose, finger_row, mirror, transistor
 
 SIZED = Path(__file__).with_name("sized.toml")
@@ -108,7 +109,34 @@ def betaref_layout() -> Layout:
     return cell.finish()
 
 
-# ring stage
+# trim legs
+
+def trimlegs_sizes() -> dict:
+    tail = sized("tail", "unit_width", "unit_length", "base_legs", "leg0", "leg1", "leg2",
+                 "switch_width", "switch_length")
+    return {
+        "unit": (tail["unit_width"], tail["unit_length"]),
+        "base": int(tail["base_legs"]),
+        "legs": tuple(int(tail[f"leg{bit}"]) for bit in range(3)),
+        "switch": (tail["switch_width"], tail["switch_length"]),
+    }
+
+
+def trimlegs_schematic() -> Schematic:
+    sizes = trimlegs_sizes()
+    unit, switch = sizes["unit"], sizes["switch"]
+
+    # base always on, each leg behind its own switch
+    devices = [transistor("MB", "nfet_01v8", *unit, sizes["base"], "LEGS", "NBIAS", "VSS")]
+    for bit, units in enumerate(sizes["legs"]):
+        devices.append(transistor(f"ML{bit}", "nfet_01v8", *unit, units, f"LEG{bit}", "NBIAS", "VSS"))
+        devices.append(transistor(f"MS{bit}", "nfet_01v8", *switch, 1, "LEGS", f"TRIM{bit}", f"LEG{bit}"))
+    ports = (Port("NBIAS", "in"), Port("LEGS", "inout"),
+             *(Port(f"TRIM{bit}", "in") for bit in range(3)), Port("VSS", "inout"))
+    return Schematic(cell="trimlegs", ports=ports, devices=tuple(devices))
+
+
+# bias chain and ring
 
 def ring_sizes() -> dict:
     ring = sized("ring", "multiplier", "pfet_unit_width", "pfet_unit_length", "nfet_unit_width",
@@ -121,6 +149,18 @@ def ring_sizes() -> dict:
         "pfet": (ring["inverter_pfet_width"], ring["inverter_pfet_length"]),
         "nfet": (ring["inverter_nfet_width"], ring["inverter_nfet_length"]),
     }
+
+
+def biaschain_schematic() -> Schematic:
+    sizes = ring_sizes()
+    pfet, nfet = sizes["pfet_unit"], sizes["nfet_unit"]
+    devices = (
+        transistor("MPD", "pfet_01v8", *pfet, 1, "PBIAS", "PBIAS", "VDD"),
+        transistor("MPC", "pfet_01v8", *pfet, 1, "NB", "PBIAS", "VDD"),
+        transistor("MND", "nfet_01v8", *nfet, 1, "NB", "NB", "VSS"),
+    )
+    ports = (Port("PBIAS", "inout"), Port("NB", "out"), Port("VDD", "inout"), Port("VSS", "inout"))
+    return Schematic(cell="biaschain", ports=ports, devices=devices)
 
 
 def starved_inverter(units: int, sizes: dict, inverter_in: str, inverter_out: str) -> tuple:
@@ -300,6 +340,60 @@ def cfix_layout() -> Layout:
         cell.port(part.nets["TOP"], part.name, "TOP")
     cell.port("VSS", parts[0].name, "VSS", use="ground")
     return cell.finish()
+
+
+# output buffer
+
+def outbuf_sizes() -> dict:
+    buffer = sized("buffer", "starving_units", "output_pfet_width", "output_pfet_length", "output_nfet_width",
+                   "output_nfet_length")
+    return {
+        "units": int(buffer["starving_units"]),
+        "pfet": (buffer["output_pfet_width"], buffer["output_pfet_length"]),
+        "nfet": (buffer["output_nfet_width"], buffer["output_nfet_length"]),
+    }
+
+
+def outbuf_schematic() -> Schematic:
+    sizes = outbuf_sizes()
+    first = starved_inverter(sizes["units"], ring_sizes(), "IN", "MID")
+    devices = first + (
+        transistor("MPO", "pfet_01v8", *sizes["pfet"], 1, "OUT", "MID", "VDD"),
+        transistor("MNO", "nfet_01v8", *sizes["nfet"], 1, "OUT", "MID", "VSS"),
+    )
+    ports = (Port("IN", "in"), Port("OUT", "out"), Port("PBIAS", "in"), Port("NB", "in"),
+             Port("VDD", "inout"), Port("VSS", "inout"))
+    return Schematic(cell="outbuf", ports=ports, devices=devices)
+
+
+# the oscillator
+
+ILRO_PORTS = ((Port("VDD", "inout"), Port("VSS", "inout"), Port("REF", "in"), Port("OUT", "out"))
+              + tuple(Port(f"CODE{bit}", "in") for bit in range(6))
+              + tuple(Port(f"TRIM{bit}", "in") for bit in range(3)))
+
+
+def ilro_parts() -> tuple:
+    from .cells import capbank6_design
+    from .resistors import resinject_sized_schematic
+
+    stages = tuple(Instance(f"stage{index + 1}", ringstage_schematic(), (("IN", node), ("OUT", following)))
+                   for index, (node, following) in enumerate((("N1", "N2"), ("N2", "N3"), ("N3", "N1"))))
+    return (
+        Instance("ref", betaref_schematic()),
+        Instance("legs", trimlegs_schematic(), (("LEGS", "PBIAS"),)),
+        Instance("bias", biaschain_schematic()),
+        *stages,
+        Instance("bank", capbank6_design().schematic,
+                 (("TOP", "N1"),) + tuple((f"B{bit}", f"CODE{bit}") for bit in range(6))),
+        Instance("fix", cfix_schematic()),
+        Instance("inject", resinject_sized_schematic(), (("A", "REF"), ("B", "N2"))),
+        Instance("buf", outbuf_schematic(), (("IN", "N3"),)),
+    )
+
+
+def ilro_schematic() -> Schematic:
+    return flattened("ilro", ILRO_PORTS, ilro_parts())
 
 
 CATALOGUE_CELLS = {
