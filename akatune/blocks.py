@@ -229,18 +229,29 @@ def starved_inverter_parts(units: int, sizes: dict, inverter_in: str, inverter_o
 def place_starved_inverter(cell: Composition, nstarve: list, ninv: Part, pstarve: list, pinv: Part) -> None:
     """Stack the starving rows, nfets below pfets, and hang the inverter on the right of the first pfet row.
 
-    The pfet of the inverter sits against the first pfet row with its top on
-    the next row's bottom, and the nfet hangs from it flush at the right, so
-    that neither meets another part at a corner alone.
+    The inverter's pfet has its top on the next pfet row's bottom, so that it
+    never meets that row at a corner alone.
     """
     cell.rows([[part] for part in nstarve + pstarve])
     below = cell.placed[pstarve[0].name].box
-    above = cell.placed[pstarve[-1].name].box if len(pstarve) > 1 else (0, 0, 0, below[3])
-    x = below[2] - TAP_WIDTH
-    top = min(below[3], above[1])
-    cell.place(pinv, x, top - pinv.layout.bbox()[3])
-    _, bottom, right, _ = cell.placed[pinv.name].box
-    cell.place(ninv, right - ninv.layout.bbox()[2], bottom + TAP_WIDTH - ninv.layout.bbox()[3])
+    reach = max(cell.placed[part.name].box[2] for part in nstarve)
+    if reach > below[2] - TAP_WIDTH:
+        raise LayoutError(f"{cell.name}: the nfet rows reach {reach / 1000:g} um, past the first pfet row's "
+                          f"{below[2] / 1000:g} um, so the inverter cannot hang beside the pfet row")
+    top = cell.placed[pstarve[1].name].box[1] if len(pstarve) > 1 else below[3]
+    hang_pair(cell, pstarve[0].name, pinv, ninv, top)
+
+
+def hang_pair(cell: Composition, beside: str, pfet: Part, nfet: Part, top: int) -> None:
+    """Place a pfet against the right side of a placed part with its top at top, and hang an nfet from it.
+
+    The nfet is flush with the pfet's right side, so that a narrower nfet
+    stays clear of whatever lies below the part beside.
+    """
+    x = cell.placed[beside].box[2] - TAP_WIDTH
+    cell.place(pfet, x, top - pfet.layout.bbox()[3])
+    _, bottom, right, _ = cell.placed[pfet.name].box
+    cell.place(nfet, right - nfet.layout.bbox()[2], bottom + TAP_WIDTH - nfet.layout.bbox()[3])
 
 
 def label_wells(cell: Composition) -> None:
@@ -262,6 +273,9 @@ def ringstage_layout() -> Layout:
 
     cell = Composition("ringstage")
     place_starved_inverter(cell, nstarve, ninv, pstarve, pinv)
+
+    # Route the inverter's sources first, because their stacks stand between
+    # its gate and drain buses and find no room once those have verticals.
     for net in ("SP", "SN", "IN", "OUT", "NB", "PBIAS", "VDD"):
         if len(cell.pins(net)) > 1:
             cell.route(net)
@@ -366,6 +380,36 @@ def outbuf_schematic() -> Schematic:
     return Schematic(cell="outbuf", ports=ports, devices=devices)
 
 
+def outbuf_layout() -> Layout:
+    sizes = outbuf_sizes()
+    nstarve, ninv, pstarve, pinv = starved_inverter_parts(sizes["units"], ring_sizes(), "IN", "MID")
+    pout = Part("pout", device_cell("pout", "pfet_01v8", *sizes["pfet"], 1), {"D": "OUT", "G": "MID", "S": "VDD"})
+    nout = Part("nout", device_cell("nout", "nfet_01v8", *sizes["nfet"], 1), {"D": "OUT", "G": "MID"})
+
+    # the first stage as a ring stage, the second on its right
+    cell = Composition("outbuf")
+    place_starved_inverter(cell, nstarve, ninv, pstarve, pinv)
+    hang_pair(cell, "pinv", pout, nout, cell.placed["pinv"].box[3])
+
+    # inverter sources first, as in the ring stage
+    for net in ("SP", "SN", "IN", "MID", "OUT", "NB", "PBIAS", "VDD"):
+        if len(cell.pins(net)) > 1:
+            cell.route(net)
+
+    # ports, and the inner nets named
+    cell.port("IN", "pinv", "G", direction="input")
+    cell.port("OUT", "pout", "D", direction="output")
+    cell.port("PBIAS", "pstarve0", "G", direction="input")
+    cell.port("NB", "nstarve0", "G", direction="input")
+    cell.port("VDD", "pstarve0", "S", use="power")
+    cell.port("VSS", "nstarve0", "VSS", use="ground")
+    cell.label("SP", "pstarve0", "D")
+    cell.label("SN", "nstarve0", "D")
+    cell.label("MID", "pinv", "D")
+    label_wells(cell)
+    return cell.finish()
+
+
 # the oscillator
 
 ILRO_PORTS = ((Port("VDD", "inout"), Port("VSS", "inout"), Port("REF", "in"), Port("OUT", "out"))
@@ -408,4 +452,7 @@ CATALOGUE_CELLS = {
     "cfix": (cfix_layout, cfix_schematic,
              "the fixed loads of the ring nodes: square cap_mim_m3_1 plates of 4.185 um (37.58 fF) on N1 and "
              "10.945 um (246.1 fF) on N2 and N3, each bottom plate on VSS"),
+    "outbuf": (outbuf_layout, outbuf_schematic,
+               "the output buffer: a ring stage's inverter starved by one bias-diode unit on each side, from IN "
+               "to MID, and a plain 0.42/1 inverter from MID to OUT"),
 }

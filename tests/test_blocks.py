@@ -143,3 +143,83 @@ def test_inner_labels_are_written_without_a_port():
     with pytest.raises(LayoutError, match="not on metal"):
         cell.label("POLY", Rect("poly", 0, 0, 100, 100))
         magic.script(cell)
+
+
+def plates(layout) -> list:
+    return sorted((rect.width, rect.height) for rect in layout.rects if rect.layer == "mimcap")
+
+
+@pytest.mark.parametrize("cell", ["ringstage", "cfix", "outbuf"])
+def test_part_layout_has_the_schematic_ports(cell):
+    print(f"drawing {cell}")
+    layout = getattr(blocks, f"{cell}_layout")()
+    schematic = getattr(blocks, f"{cell}_schematic")()
+    assert [port.name for port in layout.ports] == [port.name for port in schematic.ports]
+    assert layout.name == schematic.cell == cell
+    assert layout.bbox()[:2] == (0, 0)
+
+
+def test_ringstage_draws_the_sized_devices(tmp_path, monkeypatch):
+    print("drawing ringstage from the committed and an edited sizing")
+    # Each starving device is two rows of 9 units with a dummy at both ends.
+    assert gates(blocks.ringstage_layout()) == {("pdiff", 2000): 18 + 2 * 2, ("ndiff", 2000): 18 + 2 * 2,
+                                                ("pdiff", 150): 1, ("ndiff", 150): 1}
+    changes = {("ring", "multiplier"): 13, ("ring", "nfet_unit_length"): 1.5, ("ring", "inverter_nfet_length"): 0.5}
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
+    assert gates(blocks.ringstage_layout()) == {("pdiff", 2000): 13 + 2 * 2, ("ndiff", 1500): 13 + 2 * 2,
+                                                ("pdiff", 150): 1, ("ndiff", 500): 1}
+
+
+@pytest.mark.parametrize("length, refused", [(1.85, False), (1.8, True)])
+def test_ringstage_refuses_nfet_rows_past_the_pfet_row(tmp_path, monkeypatch, length, refused):
+    print(f"drawing ringstage with the pfet unit {length} um long")
+    # The nfet rows end 50 nm inside the pfet row's ring side at 1.85 um and 160 nm past the row at 1.8 um.
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, {("ring", "pfet_unit_length"): length}))
+    if refused:
+        with pytest.raises(LayoutError, match="nfet rows reach"):
+            blocks.ringstage_layout()
+    else:
+        assert gates(blocks.ringstage_layout())[("pdiff", round(length * 1000))] == 18 + 2 * 2
+
+
+def test_ringstage_inner_nets_and_wells():
+    layout = blocks.ringstage_layout()
+    names = [name for name, _ in layout.labels]
+    assert sorted(set(names)) == ["SN", "SP", "VDD"]
+    # one VDD label for each pfet well that does not hold the port
+    assert names.count("VDD") == 2
+
+
+def test_outbuf_draws_the_sized_devices():
+    print("drawing outbuf")
+    assert gates(blocks.outbuf_layout()) == {("pdiff", 2000): 1 + 2, ("ndiff", 2000): 1 + 2,
+                                             ("pdiff", 150): 1, ("ndiff", 150): 1,
+                                             ("pdiff", 1000): 1 + 2, ("ndiff", 1000): 1 + 2}
+
+
+def test_cfix_draws_the_sized_plates(tmp_path, monkeypatch):
+    print("drawing cfix from the committed and an edited sizing")
+    layout = blocks.cfix_layout()
+    assert plates(layout) == [(4185, 4185), (10945, 10945), (10945, 10945)]
+    # each node's port on the top plate over its own MIM
+    for port, side in (("N1", 4185), ("N2", 10945), ("N3", 10945)):
+        rect = next(pin.rect for pin in layout.ports if pin.name == port)
+        assert rect.layer == "metal4"
+        assert any(plate.layer == "mimcap" and plate.width == side and plate.x0 < rect.x0 and rect.x1 < plate.x1
+                   for plate in layout.rects)
+    changes = {("ring", "n1_fixed_side"): 2.5, ("ring", "n2_n3_fixed_side"): 8.0}
+    monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
+    assert plates(blocks.cfix_layout()) == [(2500, 2500), (8000, 8000), (8000, 8000)]
+
+
+def test_a_second_label_needs_a_named_net():
+    from akatune.geometry import Layout
+
+    cell = Layout("cell")
+    cell.port("VDD", cell.add("metal1", 0, 0, 1000, 300))
+    cell.label("VDD", cell.add("metal1", 0, 1000, 1000, 1300), again=True)
+    assert [name for name, _ in cell.labels] == ["VDD"]
+    with pytest.raises(LayoutError, match="labelled twice"):
+        cell.label("VDD", cell.add("metal1", 0, 2000, 1000, 2300))
+    with pytest.raises(LayoutError, match="no port or label yet"):
+        cell.label("VSS", cell.add("metal1", 0, 3000, 1000, 3300), again=True)
