@@ -6,12 +6,16 @@ import tomllib
 from pathlib import Path
 
 from .compose import Composition, Part
-from .geometry import Layout, LayoutError
+from .devices import TAP_WIDTH, mim_cap, ring_around, via_stack
+from .geometry import Layout, LayoutError, snap
 from .resistors import resistor_string, resistor_string_schematic
 from .schematic import Device, Port, Schematic, flattened
+from .schematic import Part as Instance
 from .transistors import BREAK, DUMMY, at_origin, count, device_cell, enclose, finger_row, mirror, strap, transistor
 
 SIZED = Path(__file__).with_name("sized.toml")
+VIA_PAD = 400               # nm, the metal pads of a via stack
+INVERTER_REACH = 1500       # nm, how far an inverter device's buses run past its finger
 
 
 def sized(block: str, *names: str) -> dict:
@@ -273,6 +277,119 @@ def ringstage_schematic() -> Schematic:
                      devices=starved_inverter(sizes["multiplier"], sizes, "IN", "OUT"))
 
 
+def starving_halves(name: str, device: str, unit: tuple, units: int, nets: dict) -> list:
+    """A starving device as two finger rows of about half its units, each with a dummy at both ends.
+
+    Every finger is one unit of the bias diode that the device copies, drawn
+    at the diode's pitch, so that only the count differs from the diode.
+    """
+    halves = [units - units // 2, units // 2]
+    return [Part(f"{name}{index}", device_cell(f"{name}{index}", device, *unit, count), nets)
+            for index, count in enumerate(halves) if count]
+
+
+def inverter_device(name: str, device: str, w: float, l: float, reach: int = INVERTER_REACH) -> Layout:
+    """Draw a one-finger inverter device in its rings, with ports D, G and S, B for a pfet's well, and VSS.
+
+    A lone short finger leaves its buses only as wide as the row, where the
+    via stacks of three nets cannot stand side by side, so each bus runs on
+    by reach at both ends.
+    """
+    row = finger_row(device, w, l, "A", drains={"A": "D"}, gates={"A": "G"}, name=name, open_ends=True)
+    cell = Layout(name)
+    cell.place(row.layout, 0, 0)
+    buses = {port: cell.add_rect(bus.grown(reach, 0)) for port, bus in
+             (("D", row.drains["D"]), ("G", row.gates["G"]), ("S", row.source))}
+
+    well, ring = enclose(cell, device)
+    cell.port("D", buses["D"])
+    cell.port("G", buses["G"], direction="input")
+    cell.port("S", buses["S"])
+    if well is not None:
+        cell.port("B", well.terminals["VDD"])
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    return at_origin(cell)
+
+
+def starved_inverter_parts(units: int, sizes: dict, inverter_in: str, inverter_out: str) -> tuple:
+    """The parts of a current-starved inverter: the nfet rows, then the pfet rows, the inverter at the right."""
+    nstarve = starving_halves("nstarve", "nfet_01v8", sizes["nfet_unit"], units, {"D": "SN", "G": "NB"})
+    pstarve = starving_halves("pstarve", "pfet_01v8", sizes["pfet_unit"], units,
+                              {"D": "SP", "G": "PBIAS", "S": "VDD"})
+    ninv = Part("ninv", inverter_device("ninv", "nfet_01v8", *sizes["nfet"]),
+                {"D": inverter_out, "G": inverter_in, "S": "SN"})
+    pinv = Part("pinv", inverter_device("pinv", "pfet_01v8", *sizes["pfet"]),
+                {"D": inverter_out, "G": inverter_in, "S": "SP", "B": "VDD"})
+    return nstarve, ninv, pstarve, pinv
+
+
+def place_starved_inverter(cell: Composition, nstarve: list, ninv: Part, pstarve: list, pinv: Part) -> None:
+    """Stack the starving rows, nfets below pfets, and hang the inverter on the right of the first pfet row.
+
+    The inverter's pfet has its top on the next pfet row's bottom, so that it
+    never meets that row at a corner alone.
+    """
+    cell.rows([[part] for part in nstarve + pstarve])
+    below = cell.placed[pstarve[0].name].box
+    reach = max(cell.placed[part.name].box[2] for part in nstarve)
+    if reach > below[2] - TAP_WIDTH:
+        raise LayoutError(f"{cell.name}: the nfet rows reach {reach / 1000:g} um, past the first pfet row's "
+                          f"{below[2] / 1000:g} um, so the inverter cannot hang beside the pfet row")
+    top = cell.placed[pstarve[1].name].box[1] if len(pstarve) > 1 else below[3]
+    hang_pair(cell, pstarve[0].name, pinv, ninv, top)
+
+
+def hang_pair(cell: Composition, beside: str, pfet: Part, nfet: Part, top: int) -> None:
+    """Place a pfet against the right side of a placed part with its top at top, and hang an nfet from it.
+
+    The nfet is flush with the pfet's right side, so that a narrower nfet
+    stays clear of whatever lies below the part beside.
+    """
+    x = cell.placed[beside].box[2] - TAP_WIDTH
+    cell.place(pfet, x, top - pfet.layout.bbox()[3])
+    _, bottom, right, _ = cell.placed[pfet.name].box
+    cell.place(nfet, right - nfet.layout.bbox()[2], bottom + TAP_WIDTH - nfet.layout.bbox()[3])
+
+
+def label_wells(cell: Composition) -> None:
+    """Label VDD on the n-tap ring of every pfet part but the one that holds the port.
+
+    The parts' wells meet only on metal3 and metal4, and the guard-ring
+    check looks for the net's name on each ring's own metal1.
+    """
+    port = next(port.rect for port in cell.layout.ports if port.name == "VDD")
+    for name, here in cell.placed.items():
+        for pin, net in here.part.nets.items():
+            if net == "VDD" and here.port(pin) != port:
+                cell.label("VDD", name, pin, again=True)
+
+
+def ringstage_layout() -> Layout:
+    sizes = ring_sizes()
+    nstarve, ninv, pstarve, pinv = starved_inverter_parts(sizes["multiplier"], sizes, "IN", "OUT")
+
+    cell = Composition("ringstage")
+    place_starved_inverter(cell, nstarve, ninv, pstarve, pinv)
+
+    # Route the inverter's sources first, because their stacks stand between
+    # its gate and drain buses and find no room once those have verticals.
+    for net in ("SP", "SN", "IN", "OUT", "NB", "PBIAS", "VDD"):
+        if len(cell.pins(net)) > 1:
+            cell.route(net)
+
+    # ports, and the inner nets named
+    cell.port("IN", "pinv", "G", direction="input")
+    cell.port("OUT", "pinv", "D", direction="output")
+    cell.port("PBIAS", "pstarve0", "G", direction="input")
+    cell.port("NB", "nstarve0", "G", direction="input")
+    cell.port("VDD", "pstarve0", "S", use="power")
+    cell.port("VSS", "nstarve0", "VSS", use="ground")
+    cell.label("SP", "pstarve0", "D")
+    cell.label("SN", "nstarve0", "D")
+    label_wells(cell)
+    return cell.finish()
+
+
 # fixed loads
 
 def cfix_schematic() -> Schematic:
@@ -287,6 +404,56 @@ def cfix_schematic() -> Schematic:
     devices = tuple(mim_device(name, side, side, node, "VSS") for name, node, side in loads if side > 0)
     ports = tuple(Port(device.pins[0][1], "inout") for device in devices) + (Port("VSS", "inout"),)
     return Schematic(cell="cfix", ports=ports, devices=devices)
+
+
+def mim_device(name: str, w: float, l: float, top: str, bottom: str) -> Device:
+    return Device(
+        name=name,
+        symbol="sky130_fd_pr/cap_mim_m3_1.sym",
+        params=(("W", f"{w:g}"), ("L", f"{l:g}"), ("MF", "1"), ("model", "cap_mim_m3_1"), ("spiceprefix", "X")),
+        pins=(("c0", top), ("c1", bottom)),
+    )
+
+
+def grounded_mim(name: str, side: float) -> Layout:
+    """Draw one square cap_mim_m3_1 in a p-tap ring, its bottom plate tied down to the ring, with port TOP.
+
+    The bottom plate reaches the ring's lower side on a metal3 tab and a via
+    stack there, because the composer keeps metal4 off the plates and so
+    cannot route a net that ends on them.
+    """
+    cap = mim_cap(side, side, name)
+    cell = Layout(name)
+    cell.place(cap.layout, 0, 0)
+    ring = ring_around(cell)
+    cell.place(ring.layout, 0, 0)
+
+    bottom, strap = cap.terminals["BOTTOM"], ring.terminals["bottom"]
+    x, y = snap((bottom.x0 + bottom.x1) // 2), strap.y0 + VIA_PAD // 2
+    cell.add("metal1", x - VIA_PAD // 2, strap.y0, x + VIA_PAD // 2, strap.y0 + VIA_PAD)
+    pad = via_stack(cell, x, y, "metal1", "metal3")
+    cell.add("metal3", pad.x0, pad.y0, pad.x1, bottom.y0 + pad.width)
+
+    cell.port("TOP", cap.terminals["TOP"])
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    return at_origin(cell)
+
+
+def cfix_layout() -> Layout:
+    schematic = cfix_schematic()
+    parts = []
+    for device in schematic.devices:
+        params, pins = dict(device.params), dict(device.pins)
+        side = float(params["W"])
+        parts.append(Part(device.name, grounded_mim(device.name, side), {"TOP": pins["c0"]}))
+
+    # plates in a row, each node's port on its own top plate
+    cell = Composition("cfix")
+    cell.rows([parts])
+    for part in parts:
+        cell.port(part.nets["TOP"], part.name, "TOP")
+    cell.port("VSS", parts[0].name, "VSS", use="ground")
+    return cell.finish()
 
 
 # output buffer
@@ -313,6 +480,36 @@ def outbuf_schematic() -> Schematic:
     return Schematic(cell="outbuf", ports=ports, devices=devices)
 
 
+def outbuf_layout() -> Layout:
+    sizes = outbuf_sizes()
+    nstarve, ninv, pstarve, pinv = starved_inverter_parts(sizes["units"], ring_sizes(), "IN", "MID")
+    pout = Part("pout", device_cell("pout", "pfet_01v8", *sizes["pfet"], 1), {"D": "OUT", "G": "MID", "S": "VDD"})
+    nout = Part("nout", device_cell("nout", "nfet_01v8", *sizes["nfet"], 1), {"D": "OUT", "G": "MID"})
+
+    # the first stage as a ring stage, the second on its right
+    cell = Composition("outbuf")
+    place_starved_inverter(cell, nstarve, ninv, pstarve, pinv)
+    hang_pair(cell, "pinv", pout, nout, cell.placed["pinv"].box[3])
+
+    # inverter sources first, as in the ring stage
+    for net in ("SP", "SN", "IN", "MID", "OUT", "NB", "PBIAS", "VDD"):
+        if len(cell.pins(net)) > 1:
+            cell.route(net)
+
+    # ports, and the inner nets named
+    cell.port("IN", "pinv", "G", direction="input")
+    cell.port("OUT", "pout", "D", direction="output")
+    cell.port("PBIAS", "pstarve0", "G", direction="input")
+    cell.port("NB", "nstarve0", "G", direction="input")
+    cell.port("VDD", "pstarve0", "S", use="power")
+    cell.port("VSS", "nstarve0", "VSS", use="ground")
+    cell.label("SP", "pstarve0", "D")
+    cell.label("SN", "nstarve0", "D")
+    cell.label("MID", "pinv", "D")
+    label_wells(cell)
+    return cell.finish()
+
+
 # the oscillator
 
 ILRO_PORTS = ((Port("VDD", "inout"), Port("VSS", "inout"), Port("REF", "in"), Port("OUT", "out"))
@@ -324,20 +521,19 @@ def ilro_parts() -> tuple:
     # Import from the catalogue here, because the catalogue imports this module.
     from .cells import capbank6_design
     from .resistors import resinject_sized_schematic
-    from .schematic import Part
 
-    stages = tuple(Part(f"stage{index + 1}", ringstage_schematic(), (("IN", node), ("OUT", following)))
+    stages = tuple(Instance(f"stage{index + 1}", ringstage_schematic(), (("IN", node), ("OUT", following)))
                    for index, (node, following) in enumerate((("N1", "N2"), ("N2", "N3"), ("N3", "N1"))))
     return (
-        Part("ref", betaref_schematic()),
-        Part("legs", trimlegs_schematic(), (("LEGS", "PBIAS"),)),
-        Part("bias", biaschain_schematic()),
+        Instance("ref", betaref_schematic()),
+        Instance("legs", trimlegs_schematic(), (("LEGS", "PBIAS"),)),
+        Instance("bias", biaschain_schematic()),
         *stages,
-        Part("bank", capbank6_design().schematic,
-             (("TOP", "N1"),) + tuple((f"B{bit}", f"CODE{bit}") for bit in range(6))),
-        Part("fix", cfix_schematic()),
-        Part("inject", resinject_sized_schematic(), (("A", "REF"), ("B", "N2"))),
-        Part("buf", outbuf_schematic(), (("IN", "N3"),)),
+        Instance("bank", capbank6_design().schematic,
+                 (("TOP", "N1"),) + tuple((f"B{bit}", f"CODE{bit}") for bit in range(6))),
+        Instance("fix", cfix_schematic()),
+        Instance("inject", resinject_sized_schematic(), (("A", "REF"), ("B", "N2"))),
+        Instance("buf", outbuf_schematic(), (("IN", "N3"),)),
     )
 
 
@@ -357,4 +553,14 @@ CATALOGUE_CELLS = {
     "biaschain": (biaschain_layout, biaschain_schematic,
                   "the bias chain: the 1/2 um pfet diode on PBIAS and its one-unit copy into NB as a mirror "
                   "with a dummy at each end, and the 0.5/2 um nfet diode on NB"),
+    "ringstage": (ringstage_layout, ringstage_schematic,
+                  "one current-starved inverter of the ring: starving devices of 18 bias-diode units each "
+                  "(pfet 1/2 um on PBIAS, nfet 0.5/2 um on NB) in finger rows with dummies at the ends, "
+                  "and a 0.84/0.15 pfet over a 0.42/0.15 nfet from IN to OUT"),
+    "cfix": (cfix_layout, cfix_schematic,
+             "the fixed loads of the ring nodes: square cap_mim_m3_1 plates of 4.185 um (37.58 fF) on N1 and "
+             "10.945 um (246.1 fF) on N2 and N3, each bottom plate on VSS"),
+    "outbuf": (outbuf_layout, outbuf_schematic,
+               "the output buffer: a ring stage's inverter starved by one bias-diode unit on each side, from IN "
+               "to MID, and a plain 0.42/1 inverter from MID to OUT"),
 }
