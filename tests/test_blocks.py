@@ -448,6 +448,7 @@ def plates(layout) -> list:
     return sorted((rect.width, rect.height) for rect in layout.rects if rect.layer == "mimcap")
 
 
+@pytest.mark.parametrize("cell", ["ringstage", "cfix", "outbuf"])
 def test_part_layout_has_the_schematic_ports(cell):
     print(f"drawing {cell}")
     layout = getattr(blocks, f"{cell}_layout")()
@@ -468,6 +469,7 @@ def test_ringstage_draws_the_sized_devices(tmp_path, monkeypatch):
                                                 ("pdiff", 150): 1, ("ndiff", 500): 1}
 
 
+@pytest.mark.parametrize("length, refused", [(1.85, False), (1.8, True)])
 def test_ringstage_refuses_nfet_rows_past_the_pfet_row(tmp_path, monkeypatch, length, refused):
     print(f"drawing ringstage with the pfet unit {length} um long")
     # The nfet rows end 50 nm inside the pfet row's ring side at 1.85 um and 160 nm past the row at 1.8 um.
