@@ -34,7 +34,7 @@ GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all sources views test pytest signoff lock clean checks print-cells sizing
+.PHONY: all sources views test pytest signoff lock clean checks print-cells sizing trims
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -129,6 +129,10 @@ test: pytest checks signoff
 # size the oscillator from the specification
 sizing: | $(PYTHON)
 	$(PYTHON) -m akatune.sizing --write
+
+# choose the trim of each corner on the clean oscillator schematic
+trims: $(BUILD)/spice/ilro.spice | $(PYTHON)
+	$(PYTHON) -m akatune.benches.trims --write
 
 print-cells:
 	@echo $(CELLS)

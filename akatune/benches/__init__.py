@@ -1,0 +1,1 @@
+"""Benches of the ilro that signoff runs as commands"""
