@@ -39,10 +39,12 @@ Findings of the first review
        MSB switch, code 32 runs within about 1% of code 0 and the ratio falls to
        1.27 (planning trial msb_switch_shrunk_tt.sp at tt). The sizing code
        states the switch resistance that hides the MSB.
-     - The msb_switch_shrunk fault, which must fail tuning_ratio, is not
-       built yet. The sizing tests of the hiding resistance are built: in
-       tests/test_sizing.py a tt run hides the MSB at twice the stated
-       resistance and shows it at half of it.
+     - The msb_switch_shrunk fault, which must fail tuning_ratio. Its patch
+       is written but not entered as a fault, because on the ilro schematic
+       the hidden MSB still leaves a ratio of 1.545 to 1.667 (The
+       oscillator free-running, section Faults). The sizing tests of the hiding
+       resistance are built: in tests/test_sizing.py a tt run hides the MSB
+       at twice the stated resistance and shows it at half of it.
    * - 2
      - A supply bench that searches for the trim that centres 10 MHz undoes
        a doubled tail mirror. The ring needs only about 11 uA, so the search
@@ -54,8 +56,10 @@ Findings of the first review
        least 29 uA.
      - The tail_ratio_doubled fault, which must fail supply_current, and the
        test that each committed trim centres 10 MHz at code 32 within half a
-       trim step. Neither is built yet. The sizing gives at least 32.04 uA
-       with the ratio doubled (make sizing).
+       trim step (tests/test_trims.py). Both are built. On the ilro
+       schematic the fault draws 30.36 to 34.64 uA with the committed trims,
+       and the sizing gives at least 32.04 uA with the ratio doubled at its
+       own trim (make sizing).
    * - 3
      - Holding all 64 codes until they settle costs 65 to 75 s for each
        mismatch sample at the trial's speed. The 40 samples then take 22 to
@@ -153,9 +157,11 @@ Cases of the second review
        taken with one waveform does not describe the other. REF at 0 V
        instead of 0.9 V moves the free-running frequency by -2.4%. The
        drive is stated under `Reference drive`_.
-     - The lock, tune and trim benches, which drive REF as stated. None is
-       built yet. The study deck ref_waveform_tt.sp is built and is not part
-       of sign-off.
+     - The lock, tune and trim benches, which drive REF as stated. The tune
+       and supply benches and make trims are built and hold REF at 0.9 V
+       after a 30 ns dip that starts the ring. The lock bench is not built
+       yet. The study deck ref_waveform_tt.sp is built and is not part of
+       sign-off.
    * - 10
      - The plan scores monotonic as 1 when the phase moves one way over a
        contiguous window of at least 3 locked codes, and any such window

@@ -52,11 +52,13 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 | `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank and one plate on every site of its array and dummy ring, and the centroid of every device (the fingers on one drain and one gate net) of the common-centroid mirrors and pairs. Each GDS must hold one top cell, named like the file |
 | `make signoff` | runs the sign-off only |
 | `make sizing` | sizes the oscillator from the specification and writes `akatune/sized.toml` (`doc/sizing.md`) |
+| `make trims` | runs the oscillator schematic free at code 32 at every trim and corner, and writes the trim nearest 10 MHz of each corner to `akatune/trims.toml` (`doc/ilro.md`) |
 | `make lock` | copies the locked specification from `../shared/lock` |
 | `make clean` | removes `build/` |
 
 ## Documents
 
 - `doc/design_review.rst` is the project's review table, with the rules that the lock and bias benches follow.
+- `doc/ilro.md` covers the oscillator free-running: the committed trims, the tune and supply benches, their figures at every corner against the sizing, and the two faults of the ring.
 - `benches/studies/` holds decks that were run once to settle a question, such as the reference drive. They use ideal sources and are not part of sign-off. Beside each deck, a record of the same name gives the command, the commit and the result of its run.
 - `signoff/pending` lists every part of the plan that is not built or not met yet, with its reason.
