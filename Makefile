@@ -43,7 +43,7 @@ EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
 EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
 
-.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -151,6 +151,10 @@ test: pytest checks signoff edges
 # size the oscillator from the specification
 sizing: | $(PYTHON)
 	$(PYTHON) -m akatune.sizing --write
+
+# choose the trim of each corner on the clean oscillator schematic
+trims: $(BUILD)/spice/ilro.spice | $(PYTHON)
+	$(PYTHON) -m akatune.benches.trims --write
 
 print-cells:
 	@echo $(CELLS)
