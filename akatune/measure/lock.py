@@ -79,10 +79,14 @@ def read_text(data: bytes, path: Path) -> dict:
         raise MeasureError(f"{path}:1: expected a header of vector names starting with time, got {found!r}")
 
     # read the rows, each with one value for every name
+    # numpy would skip a blank row, which in a wrdata file means a second plot, so refuse it first.
+    blank = next((number for number, line in enumerate(lines[1:], 2) if not line.strip()), None)
+    if blank is not None:
+        raise MeasureError(f"{path}:{blank}: blank row")
     try:
-        values = np.loadtxt(lines[1:], ndmin=2)
+        values = np.loadtxt(lines[1:], ndmin=2, comments=None)
     except ValueError as error:
-        raise MeasureError(f"{path}: unreadable row: {error}") from None
+        raise MeasureError(f"{path}: unreadable values below the header: {error}") from None
     if values.shape[1] != len(names):
         raise MeasureError(f"{path}: expected {len(names)} columns, got {values.shape[1]}")
     return {name: values[:, index] for index, name in enumerate(names)}
@@ -265,23 +269,26 @@ class Trace:
         return ((float(rises[-1 - cycles]), float(rises[-1])),
                 (float(rises[-1 - 2 * cycles]), float(rises[-1 - cycles])))
 
-    def zero_crossing(self, start: float, stop: float, cycles: int) -> tuple:
+    def zero_crossing(self, start: float, stop: float, cycles: int, begin: float) -> tuple:
         """Return the mean phase, the drift and the period error over a window.
 
         The phase is the lead of each high half-cycle centre over the nearest
-        rising crossing of REF. The window is sampled by the centres that lie
-        within half a reference period of it, so cycles + 1 of them span
-        exactly cycles periods when the output is locked.
+        rising crossing of REF. The window is sampled by cycles + 1 consecutive
+        centres, the last of them the last one before half a reference period
+        after the window, so they span exactly cycles periods of the output.
+        A window whose samples reach back before the hold began has no phase.
         """
         period = (stop - start) / cycles
-        centres = self.centres[(self.centres >= start - period / 2) & (self.centres < stop + period / 2)]
-        if len(centres) < 2:
+        last = int(np.searchsorted(self.centres, stop + period / 2)) - 1
+        first = last - cycles
+        if first < 0 or self.centres[first] < begin:
             return math.nan, math.inf, math.inf
+        centres = self.centres[first:last + 1]
         nearest = np.clip(np.searchsorted(self.ref_rises, centres), 1, len(self.ref_rises) - 1)
         before, after = self.ref_rises[nearest - 1], self.ref_rises[nearest]
         rise = np.where(centres - before < after - centres, before, after)
         phases = unwrap(wrap(360.0 * (rise - centres) / period))
-        out_period = (centres[-1] - centres[0]) / (len(centres) - 1)
+        out_period = (centres[-1] - centres[0]) / cycles
         return wrap(phases.mean()), float(phases.max() - phases.min()), float(out_period / period - 1)
 
     def fft(self, start: float, stop: float, cycles: int) -> float:
@@ -298,8 +305,8 @@ class Trace:
     def hold(self, code: int, begin: float, end: float, cycles: int = CYCLES) -> Hold:
         """Judge one code held from begin to end."""
         window, previous = self.windows(begin, end, cycles)
-        phase, drift, period_error = self.zero_crossing(*window, cycles)
-        before = self.zero_crossing(*previous, cycles)[1]
+        phase, drift, period_error = self.zero_crossing(*window, cycles, begin)
+        before = self.zero_crossing(*previous, cycles, begin)[1]
         return Hold(code, phase, self.fft(*window, cycles), period_error, drift, before, window)
 
 
@@ -377,7 +384,10 @@ def fit_arcsine(offsets, phases, free_centre: bool = True) -> dict:
     fit frees psi0 and the lock ratio (ωL/ω0), and the centre too unless
     free_centre is false, when it is held at 0.
     """
-    from scipy.optimize import least_squares
+    try:
+        from scipy.optimize import least_squares
+    except ImportError as error:
+        raise MeasureError(f"the arcsine fit needs scipy, which {sys.executable} cannot import: {error}") from None
 
     x = np.asarray(offsets, dtype=float)
     y = unwrap(phases)
