@@ -553,3 +553,95 @@ def test_swapped_edge_fault_moves_the_zero_crossing_phase(tmp_path, monkeypatch)
     assert hold.fft_phase_deg == pytest.approx(37.0, abs=0.01)
     assert abs(hold.gap_deg) > 10
     assert faulty.figures({32: hold})["phase_gap_deg"] > 10
+
+
+# Adler's equation as a second simulation of the phase curve
+
+# A factor of sqrt(2) lies halfway, on a log scale, between agreement and a factor of 2.
+SIZING_BOUND = math.sqrt(2)
+ADLER_GAP_LIMIT_DEG = 10.0
+
+
+def outward(centre: int, each_side: int) -> list:
+    codes = [centre]
+    for step in range(1, each_side + 1):
+        codes += [centre + step, centre - step]
+    return codes
+
+
+def stepped(codes: list, hold: float = HOLD) -> list:
+    return [(code, index * hold, (index + 1) * hold) for index, code in enumerate(codes)]
+
+
+def bench_like(lock_ratio: float, sign: float = 1.0, bow_deg: float = 0.0) -> tuple:
+    """Holds of a window like the sized ring's, 0.6% a code and centred 0.5% above code 32, and its offsets."""
+    offsets = {code: 0.006 * (32 - code) + 0.005 for code in range(10, 55)}
+    steps = stepped(outward(32, 13))
+    fit = {"psi0_deg": 20.0, "lock_ratio": lock_ratio, "centre": 0.005}
+    holds = lock.adler_holds(steps, offsets, fit)
+    for code, hold in holds.items():
+        bent = sign * hold.phase_deg + bow_deg * math.sin(math.pi * (code - 32) / 13)
+        hold.phase_deg = hold.fft_phase_deg = lock.wrap(bent)
+    return holds, steps, offsets
+
+
+def second_simulation(holds: dict, steps: list, offsets: dict) -> dict:
+    codes = lock.locked_codes(holds)
+    fit = lock.fit_arcsine([offsets[code] for code in codes], [holds[code].phase_deg for code in codes])
+    model = lock.adler_holds(steps, offsets, fit)
+    result = lock.compare_adler(holds, model, fit, lock.sized_lock_ratio("tt"))
+    print({**lock.fit_figures(fit), **result})
+    return result
+
+
+def agrees(result: dict) -> bool:
+    return (1 / SIZING_BOUND < result["lock_ratio_to_sizing"] < SIZING_BOUND
+            and result.get("adler_gap_deg", math.inf) < ADLER_GAP_LIMIT_DEG)
+
+
+def test_sized_lock_ratio_at_tt():
+    assert lock.sized_lock_ratio("tt") == pytest.approx(0.0645, abs=0.0005)
+
+
+def test_sized_lock_ratio_of_an_unknown_corner_fails():
+    with pytest.raises(MeasureError, match="lock_fraction_nokit"):
+        lock.sized_lock_ratio("nokit")
+
+
+def test_adler_holds_of_the_sized_window():
+    holds, _, offsets = bench_like(0.0645)
+    codes = lock.locked_codes(holds)
+    print(f"codes {codes[0]} to {codes[-1]} locked")
+    assert all(abs(offsets[code] - 0.005) < 0.0645 for code in codes)
+    for code in codes:
+        assert holds[code].phase_deg == pytest.approx(
+            lock.arcsine([offsets[code]], 20.0, 0.0645, 0.005)[0], abs=0.05)
+
+
+def test_curve_with_a_bow_agrees_with_adler():
+    result = second_simulation(*bench_like(0.0645, bow_deg=2.5))
+    assert agrees(result)
+    assert result["adler_disagree_count"] <= 2
+
+
+def test_half_the_lock_ratio_is_caught():
+    result = second_simulation(*bench_like(0.0645 / 2))
+    assert not agrees(result)
+    assert result["lock_ratio_to_sizing"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_twice_the_lock_ratio_is_caught():
+    result = second_simulation(*bench_like(0.0645 * 2))
+    assert not agrees(result)
+
+
+def test_phase_of_the_wrong_sign_is_caught():
+    result = second_simulation(*bench_like(0.0645, sign=-1.0))
+    assert not agrees(result)
+    assert result["lock_ratio_to_sizing"] < 0
+
+
+def test_adler_holds_must_follow_each_other():
+    with pytest.raises(MeasureError, match="not where the one before ended"):
+        lock.adler_holds([(32, 0.0, HOLD), (33, 2 * HOLD, 3 * HOLD)], {32: 0.0, 33: 0.0},
+                         {"psi0_deg": 0.0, "lock_ratio": 0.06, "centre": 0.0})

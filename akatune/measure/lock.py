@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +20,7 @@ SETTLING_RATIO = 0.5
 LEAST_RUN = 3
 SAMPLES_PER_PERIOD = 1024
 FIT_LEAST_CODES = 4
+SIZED = Path(__file__).resolve().parents[1] / "sized.toml"
 
 # A settled code still wanders by 0.001 to 0.011 deg over 10 cycles from the
 # simulator's own noise, so a drift below this floor counts as settled and the
@@ -455,6 +457,91 @@ def fit_holds(holds: dict, free: dict, reference_hz: float = REFERENCE_HZ, free_
         raise MeasureError(f"no free-running frequency for locked code {', '.join(map(str, missing))}")
     offsets = [free[code] / reference_hz - 1 for code in codes]
     return fit_arcsine(offsets, [holds[code].phase_deg for code in codes], free_centre)
+
+
+# Adler's equation over the bench's holds
+
+def adler_holds(steps: list, offsets: dict, fit: dict, reference_hz: float = REFERENCE_HZ,
+                cycles: int = CYCLES) -> dict:
+    """Integrate Adler's equation over the holds of a stepped transient and judge each code as the bench does.
+
+    steps are the bench's (code, begin, end) in seconds, in time order and
+    back to back, and offsets each code's free-running frequency over the
+    reference's, less 1. The phase obeys dpsi/dt = w((x - centre) - lock_ratio
+    sin(psi - psi0)) with the fitted psi0, lock ratio and centre, and starts
+    settled at the first code's locked phase. Each hold is sampled at the
+    rising crossings of an ideal REF that starts at time 0.
+    """
+    try:
+        from scipy.integrate import solve_ivp
+    except ImportError as error:
+        raise MeasureError(f"Adler's equation needs scipy, which {sys.executable} cannot import: {error}") from None
+
+    omega = 2 * math.pi * reference_hz
+    period = 1 / reference_hz
+    psi0 = math.radians(fit["psi0_deg"])
+    missing = [code for code, _, _ in steps if code not in offsets]
+    if missing:
+        raise MeasureError(f"no free-running frequency for code {', '.join(map(str, missing))}")
+    psi = math.radians(arcsine([offsets[steps[0][0]]], fit["psi0_deg"], fit["lock_ratio"], fit["centre"])[0])
+
+    holds = {}
+    previous_end = steps[0][1]
+    for code, begin, end in steps:
+        if abs(begin - previous_end) > 1e-9:
+            raise MeasureError(f"the hold of code {code} starts at {begin * 1e6:g} us, "
+                               f"not where the one before ended ({previous_end * 1e6:g} us)")
+        if code in holds:
+            raise MeasureError(f"code {code} is held twice")
+        previous_end = end
+
+        # integrate over the hold
+        detuning = offsets[code] - fit["centre"]
+        solution = solve_ivp(lambda _, value: omega * (detuning - fit["lock_ratio"] * np.sin(value - psi0)),
+                             (begin, end), [psi], rtol=1e-9, atol=1e-12, dense_output=True)
+        if not solution.success:
+            raise MeasureError(f"Adler's equation failed over the hold of code {code}: {solution.message}")
+        psi = float(solution.y[0][-1])
+
+        # sample the judging window and the one before it at the REF crossings
+        stop = math.floor((end - period / 2) / period) * period
+        start = stop - 2 * cycles * period
+        if start - period / 2 < begin:
+            raise MeasureError(f"the hold of code {code} is too short for two windows of {cycles} reference periods")
+        samples = np.degrees(solution.sol(start + period * np.arange(2 * cycles + 1))[0])
+        window, before = samples[cycles:], samples[:cycles + 1]
+        phase = wrap(window.mean())
+        period_error = -(window[-1] - window[0]) / (360.0 * cycles)
+        holds[code] = Hold(code, phase, phase, period_error, float(np.ptp(window)), float(np.ptp(before)),
+                           (stop - cycles * period, stop))
+    return holds
+
+
+def compare_adler(bench: dict, model: dict, fit: dict, sized_ratio: float) -> dict:
+    """Compare the bench's holds with Adler's, and the fitted lock ratio with the sizing's."""
+    bench_codes, model_codes = locked_codes(bench), locked_codes(model)
+    both = sorted(set(bench_codes) & set(model_codes))
+    result = {
+        "adler_locked_low": model_codes[0] if model_codes else math.nan,
+        "adler_locked_high": model_codes[-1] if model_codes else math.nan,
+        "adler_locked_count": len(model_codes),
+        "adler_disagree_count": len(set(bench_codes) ^ set(model_codes)),
+        "lock_ratio_to_sizing": fit["lock_ratio"] / sized_ratio,
+    }
+    if both:
+        result["adler_gap_deg"] = max(abs(wrap(bench[code].phase_deg - model[code].phase_deg)) for code in both)
+    return result
+
+
+def sized_lock_ratio(corner: str, path: Path = SIZED) -> float:
+    """Read the sizing's ωL/ω0 at a corner."""
+    try:
+        value = tomllib.loads(Path(path).read_text(encoding="utf-8"))["injection"][f"lock_fraction_{corner}"]["value"]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path} has no readable [injection] lock_fraction_{corner}: {error!r}") from None
+    if not isinstance(value, (int, float)) or not value > 0:
+        raise MeasureError(f"{path}: [injection] lock_fraction_{corner} is {value!r}")
+    return float(value)
 
 
 # command line
