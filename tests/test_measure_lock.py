@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -645,3 +646,63 @@ def test_adler_holds_must_follow_each_other():
     with pytest.raises(MeasureError, match="not where the one before ended"):
         lock.adler_holds([(32, 0.0, HOLD), (33, 2 * HOLD, 3 * HOLD)], {32: 0.0, 33: 0.0},
                          {"psi0_deg": 0.0, "lock_ratio": 0.06, "centre": 0.0})
+
+
+# the table of holds in a bench log
+
+def logged(capsys, holds: dict) -> str:
+    print("lock at tt: trim 4")
+    lock.print_holds(holds)
+    print("phase_span_deg = 1")
+    return capsys.readouterr().out
+
+
+def logged_window(capsys, tmp_path) -> Path:
+    phases = sizing_curve(range(26, 39))
+    holds = holds_of(phases, code26={"drift": 0.3, "before": 0.3}, code38={"drift": 2.0, "before": 2.0})
+    path = tmp_path / "run.log"
+    path.write_text(logged(capsys, holds))
+    return path
+
+
+def test_table_round_trip(tmp_path, capsys):
+    holds = lock.read_table(logged_window(capsys, tmp_path))
+    assert sorted(holds) == list(range(26, 39))
+    assert lock.locked_codes(holds) == list(range(27, 38))
+    assert holds[30].phase_deg == pytest.approx(sizing_curve([30])[30], abs=0.005)
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        lock.read_table(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace("locked", "unlocked"), "judged 'locked'"),
+    (lambda line: line.replace("%", ""), "unreadable row"),
+    (lambda line: line[:30], "unreadable row"),
+    (lambda line: re.sub(r"[+-]0\.0000%", "+1.0000%", line), "judged 'unlocked'"),
+    (lambda line: "  30" + line[4:], "given twice"),
+])
+def test_garbled_table_row_fails(tmp_path, capsys, change, message):
+    path = logged_window(capsys, tmp_path)
+    lines = path.read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("  31 "))
+    lines[row] = change(lines[row])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        lock.read_table(path)
+
+
+def test_table_gap_that_is_not_the_difference_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("code    phase      fft    gap    period    drift   before  verdict\n"
+                    "  31    20.00    19.00   0.50  +0.0000%   0.0010   0.0020  locked\n")
+    with pytest.raises(MeasureError, match="not its phase less its FFT phase"):
+        lock.read_table(path)
+
+
+def test_log_without_a_table_fails(tmp_path):
+    (tmp_path / "run.log").write_text("lock bench failed: ngspice stopped\n")
+    with pytest.raises(MeasureError, match="no table of holds"):
+        lock.read_table(tmp_path / "run.log")

@@ -546,21 +546,70 @@ def sized_lock_ratio(corner: str, path: Path = SIZED) -> float:
 
 # command line
 
-def print_holds(holds: dict) -> None:
+TABLE_HEADER = ("code", "phase", "fft", "gap", "period", "drift", "before", "verdict")
+
+
+def verdict_of(holds: dict) -> dict:
     locked = set(locked_codes(holds))
+    return {code: "locked" if code in locked else "not settling" if hold.steady else "unlocked"
+            for code, hold in holds.items()}
+
+
+def print_holds(holds: dict) -> None:
+    verdicts = verdict_of(holds)
     print(f"{'code':>4} {'phase':>8} {'fft':>8} {'gap':>6} {'period':>9} {'drift':>8} {'before':>8}  verdict",
           flush=True)
     for code in sorted(holds):
         hold = holds[code]
-        if code in locked:
-            verdict = "locked"
-        elif hold.steady:
-            verdict = "not settling"
-        else:
-            verdict = "unlocked"
         print(f"{code:4d} {hold.phase_deg:8.2f} {hold.fft_phase_deg:8.2f} {hold.gap_deg:6.2f} "
-              f"{100 * hold.period_error:+8.4f}% {hold.drift_deg:8.4f} {hold.previous_drift_deg:8.4f}  {verdict}",
-              flush=True)
+              f"{100 * hold.period_error:+8.4f}% {hold.drift_deg:8.4f} {hold.previous_drift_deg:8.4f}  "
+              f"{verdicts[code]}", flush=True)
+
+
+def read_table(path: Path) -> dict:
+    """Read back the table of holds that print_holds writes, from a bench log.
+
+    The verdicts are judged again from the printed figures, and a row whose
+    verdict then differs fails, as does a gap that is not the difference of
+    the two phases.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    start = next((number for number, line in enumerate(lines) if tuple(line.split()) == TABLE_HEADER), None)
+    if start is None:
+        raise MeasureError(f"{path}: no table of holds")
+
+    # read the rows up to the first line that is not one
+    holds, printed = {}, {}
+    for number, line in enumerate(lines[start + 1:], start + 2):
+        fields = line.split()
+        if not fields or not fields[0].isdigit():
+            break
+        try:
+            if len(fields) < 8 or not fields[4].endswith("%"):
+                raise ValueError
+            code = int(fields[0])
+            phase, fft, gap = (float(field) for field in fields[1:4])
+            period_error = float(fields[4][:-1]) / 100
+            drift, before = float(fields[5]), float(fields[6])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable row {line!r}") from None
+        if code in holds:
+            raise MeasureError(f"{path}:{number}: code {code} given twice")
+        holds[code] = Hold(code, phase, fft, period_error, drift, before, (math.nan, math.nan))
+        printed[code] = " ".join(fields[7:])
+        if math.isfinite(phase) and abs(wrap(phase - fft - gap)) > 0.016:
+            raise MeasureError(f"{path}:{number}: the gap of code {code} is not its phase less its FFT phase")
+    if not holds:
+        raise MeasureError(f"{path}: the table of holds has no rows")
+
+    # judge the codes again
+    for code, verdict in verdict_of(holds).items():
+        if verdict != printed[code]:
+            raise MeasureError(f"{path}: code {code} is printed {printed[code]!r} but judged {verdict!r}")
+    return holds
 
 
 def main(argv=None) -> int:
