@@ -706,3 +706,57 @@ def test_log_without_a_table_fails(tmp_path):
     (tmp_path / "run.log").write_text("lock bench failed: ngspice stopped\n")
     with pytest.raises(MeasureError, match="no table of holds"):
         lock.read_table(tmp_path / "run.log")
+
+
+# the tt run of the lock bench against Adler's equation
+
+TT_RUN = ROOT / "tests" / "cases" / "lock_tt"
+
+
+def tt_run() -> tuple:
+    holds = lock.read_table(TT_RUN / "run.log")
+    steps = lock.read_holds(TT_RUN / "holds.txt")
+    free = lock.read_free(TT_RUN / "free.txt")
+    offsets = {code: frequency / REFERENCE_HZ - 1 for code, frequency in free.items()}
+    return holds, steps, offsets
+
+
+def logged_figures() -> dict:
+    lines = (TT_RUN / "run.log").read_text().splitlines()
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines) if value}
+
+
+def test_tt_run_refits_to_its_printed_figures():
+    holds, _, offsets = tt_run()
+    codes = lock.locked_codes(holds)
+    fit = lock.fit_arcsine([offsets[code] for code in codes], [holds[code].phase_deg for code in codes])
+    printed = logged_figures()
+    refit = {**lock.figures(holds), **lock.fit_figures(fit)}
+    print({name: (round(refit[name], 4), printed[name]) for name in refit})
+    assert refit["locked_low"] == printed["locked_low"] and refit["locked_high"] == printed["locked_high"]
+    assert refit["phase_span_deg"] == pytest.approx(printed["phase_span_deg"], abs=0.01)
+    assert refit["fit_residual_deg"] == pytest.approx(printed["fit_residual_deg"], abs=0.02)
+    assert refit["fit_lock_ratio_pct"] == pytest.approx(printed["fit_lock_ratio_pct"], rel=0.005)
+
+
+def test_tt_run_agrees_with_adler_and_the_sizing():
+    result = second_simulation(*tt_run())
+    assert agrees(result)
+    assert result["adler_disagree_count"] <= 2
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_tt_run_with_its_detuning_scaled_by_2_is_caught(scale):
+    holds, steps, offsets = tt_run()
+    centre = np.mean([offsets[code] for code in lock.locked_codes(holds)])
+    scaled = {code: centre + scale * (offset - centre) for code, offset in offsets.items()}
+    assert not agrees(second_simulation(holds, steps, scaled))
+
+
+def test_tt_run_with_its_phase_sign_turned_is_caught():
+    holds, steps, offsets = tt_run()
+    for hold in holds.values():
+        hold.phase_deg, hold.fft_phase_deg = -hold.phase_deg, -hold.fft_phase_deg
+    result = second_simulation(holds, steps, offsets)
+    assert not agrees(result)
+    assert result["lock_ratio_to_sizing"] < 0
