@@ -714,7 +714,7 @@ TT_RUN = ROOT / "tests" / "cases" / "lock_tt"
 
 
 def tt_run() -> tuple:
-    holds = lock.read_table(TT_RUN / "run.log")
+    holds = lock.read_table(TT_RUN / "bench_output.txt")
     steps = lock.read_holds(TT_RUN / "holds.txt")
     free = lock.read_free(TT_RUN / "free.txt")
     offsets = {code: frequency / REFERENCE_HZ - 1 for code, frequency in free.items()}
@@ -722,7 +722,7 @@ def tt_run() -> tuple:
 
 
 def logged_figures() -> dict:
-    lines = (TT_RUN / "run.log").read_text().splitlines()
+    lines = (TT_RUN / "bench_output.txt").read_text().splitlines()
     return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines) if value}
 
 
