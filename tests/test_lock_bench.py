@@ -1,0 +1,222 @@
+"""Window prediction and hold sizing of the lock bench"""
+
+import math
+
+import numpy as np
+import pytest
+
+from akatune.benches import lock as bench
+from akatune.measure.lock import MeasureError
+
+RATIO = 0.064
+REFERENCE = 10e6
+
+
+def offsets_of(centre_code: float, step: float = 0.006) -> dict:
+    """Free-running offsets that fall by step each code and cross the window centre at centre_code."""
+    return {code: bench.CENTRE - step * (code - centre_code) for code in range(64)}
+
+
+# mismatch samples
+
+@pytest.mark.parametrize("seed, expected", [("", False), ("0", False), (" 0 ", False), ("1", True), ("40", True)])
+def test_a_seed_other_than_0_is_a_sample(monkeypatch, seed, expected):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert bench.is_sample() is expected
+
+
+def test_no_seed_is_not_a_sample(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert bench.is_sample() is False
+
+
+# free-running prediction
+
+def test_prediction_is_exact_at_scanned_codes_and_linear_in_period_between():
+    frequencies = {16: 12e6, 32: 10e6, 48: 9e6}
+    predicted = bench.predict_offsets(frequencies, REFERENCE)
+    for code, frequency in frequencies.items():
+        assert predicted[code] == pytest.approx(frequency / REFERENCE - 1)
+    period = (1 / 10e6 + 1 / 9e6) / 2
+    assert predicted[40] == pytest.approx(1 / (period * REFERENCE) - 1)
+
+
+def test_prediction_extrapolates_beyond_the_scan_in_both_directions():
+    predicted = bench.predict_offsets({24: 11e6, 40: 10e6}, REFERENCE)
+    step = 1 / 10e6 - 1 / 11e6
+    assert predicted[56] == pytest.approx(1 / ((1 / 10e6 + step) * REFERENCE) - 1)
+    assert predicted[8] == pytest.approx(1 / ((1 / 11e6 - step) * REFERENCE) - 1)
+    assert predicted[0] > predicted[8] > predicted[24] > predicted[40] > predicted[56] > predicted[63]
+
+
+def test_prediction_from_one_code_fails():
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        bench.predict_offsets({32: 10e6}, REFERENCE)
+
+
+def test_scan_of_a_stopped_output_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        bench.scan_frequencies({"time": time, "v(out)": np.zeros_like(time)}, [(32, 0.3e-6, 2.5e-6, 0.5e-6)], 0.9)
+
+
+def test_scan_of_a_running_output_gives_its_frequency():
+    time = np.arange(0, 3e-6, 0.5e-9)
+    out = 0.9 + 0.9 * np.sin(2 * math.pi * 9.5e6 * time)
+    frequency = bench.scan_frequencies({"time": time, "v(out)": out}, [(32, 0.3e-6, 2.9e-6, 0.5e-6)], 0.9)
+    assert frequency[32] == pytest.approx(9.5e6, rel=1e-4)
+
+
+# the predicted window
+
+def test_window_is_the_run_of_codes_inside_the_lock_ratio():
+    # codes 22 to 42 lie within 0.064 of the centre at 32, so 0.066 from it is out
+    centre, low, high = bench.window_of(offsets_of(32.0), RATIO)
+    assert (centre, low, high) == (32, 22, 42)
+
+
+def test_window_edge_just_inside_and_just_past_the_lock_ratio():
+    offsets = offsets_of(32.0)
+    offsets[43] = bench.CENTRE - RATIO * 0.999
+    assert bench.window_of(offsets, RATIO)[2] == 43
+    offsets[43] = bench.CENTRE - RATIO * 1.001
+    assert bench.window_of(offsets, RATIO)[2] == 42
+
+
+@pytest.mark.parametrize("centre_code, expected", [(31.6, 32), (31.4, 31)])
+def test_centre_is_the_code_nearest_the_window_centre_from_either_side(centre_code, expected):
+    assert bench.window_of(offsets_of(centre_code), RATIO)[0] == expected
+
+
+def test_window_off_the_end_of_the_codes_stops_there():
+    centre, low, high = bench.window_of(offsets_of(60.0), RATIO)
+    assert (centre, high) == (60, 63)
+    assert low == 50
+
+
+def test_no_code_predicted_to_lock_leaves_the_nearest_code_alone():
+    assert bench.window_of({code: 0.2 - 0.001 * code for code in range(64)}, RATIO) == (63, 63, 63)
+
+
+def test_codes_step_outward_from_the_centre_with_two_more_each_side():
+    assert bench.outward(32, 30, 34) == [32, 33, 34, 35, 36, 31, 30, 29, 28]
+
+
+def test_codes_outward_stop_at_the_ends_of_the_bank():
+    assert bench.outward(62, 60, 63) == [62, 63, 61, 60, 59, 58]
+    assert bench.outward(1, 0, 3) == [1, 2, 3, 4, 5, 0]
+
+
+# holds
+
+def adler_phase(start: float, offset: float, time: float) -> float:
+    """Adler's phase in degrees after time, from start, slowed as the bench slows it, by fixed steps."""
+    omega = 2 * math.pi * REFERENCE / bench.SLOWER
+    psi, step = math.radians(start), 1e-10
+    for _ in range(round(time / step)):
+        psi += step * omega * ((offset - bench.CENTRE) - RATIO * math.sin(psi))
+    return math.degrees(psi)
+
+
+def offset_at(phase: float) -> float:
+    return bench.CENTRE + RATIO * math.sin(math.radians(phase))
+
+
+@pytest.mark.parametrize("phase", [0.0, 30.0, 60.0, 70.0, 75.0])
+def test_hold_ends_when_the_judging_window_drifts_less_than_the_target(phase):
+    start = phase - 10.0
+    length, end = bench.hold_length(start, offset_at(phase), RATIO, 6e-6)
+    stop = length - bench.TAIL
+    drift = abs(adler_phase(start, offset_at(phase), stop) - adler_phase(start, offset_at(phase), stop - bench.WINDOW))
+    print(f"phase {phase} deg: hold {length * 1e6:.1f} us, judged drift {drift:.3f} deg, end {end:.3f} deg")
+    assert drift <= bench.DRIFT_TARGET_DEG * 1.01
+    assert end == pytest.approx(adler_phase(start, offset_at(phase), length), abs=0.01)
+    if length > bench.LEAST_HOLD + bench.GRID / 2:
+        shorter = stop - bench.GRID
+        earlier = abs(adler_phase(start, offset_at(phase), shorter)
+                      - adler_phase(start, offset_at(phase), shorter - bench.WINDOW))
+        assert earlier > bench.DRIFT_TARGET_DEG
+
+
+def test_hold_grows_towards_the_edges():
+    lengths = [bench.hold_length(phase - 10.0, offset_at(phase), RATIO, 6e-6)[0] for phase in (0.0, 60.0, 70.0, 75.0)]
+    assert lengths == sorted(lengths)
+    assert lengths[-1] > lengths[0]
+
+
+@pytest.mark.parametrize("phase", [-72.0, 72.0])
+def test_hold_is_the_same_on_either_side(phase):
+    assert bench.hold_length(phase - math.copysign(10.0, phase), offset_at(phase), RATIO, 6e-6)[0] == pytest.approx(
+        bench.hold_length(-phase + math.copysign(10.0, phase), offset_at(-phase), RATIO, 6e-6)[0])
+
+
+def test_hold_never_falls_below_two_windows():
+    length, _ = bench.hold_length(0.0, offset_at(0.0), RATIO, 6e-6)
+    assert length == pytest.approx(math.ceil(bench.LEAST_HOLD / bench.GRID - 1e-6) * bench.GRID)
+
+
+@pytest.mark.parametrize("sine", [1.002, -1.002, 1.2])
+def test_code_outside_the_window_is_held_for_the_cap(sine):
+    length, _ = bench.hold_length(0.0, bench.CENTRE + RATIO * sine, RATIO, 5e-6)
+    assert length == pytest.approx(5e-6)
+
+
+def test_plan_holds_follow_each_other_and_acquire_at_the_centre():
+    sweep = bench.plan(offsets_of(32.0), RATIO, sample=False)
+    assert sweep.codes == bench.outward(32, 22, 42)
+    starts = [begin for _, begin, _ in sweep.holds]
+    ends = [end for _, _, end in sweep.holds]
+    assert starts[0] == bench.START
+    assert starts[1:] == pytest.approx(ends[:-1])
+    length = {code: end - begin for code, begin, end in sweep.holds}
+    assert length[32] > length[33]
+    assert length[31] > length[30]
+    assert length[42] > length[34]
+    assert length[43] == pytest.approx(bench.NOMINAL_OUTSIDE_HOLD)
+    assert length[44] == pytest.approx(bench.NOMINAL_OUTSIDE_HOLD)
+
+
+def test_sample_holds_the_codes_outside_the_window_the_least():
+    nominal = {code: end - begin for code, begin, end in bench.plan(offsets_of(32.0), RATIO, False).holds}
+    sample = {code: end - begin for code, begin, end in bench.plan(offsets_of(32.0), RATIO, True).holds}
+    least = math.ceil(bench.LEAST_HOLD / bench.GRID - 1e-6) * bench.GRID
+    for code in (20, 21, 43, 44):
+        assert sample[code] == pytest.approx(least)
+        assert nominal[code] > sample[code]
+    assert sample[42] == pytest.approx(min(nominal[42], bench.SAMPLE_CAP))
+    assert sample[33] == pytest.approx(nominal[33])
+
+
+def test_budget_leaves_holds_that_fit_alone():
+    holds = [(32, 0.3e-6, 3.3e-6), (33, 3.3e-6, 6.0e-6)]
+    assert bench.fit_budget(holds, 60e-6) == holds
+
+
+def test_budget_shortens_the_long_holds_and_keeps_two_windows():
+    holds, begin = [], 0.3e-6
+    for code, length in ((32, 3e-6), (33, 2.3e-6), (34, 8e-6), (35, 6e-6)):
+        holds.append((code, begin, begin + length))
+        begin += length
+    fitted = bench.fit_budget(holds, 15e-6)
+    assert fitted[-1][2] <= 15e-6
+    assert [code for code, _, _ in fitted] == [32, 33, 34, 35]
+    lengths = [end - begin for _, begin, end in fitted]
+    assert min(lengths) >= bench.LEAST_HOLD - 1e-12
+    assert lengths[2] > lengths[0]
+
+
+def test_budget_too_small_for_two_windows_each_holds_every_code_the_least(capsys):
+    holds = [(code, 0.3e-6 + index * 3e-6, 0.3e-6 + (index + 1) * 3e-6) for index, code in enumerate(range(20, 44))]
+    fitted = bench.fit_budget(holds, 40e-6)
+    assert [code for code, _, _ in fitted] == list(range(20, 44))
+    assert [end - begin for _, begin, end in fitted] == pytest.approx([bench.LEAST_HOLD] * 24)
+    assert "runs past it" in capsys.readouterr().out
+
+
+# the command
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "run this bench under signoff" in capsys.readouterr().err
