@@ -205,6 +205,19 @@ def test_budget_shortens_the_long_holds_and_keeps_two_windows():
     assert lengths[2] > lengths[0]
 
 
+def test_budget_leaves_the_kept_codes_whole():
+    holds, begin = [], 0.3e-6
+    for code, length in ((32, 4e-6), (33, 2.3e-6), (34, 8e-6), (31, 4e-6), (30, 6e-6)):
+        holds.append((code, begin, begin + length))
+        begin += length
+    fitted = {code: end - begin for code, begin, end in bench.fit_budget(holds, 18e-6, kept=(32, 31))}
+    assert fitted[32] == pytest.approx(4e-6)
+    assert fitted[31] == pytest.approx(4e-6)
+    assert fitted[34] < 8e-6
+    assert fitted[30] < 6e-6
+    assert sum(fitted.values()) + 0.3e-6 <= 18e-6 + 1e-12
+
+
 def test_budget_too_small_for_two_windows_each_holds_every_code_the_least(capsys):
     holds = [(code, 0.3e-6 + index * 3e-6, 0.3e-6 + (index + 1) * 3e-6) for index, code in enumerate(range(20, 44))]
     fitted = bench.fit_budget(holds, 40e-6)

@@ -238,24 +238,28 @@ def plan(predicted: dict, ratio: float, sample: bool) -> Plan:
     return Plan(codes, holds, centre, low, high)
 
 
-def fit_budget(holds: list, budget: float) -> list:
+def fit_budget(holds: list, budget: float, kept=()) -> list:
     """Shorten the holds beyond LEAST_HOLD in proportion, so that the sweep ends within the budget.
 
-    A sweep whose holds need more than the budget at LEAST_HOLD each runs past
-    it, because a shorter hold cannot be judged.
+    The holds of the kept codes are left whole, because a code that locks
+    from a slipping phase and is judged too early breaks the locked run. A
+    sweep that needs more than the budget with every other hold at LEAST_HOLD
+    runs past it, because a shorter hold cannot be judged.
     """
     stop = holds[-1][2]
     if stop <= budget:
         return holds
-    spare = sum(end - begin - LEAST_HOLD for _, begin, end in holds)
+    spare = sum(end - begin - LEAST_HOLD for code, begin, end in holds if code not in kept)
     cut = stop - budget
     if cut > spare:
-        print(f"note: {len(holds)} codes need {len(holds) * LEAST_HOLD * 1e6:.1f} us at the least, "
-              f"more than the {budget * 1e6:.1f} us left, so the sweep runs past it", flush=True)
-    keep = max(0.0, 1 - cut / spare)
+        print(f"note: {len(holds)} codes need {(stop - spare - holds[0][1]) * 1e6:.1f} us at the least, "
+              f"more than the {(budget - holds[0][1]) * 1e6:.1f} us left, so the sweep runs past it", flush=True)
+    keep = max(0.0, 1 - cut / spare) if spare > 0 else 1.0
     result, begin = [], holds[0][1]
     for code, start, end in holds:
-        length = LEAST_HOLD + math.floor((end - start - LEAST_HOLD) * keep / GRID) * GRID
+        length = end - start
+        if code not in kept:
+            length = LEAST_HOLD + math.floor((length - LEAST_HOLD) * keep / GRID + 1e-6) * GRID
         result.append((code, begin, begin + length))
         begin += length
     return result
@@ -301,7 +305,7 @@ def run(sample: bool) -> dict:
     sweep = plan(predict_offsets(frequencies, reference), ratio, sample)
     holds = sweep.holds
     if sample:
-        holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop)
+        holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, kept=(sweep.centre, sweep.centre - 1))
     missing = [code for code in sweep.codes if not sample and code not in frequencies]
     if missing:
         raise lock.MeasureError(f"codes {missing} lie outside the free-running sweep of "
