@@ -22,7 +22,10 @@ from . import ilro
 # settled code wanders by about 0.01 deg over 10 cycles, under the measurement's
 # settled floor of 0.02 deg. A 2 ns step runs a third faster but wanders by
 # 0.05 deg, and the halving test would then reject settled edge codes.
-OPTIONS = ".option reltol=1e-3 method=gear"
+# noopiter goes straight to gmin stepping for the operating point, because
+# the plain Newton start of mismatch sample 21 at tt drives the injection
+# resistor's model out of range, which ngspice reports as an error.
+OPTIONS = ".option reltol=1e-3 method=gear noopiter"
 STEP = 1e-9
 
 # Free-running scan, codes stepped down after a short start at code 63, which
