@@ -30,7 +30,7 @@ SCHEMATIC_ONLY := $(filter-out $(DRAWN),$(CELLS))
 RINGS := $(strip $(foreach cell,$(CELLS),$(if $(findstring tap_ring,$(cell)),$(cell))))
 ABUTMENTS := $(filter abut_%,$(CELLS))
 # n-wells tied to a net other than VDD, as CELL:NET
-WELL_NETS := $(if $(filter betaref,$(CELLS)),betaref:RS)
+WELL_NETS := $(if $(filter betaref,$(CELLS)),betaref:RS) $(if $(filter ilro,$(DRAWN)),ilro:ref_RS)
 FLAT_CELLS := $(filter ilro,$(CELLS))
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
@@ -117,7 +117,7 @@ $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: 
 # own checks on the built GDS and the flat netlists
 guardring: $(GDS)
 	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS) \
-		$(if $(WELL_NETS),--wells $(WELL_NETS))
+		$(if $(strip $(WELL_NETS)),--wells $(WELL_NETS))
 
 checks: guardring $(FLAT_CELLS:%=$(BUILD)/spice/%.spice)
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds

@@ -5,10 +5,10 @@ from __future__ import annotations
 import tomllib
 from pathlib import Path
 
-from .compose import Composition, Part
+from .compose import Composition, Part, dropped, enclosed, filler, joined
 from .devices import TAP_WIDTH, mim_cap, ring_around, via_stack
-from .geometry import Layout, LayoutError, snap
-from .resistors import resistor_string, resistor_string_schematic
+from .geometry import Layout, LayoutError, Port as Pin, Rect, snap
+from .resistors import resinject_sized_layout, resistor_string, resistor_string_schematic
 from .schematic import Device, Port, Schematic, flattened
 from .schematic import Part as Instance
 from .transistors import BREAK, DUMMY, at_origin, count, device_cell, enclose, finger_row, mirror, strap, transistor
@@ -541,6 +541,149 @@ def ilro_schematic() -> Schematic:
     return flattened("ilro", ILRO_PORTS, ilro_parts())
 
 
+# the oscillator's layout
+
+EXIT_WIDTH = 400            # nm, kept between a metal4 exit and the ends of the shape it leaves
+DROP_ROOM = 1000            # nm, more room under the plates for the pads that take them down to metal3
+STAGE_NODES = (("N1", "N2"), ("N2", "N3"), ("N3", "N1"))
+
+
+def flipped(layout: Layout) -> Layout:
+    """Mirror a cell top to bottom, keeping its lower-left corner at the origin."""
+    def mirrored(rect):
+        return Rect(rect.layer, rect.x0, -rect.y1, rect.x1, -rect.y0)
+
+    cell = Layout(layout.name, [mirrored(rect) for rect in layout.rects])
+    cell.ports = [Pin(port.name, mirrored(port.rect), port.use, port.direction) for port in layout.ports]
+    cell.labels = [(name, mirrored(rect)) for name, rect in layout.labels]
+    return at_origin(cell)
+
+
+def nearest(low: int, high: int, target: int) -> list:
+    """Points on the grid from low to high, nearest target first."""
+    return sorted(range(snap(low), snap(high) + 1, 50), key=lambda x: (abs(x - target), x))
+
+
+def bank_layout(target: int) -> Layout:
+    """The bank upside down, its switch edge on top, with its top plates taken down to a metal3 pad.
+
+    The pad hangs from the lowest strap of the top-plate mesh, between two
+    unit columns and as near x = target as the plates allow.
+    """
+    from .cells import capbank6_design
+
+    cell = enclosed(flipped(capbank6_design().layout), below=DROP_ROOM)
+    top = next(port.rect for port in cell.ports if port.name == "TOP")
+    mesh = joined([top], [rect for rect in cell.rects if rect.layer == "metal4"])
+    strap = min((rect for rect in mesh if rect.width > rect.height), key=lambda rect: (rect.y0, rect.x0))
+    row = [rect for rect in mesh if rect.width > rect.height and rect.y0 == strap.y0]
+    start = Rect("metal4", min(rect.x0 for rect in row), strap.y0, max(rect.x1 for rect in row), strap.y1)
+    return dropped(cell, "TOP", start, nearest(start.x0 + EXIT_WIDTH, start.x1 - EXIT_WIDTH, target))
+
+
+def loads_layout() -> Layout:
+    """The fixed loads in their outer ring, each top plate taken down to a metal3 pad near its left end."""
+    cell = enclosed(cfix_layout(), below=DROP_ROOM)
+    for node in ("N1", "N2", "N3"):
+        plate = next(port.rect for port in cell.ports if port.name == node)
+        cell = dropped(cell, node, plate, nearest(plate.x0 + EXIT_WIDTH, plate.x1 - EXIT_WIDTH, plate.x0))
+    return cell
+
+
+def ilro_floorplan() -> dict:
+    """The parts of the oscillator's layout in their outer rings, and each one's lower-left corner.
+
+    The three stages and the buffer with the bias chain above it form the
+    bottom row. The bank lies upside down over the first stages, its top
+    plates facing the ring and its switch edge on the cell's top edge. The
+    fixed loads and the injection string lie over the last stages, with the
+    trim legs and the reference above them at the far corner from the bank.
+    """
+    stage = enclosed(ringstage_layout())
+    stage_width, stage_height = stage.bbox()[2:]
+    stages = [Part(f"stage{index + 1}", stage, {"IN": node, "OUT": following, "PBIAS": "PBIAS", "NB": "NB",
+                                               "VDD": "VDD"})
+              for index, (node, following) in enumerate(STAGE_NODES)]
+
+    # buffer under the bias chain at the end of the row
+    buffer = enclosed(outbuf_layout())
+    buffer_width, buffer_height = buffer.bbox()[2:]
+    chain = enclosed(biaschain_layout(), width=buffer_width, height=stage_height - buffer_height + TAP_WIDTH)
+    row_x = [index * (stage_width - TAP_WIDTH) for index in range(4)]
+    places = {part.name: (part, x, 0) for part, x in zip(stages, row_x)}
+    places["buf"] = (Part("buf", buffer, {"IN": "N3", "OUT": "OUT", "PBIAS": "PBIAS", "NB": "NB", "VDD": "VDD"}),
+                     row_x[3], 0)
+    places["bias"] = (Part("bias", chain, {"PBIAS": "PBIAS", "NB": "NB", "VDD": "VDD"}),
+                      row_x[3], buffer_height - TAP_WIDTH)
+    width = row_x[3] + buffer_width
+
+    # bank over the first stages, its exit over the first stage's inverter
+    first_in = next(port.rect for port in stage.ports if port.name == "IN")
+    bank = bank_layout((first_in.x0 + first_in.x1) // 2)
+    bank_width, bank_height = bank.bbox()[2:]
+    band = stage_height - TAP_WIDTH
+    places["bank"] = (Part("bank", bank, {"TOP": "N1", **{f"B{bit}": f"CODE{bit}" for bit in range(6)}}), 0, band)
+
+    # fixed loads and injection string over the last stages, then the legs and the reference
+    side = bank_width - TAP_WIDTH
+    room = width - side
+    loads = loads_layout()
+    loads_width, loads_height = loads.bbox()[2:]
+    string = enclosed(resinject_sized_layout(), width=room - loads_width + TAP_WIDTH, height=loads_height)
+    # The legs take the reference's width, so that the fillers beside them line up.
+    reference = enclosed(betaref_layout())
+    reference_width, reference_height = reference.bbox()[2:]
+    legs = enclosed(trimlegs_layout(), width=reference_width)
+    legs_width, legs_height = legs.bbox()[2:]
+    top = band + bank_height
+    reference_height = max(reference_height, top - (band + loads_height + legs_height - 2 * TAP_WIDTH))
+    reference = enclosed(betaref_layout(), height=reference_height)
+    places["fix"] = (Part("fix", loads, {"N1": "N1", "N2": "N2", "N3": "N3"}), side, band)
+    places["inject"] = (Part("inject", string, {"A": "REF", "B": "N2"}), side + loads_width - TAP_WIDTH, band)
+    y = band + loads_height - TAP_WIDTH
+    places["legs"] = (Part("legs", legs, {"NBIAS": "NBIAS", "LEGS": "PBIAS",
+                                         **{f"TRIM{bit}": f"TRIM{bit}" for bit in range(3)}}),
+                      width - legs_width, y)
+    places["fill_legs"] = (Part("fill_legs", filler("fill_legs", room - legs_width + TAP_WIDTH, legs_height)),
+                           side, y)
+    y += legs_height - TAP_WIDTH
+    places["ref"] = (Part("ref", reference, {"VDD": "VDD", "NBIAS": "NBIAS"}, {"RS": "ref_RS"}),
+                     width - reference_width, y)
+    places["fill_ref"] = (Part("fill_ref", filler("fill_ref", room - reference_width + TAP_WIDTH,
+                                                   reference_height)), side, y)
+    return places
+
+
+ILRO_ROUTES = ("N1", "N2", "N3", "PBIAS", "NB", "VDD", "NBIAS")
+
+
+def ilro_layout() -> Layout:
+    cell = Composition("ilro")
+    places = ilro_floorplan()
+    for part, x, y in places.values():
+        cell.place(part, x, y)
+    for net in ILRO_ROUTES:
+        cell.route(net)
+
+    # pins, then the wells' supply named on every part that has one
+    cell.port("VDD", "stage1", "VDD", use="power")
+    cell.port("VSS", "bank", "VSS", use="ground")
+    cell.port("REF", "inject", "A", direction="input")
+    cell.port("OUT", "buf", "OUT", direction="output")
+    for bit in range(6):
+        cell.port(f"CODE{bit}", "bank", f"B{bit}", direction="input")
+    for bit in range(3):
+        cell.port(f"TRIM{bit}", "legs", f"TRIM{bit}", direction="input")
+    for name in ("stage2", "stage3", "buf", "bias", "ref"):
+        cell.label("VDD", name, "VDD", again=True)
+    for name in ("stage1", "stage2", "stage3", "buf", "bias"):
+        here = cell.placed[name]
+        for label, rect in here.part.layout.labels:
+            if label == "VDD":
+                cell.layout.label("VDD", rect.moved(here.x, here.y), again=True)
+    return cell.finish()
+
+
 CATALOGUE_CELLS = {
     "betaref": (betaref_layout, betaref_schematic,
                 "the beta-multiplier reference: 1/2 um pfet units with K = 4, the degenerated device in a well "
@@ -563,4 +706,8 @@ CATALOGUE_CELLS = {
     "outbuf": (outbuf_layout, outbuf_schematic,
                "the output buffer: a ring stage's inverter starved by one bias-diode unit on each side, from IN "
                "to MID, and a plain 0.42/1 inverter from MID to OUT"),
+    "ilro": (ilro_layout, ilro_schematic,
+             "the injection-locked ring oscillator: the three ring stages in a row with the buffer and the bias "
+             "chain, the bank upside down over the first stages, and the fixed loads, the injection string, the "
+             "trim legs and the reference over the last, every part in its own ring inside one p-tap ring"),
 }

@@ -217,7 +217,3 @@ for _index, _first in enumerate(_kinds):
 # blocks of the oscillator
 for _name, (_layout, _schematic, _about) in blocks.CATALOGUE_CELLS.items():
     CATALOGUE[_name] = CatalogueCell(_name, _layout, _schematic, _about)
-
-# blocks with a schematic only
-CATALOGUE["ilro"] = CatalogueCell("ilro", None, blocks.ilro_schematic,
-                                  "the injection-locked ring oscillator as one flat schematic, not drawn yet")

@@ -5,10 +5,12 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from . import rules as R
-from .devices import TAP_WIDTH
-from .geometry import Layout, LayoutError, Rect, snap
+from .devices import TAP_WIDTH, ptap_ring
+from .geometry import Layout, LayoutError, Port, Rect, snap
 
 CONTACT_CLEARANCE = 200     # from a shared ring side to the later part's first tap contact
+STRAP_SPAN = 1000           # length along a ground port of the strap to an outer ring
+OUTER_MARGIN = 300          # from a finished cell to the outer ring drawn round it, past the tap spacing
 RING_CONTACTS = ("psc", "mcon")
 METALS = ("metal1", "metal2", "metal3", "metal4")
 
@@ -19,11 +21,12 @@ CUTS = {"metal1": ("via1", 260), "metal2": ("via2", 280), "metal3": ("via3", 320
 SPACE = {"metal1": R.M1_SPACE, "metal2": R.M2_SPACE, "metal3": R.M3_SPACE, "metal4": R.M4_SPACE}
 # shapes that carry each metal, contacts included
 CARRIERS = {"metal1": ("metal1", "mcon", "via1"), "metal2": ("metal2", "via1", "via2"),
-            "metal3": ("metal3", "via2", "via3", "mimcc"), "metal4": ("metal4", "via3", "mimcc")}
+            "metal3": ("metal3", "via2", "via3", "mimcc"), "metal4": ("metal4", "via3", "mimcc", "mimcap")}
 RUN = 650                   # least length of a vertical or trunk, for the metal3 and metal4 area rules
 TAP_STEP = 50               # between the tap points tried along a port
 TRUNK_STEP = 50             # between the trunk heights tried
 TRUNK_REACH = 20000         # how far past its pins a trunk may be moved
+BUCKET = 2000               # side of the grid that finds the shapes near a new one
 
 
 @dataclass
@@ -75,12 +78,16 @@ def ring_sides(layout: Layout) -> set:
 def shared_side(new: tuple, old: tuple) -> str | None:
     """The side of the new box that lies on a ring side of the old one.
 
-    Boxes that are apart give None, and boxes that overlap by anything but
-    one ring side give "overlap".
+    Boxes that are apart or meet only at one ring corner give None, and boxes
+    that overlap by anything but one ring side or corner give "overlap".
     """
     width = min(new[2], old[2]) - max(new[0], old[0])
     height = min(new[3], old[3]) - max(new[1], old[1])
     if width <= 0 or height <= 0:
+        return None
+    if (width == TAP_WIDTH and height == TAP_WIDTH
+            and (new[0] == old[2] - TAP_WIDTH or new[2] == old[0] + TAP_WIDTH)
+            and (new[1] == old[3] - TAP_WIDTH or new[3] == old[1] + TAP_WIDTH)):
         return None
     if width == TAP_WIDTH and height > TAP_WIDTH:
         if new[0] == old[2] - TAP_WIDTH:
@@ -135,6 +142,10 @@ class Composition:
         self.placed: dict = {}
         self.layout = Layout(name)
         self.wires: list = []          # (net, rect) drawn by the router
+        self.grid: dict = {}           # bucket: shapes drawn over it
+        self.indexed = 0               # shapes of the layout already in the grid
+        self.bottoms: set = set()      # metal3 of the MIMs' bottom plates
+        self.plates_seen = -1          # shapes of the layout when the plates were last found
 
     # placement
 
@@ -175,7 +186,10 @@ class Composition:
             self.layout.add_rect(rect)
         for label, rect in part.layout.labels:
             if label in part.labels:
-                self.layout.label(part.labels[label], rect.moved(here.x, here.y))
+                name = part.labels[label]
+                known = (any(net == name for net, _ in self.layout.labels)
+                         or any(port.name == name for port in self.layout.ports))
+                self.layout.label(name, rect.moved(here.x, here.y), again=known)
         self.placed[part.name] = here
         return here
 
@@ -289,10 +303,14 @@ class Composition:
         """
         space = SPACE[shape.layer]
         own = [rect for value, rect in self.wires if value == net and net is not None]
-        for rect in self.layout.rects:
-            if rect.layer not in CARRIERS[shape.layer]:
+        plated = shape.layer == "metal3"
+        for rect in self.near(shape, R.M3_TO_CAPM if plated else space):
+            if rect.layer not in CARRIERS[shape.layer] and not (plated and rect.layer == "mimcap"):
                 continue
             distance = gap(shape.box, rect.box)
+            need = self.spacing(rect) if plated else space
+            if distance >= need:
+                continue
 
             # Metal joined to the port merges with a shape that it meets,
             # but one that stops short of it by less than the spacing leaves a notch.
@@ -300,12 +318,38 @@ class Composition:
                 if rect.layer == shape.layer and 0 < distance < space:
                     return False
                 continue
-            if distance >= space:
-                continue
             if rect in own and distance <= 0:
                 continue
             return False
         return True
+
+    def spacing(self, rect: Rect) -> int:
+        """The least spacing of new metal3 from a drawn shape, which is wider near a MIM."""
+        if rect.layer == "mimcap":
+            return R.M3_TO_CAPM
+        if rect.layer != "metal3":
+            return R.M3_SPACE
+        if self.plates_seen != len(self.layout.rects):
+            metal3 = [shape for shape in self.layout.rects if shape.layer == "metal3"]
+            capm = [shape for shape in self.layout.rects if shape.layer == "mimcap"]
+            seeds = [shape for shape in metal3 if any(gap(shape.box, plate.box) < 0 for plate in capm)]
+            self.bottoms = set(joined(seeds, metal3)) if seeds else set()
+            self.plates_seen = len(self.layout.rects)
+        if rect in self.bottoms:
+            return R.M3_TO_BOTTOM_PLATE
+        return R.M3_WIDE_SPACE if min(rect.width, rect.height) > R.M3_WIDE else R.M3_SPACE
+
+    def near(self, shape: Rect, reach: int) -> list:
+        """The drawn shapes whose boxes come within reach of the shape, from a grid of buckets."""
+        for rect in self.layout.rects[self.indexed:]:
+            for key in buckets(rect.box, 0):
+                self.grid.setdefault(key, []).append(rect)
+        self.indexed = len(self.layout.rects)
+        found = {}
+        for key in buckets(shape.box, reach):
+            for rect in self.grid.get(key, ()):
+                found[id(rect)] = rect
+        return list(found.values())
 
     def verticals(self, net: str, taps: list, height: int) -> list | None:
         """Pick for each port the first tap whose stack and metal3 vertical to the trunk clear the rest."""
@@ -314,7 +358,7 @@ class Composition:
             for x, y in found:
                 vertical = column((x, y), height)
                 new = [shape for shape in self.stack(rect.layer, x, y) if shape.layer in SPACE] + [vertical]
-                if self.clear(vertical, net) and all(apart(shape, other) for shape in new for other in shapes):
+                if self.clear(vertical, net, rect) and all(apart(shape, other) for shape in new for other in shapes):
                     chosen.append((x, y))
                     shapes.extend(new)
                     break
@@ -340,6 +384,13 @@ class Composition:
         """The composed cell, moved so that its lower-left corner is the origin."""
         x0, y0, _, _ = self.layout.bbox()
         return self.layout.moved(-x0, -y0)
+
+
+def buckets(box: tuple, reach: int) -> list:
+    """The grid buckets that a box grown by reach overlaps."""
+    x0, y0, x1, y1 = box
+    return [(bx, by) for bx in range((x0 - reach) // BUCKET, (x1 + reach) // BUCKET + 1)
+            for by in range((y0 - reach) // BUCKET, (y1 + reach) // BUCKET + 1)]
 
 
 def column(point: tuple, height: int) -> Rect:
@@ -370,3 +421,116 @@ def on_ring(rect: Rect, box: tuple) -> bool:
     """Whether a shape lies in the band of a part's p-tap ring along its box."""
     return (rect.x0 < box[0] + TAP_WIDTH or rect.x1 > box[2] - TAP_WIDTH
             or rect.y0 < box[1] + TAP_WIDTH or rect.y1 > box[3] - TAP_WIDTH)
+
+
+# finished cells as parts
+
+def enclosed(layout: Layout, name: str | None = None, width: int | None = None, height: int | None = None,
+             margin: int = OUTER_MARGIN, below: int = 0) -> Layout:
+    """A finished cell in an outer p-tap ring of its own, so that it can abut as a part.
+
+    A composed cell's own rings leave notches along its box, so the outer ring
+    closes its outline. The ring is stretched to the width and height given,
+    the room left at the right and top, and the cell's ground is strapped to
+    it on metal1. below leaves that much more room under the cell.
+    """
+    x0, y0, x1, y1 = layout.bbox()
+    inner = [x0 - margin, y0 - margin - below, x1 + margin, y1 + margin]
+    for index, (size, axis) in enumerate(((width, "width"), (height, "height"))):
+        if size is None:
+            continue
+        least = inner[index + 2] - inner[index] + 2 * TAP_WIDTH
+        if snap(size) < least:
+            raise LayoutError(f"{layout.name} needs an outer ring {least / 1000:g} um in {axis}, "
+                              f"more than the {size / 1000:g} um given")
+        inner[index + 2] = inner[index] + snap(size) - 2 * TAP_WIDTH
+    cell = Layout(name or layout.name, list(layout.rects), list(layout.ports), list(layout.labels))
+    ring = ptap_ring(*inner)
+    cell.place(ring.layout, 0, 0)
+    ground = next((port.rect for port in layout.ports if port.name == "VSS"), None)
+    if ground is None or ground.layer != "metal1":
+        raise LayoutError(f"{layout.name} has no VSS port on metal1 to strap to its outer ring")
+    cell.add_rect(strap_out(ground, (x0, y0, x1, y1), inner))
+    return cell.moved(-inner[0] + TAP_WIDTH, -inner[1] + TAP_WIDTH)
+
+
+def strap_out(ground: Rect, box: tuple, inner: list) -> Rect:
+    """A metal1 strap from a ground port to the outer ring across the nearest side of the cell's box."""
+    reach = PAD
+    overlap = 50
+    ring = 25 + overlap         # the ring's metal1 starts 25 nm past its inner edge
+    sides = {"left": ground.x0 - box[0], "bottom": ground.y0 - box[1],
+             "right": box[2] - ground.x1, "top": box[3] - ground.y1}
+    side = min(sides, key=lambda name: (sides[name], name))
+    if side in ("left", "right"):
+        span = min(STRAP_SPAN, ground.height)
+        ground = Rect("metal1", ground.x0, ground.y0, ground.x1, ground.y0 + span)
+    if side == "left":
+        return Rect("metal1", inner[0] - ring, ground.y0, ground.x0 + min(reach, ground.width), ground.y1)
+    if side == "right":
+        return Rect("metal1", ground.x1 - min(reach, ground.width), ground.y0, inner[2] + ring, ground.y1)
+    span = min(STRAP_SPAN, ground.width)
+    if side == "bottom":
+        return Rect("metal1", ground.x0, inner[1] - ring, ground.x0 + span, ground.y0 + min(reach, ground.height))
+    return Rect("metal1", ground.x0, ground.y1 - min(reach, ground.height), ground.x0 + span, inner[3] + ring)
+
+
+def filler(name: str, width: int, height: int) -> Layout:
+    """An empty p-tap ring of the given outer size, which closes a gap between parts."""
+    cell = Layout(name)
+    ring = ptap_ring(TAP_WIDTH, TAP_WIDTH, snap(width) - TAP_WIDTH, snap(height) - TAP_WIDTH)
+    cell.place(ring.layout, 0, 0)
+    cell.port("VSS", ring.terminals["VSS"], use="ground")
+    return cell
+
+
+def dropped(layout: Layout, name: str, start: Rect, xs: list) -> Layout:
+    """Take a metal4 port down to a metal3 pad below start, and make the pad the port.
+
+    The router joins ports from metal3 upward and keeps its trunks off every
+    metal4 shape, so a MIM's top plate, which the plate's capm and contact
+    lie under, reaches the router through a short metal4 strap and a via3 clear
+    of the plates. The strap leaves start at the first x of xs where the pad
+    and the column below it to the cell's lower edge clear everything on
+    metal3, and the MIM plates by their own wider spacings.
+    """
+    cut, size = CUTS["metal3"]
+    metal3 = [rect for rect in layout.rects if rect.layer in CARRIERS["metal3"]]
+    plates = [rect for rect in layout.rects if rect.layer == "mimcap"]
+    bottoms = joined([rect for rect in metal3 if rect.layer == "metal3"
+                      and any(gap(rect.box, plate.box) < 0 for plate in plates)], metal3)
+    rules = ([(rect, R.M3_TO_CAPM) for rect in plates] + [(rect, R.M3_TO_BOTTOM_PLATE) for rect in bottoms]
+             + [(rect, R.M3_WIDE_SPACE if min(rect.width, rect.height) > R.M3_WIDE else R.M3_SPACE)
+                for rect in metal3 if rect not in bottoms])
+    above = [rect for rect in layout.rects if rect.layer in CARRIERS["metal4"] and gap(rect.box, start.box) > 0]
+    floor = layout.bbox()[1] + PAD // 2
+    for x in xs:
+        for y in list(range(snap(start.y0 - PAD // 2), floor, -TAP_STEP)) + [floor]:
+            pad = Rect("metal3", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+            strap = Rect("metal4", x - PAD // 2, y - PAD // 2, x + PAD // 2, start.y0 + PAD // 2)
+            if any(gap(strap.box, rect.box) < R.M4_SPACE for rect in above):
+                break
+
+            # the pad and a metal3 column on down to the cell's edge, so that a vertical can leave it
+            below = Rect("metal3", pad.x0, floor - PAD // 2, pad.x1, pad.y1)
+            if all(gap(below.box, rect.box) >= space for rect, space in rules):
+                cell = Layout(layout.name, list(layout.rects), [], list(layout.labels))
+                for shape in (strap, Rect(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2), pad):
+                    cell.add_rect(shape)
+                cell.ports = [Port(name, pad, port.use, port.direction) if port.name == name else port
+                              for port in layout.ports]
+                return cell
+    raise LayoutError(f"{layout.name}: port {name} has no place below its metal4 to drop to metal3")
+
+
+def joined(seeds: list, rects: list) -> list:
+    """The shapes of rects that touch a seed, directly or through one another, with the seeds."""
+    found, frontier = list(seeds), list(seeds)
+    rest = [rect for rect in rects if rect not in seeds]
+    while frontier:
+        here = frontier.pop()
+        touching = [rect for rect in rest if rect.layer == here.layer and gap(rect.box, here.box) <= 0]
+        rest = [rect for rect in rest if rect not in touching]
+        found.extend(touching)
+        frontier.extend(touching)
+    return found

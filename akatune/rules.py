@@ -62,6 +62,9 @@ CAPM_ENCLOSE_VIA3 = 80     # Magic's mimcc rule
 MIMCC_WIDTH = 320
 VIA2_TO_CAPM = 100
 M3_TO_CAPM = 1340          # Magic's spacing of unrelated metal3 to a plate
+M3_TO_BOTTOM_PLATE = 1200  # capm.2b, metal3 to the metal3 of a MIM's bottom plate
+M3_WIDE = 3000             # met3.3d, metal3 this wide on both sides is wide metal
+M3_WIDE_SPACE = 400        # met3.3d, spacing to wide metal3
 
 
 @dataclass(frozen=True)

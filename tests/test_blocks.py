@@ -522,3 +522,79 @@ def test_a_second_label_needs_a_named_net():
         cell.label("VDD", cell.add("metal1", 0, 2000, 1000, 2300))
     with pytest.raises(LayoutError, match="no port or label yet"):
         cell.label("VSS", cell.add("metal1", 0, 3000, 1000, 3300), again=True)
+
+
+# the oscillator's layout
+
+@pytest.fixture(scope="module")
+def floorplan():
+    return blocks.ilro_floorplan()
+
+
+@pytest.fixture(scope="module")
+def ilro_layout():
+    return blocks.ilro_layout()
+
+
+def boxes_of(places: dict) -> dict:
+    return {name: (x, y, x + part.layout.bbox()[2], y + part.layout.bbox()[3]) for name, (part, x, y) in places.items()}
+
+
+def test_ilro_floorplan_places_each_part(floorplan):
+    from akatune.devices import TAP_WIDTH
+    boxes = boxes_of(floorplan)
+    for name, box in boxes.items():
+        print(f"  {name:10s} at ({box[0] / 1000:8.3f}, {box[1] / 1000:7.3f}) um, "
+              f"{(box[2] - box[0]) / 1000:7.3f} x {(box[3] - box[1]) / 1000:7.3f} um")
+    width = max(box[2] for box in boxes.values())
+    height = max(box[3] for box in boxes.values())
+
+    # the stages and then the buffer in a row along the bottom edge
+    row = ["stage1", "stage2", "stage3", "buf"]
+    assert [boxes[name][1] for name in row] == [0] * 4
+    assert all(boxes[second][0] == boxes[first][2] - TAP_WIDTH for first, second in zip(row, row[1:]))
+    assert boxes["bias"][0] == boxes["buf"][0] and boxes["bias"][1] == boxes["buf"][3] - TAP_WIDTH
+    assert boxes["buf"][2] == width
+
+    # the bank over the first stages, its switch edge on the top edge
+    assert boxes["bank"][:2] == (0, boxes["stage1"][3] - TAP_WIDTH) and boxes["bank"][3] == height
+    assert boxes["bank"][2] > boxes["stage1"][2]
+
+    # the loads and the string beside the bank, the legs and the reference at the far corner
+    assert boxes["fix"][:2] == (boxes["bank"][2] - TAP_WIDTH, boxes["bank"][1])
+    assert boxes["inject"][0] == boxes["fix"][2] - TAP_WIDTH and boxes["inject"][2] == width
+    assert boxes["legs"][1] == boxes["fix"][3] - TAP_WIDTH and boxes["legs"][2] == width
+    assert boxes["ref"][1] == boxes["legs"][3] - TAP_WIDTH and boxes["ref"][2:] == (width, height)
+
+
+def test_ilro_parts_tile_the_cell_without_overlap(floorplan):
+    from akatune.compose import shared_side
+    from akatune.devices import TAP_WIDTH
+    boxes = boxes_of(floorplan)
+    names = list(boxes)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            assert shared_side(boxes[first], boxes[second]) != "overlap", (first, second)
+
+    # Boxes that share only their ring bands tile the cell when their halves of the bands are taken off.
+    width = max(box[2] for box in boxes.values())
+    height = max(box[3] for box in boxes.values())
+    inner = sum((box[2] - box[0] - TAP_WIDTH) * (box[3] - box[1] - TAP_WIDTH) for box in boxes.values())
+    assert inner == (width - TAP_WIDTH) * (height - TAP_WIDTH)
+
+
+def test_ilro_layout_ports_are_the_schematic_ones(ilro_layout):
+    ports = {port.name: port for port in ilro_layout.ports}
+    schematic = {port.name: port for port in blocks.ilro_schematic().ports}
+    print(f"  {len(ports)} pins: {', '.join(ports)}")
+    assert sorted(ports) == sorted(schematic)
+    assert all(port.rect.layer.startswith("metal") for port in ports.values())
+    directions = {"in": "input", "out": "output", "inout": "inout"}
+    assert {name: port.direction for name, port in ports.items()} == {
+        name: directions[port.direction] for name, port in schematic.items()}
+
+
+def test_ilro_layout_takes_every_part_of_the_schematic(floorplan):
+    parts = {part.name for part in blocks.ilro_parts()}
+    placed = {name for name in floorplan if not name.startswith("fill_")}
+    assert placed == parts

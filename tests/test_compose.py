@@ -2,7 +2,8 @@
 
 import pytest
 
-from akatune.compose import PAD, SPACE, Composition, Part, gap
+from akatune import rules as R
+from akatune.compose import PAD, SPACE, Composition, Part, dropped, enclosed, filler, gap, ring_sides, shared_side
 from akatune.devices import TAP_WIDTH, ring_around
 from akatune.geometry import Layout, LayoutError, Rect
 
@@ -187,3 +188,127 @@ def test_pad_meets_or_clears_the_metal_joined_to_its_port():
         for strip in placed:
             distance = gap(pad.box, strip.box)
             assert distance <= 0 or distance >= SPACE["metal1"], (pad, strip)
+
+
+# finished cells as parts
+
+def notched() -> Layout:
+    """Two ringed boxes of different heights side by side, whose outline has a notch at the top right."""
+    cell = Composition("notched")
+    cell.rows([[Part("tall", ringed("tall", height=5000)), Part("short", ringed("short", height=3000))]])
+    layout = cell.finish()
+    layout.port("VSS", cell.placed["tall"].port("VSS").moved(*(-value for value in cell.layout.bbox()[:2])))
+    return layout
+
+
+def test_enclosed_cell_has_a_ring_on_every_side():
+    print("a notched cell in an outer ring")
+    layout = notched()
+    outer = enclosed(layout)
+    width, height = outer.bbox()[2:]
+    assert ring_sides(outer) == {"left", "right", "bottom", "top"}
+    for box in ((0, 0, width, TAP_WIDTH), (0, height - TAP_WIDTH, width, height)):
+        assert Rect("psubdiff", *box) in outer.rects
+    assert outer.bbox()[:2] == (0, 0)
+    straps = [rect for rect in outer.rects if rect.layer == "metal1" and rect not in layout.rects
+              and rect.height < outer.bbox()[3] // 2 and rect.width < outer.bbox()[2] // 2]
+    assert straps, "no metal1 strap from the cell's ground to the outer ring"
+
+
+@pytest.mark.parametrize("short", [0, 5])
+def test_enclosed_ring_stretches_to_the_least_size_and_no_less(short):
+    layout = notched()
+    natural = enclosed(layout).bbox()
+    if short:
+        with pytest.raises(LayoutError, match="needs an outer ring"):
+            enclosed(layout, width=natural[2] - short)
+        with pytest.raises(LayoutError, match="needs an outer ring"):
+            enclosed(layout, height=natural[3] - short)
+    else:
+        assert enclosed(layout, width=natural[2], height=natural[3] + 1000).bbox() == (0, 0, natural[2],
+                                                                                         natural[3] + 1000)
+
+
+def test_enclosed_cell_needs_a_ground_on_metal1():
+    layout = notched()
+    layout.ports = []
+    with pytest.raises(LayoutError, match="no VSS port on metal1"):
+        enclosed(layout)
+
+
+def test_parts_may_meet_at_one_ring_corner():
+    print("four fillers round one corner")
+    size = 5000
+    cell = Composition("corner")
+    step = size - TAP_WIDTH
+    for name, x, y in (("a", 0, 0), ("b", step, 0), ("c", 0, step), ("d", step, step)):
+        cell.place(Part(name, filler(name, size, size)), x, y)
+    assert shared_side(cell.placed["d"].box, cell.placed["a"].box) is None
+    assert shared_side(cell.placed["a"].box, cell.placed["d"].box) is None
+
+
+@pytest.mark.parametrize("shift", [(5, 0), (0, 5), (-5, -5)])
+def test_corner_off_the_ring_band_is_an_overlap(shift):
+    size = 5000
+    step = size - TAP_WIDTH
+    corner = (step + shift[0], step + shift[1], step + shift[0] + size, step + shift[1] + size)
+    assert shared_side(corner, (0, 0, size, size)) == "overlap"
+
+
+def plate_cell(room: int) -> Layout:
+    """A metal4 plate over a capm and its metal3 bottom plate, with room below them in a ring."""
+    cell = Layout("plate")
+    cell.add("psubdiff", 0, 0, 4000, 10)
+    cell.add("metal3", 0, room, 4000, room + 4000)
+    cell.add("mimcap", 140, room + 140, 3860, room + 3860)
+    plate = cell.add("metal4", 340, room + 340, 3660, room + 3660)
+    cell.port("TOP", plate)
+    return cell
+
+
+def test_dropped_port_clears_the_plate():
+    print("a plate taken down to metal3")
+    cell = dropped(plate_cell(3000), "TOP", plate_cell(3000).ports[0].rect, list(range(1000, 3000, 50)))
+    port = cell.ports[0].rect
+    assert port.layer == "metal3"
+    assert gap(port.box, (140, 3140, 3860, 6860)) >= R.M3_TO_CAPM
+    assert gap(port.box, (0, 3000, 4000, 7000)) >= R.M3_TO_BOTTOM_PLATE
+
+
+@pytest.mark.parametrize("room, fits", [(R.M3_TO_BOTTOM_PLATE + PAD, True),
+                                        (R.M3_TO_BOTTOM_PLATE + PAD - 5, False)])
+def test_dropped_port_needs_room_below_the_plate(room, fits):
+    cell = plate_cell(room)
+    start = cell.ports[0].rect
+    if fits:
+        assert dropped(cell, "TOP", start, [2000]).ports[0].rect.y0 == 0
+    else:
+        with pytest.raises(LayoutError, match="port TOP has no place below its metal4"):
+            dropped(cell, "TOP", start, [2000])
+
+
+@pytest.mark.parametrize("distance, clear", [(R.M3_TO_CAPM, True), (R.M3_TO_CAPM - 5, False)])
+def test_metal3_keeps_the_plate_spacing_from_a_capm(distance, clear):
+    cell = Composition("plate")
+    cell.layout.add("mimcap", 0, 0, 4000, 4000)
+    shape = Rect("metal3", 4000 + distance, 0, 4400 + distance, 1000)
+    assert cell.clear(shape, "N") is clear
+
+
+@pytest.mark.parametrize("distance, clear", [(R.M3_TO_BOTTOM_PLATE, True), (R.M3_TO_BOTTOM_PLATE - 5, False)])
+def test_metal3_keeps_the_plate_spacing_from_a_bottom_plate_and_its_tab(distance, clear):
+    print("a vertical beside the tab that joins a bottom plate")
+    cell = Composition("plate")
+    cell.layout.add("metal3", 0, 10000, 4000, 14000)
+    cell.layout.add("mimcap", 140, 10140, 3860, 13860)
+    cell.layout.add("metal3", 1800, 0, 2200, 10000)
+    shape = Rect("metal3", 2200 + distance, 0, 2600 + distance, 5000)
+    assert cell.clear(shape, "N") is clear
+
+
+@pytest.mark.parametrize("side, space", [(R.M3_WIDE + 5, R.M3_WIDE_SPACE), (R.M3_WIDE, R.M3_SPACE)])
+def test_metal3_keeps_the_wide_spacing_from_wide_metal3(side, space):
+    cell = Composition("wide")
+    cell.layout.add("metal3", 0, 0, side, side)
+    assert cell.clear(Rect("metal3", side + space, 0, side + space + 400, 1000), "N")
+    assert not cell.clear(Rect("metal3", side + space - 5, 0, side + space + 395, 1000), "N")

@@ -4,6 +4,7 @@ import os
 import struct
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -74,11 +75,20 @@ def dates(created, modified) -> bytes:
 # same call, same GDS
 
 def test_same_call_gives_same_gds(tmp_path):
-    print("drawing capunit twice, one second apart")
-    first = draw_gds(cells.capunit_layout(), tmp_path / "first")
-    time.sleep(1.1)
-    second = draw_gds(cells.capunit_layout(), tmp_path / "second")
-    assert first == second
+    drawn = [name for name, cell in cells.CATALOGUE.items() if cell.layout is not None]
+    print(f"drawing {len(drawn)} catalogue cells twice, the second time a second later")
+
+    def draw(run, name):
+        return draw_gds(cells.CATALOGUE[name].layout(), tmp_path / run / name)
+
+    # Draw two cells at a time, because Magic takes most of the time.
+    with ThreadPoolExecutor(2) as pool:
+        first = dict(zip(drawn, pool.map(lambda name: draw("first", name), drawn)))
+        time.sleep(1.1)
+        second = dict(zip(drawn, pool.map(lambda name: draw("second", name), drawn)))
+    differ = [name for name in drawn if first[name] != second[name]]
+    print(f"  {len(drawn) - len(differ)} of {len(drawn)} the same, byte for byte")
+    assert not differ, f"drawn twice, these differ: {', '.join(differ)}"
 
 
 def test_changed_call_gives_other_gds(tmp_path):
@@ -422,20 +432,32 @@ def test_merge_refuses_a_wrong_schematic_only_list(tmp_path, capsys, arguments, 
     assert not (tmp_path / "lib").exists()
 
 
-def test_schematic_only_cell_gets_no_drawing(tmp_path, capsys):
-    code = cli.main(["sources", "--out", str(tmp_path / "build"), "capunit", "ilro"])
+@pytest.fixture
+def sketch(monkeypatch):
+    """A catalogue with one more cell that has a schematic only."""
+    def schematic():
+        return replace(cells.capunit_schematic(), cell="sketch")
+
+    catalogue = dict(cells.CATALOGUE, sketch=cells.CatalogueCell("sketch", None, schematic, "a schematic only"))
+    monkeypatch.setattr(cli, "CATALOGUE", catalogue)
+    monkeypatch.setitem(cli.LISTS, "cells", catalogue)
+    return catalogue
+
+
+def test_schematic_only_cell_gets_no_drawing(tmp_path, capsys, sketch):
+    code = cli.main(["sources", "--out", str(tmp_path / "build"), "capunit", "sketch"])
     assert code == 0
     assert sorted(path.name for path in (tmp_path / "build" / "magic").iterdir()) == ["capunit.tcl"]
     assert sorted(path.name for path in (tmp_path / "build" / "xschem").iterdir()) == [
-        "capunit.sch", "capunit.sym", "ilro.sch", "ilro.sym"]
+        "capunit.sch", "capunit.sym", "sketch.sch", "sketch.sym"]
 
 
-def test_cell_listing_marks_the_drawn_cells(capsys):
+def test_cell_listing_marks_the_drawn_cells(capsys, sketch):
     assert cli.main(["cells"]) == 0
     every = capsys.readouterr().out.split()
     assert cli.main(["cells", "--drawn"]) == 0
     drawn = capsys.readouterr().out.split()
     print(f"{len(every)} cells, {len(drawn)} drawn")
-    assert every == list(cells.CATALOGUE)
-    assert drawn == [name for name in every if name != "ilro"]
-    assert cells.CATALOGUE["ilro"].layout is None
+    assert every == list(sketch)
+    assert drawn == [name for name in every if name != "sketch"]
+    assert "ilro" in drawn
