@@ -655,6 +655,8 @@ def ilro_floorplan() -> dict:
 
 
 ILRO_ROUTES = ("N1", "N2", "N3", "PBIAS", "NB", "VDD", "NBIAS")
+NODES = ("N1", "N2", "N3")
+NODE_APART = 1500           # nm, between the trunks of the ring's nodes, against their coupling
 
 
 def ilro_layout() -> Layout:
@@ -663,7 +665,7 @@ def ilro_layout() -> Layout:
     for part, x, y in places.values():
         cell.place(part, x, y)
     for net in ILRO_ROUTES:
-        cell.route(net)
+        cell.route(net, NODE_APART if net in NODES else 0)
 
     # pins, then the wells' supply named on every part that has one
     cell.port("VDD", "stage1", "VDD", use="power")

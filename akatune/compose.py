@@ -229,8 +229,12 @@ class Composition:
 
     # routing
 
-    def route(self, net: str) -> None:
-        """Join every port on a net: a via stack to metal3 at each, metal3 verticals and one metal4 trunk."""
+    def route(self, net: str, apart: int = 0) -> None:
+        """Join every port on a net: a via stack to metal3 at each, metal3 verticals and one metal4 trunk.
+
+        apart keeps the trunk that far from the metal4 of every net routed
+        before, to hold down its coupling to them.
+        """
         pins = self.pins(net)
         if len(pins) < 2:
             raise LayoutError(f"{self.name}: net {net} has {len(pins)} port, nothing to route")
@@ -256,6 +260,9 @@ class Composition:
             left, right = stretched(min(xs) - PAD // 2, max(xs) + PAD // 2)
             trunk = Rect("metal4", left, height - PAD // 2, right, height + PAD // 2)
             if not self.clear(trunk, net):
+                continue
+            if any(value != net and rect.layer == "metal4" and gap(trunk.box, rect.box) < apart
+                   for value, rect in self.wires):
                 continue
             self.draw(net, taps, chosen, trunk)
             return

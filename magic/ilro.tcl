@@ -12258,9 +12258,9 @@ box 32.730um 13.555um 33.010um 13.835um
 paint via2
 box 32.670um 13.495um 33.070um 13.895um
 paint metal3
-box 32.670um 13.495um 33.070um 15.645um
+box 32.670um 13.495um 33.070um 16.845um
 paint metal3
-box 32.710um 15.285um 33.030um 15.605um
+box 32.710um 16.485um 33.030um 16.805um
 paint via3
 box 70.430um 10.645um 70.830um 11.045um
 paint metal2
@@ -12268,15 +12268,15 @@ box 70.490um 10.705um 70.770um 10.985um
 paint via2
 box 70.430um 10.645um 70.830um 11.045um
 paint metal3
-box 70.430um 10.645um 70.830um 15.645um
+box 70.430um 10.645um 70.830um 16.845um
 paint metal3
-box 70.470um 15.285um 70.790um 15.605um
+box 70.470um 16.485um 70.790um 16.805um
 paint via3
 box 68.540um 23.950um 68.940um 24.350um
 paint metal3
-box 68.540um 15.245um 68.940um 24.350um
+box 68.540um 16.445um 68.940um 24.350um
 paint metal3
-box 68.580um 15.285um 68.900um 15.605um
+box 68.580um 16.485um 68.900um 16.805um
 paint via3
 box 102.785um 24.580um 103.185um 24.980um
 paint metal1
@@ -12288,11 +12288,11 @@ box 102.845um 24.640um 103.125um 24.920um
 paint via2
 box 102.785um 24.580um 103.185um 24.980um
 paint metal3
-box 102.785um 15.245um 103.185um 24.980um
+box 102.785um 16.445um 103.185um 24.980um
 paint metal3
-box 102.825um 15.285um 103.145um 15.605um
+box 102.825um 16.485um 103.145um 16.805um
 paint via3
-box 32.670um 15.245um 103.185um 15.645um
+box 32.670um 16.445um 103.185um 16.845um
 paint metal4
 box 71.880um 13.495um 72.280um 13.895um
 paint metal2

@@ -312,3 +312,22 @@ def test_metal3_keeps_the_wide_spacing_from_wide_metal3(side, space):
     cell.layout.add("metal3", 0, 0, side, side)
     assert cell.clear(Rect("metal3", side + space, 0, side + space + 400, 1000), "N")
     assert not cell.clear(Rect("metal3", side + space - 5, 0, side + space + 395, 1000), "N")
+
+
+@pytest.mark.parametrize("apart", [0, 2000])
+def test_trunk_keeps_apart_from_the_nets_routed_before(apart):
+    print(f"net B routed {apart} nm from net A")
+    ports = {"P": "metal2", "Q": "metal2"}
+    first = Part("first", ringed("first", ports=ports), {"P": "A", "Q": "B"})
+    second = Part("second", ringed("second", ports=ports), {"P": "B", "Q": "A"})
+    cell = Composition("crossed")
+    cell.rows([[first, second]])
+    cell.route("A")
+    cell.route("B", apart)
+    a = [rect for net, rect in cell.wires if net == "A" and rect.layer == "metal4"]
+    b = [rect for net, rect in cell.wires if net == "B" and rect.layer == "metal4"]
+    closest = min(gap(one.box, two.box) for one in a for two in b)
+    print(f"  trunks {closest} nm apart")
+    assert closest >= max(apart, SPACE["metal4"])
+    if not apart:
+        assert closest < 2000
