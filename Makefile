@@ -35,6 +35,11 @@ FLAT_CELLS := $(filter ilro,$(CELLS))
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
+# Extraction reads the views where the sign-off configuration names them, so only the catalogue in build/ has it.
+SIGNOFF_CONFIG := signoff/akatune.toml
+EXTRACTED := $(if $(and $(filter cells,$(LIST)),$(filter build,$(BUILD))),$(DRAWN:%=$(BUILD)/extracted/%.spice))
+EXTRACTED_LIB := $(if $(EXTRACTED),$(BUILD)/lib/akatune_extracted.spice)
+
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
@@ -47,7 +52,7 @@ EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice
+all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice $(EXTRACTED_LIB)
 
 listed: $(GDS) $(LEF) $(SPICE)
 
@@ -113,6 +118,19 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 # merge the catalogue into one library of each view
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
+
+# extract each drawn cell as sign-off does, and merge the extracted netlists
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice
+	@mkdir -p $(BUILD)/extracted $(BUILD)/log
+	rm -f $@
+	@echo "signoff: extracting $*"
+	@signoff extract $(SIGNOFF_CONFIG) $* --to $(BUILD)/extracted --out $(BUILD)/log/extract_$* \
+		< /dev/null > $(BUILD)/log/extract_$*.log 2>&1 || \
+		{ cat $(BUILD)/log/extract_$*.log; echo "signoff could not extract $*"; rm -f $@; exit 1; } >&2
+	test -s $@
+
+$(EXTRACTED_LIB): $(EXTRACTED)
+	$(PYTHON) -m akatune.merge --out $(BUILD)/lib --extracted $(DRAWN)
 
 # own checks on the built GDS and the flat netlists
 guardring: $(GDS)

@@ -80,8 +80,13 @@ def main(argv=None) -> int:
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--schematic-only", action="append", default=[], metavar="CELL",
                         help="a cell that has a schematic but no layout yet")
+    parser.add_argument("--extracted", action="store_true",
+                        help="merge only the extracted netlists of the cells into akatune_extracted.spice")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
+
+    if args.extracted:
+        return merge_extracted(args.build, args.out, args.cells)
 
     unknown = [cell for cell in args.schematic_only if cell not in args.cells]
     drawn = [cell for cell in args.cells if cell not in args.schematic_only]
@@ -105,6 +110,20 @@ def main(argv=None) -> int:
     (args.out / "akatune.lef").write_text(lef)
     (args.out / "akatune.spice").write_text(spice)
     print(f"merged {len(args.cells)} cells into {args.out}")
+    return 0
+
+
+def merge_extracted(build: Path, out: Path, cells: list) -> int:
+    """Join the extracted netlists of drawn cells into one library."""
+    try:
+        spice = merge_spice([build / "extracted" / f"{cell}.spice" for cell in cells])
+    except (MergeError, OSError) as error:
+        print(f"akatune.merge: {error}", file=sys.stderr)
+        return 2
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "akatune_extracted.spice").write_text(spice.replace("* akatune catalogue", "* akatune catalogue, "
+                                                                "extracted", 1))
+    print(f"merged the extracted netlists of {len(cells)} cells into {out}")
     return 0
 
 

@@ -461,3 +461,36 @@ def test_cell_listing_marks_the_drawn_cells(capsys, sketch):
     assert every == list(sketch)
     assert drawn == [name for name in every if name != "sketch"]
     assert "ilro" in drawn
+
+
+# extracted netlists
+
+def extracted_build(tmp_path, texts: dict) -> Path:
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    for name, text in texts.items():
+        (build / "extracted" / f"{name}.spice").write_text(text)
+    return build
+
+
+def test_merge_joins_the_extracted_netlists(tmp_path):
+    build = extracted_build(tmp_path, {name: f"* {name}, extracted by Magic\n.subckt {name} A\nX0 A A A A model\n"
+                                             f"Cw0 A 0 1e-15\n.ends {name}\n" for name in ("alpha", "beta")})
+    assert merge.main(["--out", str(tmp_path / "lib"), "--build", str(build), "--extracted", "alpha", "beta"]) == 0
+    merged = (tmp_path / "lib" / "akatune_extracted.spice").read_text()
+    print(merged)
+    assert merged.startswith("* akatune catalogue, extracted")
+    assert merged.count(".subckt ") == 2 and "Cw0 A 0 1e-15" in merged
+    assert not (tmp_path / "lib" / "akatune.gds").exists()
+
+
+@pytest.mark.parametrize("texts, message", [
+    ({"alpha": ".subckt alpha A\n.ends alpha\n"}, "beta.spice"),
+    ({"alpha": ".subckt alpha A\n.ends alpha\n", "beta": "* beta, cut short\nX0 A A A A model\n"},
+     "has no subcircuit"),
+])
+def test_merge_refuses_a_missing_or_garbled_extracted_netlist(tmp_path, capsys, texts, message):
+    build = extracted_build(tmp_path, texts)
+    assert merge.main(["--out", str(tmp_path / "lib"), "--build", str(build), "--extracted", "alpha", "beta"]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib`. `make test` runs pytest, the project's own layout checks and then `signoff run signoff/akatune.toml` whole.
+`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It then extracts every drawn cell with `signoff extract` into `build/extracted`, and merges the catalogue into one library of each view in `build/lib` (`akatune.gds`, `akatune.lef`, `akatune.spice` and `akatune_extracted.spice`). `make test` runs pytest, the project's own layout checks and then `signoff run signoff/akatune.toml` whole.
 
 ## Tools
 
@@ -41,6 +41,8 @@ Every cell sits inside a p-tap guard ring that is strapped on metal1 and labelle
 ## Views
 
 Python writes each source under `build/`, and make builds the rest there. Sign-off reads the built views, and compares the Magic scripts, schematics, symbols and LEF with the committed copies in `magic/`, `xschem/` and `lef/`. After a change to a drawer, run `make views` to copy the new views over the committed ones, and commit them with the change.
+
+The extracted netlist of each cell is the one that sign-off characterises, flat, with the schematic's port order and net names and the wiring capacitance as Cw elements. It is built, never committed.
 
 The GDS of a cell is the same, byte for byte, on every build. Magic's `gds datestamp 0` fixes the creation date, and `akatune.gdsstamp` copies it over the modification date that Magic still takes from the clock.
 
