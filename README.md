@@ -34,6 +34,7 @@ The project needs `signoff`, the machine's sign-off command. It runs the kit's D
 | bankswitch | D, G, VSS | the bank's MSB switch, 32 parallel 0.84/0.15 nfet_01v8 devices |
 | capbank6 | TOP, VSS, B0 to B5 | the 6-bit common-centroid switched MIM bank, 9 x 7 units in a ring of dummies (`doc/capbank.md`) |
 | betaref | VDD, NBIAS, VSS | the beta-multiplier reference of the oscillator, with its start-up device and bias testbench (`doc/betaref.md`) |
+| ilro | VDD, VSS, REF, OUT, CODE0 to CODE5, TRIM0 to TRIM2 | the injection-locked ring oscillator laid out whole from its signed-off parts, 9,849 um2 (`doc/ilro.md`) |
 | mirrors, pairs, resistor strings, guard rings and abutments | | the primitive library (`doc/library.md`) |
 
 Every cell sits inside a p-tap guard ring that is strapped on metal1 and labelled VSS. You can list the catalogue with `python -m akatune cells`, and print the bit map of a common-centroid array with `python -m akatune map BITS COLUMNS ROWS`.
