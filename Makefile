@@ -119,15 +119,15 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
 
-# extract each drawn cell as sign-off does, and merge the extracted netlists
-$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice
+# extract every drawn cell as sign-off does, in one run on two cores, and merge the extracted netlists
+$(EXTRACTED) &: $(GDS) $(SPICE)
 	@mkdir -p $(BUILD)/extracted $(BUILD)/log
-	rm -f $@
-	@echo "signoff: extracting $*"
-	@signoff extract $(SIGNOFF_CONFIG) $* --to $(BUILD)/extracted --out $(BUILD)/log/extract_$* \
-		< /dev/null > $(BUILD)/log/extract_$*.log 2>&1 || \
-		{ cat $(BUILD)/log/extract_$*.log; echo "signoff could not extract $*"; rm -f $@; exit 1; } >&2
-	test -s $@
+	rm -f $(EXTRACTED)
+	@echo "signoff: extracting $(words $(DRAWN)) cells"
+	@signoff extract $(SIGNOFF_CONFIG) -j 2 --to $(BUILD)/extracted --out $(BUILD)/log/extract $(DRAWN) \
+		< /dev/null > $(BUILD)/log/extract.log 2>&1 || \
+		{ cat $(BUILD)/log/extract.log; echo "signoff could not extract the catalogue"; rm -f $(EXTRACTED); exit 1; } >&2
+	@for file in $(EXTRACTED); do test -s $$file || { echo "signoff wrote no $$file" >&2; exit 1; }; done
 
 $(EXTRACTED_LIB): $(EXTRACTED)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib --extracted $(DRAWN)
