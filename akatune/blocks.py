@@ -630,14 +630,16 @@ def ilro_floorplan() -> dict:
     loads = loads_layout()
     loads_width, loads_height = loads.bbox()[2:]
     string = enclosed(resinject_sized_layout(), width=room - loads_width + TAP_WIDTH, height=loads_height)
-    # The legs take the reference's width, so that the fillers beside them line up.
-    reference = enclosed(betaref_layout())
-    reference_width, reference_height = reference.bbox()[2:]
+
+    # The legs take the reference's width, so that the fillers beside them line up,
+    # and the reference reaches the bank's top edge.
+    drawn = betaref_layout()
+    reference_width, reference_height = enclosed(drawn).bbox()[2:]
     legs = enclosed(trimlegs_layout(), width=reference_width)
     legs_width, legs_height = legs.bbox()[2:]
     top = band + bank_height
     reference_height = max(reference_height, top - (band + loads_height + legs_height - 2 * TAP_WIDTH))
-    reference = enclosed(betaref_layout(), height=reference_height)
+    reference = enclosed(drawn, height=reference_height)
     places["fix"] = (Part("fix", loads, {"N1": "N1", "N2": "N2", "N3": "N3"}), side, band)
     places["inject"] = (Part("inject", string, {"A": "REF", "B": "N2"}), side + loads_width - TAP_WIDTH, band)
     y = band + loads_height - TAP_WIDTH

@@ -81,4 +81,4 @@ The study `benches/studies/ilro_extracted.py` runs the schematic netlist and the
 
 The extracted ring runs 17.3% slower at code 32, 33.4% slower at code 0 and 11.7% slower at code 63, so its tuning ratio falls from 1.84 to 1.39 against the specification's least of 1.3. The loss is largest at code 0, where n1 carries the least bank capacitance and the extracted netlist adds the most in proportion: 71 fF of wiring on n1 against its fixed plate of 37.58 fF, and the drain junctions of the bank's switches and of every device, which the schematic netlist leaves out because it gives no drain or source areas. The supply current rises by 1.7%.
 
-One trim step is 7.4% at mid trim, so the shift at code 32 is more than two trim steps. The committed trims would move by more than half a trim step on the extracted netlist, at tt and very likely at every corner. The trim table is not committed yet, and the sizing of the n1 plate and of the bank has been made on the schematic, so both are to be redone on the extracted netlist.
+One trim step is 7.4% at mid trim, so the shift at code 32 is more than two trim steps. The committed trims would move by more than half a trim step on the extracted netlist at tt. The other corners were not run. The trim table is not committed yet, and the sizing of the n1 plate and of the bank has been made on the schematic, so both are to be redone on the extracted netlist.
