@@ -36,6 +36,7 @@ CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_lo
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 
 # Extraction reads the views where the sign-off configuration names them, so only the catalogue in build/ has it.
+# It runs the layout-against-schematic match, so it is a target of its own: the planted faults build with make all.
 SIGNOFF_CONFIG := signoff/akatune.toml
 EXTRACTED := $(if $(and $(filter cells,$(LIST)),$(filter build,$(BUILD))),$(DRAWN:%=$(BUILD)/extracted/%.spice))
 EXTRACTED_LIB := $(if $(EXTRACTED),$(BUILD)/lib/akatune_extracted.spice)
@@ -48,11 +49,11 @@ EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
 EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
 
-.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing extracted
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice $(EXTRACTED_LIB)
+all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice
 
 listed: $(GDS) $(LEF) $(SPICE)
 
@@ -129,6 +130,8 @@ $(EXTRACTED) &: $(GDS) $(SPICE)
 		{ cat $(BUILD)/log/extract.log; echo "signoff could not extract the catalogue"; rm -f $(EXTRACTED); exit 1; } >&2
 	@for file in $(EXTRACTED); do test -s $$file || { echo "signoff wrote no $$file" >&2; exit 1; }; done
 
+extracted: $(EXTRACTED_LIB)
+
 $(EXTRACTED_LIB): $(EXTRACTED)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib --extracted $(DRAWN)
 
@@ -164,7 +167,7 @@ edges: | $(PYTHON)
 	$(PYTHON) -m akatune.checks.centroid --bits 8 $(EDGE_BUILD)/gds/edge_array_8bit.gds
 	signoff run signoff/edges.toml --only drc,lvs,pex,lef
 
-test: pytest checks signoff edges
+test: pytest checks extracted signoff edges
 
 # size the oscillator from the specification
 sizing: | $(PYTHON)

@@ -80,7 +80,7 @@ def run(kind: str, code: int) -> dict:
 def main() -> int:
     missing = [str(path) for path in NETLISTS.values() if not path.is_file()]
     if missing:
-        print(f"missing {', '.join(missing)}; run make all", file=sys.stderr)
+        print(f"missing {', '.join(missing)}; run make all extracted", file=sys.stderr)
         return 2
     jobs = [(kind, code) for kind in NETLISTS for code in CODES]
     print(f"running {len(jobs)} transients, two at a time", flush=True)

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It then extracts every drawn cell with `signoff extract` into `build/extracted`, and merges the catalogue into one library of each view in `build/lib` (`akatune.gds`, `akatune.lef`, `akatune.spice` and `akatune_extracted.spice`). `make test` runs pytest, the project's own layout checks and then `signoff run signoff/akatune.toml` whole.
+`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib` (`akatune.gds`, `akatune.lef` and `akatune.spice`). `make extracted` then extracts every drawn cell with `signoff extract` into `build/extracted` and merges the extracted netlists into `build/lib/akatune_extracted.spice`. The extraction matches each layout against its schematic, so it is kept out of `make`, which must still build a design with a planted fault. `make test` runs it. `make test` runs pytest, the project's own layout checks and then `signoff run signoff/akatune.toml` whole.
 
 ## Tools
 
@@ -52,6 +52,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 | Target | Does |
 |---|---|
 | `make views` | copies the built views over the committed ones |
+| `make extracted` | extracts every drawn cell into `build/extracted` and merges the extracted netlists |
 | `make pytest` | runs the tests only |
 | `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank and one plate on every site of its array and dummy ring, and the centroid of every device (the fingers on one drain and one gate net) of the common-centroid mirrors and pairs. Each GDS must hold one top cell, named like the file |
 | `make signoff` | runs the sign-off only |

@@ -12,7 +12,7 @@ schematic = ilro_schematic()    # the flat xschem schematic
 places = ilro_floorplan()       # each part in its outer ring, and its lower-left corner
 ```
 
-ilro is a catalogue cell, so `make all` builds its GDS, LEF, schematic netlist and extracted netlist with the rest of the catalogue. The layout takes about 9 s to compose.
+ilro is a catalogue cell, so `make all` builds its GDS, LEF and schematic netlist, and `make extracted` its extracted netlist, with the rest of the catalogue. The layout takes about 9 s to compose.
 
 ## Ports
 
@@ -68,11 +68,11 @@ Sign-off reports 9,849 um2 for the ilro's bounding box, against the limit of 12,
 | n2 | 30.6 | 18.2 (stage input and output 5.2, n2 plate 12.2, string end 0.8) | VSS 17.8, n1 5.0, VDD 3.2 |
 | n3 | 33.6 | 20.1 (stage input and output 5.2, n3 plate 12.2, buffer input 2.7) | VSS 15.7, PBIAS 6.8, VDD 6.0 |
 
-The wiring capacitance is the sum of the Cw elements on each node in `build/extracted/ilro.spice`, which `make all` wrote with `signoff extract signoff/akatune.toml ilro` at commit 75be81c. The parts' own figures come from the same extraction of each part alone. The top-level routing adds 15.5 fF to n1, 12.4 fF to n2 and 13.5 fF to n3. With the trunks of the nodes at the least spacing, n1 and n2 coupled by 9.3 fF, and 1.5 um between trunks brought that to 5.0 fF.
+The wiring capacitance is the sum of the Cw elements on each node in `build/extracted/ilro.spice`, which `signoff extract signoff/akatune.toml ilro` wrote at commit 75be81c, as `make extracted` now does. The parts' own figures come from the same extraction of each part alone. The top-level routing adds 15.5 fF to n1, 12.4 fF to n2 and 13.5 fF to n3. With the trunks of the nodes at the least spacing, n1 and n2 coupled by 9.3 fF, and 1.5 um between trunks brought that to 5.0 fF.
 
 ## Schematic against extracted netlist
 
-The study `benches/studies/ilro_extracted.py` runs the schematic netlist and the extracted netlist of the ilro at tt, each at codes 0, 32 and 63 with trim 4 (the sizing's trim), REF held at 0.9 V and 20 fF on OUT. Each run is a 10 us transient with a 0.5 ns step, the frequency is taken over 30 whole periods of OUT after 4 us, and the supply current is averaged over the same periods. The figures below come from `taskset -c 2,3 .venv/bin/python benches/studies/ilro_extracted.py` after `make all` at commit e3417d9, with ngspice 45 on one thread for each run. The six runs took 4 min 23 s, two at a time.
+The study `benches/studies/ilro_extracted.py` runs the schematic netlist and the extracted netlist of the ilro at tt, each at codes 0, 32 and 63 with trim 4 (the sizing's trim), REF held at 0.9 V and 20 fF on OUT. Each run is a 10 us transient with a 0.5 ns step, the frequency is taken over 30 whole periods of OUT after 4 us, and the supply current is averaged over the same periods. The figures below come from `taskset -c 2,3 .venv/bin/python benches/studies/ilro_extracted.py` after `make all extracted` at commit e3417d9, with ngspice 45 on one thread for each run. The six runs took 4 min 23 s, two at a time.
 
 | Netlist | f at code 0 (MHz) | f at code 32 (MHz) | f at code 63 (MHz) | fratio | idd at code 32 (uA) |
 |---|---|---|---|---|---|
