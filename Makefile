@@ -30,10 +30,16 @@ SCHEMATIC_ONLY := $(filter-out $(DRAWN),$(CELLS))
 RINGS := $(strip $(foreach cell,$(CELLS),$(if $(findstring tap_ring,$(cell)),$(cell))))
 ABUTMENTS := $(filter abut_%,$(CELLS))
 # n-wells tied to a net other than VDD, as CELL:NET
-WELL_NETS := $(if $(filter betaref,$(CELLS)),betaref:RS)
+WELL_NETS := $(if $(filter betaref,$(CELLS)),betaref:RS) $(if $(filter ilro,$(DRAWN)),ilro:ref_RS)
 FLAT_CELLS := $(filter ilro,$(CELLS))
 CENTROID_CELLS := nfet_mirror_tail pfet_mirror_long nfet_pair_small nfet_pair_long pfet_pair_small pfet_pair_long
 SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
+
+# Extraction reads the views where the sign-off configuration names them, so only the catalogue in build/ has it.
+# It runs the layout-against-schematic match, so it is a target of its own: the planted faults build with make all.
+SIGNOFF_CONFIG := signoff/akatune.toml
+EXTRACTED := $(if $(and $(filter cells,$(LIST)),$(filter build,$(BUILD))),$(DRAWN:%=$(BUILD)/extracted/%.spice))
+EXTRACTED_LIB := $(if $(EXTRACTED),$(BUILD)/lib/akatune_extracted.spice)
 
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
@@ -43,7 +49,7 @@ EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
 EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
 
-.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -114,10 +120,25 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
 
+# extract every drawn cell as sign-off does, in one run on two cores, and merge the extracted netlists
+$(EXTRACTED) &: $(GDS) $(SPICE)
+	@mkdir -p $(BUILD)/extracted $(BUILD)/log
+	rm -f $(EXTRACTED)
+	@echo "signoff: extracting $(words $(DRAWN)) cells"
+	@signoff extract $(SIGNOFF_CONFIG) -j 2 --to $(BUILD)/extracted --out $(BUILD)/log/extract $(DRAWN) \
+		< /dev/null > $(BUILD)/log/extract.log 2>&1 || \
+		{ cat $(BUILD)/log/extract.log; echo "signoff could not extract the catalogue"; rm -f $(EXTRACTED); exit 1; } >&2
+	@for file in $(EXTRACTED); do test -s $$file || { echo "signoff wrote no $$file" >&2; exit 1; }; done
+
+extracted: $(EXTRACTED_LIB)
+
+$(EXTRACTED_LIB): $(EXTRACTED)
+	$(PYTHON) -m akatune.merge --out $(BUILD)/lib --extracted $(DRAWN)
+
 # own checks on the built GDS and the flat netlists
 guardring: $(GDS)
 	$(PYTHON) -m akatune.checks.guardring $(GDS) --rings $(RINGS) --abutments $(ABUTMENTS) \
-		$(if $(WELL_NETS),--wells $(WELL_NETS))
+		$(if $(strip $(WELL_NETS)),--wells $(WELL_NETS))
 
 checks: guardring $(FLAT_CELLS:%=$(BUILD)/spice/%.spice)
 	$(PYTHON) -m akatune.checks.centroid --bits 6 $(BUILD)/gds/capbank6.gds
@@ -146,7 +167,7 @@ edges: | $(PYTHON)
 	$(PYTHON) -m akatune.checks.centroid --bits 8 $(EDGE_BUILD)/gds/edge_array_8bit.gds
 	signoff run signoff/edges.toml --only drc,lvs,pex,lef
 
-test: pytest checks signoff edges
+test: pytest checks extracted signoff edges
 
 # size the oscillator from the specification
 sizing: | $(PYTHON)

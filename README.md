@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib`. `make test` runs pytest, the project's own layout checks and then `signoff run signoff/akatune.toml` whole.
+`make` creates a Python environment in `.venv`, writes the sources of each cell under `build/`, and builds `build/gds`, `build/lef` and `build/spice` with Magic and xschem. It also merges the catalogue into one library of each view in `build/lib` (`akatune.gds`, `akatune.lef` and `akatune.spice`). `make extracted` then extracts every drawn cell with `signoff extract` into `build/extracted` and merges the extracted netlists into `build/lib/akatune_extracted.spice`. The extraction matches each layout against its schematic, so it is kept out of `make`, which must still build a design with a planted fault. `make test` runs pytest, the project's own layout checks, the extraction, and then `signoff run signoff/akatune.toml` whole.
 
 ## Tools
 
@@ -34,6 +34,7 @@ The project needs `signoff`, the machine's sign-off command. It runs the kit's D
 | bankswitch | D, G, VSS | the bank's MSB switch, 32 parallel 0.84/0.15 nfet_01v8 devices |
 | capbank6 | TOP, VSS, B0 to B5 | the 6-bit common-centroid switched MIM bank, 9 x 7 units in a ring of dummies (`doc/capbank.md`) |
 | betaref | VDD, NBIAS, VSS | the beta-multiplier reference of the oscillator, with its start-up device and bias testbench (`doc/betaref.md`) |
+| ilro | VDD, VSS, REF, OUT, CODE0 to CODE5, TRIM0 to TRIM2 | the injection-locked ring oscillator, a schematic in the catalogue; its layout is drawn by `akatune.blocks.ilro_layout` but is not yet the catalogue's view (`doc/ilro.md`, `doc/ilro_layout.md`) |
 | mirrors, pairs, resistor strings, guard rings and abutments | | the primitive library (`doc/library.md`) |
 
 Every cell sits inside a p-tap guard ring that is strapped on metal1 and labelled VSS. You can list the catalogue with `python -m akatune cells`, and print the bit map of a common-centroid array with `python -m akatune map BITS COLUMNS ROWS`.
@@ -42,6 +43,8 @@ Every cell sits inside a p-tap guard ring that is strapped on metal1 and labelle
 
 Python writes each source under `build/`, and make builds the rest there. Sign-off reads the built views, and compares the Magic scripts, schematics, symbols and LEF with the committed copies in `magic/`, `xschem/` and `lef/`. After a change to a drawer, run `make views` to copy the new views over the committed ones, and commit them with the change.
 
+The extracted netlist of each cell is the one that sign-off characterises, flat, with the schematic's port order and net names and the wiring capacitance as Cw elements. It is built, never committed.
+
 The GDS of a cell is the same, byte for byte, on every build. Magic's `gds datestamp 0` fixes the creation date, and `akatune.gdsstamp` copies it over the modification date that Magic still takes from the clock.
 
 ## Other targets
@@ -49,6 +52,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 | Target | Does |
 |---|---|
 | `make views` | copies the built views over the committed ones |
+| `make extracted` | extracts every drawn cell into `build/extracted` and merges the extracted netlists |
 | `make pytest` | runs the tests only |
 | `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank and one plate on every site of its array and dummy ring, and the centroid of every device (the fingers on one drain and one gate net) of the common-centroid mirrors and pairs. Each GDS must hold one top cell, named like the file |
 | `make signoff` | runs the sign-off only |
