@@ -66,9 +66,11 @@ Findings of the first review
        window codes and two on each side, outward from the centre, with
        holds sized from ωL. Mismatch samples skip the fit's free-running
        sweep. A bench that is too slow is made faster, never skipped.
-     - One timed lock run on the extracted ilro at tt, scaled to 40 samples
-       on 2 cores and recorded in the bench header. Not built yet, because
-       neither the ilro nor the lock bench exists.
+     - The lock bench, described under `Lock bench`_, is built and runs on
+       the ilro schematic, and its header records its runtime at tt. The 40
+       samples need an estimated 24 min with sign-off held to 2 cores, over
+       the 20 min that CI allots them. The timed run on the extracted ilro
+       waits for the ilro's layout.
    * - 4
      - The 120° phase span has little margin at an ωL of 4% of f0. With a
        code step of 0.16 ωL the outermost locked codes sit at sin ψ = ±0.88
@@ -157,9 +159,9 @@ Cases of the second review
        taken with one waveform does not describe the other. REF at 0 V
        instead of 0.9 V moves the free-running frequency by -2.4%. The
        drive is stated under `Reference drive`_.
-     - The lock, tune and trim benches, which drive REF as stated. None is
-       built yet. The study deck ref_waveform_tt.sp is built and is not part
-       of sign-off.
+     - The lock, tune and trim benches, which drive REF as stated. All
+       three are built. The study deck ref_waveform_tt.sp is built and is not
+       part of sign-off.
    * - 10
      - The plan scores monotonic as 1 when the phase moves one way over a
        contiguous window of at least 3 locked codes, and any such window
@@ -173,8 +175,8 @@ Cases of the second review
        6.1° per code near the centre (codes 13 to 20). The figure is
        defined under `Monotonic figure`_.
      - The lock bench's monotonic figure, and a measurement test on a
-       synthetic phase curve that steps back 6° at code 32 and must score 0.
-       Neither is built yet.
+       synthetic phase curve that steps back 6° at code 32 and must score 0
+       (tests/test_measure_lock.py). Both are built.
    * - 11
      - The plan measures startup_us to 90% of the design current, but the
        row reference_startup of the specification measures to within 10% of
@@ -249,6 +251,116 @@ the reference has not started, and startup_us is the full length of the run,
 which is longer than 20 us. The figure is the larger of the two runs. Half
 the design current lies far outside the ±15% of reference_spread, so no
 working corner is caught by the floor.
+
+Lock bench
+----------
+
+The lock bench (``.venv/bin/python -m akatune.benches.lock``, the bench lock
+of the sign-off configuration) runs once for each corner and each mismatch
+sample, at the corner's committed trim. It first runs the oscillator free with
+REF held at 0.9 V over codes 54 down to 10, 1.4 us each, and predicts the lock
+window from those frequencies. The prediction takes ωL/ω0 as 1.107 times the
+sizing's value at the corner and centres the window on the code that runs
+free 0.76% above the reference, both from the fit at tt. A second transient
+then drives REF with the sine and steps the window's codes and two more on
+each side, from the centre up and then from the centre down. Every code is
+judged as described under `Monotonic figure`_ and by the measurement's lock
+rules, and the arcsine fit frees ψ0, ωL/ω0 and the centre.
+
+Each hold lasts until Adler's equation, run 1.6 times slower than the
+predicted ωL gives, drifts by no more than 0.2° over the 10 judging cycles.
+The ring settles more slowly near the window's edges than the equation says,
+and a code held much longer than this settles into the simulator's wander of
+0.03 to 0.05° near the edge, so that it fails the halving test although it is
+locked. No hold is shorter than 2.3 us, which leaves room for the judging
+window and the one before it. The first code and the first code below the
+centre lock from a phase 170° away. Codes predicted outside the window are held
+for 4 us.
+
+A mismatch sample skips the fit. Its scan holds only codes 60, 48, 36, 24 and
+12, and the period of every other code is interpolated linearly in code. It
+holds the codes predicted outside the window for 2.3 us and caps the others
+at 4 us. When the scan and the sweep would run past 60 us of transient, the
+holds are shortened in proportion, except those of the centre code and the
+first code below it, which lock from a slipping phase. Judged after 2.3 us,
+that second code was still drifting in two samples and broke their locked
+run. A window of more than about 20 codes needs more than 60 us even so,
+because no hold can be shorter than 2.3 us, and such a sample runs past the
+budget.
+
+The operating point is found by gmin stepping alone (``.option noopiter``).
+The plain Newton start of mismatch sample 21 drove the injection resistor's
+model out of range, and ngspice reported an error, which voids a run, although
+gmin stepping then converged.
+
+.. list-table:: Lock bench on the ilro schematic
+   :header-rows: 1
+   :widths: 10 8 14 12 12 14 14 12
+
+   * - Corner
+     - Trim
+     - Locked codes
+     - Phase span
+     - Phase gap
+     - Fitted ωL/ω0
+     - Fitted centre
+     - Fit residual
+   * - tt
+     - 2
+     - 23 to 39
+     - 134.4°
+     - 0.33°
+     - 7.12%
+     - +0.86%
+     - 1.34°
+   * - ss
+     - 3
+     - 25 to 41
+     - 138.1°
+     - 0.17°
+     - 6.61%
+     - +0.76%
+     - 1.00°
+   * - ff
+     - 2
+     - 25 to 42
+     - 130.4°
+     - 0.43°
+     - 7.38%
+     - +0.96%
+     - 1.26°
+
+Every corner is monotonic, and the zero-crossing and FFT phases agree within
+0.5°. The fitted ωL/ω0 is 1.10 times the sizing's at tt and ss and 1.08 times
+at ff. Adler's equation over the same holds, with the fitted ωL and the
+measured free-running frequencies, locks the same codes at tt and ss, and
+also code 24 at ff, where the bench finds the ring slipping. The window is
+not symmetric about its fitted centre at ff, because codes at sin ψ = +0.93
+slip while codes at -0.96 still lock.
+
+Of the 40 mismatch samples at tt, 30 are monotonic, a mean of 0.75 against
+the 0.95 that phase_monotonic needs. Every sample that locks 3 codes or more
+is monotonic, with a phase span of 16° to 120°. The other 10 lock no code or
+only codes 1 and 2, because the reference's mismatch moves the free-running
+frequency so far that their window lies beyond code 0 or code 63 at the
+committed trim. Code 36 runs free at 5.56 to 17.77 MHz over the 40 samples,
+against 9.61 MHz without mismatch. Of the samples, 12 need more than the
+60 us budget, up to 79 us.
+
+The figures at tt and of the samples come from ``taskset -c 0,1,2 signoff sim
+signoff/akatune.toml lock --corner tt --schematic --samples 40 -j 3``, and
+those at ss and ff from ``taskset -c 5 signoff sim signoff/akatune.toml lock
+--corner ss,ff --schematic --samples 0``, both at commit 4848716.
+
+The bench's runtimes are taken on one core of this machine while other jobs
+shared it. At tt without samples the whole ``signoff sim`` took 138 s, of which
+65 s went to the 63 us free-running sweep and 71 s to the 70 us locked sweep.
+The widest sample (sample 5, a 6.6 us scan and a 61.2 us sweep over 25 codes)
+took 94 s of processor time, and a sample whose window lies off the codes takes
+about 35 s. The transient runs at about 1.12 s per microsecond after 9 s of
+model loading for each of its two ngspice runs. The 40 samples then need about
+2,860 s of processor time, which is 24 min with sign-off held to 2 cores. They
+took 20.6 min on 3 cores.
 
 Reference waveform study
 ------------------------

@@ -1,8 +1,10 @@
 """Lock bench of the ilro"""
 
-# Runtime on the ilro schematic, held to one core: 138 s for the whole signoff
-# sim at tt (a 63 us free-running sweep in 65 s and a 70 us locked sweep in
-# 71 s, each with about 9 s of model loading).
+# Runtime on the ilro schematic, on one core: 138 s for the whole signoff sim
+# at tt without samples (a 63 us free-running sweep in 65 s and a 70 us locked
+# sweep in 71 s, each with about 9 s of model loading), and 94 s for the widest
+# mismatch sample at tt (a 6.6 us scan and a 61.2 us sweep). The 40 samples at
+# tt need about 2,860 s of processor time, 24 min with sign-off held to 2 cores.
 
 from __future__ import annotations
 
