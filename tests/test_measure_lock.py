@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -645,3 +646,117 @@ def test_adler_holds_must_follow_each_other():
     with pytest.raises(MeasureError, match="not where the one before ended"):
         lock.adler_holds([(32, 0.0, HOLD), (33, 2 * HOLD, 3 * HOLD)], {32: 0.0, 33: 0.0},
                          {"psi0_deg": 0.0, "lock_ratio": 0.06, "centre": 0.0})
+
+
+# the table of holds in a bench log
+
+def logged(capsys, holds: dict) -> str:
+    print("lock at tt: trim 4")
+    lock.print_holds(holds)
+    print("phase_span_deg = 1")
+    return capsys.readouterr().out
+
+
+def logged_window(capsys, tmp_path) -> Path:
+    phases = sizing_curve(range(26, 39))
+    holds = holds_of(phases, code26={"drift": 0.3, "before": 0.3}, code38={"drift": 2.0, "before": 2.0})
+    path = tmp_path / "run.log"
+    path.write_text(logged(capsys, holds))
+    return path
+
+
+def test_table_round_trip(tmp_path, capsys):
+    holds = lock.read_table(logged_window(capsys, tmp_path))
+    assert sorted(holds) == list(range(26, 39))
+    assert lock.locked_codes(holds) == list(range(27, 38))
+    assert holds[30].phase_deg == pytest.approx(sizing_curve([30])[30], abs=0.005)
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        lock.read_table(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.replace("locked", "unlocked"), "judged 'locked'"),
+    (lambda line: line.replace("%", ""), "unreadable row"),
+    (lambda line: line[:30], "unreadable row"),
+    (lambda line: re.sub(r"[+-]0\.0000%", "+1.0000%", line), "judged 'unlocked'"),
+    (lambda line: "  30" + line[4:], "given twice"),
+])
+def test_garbled_table_row_fails(tmp_path, capsys, change, message):
+    path = logged_window(capsys, tmp_path)
+    lines = path.read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("  31 "))
+    lines[row] = change(lines[row])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        lock.read_table(path)
+
+
+def test_table_gap_that_is_not_the_difference_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("code    phase      fft    gap    period    drift   before  verdict\n"
+                    "  31    20.00    19.00   0.50  +0.0000%   0.0010   0.0020  locked\n")
+    with pytest.raises(MeasureError, match="not its phase less its FFT phase"):
+        lock.read_table(path)
+
+
+def test_log_without_a_table_fails(tmp_path):
+    (tmp_path / "run.log").write_text("lock bench failed: ngspice stopped\n")
+    with pytest.raises(MeasureError, match="no table of holds"):
+        lock.read_table(tmp_path / "run.log")
+
+
+# the tt run of the lock bench against Adler's equation
+
+TT_RUN = ROOT / "tests" / "cases" / "lock_tt"
+
+
+def tt_run() -> tuple:
+    holds = lock.read_table(TT_RUN / "bench_output.txt")
+    steps = lock.read_holds(TT_RUN / "holds.txt")
+    free = lock.read_free(TT_RUN / "free.txt")
+    offsets = {code: frequency / REFERENCE_HZ - 1 for code, frequency in free.items()}
+    return holds, steps, offsets
+
+
+def logged_figures() -> dict:
+    lines = (TT_RUN / "bench_output.txt").read_text().splitlines()
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines) if value}
+
+
+def test_tt_run_refits_to_its_printed_figures():
+    holds, _, offsets = tt_run()
+    codes = lock.locked_codes(holds)
+    fit = lock.fit_arcsine([offsets[code] for code in codes], [holds[code].phase_deg for code in codes])
+    printed = logged_figures()
+    refit = {**lock.figures(holds), **lock.fit_figures(fit)}
+    print({name: (round(refit[name], 4), printed[name]) for name in refit})
+    assert refit["locked_low"] == printed["locked_low"] and refit["locked_high"] == printed["locked_high"]
+    assert refit["phase_span_deg"] == pytest.approx(printed["phase_span_deg"], abs=0.01)
+    assert refit["fit_residual_deg"] == pytest.approx(printed["fit_residual_deg"], abs=0.02)
+    assert refit["fit_lock_ratio_pct"] == pytest.approx(printed["fit_lock_ratio_pct"], rel=0.005)
+
+
+def test_tt_run_agrees_with_adler_and_the_sizing():
+    result = second_simulation(*tt_run())
+    assert agrees(result)
+    assert result["adler_disagree_count"] <= 2
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_tt_run_with_its_detuning_scaled_by_2_is_caught(scale):
+    holds, steps, offsets = tt_run()
+    centre = np.mean([offsets[code] for code in lock.locked_codes(holds)])
+    scaled = {code: centre + scale * (offset - centre) for code, offset in offsets.items()}
+    assert not agrees(second_simulation(holds, steps, scaled))
+
+
+def test_tt_run_with_its_phase_sign_turned_is_caught():
+    holds, steps, offsets = tt_run()
+    for hold in holds.values():
+        hold.phase_deg, hold.fft_phase_deg = -hold.phase_deg, -hold.fft_phase_deg
+    result = second_simulation(holds, steps, offsets)
+    assert not agrees(result)
+    assert result["lock_ratio_to_sizing"] < 0
