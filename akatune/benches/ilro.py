@@ -125,6 +125,16 @@ def bench_sources(vdd: float) -> list:
     ]
 
 
+def free_running_deck(includes: list, ports: list, trim: int, vdd: float, holds: list, title: str,
+                      waveform: str, vectors: str) -> str:
+    """The ilro free-running with REF held, its codes stepped through the holds, writing vectors to waveform."""
+    body = [instance(ports), *bench_sources(vdd),
+            *bit_sources("code", [(hold.begin, hold.code) for hold in holds], vdd),
+            *bit_sources("trim", [(0.0, trim)], vdd)]
+    control = [f"tran 1n {holds[-1].end:.6g}", f"wrdata {waveform} {vectors}"]
+    return deck(title, includes, body, control)
+
+
 def deck(title: str, includes: list, body: list, control: list) -> str:
     return "\n".join([
         f"* {title}",

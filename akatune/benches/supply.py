@@ -29,11 +29,7 @@ def plan(codes=CODES) -> list:
 
 
 def bench_deck(includes: list, ports: list, trim: int, vdd: float, holds: list, title: str) -> str:
-    body = [ilro.instance(ports), *ilro.bench_sources(vdd),
-            *ilro.bit_sources("code", [(hold.begin, hold.code) for hold in holds], vdd),
-            *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
-    control = [f"tran 1n {holds[-1].end:.6g}", f"wrdata {WAVEFORM} {PERIOD_NODE} i(vdd)"]
-    return ilro.deck(title, includes, body, control)
+    return ilro.free_running_deck(includes, ports, trim, vdd, holds, title, WAVEFORM, f"{PERIOD_NODE} i(vdd)")
 
 
 def main(argv=None) -> int:

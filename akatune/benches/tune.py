@@ -30,11 +30,7 @@ def plan(codes: list) -> list:
 
 
 def bench_deck(includes: list, ports: list, trim: int, vdd: float, holds: list, title: str) -> str:
-    body = [ilro.instance(ports), *ilro.bench_sources(vdd),
-            *ilro.bit_sources("code", [(hold.begin, hold.code) for hold in holds], vdd),
-            *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
-    control = [f"tran 1n {holds[-1].end:.6g}", f"wrdata {WAVEFORM} v(out)"]
-    return ilro.deck(title, includes, body, control)
+    return ilro.free_running_deck(includes, ports, trim, vdd, holds, title, WAVEFORM, "v(out)")
 
 
 def main(argv=None) -> int:
