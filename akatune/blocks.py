@@ -351,6 +351,18 @@ def hang_pair(cell: Composition, beside: str, pfet: Part, nfet: Part, top: int) 
     cell.place(nfet, right - nfet.layout.bbox()[2], bottom + TAP_WIDTH - nfet.layout.bbox()[3])
 
 
+def name_starved_ports(cell, output: str) -> None:
+    """Put the ports of a starved inverter on its parts, OUT on the drain of the output part, and name SP and SN."""
+    cell.port("IN", "pinv", "G", direction="input")
+    cell.port("OUT", output, "D", direction="output")
+    cell.port("PBIAS", "pstarve0", "G", direction="input")
+    cell.port("NB", "nstarve0", "G", direction="input")
+    cell.port("VDD", "pstarve0", "S", use="power")
+    cell.port("VSS", "nstarve0", "VSS", use="ground")
+    cell.label("SP", "pstarve0", "D")
+    cell.label("SN", "nstarve0", "D")
+
+
 def label_wells(cell: Composition) -> None:
     """Label VDD on the n-tap ring of every pfet part but the one that holds the port.
 
@@ -378,14 +390,7 @@ def ringstage_layout() -> Layout:
             cell.route(net)
 
     # ports, and the inner nets named
-    cell.port("IN", "pinv", "G", direction="input")
-    cell.port("OUT", "pinv", "D", direction="output")
-    cell.port("PBIAS", "pstarve0", "G", direction="input")
-    cell.port("NB", "nstarve0", "G", direction="input")
-    cell.port("VDD", "pstarve0", "S", use="power")
-    cell.port("VSS", "nstarve0", "VSS", use="ground")
-    cell.label("SP", "pstarve0", "D")
-    cell.label("SN", "nstarve0", "D")
+    name_starved_ports(cell, "pinv")
     label_wells(cell)
     return cell.finish()
 
@@ -497,14 +502,7 @@ def outbuf_layout() -> Layout:
             cell.route(net)
 
     # ports, and the inner nets named
-    cell.port("IN", "pinv", "G", direction="input")
-    cell.port("OUT", "pout", "D", direction="output")
-    cell.port("PBIAS", "pstarve0", "G", direction="input")
-    cell.port("NB", "nstarve0", "G", direction="input")
-    cell.port("VDD", "pstarve0", "S", use="power")
-    cell.port("VSS", "nstarve0", "VSS", use="ground")
-    cell.label("SP", "pstarve0", "D")
-    cell.label("SN", "nstarve0", "D")
+    name_starved_ports(cell, "pout")
     cell.label("MID", "pinv", "D")
     label_wells(cell)
     return cell.finish()
