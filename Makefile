@@ -40,6 +40,8 @@ SOURCES := $(wildcard akatune/*.py akatune/tcl/*.tcl)
 SIGNOFF_CONFIG := signoff/akatune.toml
 EXTRACTED := $(if $(and $(filter cells,$(LIST)),$(filter build,$(BUILD))),$(DRAWN:%=$(BUILD)/extracted/%.spice))
 EXTRACTED_LIB := $(if $(EXTRACTED),$(BUILD)/lib/akatune_extracted.spice)
+# the ilro's own extracted netlist, its parallel units merged, which its benches simulate
+MERGED := $(if $(and $(filter ilro,$(DRAWN)),$(filter build,$(BUILD))),$(BUILD)/merged/ilro.spice)
 
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
@@ -49,7 +51,7 @@ EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
 EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
 
-.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted merged
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -125,12 +127,23 @@ $(EXTRACTED) &: $(GDS) $(SPICE)
 	@mkdir -p $(BUILD)/extracted $(BUILD)/log
 	rm -f $(EXTRACTED)
 	@echo "signoff: extracting $(words $(DRAWN)) cells"
-	@signoff extract $(SIGNOFF_CONFIG) -j 2 --to $(BUILD)/extracted --out $(BUILD)/log/extract $(DRAWN) \
+	@signoff extract $(SIGNOFF_CONFIG) -D merged= -j 2 --to $(BUILD)/extracted --out $(BUILD)/log/extract $(DRAWN) \
 		< /dev/null > $(BUILD)/log/extract.log 2>&1 || \
 		{ cat $(BUILD)/log/extract.log; echo "signoff could not extract the catalogue"; rm -f $(EXTRACTED); exit 1; } >&2
 	@for file in $(EXTRACTED); do test -s $$file || { echo "signoff wrote no $$file" >&2; exit 1; }; done
 
-extracted: $(EXTRACTED_LIB)
+extracted: $(EXTRACTED_LIB) $(MERGED)
+
+# extract one cell alone and merge its identical parallel devices
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice | $(PYTHON)
+	@mkdir -p $(BUILD)/merged/explicit $(BUILD)/log
+	rm -f $@ $(BUILD)/merged/explicit/$*.spice
+	@signoff extract $(SIGNOFF_CONFIG) -D merged= --to $(BUILD)/merged/explicit --out $(BUILD)/log/extract_$* $* \
+		< /dev/null > $(BUILD)/log/extract_$*.log 2>&1 || \
+		{ cat $(BUILD)/log/extract_$*.log; echo "signoff could not extract $*"; exit 1; } >&2
+	$(PYTHON) -m akatune.parallel $(BUILD)/merged/explicit/$*.spice $@
 
 $(EXTRACTED_LIB): $(EXTRACTED)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib --extracted $(DRAWN)
@@ -153,7 +166,7 @@ views: all
 	cp $(BUILD)/magic/*.tcl magic/
 	cp $(LEF) lef/
 
-pytest: all
+pytest: all $(MERGED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -173,8 +186,8 @@ test: pytest checks extracted signoff edges
 sizing: | $(PYTHON)
 	$(PYTHON) -m akatune.sizing --write
 
-# choose the trim of each corner on the clean oscillator schematic
-trims: $(BUILD)/spice/ilro.spice | $(PYTHON)
+# choose the trim of each corner on the clean oscillator's merged extracted netlist
+trims: $(MERGED) | $(PYTHON)
 	$(PYTHON) -m akatune.benches.trims --write
 
 print-cells:

@@ -218,6 +218,6 @@ for _index, _first in enumerate(_kinds):
 for _name, (_layout, _schematic, _about) in blocks.CATALOGUE_CELLS.items():
     CATALOGUE[_name] = CatalogueCell(_name, _layout, _schematic, _about)
 
-# blocks with a schematic only
-CATALOGUE["ilro"] = CatalogueCell("ilro", None, blocks.ilro_schematic,
-                                  "the injection-locked ring oscillator as one flat schematic, not drawn yet")
+# the oscillator
+CATALOGUE["ilro"] = CatalogueCell("ilro", blocks.ilro_layout, blocks.ilro_schematic,
+                                  "the injection-locked ring oscillator, drawn whole inside one p-tap ring")

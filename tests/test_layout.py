@@ -459,8 +459,8 @@ def test_cell_listing_marks_the_drawn_cells(capsys, sketch):
     drawn = capsys.readouterr().out.split()
     print(f"{len(every)} cells, {len(drawn)} drawn")
     assert every == list(sketch)
-    assert drawn == [name for name in every if name not in ("sketch", "ilro")]
-    assert cells.CATALOGUE["ilro"].layout is None
+    assert drawn == [name for name in every if name != "sketch"]
+    assert "ilro" in drawn
 
 
 # extracted netlists

@@ -15,6 +15,7 @@ TRIMS = ROOT / "akatune" / "trims.toml"
 SIZED = ROOT / "akatune" / "sized.toml"
 LIMITS = ROOT / "signoff" / "akatune.limits.toml"
 SCHEMATIC = ROOT / "build" / "spice" / "ilro.spice"
+MERGED = ROOT / "build" / "merged" / "ilro.spice"
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 
 CELL = "ilro"
@@ -135,11 +136,17 @@ def free_running_deck(includes: list, ports: list, trim: int, vdd: float, holds:
     return deck(title, includes, body, control)
 
 
+# Find the operating point by gmin stepping alone. The plain Newton start of
+# the extracted ilro at ff settles on a point with n2 at twice the supply,
+# from which the transient never leaves.
+OPTIONS = ".option reltol=1e-4 method=gear noopiter"
+
+
 def deck(title: str, includes: list, body: list, control: list) -> str:
     return "\n".join([
         f"* {title}",
         *includes,
-        ".option reltol=1e-4 method=gear",
+        OPTIONS,
         *body,
         ".control",
         "set num_threads=1",
@@ -215,6 +222,16 @@ def locked_corners(path: Path = LIMITS) -> dict:
     if not corners:
         raise BenchError(f"{path} holds no corner")
     return corners
+
+
+def netlist_kind(netlist: Path) -> str:
+    """Words for the netlist a table was made on."""
+    path = Path(netlist).resolve()
+    if path == MERGED.resolve():
+        return "merged extracted netlist"
+    if path == SCHEMATIC.resolve():
+        return "schematic"
+    return f"netlist {Path(netlist).name}"
 
 
 def own_includes(process: str, vdd: float, temperature: float, netlist: Path = SCHEMATIC) -> list:
