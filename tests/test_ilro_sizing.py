@@ -1,4 +1,4 @@
-"""ilro schematic at tt against the sizing's predictions"""
+"""Extracted ilro at tt against the sizing's predictions"""
 
 import re
 import shutil
@@ -37,10 +37,10 @@ def trim_scale(sized):
 
 @pytest.fixture(scope="module")
 def supply():
-    """Run the supply bench on the ilro schematic at tt through signoff and return what it prints."""
+    """Run the supply bench on the ilro's merged extracted netlist at tt through signoff and return what it prints."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, "supply", "--corner", "tt", "--schematic"]
+    command = ["signoff", "sim", CONFIG, "supply", "--corner", "tt", "--out", "build/signoff/sizing_check"]
     print(f"\nrunning {' '.join(command)}", flush=True)
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
 
@@ -62,17 +62,15 @@ def test_frequency_at_code_32(sized, trim_scale, supply):
     trim, scale = trim_scale
     predicted = sized["ring"]["frequency_code32_tt"] * scale
     measured = supply["f_code32_mhz"]
-    print(f"f(32) at trim {trim}: predicted {predicted:.3f} MHz, schematic {measured:.3f} MHz "
+    print(f"f(32) at trim {trim}: predicted {predicted:.3f} MHz, extracted {measured:.3f} MHz "
           f"({measured / predicted - 1:+.1%})")
     assert abs(measured / predicted - 1) < FREQUENCY_TOLERANCE
 
 
-@pytest.mark.xfail(strict=True, reason="miss:test:ilro_tuning_ratio_against_sizing the schematic's off units "
-                   "carry no drain junction or route load, so code 0 runs far faster than the sizing's bank predicts")
 def test_tuning_ratio(sized, supply):
     predicted = sized["ring"]["tuning_ratio"]
     measured = supply["f_code0_mhz"] / supply["f_code63_mhz"]
-    print(f"f(0)/f(63): predicted {predicted:.3f}, schematic {measured:.3f} ({measured / predicted - 1:+.1%})")
+    print(f"f(0)/f(63): predicted {predicted:.3f}, extracted {measured:.3f} ({measured / predicted - 1:+.1%})")
     assert abs(measured / predicted - 1) < RATIO_TOLERANCE
 
 
@@ -82,6 +80,6 @@ def test_supply_current_at_code_32(sized, trim_scale, supply):
     tail, branch = sized["tail"]["current_tt"], sized["tail"]["branch_tt"]
     predicted = sized["supply"]["total_tt"] - (1 - scale) * (tail + 2 * branch)
     measured = supply["idd_code32_ua"]
-    print(f"supply current at code 32 and trim {trim}: predicted {predicted:.2f} uA, schematic {measured:.2f} uA "
+    print(f"supply current at code 32 and trim {trim}: predicted {predicted:.2f} uA, extracted {measured:.2f} uA "
           f"({measured / predicted - 1:+.1%})")
     assert abs(measured / predicted - 1) < CURRENT_TOLERANCE

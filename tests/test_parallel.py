@@ -36,8 +36,13 @@ def merged_case():
 
 def test_case_keeps_nine_instances(merged_case):
     text, summary = merged_case
-    assert summary == {"devices": 12, "instances": 9}
+    assert summary == {"devices": 14, "shorted": 2, "instances": 9}
     assert len(instances(text)) == 9
+
+
+def test_shorted_dummies_are_dropped(merged_case):
+    text, _ = merged_case
+    assert not [words for words in instances(text).values() if words[1] == words[2] == "VSS"]
 
 
 def test_units_in_both_orientations_merge_with_their_junctions(merged_case):
