@@ -72,7 +72,7 @@ def test_tune_deck_steps_every_code_down_from_63():
     assert [hold.code for hold in holds] == list(range(63, -1, -1))
     text = tune.bench_deck([".include header.spice"], PORTS.split(), 3, 1.8, holds, "tune at tt")
     assert text.startswith("* tune at tt\n.include header.spice\n")
-    assert f"tran 1n {holds[-1].end:.6g}" in text and "wrdata tune.txt v(out)" in text
+    assert f"tran 2e-09 {holds[-1].end:.6g}" in text and "wrdata tune.txt v(out)" in text
     assert "set num_threads=1" in text
 
 

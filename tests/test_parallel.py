@@ -157,7 +157,7 @@ def test_ilro_keeps_every_net_and_capacitor(ilro_netlists):
 
 def free_frequency(netlist: Path, folder: Path) -> float:
     trim = ilro.committed_trim("tt")
-    holds = tune.holds([ilro.MID_CODE], 5.0e-6, 5.0e-6, 2.0e-6, 2.0e-6)
+    holds = tune.holds([ilro.MID_CODE], 3.0e-6, 3.0e-6, 1.5e-6, 1.5e-6)
     text = ilro.free_running_deck(ilro.own_includes("tt", 1.8, 27, netlist), ilro.subckt_ports(netlist), trim,
                                   1.8, holds, f"ilro free-running, {netlist.parent.name}", "free.txt", "v(out)")
     ilro.run_ngspice(text, folder, "free")

@@ -132,14 +132,20 @@ def free_running_deck(includes: list, ports: list, trim: int, vdd: float, holds:
     body = [instance(ports), *bench_sources(vdd),
             *bit_sources("code", [(hold.begin, hold.code) for hold in holds], vdd),
             *bit_sources("trim", [(0.0, trim)], vdd)]
-    control = [f"tran 1n {holds[-1].end:.6g}", f"wrdata {waveform} {vectors}"]
+    control = [f"tran {STEP:.3g} {holds[-1].end:.6g}", f"wrdata {waveform} {vectors}"]
     return deck(title, includes, body, control)
 
 
-# Find the operating point by gmin stepping alone. The plain Newton start of
-# the extracted ilro at ff settles on a point with n2 at twice the supply,
-# from which the transient never leaves.
-OPTIONS = ".option reltol=1e-4 method=gear noopiter"
+# Trapezoidal steps of at most 2 ns. On the merged extracted ilro at tt the
+# tune bench then ran in 112 s against 200 s with gear, reltol 1e-4 and 1 ns
+# steps, and every code's frequency stayed within 0.08% of that run's, whereas
+# gear at 2 ns came out 0.39% low. Nearly all of the time goes to evaluating
+# the kit's res_xhigh_po model, so a run costs what its Newton iterations cost.
+# The operating point is found by gmin stepping alone, because the plain Newton
+# start of the extracted ilro at ff settles on a point with n2 at twice the
+# supply, from which the transient never leaves.
+OPTIONS = ".option reltol=1e-3 noopiter"
+STEP = 2e-9
 
 
 def deck(title: str, includes: list, body: list, control: list) -> str:

@@ -38,7 +38,7 @@ def sweep(corner: str, folder: Path, trims=tuple(range(ilro.TRIM_CODES)), code: 
     body = [ilro.instance(ilro.subckt_ports(netlist)), *ilro.bench_sources(vdd),
             *ilro.bit_sources("code", [(0.0, code)], vdd),
             *ilro.bit_sources("trim", [(hold.begin, hold.code) for hold in holds], vdd)]
-    control = [f"tran 1n {holds[-1].end:.6g}", f"wrdata {WAVEFORM} v(out)"]
+    control = [f"tran {ilro.STEP:.3g} {holds[-1].end:.6g}", f"wrdata {WAVEFORM} v(out)"]
     text = ilro.deck(f"ilro trims {', '.join(map(str, trims))} at code {code}, {corner}",
                      ilro.own_includes(process, vdd, temperature, netlist), body, control)
 

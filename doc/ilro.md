@@ -10,23 +10,23 @@ The ilro runs free whenever REF is held at 0.9 V. Its frequency then follows the
 | TRIM0 to TRIM2 | 0 V or VDD, the committed trim of the corner |
 | OUT | a 20 fF load |
 
-Every run is one ngspice transient on one thread, with `method=gear`, `reltol=1e-4` and a largest step of 1 ns. The frequency of a held code is the number of whole periods between the first and last rising 0.9 V crossings of its judging window, over the time between them. Each hold discards its first part, and its judging window must hold at least 6 whole periods. A hold counts as settled only when the mean period of the second half of its window is within 0.1% of the first half's, and a hold that has not settled fails the run. Any ngspice error, a missing or garbled waveform file and a code that never crosses 0.9 V also fail the run, and a bench that fails prints no figure.
+Every run is one ngspice transient on one thread, with the trapezoidal method, `reltol=1e-3` and a largest step of 2 ns. On the merged extracted ilro at tt the tune bench ran in 112 s with these settings against 200 s with `method=gear`, `reltol=1e-4` and 1 ns, and no code's frequency moved by more than 0.08%. Gear at 2 ns ran as fast but 0.39% low. The operating point is found by gmin stepping alone (`noopiter`), because the plain Newton start left the extracted ilro at ff with n2 at 3.6 V, twice the supply, and the transient never left that point. The frequency of a held code is the number of whole periods between the first and last rising 0.9 V crossings of its judging window, over the time between them. Each hold discards its first part, and its judging window must hold at least 6 whole periods. A hold counts as settled only when the mean period of the second half of its window is within 0.1% of the first half's, and a hold that has not settled fails the run. Any ngspice error, a missing or garbled waveform file and a code that never crosses 0.9 V also fail the run, and a bench that fails prints no figure.
 
 ## Committed trims
 
-`make trims` runs the ilro schematic at code 32 at tt, ss and ff, one ngspice run for each corner, stepping the trim from 0 to 7 inside it. The first trim is held 2.4 us and judged after 1.4 us, and every later trim is held 1.6 us and judged after 0.8 us. The trim that puts code 32 nearest 10 MHz is written to `akatune/trims.toml`, which says that it is generated, and you commit it. No bench searches the trim, so a fault in the tail mirror is never trimmed away.
+`make trims` runs the ilro's merged extracted netlist (`build/merged/ilro.spice`, see the layout guide) at code 32 at tt, ss and ff, one ngspice run for each corner, stepping the trim from 0 to 7 inside it. The first trim is held 2.4 us and judged after 1.4 us, and every later trim is held 2.0 us and judged after 0.8 us, long enough for 6 whole periods at trim 0. The trim that puts code 32 nearest 10 MHz is written to `akatune/trims.toml`, which says that it is generated, and you commit it. No bench searches the trim, so a fault in the tail mirror is never trimmed away.
 
-`tests/test_trims.py` runs code 32 at each corner's committed trim and fails when it is off 10 MHz by half a trim step or more (3.571% at every corner, from the sizing). Rerun `make trims` after any change to the ilro's netlist, and commit the table with the change.
+`tests/test_trims.py` runs code 32 at each corner's committed trim and fails when it is off 10 MHz by half a trim step or more (3.571% at every corner, from the sizing). Rerun `make trims` after any change to the ilro's layout or netlist, and commit the table with the change.
 
-| Code 32, `make trims` at commit 0b57fc7 | tt | ss | ff |
+| Code 32, `make trims` at commit COMMIT_TRIMS | tt | ss | ff |
 |---|---|---|---|
-| Committed trim | 2 | 3 | 2 |
-| Frequency at that trim | 9.895 MHz | 10.009 MHz | 10.102 MHz |
-| Error against 10 MHz | −1.05% | +0.09% | +1.02% |
-| Trim 4, the sizing's trim | 11.327 MHz | 10.644 MHz | 11.695 MHz |
+| Committed trim | 5 | 6 | 4 |
+| Frequency at that trim | 9.952 MHz | 9.787 MHz | 9.715 MHz |
+| Error against 10 MHz | −0.48% | −2.13% | −2.85% |
+| Trim 4, the sizing's trim | 9.380 MHz | 8.783 MHz | 9.715 MHz |
 | Sizing's trim and its error | 4, +2.76% | 4, −0.61% | 4, +3.20% |
 
-At trim 4 code 32 runs 13.3%, 6.4% and 17.0% above 10 MHz, so the schematic takes trims two steps, one step and two steps lower than the sizing. A run of the sized ring with an ideal bias found trims 3, 4 and 3.
+At trim 4 code 32 runs 6.2%, 12.2% and 2.8% below 10 MHz, so the extracted ilro takes trims one step, two steps and no step higher than the sizing. The schematic, whose devices carry no junctions and whose nodes carry no wiring, ran 13.3%, 6.4% and 17.0% above 10 MHz at trim 4 and took trims 2, 3 and 2 (`make trims` at commit 0b57fc7).
 
 ## Tune bench
 

@@ -1,6 +1,6 @@
 # Injection-locked ring oscillator
 
-The layout below is drawn by `akatune.blocks.ilro_layout()`. It is not yet the catalogue's view of the ilro, which stays a schematic, because the tune, supply and lock benches on its extracted netlist do not fit the 60-minute CI budget on 2 cores yet. The sign-off figures in this page (DRC, LVS, extraction, LEF and the area) come from a run of the ilro as a drawn cell on a development branch (`signoff run signoff/akatune.toml` at commit 5ef5940), not from CI.
+The layout below is drawn by `akatune.blocks.ilro_layout()`, and it is the catalogue's view of the ilro. Sign-off checks it like every other drawn cell (DRC, LVS with pins and device sizes, extraction and LEF), and its benches simulate its extracted netlist.
 
 ilro is the oscillator laid out whole, as one cell built from the parts that are signed off on their own: the reference betaref, the trim legs, the bias chain, three ring stages, the 6-bit bank capbank6, the fixed loads cfix, the injection string resinject_sized and the output buffer outbuf. Its schematic is the flat join of the parts' schematics, and its layout must match that schematic exactly in sign-off's LVS, which flattens both sides and holds every device size within 1%.
 
@@ -15,6 +15,10 @@ places = ilro_floorplan()       # each part in its outer ring, and its lower-lef
 ```
 
 ilro is a catalogue cell, so `make all` builds its GDS, LEF and schematic netlist, and `make extracted` its extracted netlist, with the rest of the catalogue. The layout takes about 9 s to compose.
+
+`make merged` extracts the ilro alone and writes `build/merged/ilro.spice`, the netlist that its benches simulate. It is Magic's extraction with every group of identical parallel devices merged into one instance with `m` and `mult` both set to the group's count, because the kit multiplies a device only by `m` and scales its mismatch by `mult`. A group keeps the mean drain and source areas and perimeters of its units, with the drain and source of each unit put in one order first, so its junctions add up to theirs. Devices with every terminal on one net (the dummies) carry no current and no charge, and they are dropped. Every net and every wiring capacitor is kept. The merge (`python -m akatune.parallel`) takes the ilro from 423 devices to 68 instances, and 86 of the devices are shorted dummies. Sign-off takes this netlist in place of its own extraction (`extracted` in `signoff/akatune.toml`), and it checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
+
+`tests/test_parallel.py` holds the merged netlist to Magic's: every group keeps its device count and total width, every net and capacitor is kept, and the free-running frequency at code 32 at tt, with the committed trim and REF held at 0.9 V, agrees within 0.1%. In the run of that test at commit COMMIT_TRIMS both netlists ran at 9.95164 MHz with the bench's earlier settings (gear, reltol 1e-4, 1 ns steps). A 10 us run of each took 69 s for Magic's netlist and 24 s for the merged one on one core, 9 s of each being the kit's model loading.
 
 ## Ports
 
@@ -83,4 +87,4 @@ The study `benches/studies/ilro_extracted.py` runs the schematic netlist and the
 
 The extracted ring runs 17.3% slower at code 32, 33.4% slower at code 0 and 11.7% slower at code 63, so its tuning ratio falls from 1.84 to 1.39 against the specification's least of 1.3. The loss is largest at code 0, where n1 carries the least bank capacitance and the extracted netlist adds the most in proportion: 71 fF of wiring on n1 against its fixed plate of 37.58 fF, and the drain junctions of the bank's switches and of every device, which the schematic netlist leaves out because it gives no drain or source areas. The supply current rises by 1.7%.
 
-One trim step is 7.4% at mid trim, so the shift at code 32 is more than two trim steps. The committed trims would move by more than half a trim step on the extracted netlist at tt. The other corners were not run. The trim table is not committed yet, and the sizing of the n1 plate and of the bank has been made on the schematic, so both are to be redone on the extracted netlist.
+One trim step is 7.4% at mid trim, so the shift at code 32 is more than two trim steps, and the trims chosen on the schematic (2, 3 and 2 at tt, ss and ff, `make trims` at commit 0b57fc7) would leave code 32 more than half a trim step from 10 MHz. `make trims` now runs on the merged extracted netlist, and it chose 5, 6 and 4 (`akatune/trims.toml`), which put code 32 at −0.48%, −2.13% and −2.85% from 10 MHz against the half step of 3.571%.
