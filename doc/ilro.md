@@ -18,7 +18,7 @@ Every run is one ngspice transient on one thread, with the trapezoidal method, `
 
 `tests/test_trims.py` runs code 32 at each corner's committed trim and fails when it is off 10 MHz by half a trim step or more (3.571% at every corner, from the sizing). Rerun `make trims` after any change to the ilro's layout or netlist, and commit the table with the change.
 
-| Code 32, `make trims` at commit COMMIT_TRIMS | tt | ss | ff |
+| Code 32, `make trims` at commit d57de60 | tt | ss | ff |
 |---|---|---|---|
 | Committed trim | 5 | 6 | 4 |
 | Frequency at that trim | 9.952 MHz | 9.787 MHz | 9.715 MHz |
