@@ -18,7 +18,7 @@ ilro is a catalogue cell, so `make all` builds its GDS, LEF and schematic netlis
 
 `make merged` extracts the ilro alone and writes `build/merged/ilro.spice`, the netlist that its benches simulate. It is Magic's extraction with every group of identical parallel devices merged into one instance with `m` and `mult` both set to the group's count, because the kit multiplies a device only by `m` and scales its mismatch by `mult`. A group keeps the mean drain and source areas and perimeters of its units, with the drain and source of each unit put in one order first, so its junctions add up to theirs. Devices with every terminal on one net (the dummies) carry no current and no charge, and they are dropped. Every net and every wiring capacitor is kept. The merge (`python -m akatune.parallel`) takes the ilro from 423 devices to 68 instances, and 86 of the devices are shorted dummies. Sign-off takes this netlist in place of its own extraction (`extracted` in `signoff/akatune.toml`), and it checks that the netlist matches the schematic and holds at least half of Magic's capacitance.
 
-`tests/test_parallel.py` holds the merged netlist to Magic's: every group keeps its device count and total width, every net and capacitor is kept, and the free-running frequency at code 32 at tt, with the committed trim and REF held at 0.9 V, agrees within 0.1%. In the run of that test at commit d57de60 both netlists ran at 9.95164 MHz with the bench's earlier settings (gear, reltol 1e-4, 1 ns steps). A 10 us run of each took 69 s for Magic's netlist and 24 s for the merged one on one core, 9 s of each being the kit's model loading.
+`tests/test_parallel.py` holds the merged netlist to Magic's: every group keeps its device count and total width, every net and capacitor is kept, and the free-running frequency at code 32 at tt, with the committed trim and REF held at 0.9 V, agrees within 0.1%. In the run of that test at commit 1d5a154 both netlists ran at 9.95117 MHz. A 10 us run of each took 69 s for Magic's netlist and 24 s for the merged one on one core, 9 s of each being the kit's model loading.
 
 ## Ports
 
