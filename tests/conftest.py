@@ -3,7 +3,9 @@
 import os
 import re
 import shutil
+import stat
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -45,3 +47,28 @@ def bench_figures(config: str, bench: str, wanted: set, *options: str, corner: s
                     f"(exit {run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
     print(f"  {lines[0]}")
     return figures
+
+
+def fake_ngspice(tmp_path, monkeypatch, behaviour: str) -> None:
+    """Put an ngspice on PATH that echoes like pipe mode and then misbehaves as told."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"""#!{sys.executable}
+import sys, time
+behaviour = {behaviour!r}
+for number, line in enumerate(sys.stdin):
+    command = line.strip()
+    print(f"ngspice {{number}} -> {{command}}", flush=True)
+    if behaviour == "dies" and command.startswith(("tran", "source")):
+        print("Segmentation fault", flush=True)
+        sys.exit(139)
+    if behaviour == "hangs" and command.startswith(("tran", "source")):
+        time.sleep(60)
+    if command.startswith("echo "):
+        print(command[5:] if behaviour != "garbles" else command[5:] + " x", flush=True)
+    if command == "quit":
+        sys.exit(1 if behaviour == "fails at quit" else 0)
+""")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")

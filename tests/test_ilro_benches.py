@@ -1,6 +1,8 @@
 """Decks and runs of the ilro benches"""
 
+import numpy as np
 import pytest
+from conftest import fake_ngspice
 
 from akatune.benches import ilro, supply, tune
 from akatune.benches.ilro import BenchError
@@ -62,6 +64,46 @@ def test_trim_sources_hold_the_trim():
         "vtrim0 trim0 0 pwl(0 0)", "vtrim1 trim1 0 pwl(0 1.8)", "vtrim2 trim2 0 pwl(0 1.8)"]
 
 
+def test_alters_give_each_bit_the_points_of_its_source():
+    steps = [(0.0, 63), (2e-6, 62), (3e-6, 32)]
+    alters = ilro.bit_alters("code", steps, 1.8)
+    assert alters[0] == "alter @vcode0[pwl] = [ 0 1.8 2e-06 1.8 2.001e-06 0 ]"
+    assert alters[5] == "alter @vcode5[pwl] = [ 0 1.8 ]"
+    for alter, source in zip(alters, ilro.bit_sources("code", steps, 1.8)):
+        assert alter.split("= [ ")[1].removesuffix(" ]") == source.split("pwl(")[1].removesuffix(")")
+
+
+def bit_waveform(steps: list, vdd: float = 1.8) -> dict:
+    """Bit vectors that hold each (start, end, code), as ngspice would write them."""
+    time = np.linspace(0.0, steps[-1][1], 2001)
+    waveform = {"time": time}
+    for bit in range(ilro.CODE_BITS):
+        levels = np.zeros_like(time)
+        for start, end, code in steps:
+            levels[(time >= start) & (time <= end)] = vdd * ((code >> bit) & 1)
+        waveform[f"v(code{bit})"] = levels
+    return waveform
+
+
+def test_bits_held_as_planned_pass():
+    steps = [(0.0, 1e-6, 63), (1e-6, 3e-6, 32), (3e-6, 5e-6, 31)]
+    assert ilro.bits_held(bit_waveform(steps), "code", steps, 1.8) == []
+
+
+@pytest.mark.parametrize("held", [30, 33])
+def test_bit_held_other_than_planned_is_reported(held):
+    planned = [(0.0, 1e-6, 63), (1e-6, 3e-6, 32), (3e-6, 5e-6, 31)]
+    run = [(0.0, 1e-6, 63), (1e-6, 3e-6, held), (3e-6, 5e-6, 31)]
+    assert ilro.bits_held(bit_waveform(run), "code", planned, 1.8) == [(1e-6, 3e-6, 32, held)]
+
+
+def test_bits_without_their_vectors_fail():
+    waveform = bit_waveform([(0.0, 1e-6, 63)])
+    del waveform["v(code3)"]
+    with pytest.raises(BenchError, match="lacks v\\(code3\\)"):
+        ilro.bits_held(waveform, "code", [(0.0, 1e-6, 63)], 1.8)
+
+
 def test_reference_is_held_at_half_the_supply_after_the_kick():
     vref = next(line for line in ilro.bench_sources(1.8) if line.startswith("vref"))
     assert vref.startswith("vref ref 0 pwl(0 0.9 ") and vref.endswith(" 0.9)")
@@ -94,6 +136,92 @@ def test_run_that_finishes_passes(tmp_path):
     text = ilro.deck("divider", [], ["v1 a 0 1", "r1 a b 1k", "r2 b 0 1k"], ["op", "print v(b)"])
     assert "v(b) = 5.000000e-01" in ilro.run_ngspice(text, tmp_path, "divider", timeout=60)
     assert (tmp_path / "divider.log").is_file()
+
+
+@pytest.mark.parametrize("line, error", [
+    ("Error: no such device or model name vnone", True),
+    ("  error on line 12", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-06", True),
+    ("bogus: no such command available in ngspice", True),
+    ("simulation aborted", True),
+    ("Note: No compatibility mode selected!", False),
+    ("Warning: the errors of a model parameter were clamped", False),
+])
+def test_error_lines(line, error):
+    assert ilro.errors_of(f"Circuit: * bench\n{line}\nNo. of Data Rows : 20") == ([line] if error else [])
+
+
+# pipe mode
+
+DIVIDER = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\nc1 b 0 1n\n.end\n"
+
+
+def test_pipe_runs_batches_on_one_load_and_alters_between_them(tmp_path):
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    with ilro.Pipe(tmp_path, "pipe", timeout=60) as pipe:
+        first = pipe.run(["source divider.sp", "op", "print v(b)"], "the first batch")
+        second = pipe.run(["alter v1 = 3", "op", "print v(b)"], "the second batch")
+        pipe.close()
+    assert "v(b) = 5.000000e-01" in first
+    assert "v(b) = 1.500000e+00" in second and "v(b) = 5.000000e-01" not in second
+    assert "v(b) = 1.500000e+00" in (tmp_path / "pipe.log").read_text()
+
+
+def test_pipe_error_fails(tmp_path):
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    with ilro.Pipe(tmp_path, "pipe", timeout=60) as pipe:
+        pipe.run(["source divider.sp"], "the deck")
+        with pytest.raises(BenchError, match="ngspice failed on the sweep"):
+            pipe.run(["alter @vnone[pwl] = [ 0 1 ]", "op"], "the sweep")
+
+
+def test_pipe_unknown_command_fails(tmp_path):
+    with ilro.Pipe(tmp_path, "pipe", timeout=60) as pipe:
+        with pytest.raises(BenchError, match="no such command"):
+            pipe.run(["trann 1n 1u"], "the sweep")
+
+
+def test_fake_pipe_that_behaves_passes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "behaves")
+    with ilro.Pipe(tmp_path, "pipe", timeout=10) as pipe:
+        pipe.run(["tran 1n 1u"], "the sweep")
+        pipe.close()
+
+
+def test_pipe_that_dies_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "dies")
+    with ilro.Pipe(tmp_path, "pipe", timeout=10) as pipe:
+        with pytest.raises(BenchError, match="ended \\(exit 139\\) before it finished the sweep"):
+            pipe.run(["tran 1n 1u"], "the sweep")
+
+
+def test_pipe_without_its_marker_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "garbles")
+    with ilro.Pipe(tmp_path, "pipe", timeout=10) as pipe:
+        with pytest.raises(BenchError, match="before it finished the sweep"):
+            pipe.run(["tran 1n 1u", "quit"], "the sweep")
+
+
+def test_pipe_past_its_time_out_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "hangs")
+    with ilro.Pipe(tmp_path, "pipe", timeout=2) as pipe:
+        with pytest.raises(BenchError, match="did not finish the sweep within 2 s"):
+            pipe.run(["tran 1n 1u"], "the sweep")
+        assert pipe.process.poll() is not None
+
+
+def test_pipe_that_fails_at_quit_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "fails at quit")
+    with ilro.Pipe(tmp_path, "pipe", timeout=10) as pipe:
+        pipe.run(["tran 1n 1u"], "the sweep")
+        with pytest.raises(BenchError, match="exit 1"):
+            pipe.close()
+
+
+def test_pipe_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="not on PATH"):
+        ilro.Pipe(tmp_path, "pipe")
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

@@ -1,10 +1,13 @@
 """Window prediction and hold sizing of the lock bench"""
 
 import math
+import re
 
 import numpy as np
 import pytest
+from conftest import fake_ngspice
 
+from akatune.benches import ilro
 from akatune.benches import lock as bench
 from akatune.measure.lock import MeasureError
 
@@ -187,9 +190,13 @@ def test_sample_holds_the_codes_outside_the_window_the_least():
     assert sample[33] == pytest.approx(nominal[33])
 
 
+def least_of(holds: list, inner=()) -> dict:
+    return {code: bench.INNER_LEAST_HOLD if code in inner else bench.LEAST_HOLD for code, _, _ in holds}
+
+
 def test_budget_leaves_holds_that_fit_alone():
     holds = [(32, 0.3e-6, 3.3e-6), (33, 3.3e-6, 6.0e-6)]
-    assert bench.fit_budget(holds, 60e-6) == holds
+    assert bench.fit_budget(holds, 60e-6, {}) == holds
 
 
 def test_budget_shortens_the_long_holds_and_keeps_two_windows():
@@ -197,7 +204,7 @@ def test_budget_shortens_the_long_holds_and_keeps_two_windows():
     for code, length in ((32, 3e-6), (33, 2.3e-6), (34, 8e-6), (35, 6e-6)):
         holds.append((code, begin, begin + length))
         begin += length
-    fitted = bench.fit_budget(holds, 15e-6)
+    fitted = bench.fit_budget(holds, 15e-6, least_of(holds))
     assert fitted[-1][2] <= 15e-6
     assert [code for code, _, _ in fitted] == [32, 33, 34, 35]
     lengths = [end - begin for _, begin, end in fitted]
@@ -210,7 +217,7 @@ def test_budget_leaves_the_kept_codes_whole():
     for code, length in ((32, 4e-6), (33, 2.3e-6), (34, 8e-6), (31, 4e-6), (30, 6e-6)):
         holds.append((code, begin, begin + length))
         begin += length
-    fitted = {code: end - begin for code, begin, end in bench.fit_budget(holds, 18e-6, kept=(32, 31))}
+    fitted = {code: end - begin for code, begin, end in bench.fit_budget(holds, 18e-6, least_of(holds), kept=(32, 31))}
     assert fitted[32] == pytest.approx(4e-6)
     assert fitted[31] == pytest.approx(4e-6)
     assert fitted[34] < 8e-6
@@ -220,13 +227,147 @@ def test_budget_leaves_the_kept_codes_whole():
 
 def test_budget_too_small_for_two_windows_each_holds_every_code_the_least(capsys):
     holds = [(code, 0.3e-6 + index * 3e-6, 0.3e-6 + (index + 1) * 3e-6) for index, code in enumerate(range(20, 44))]
-    fitted = bench.fit_budget(holds, 40e-6)
+    fitted = bench.fit_budget(holds, 40e-6, least_of(holds))
     assert [code for code, _, _ in fitted] == list(range(20, 44))
     assert [end - begin for _, begin, end in fitted] == pytest.approx([bench.LEAST_HOLD] * 24)
     assert "runs past it" in capsys.readouterr().out
 
 
+def test_budget_shortens_inner_codes_to_their_own_least():
+    holds, begin = [], 0.3e-6
+    for code, length in ((32, 4e-6), (33, 3e-6), (34, 3e-6), (35, 3e-6)):
+        holds.append((code, begin, begin + length))
+        begin += length
+    fitted = {code: end - begin for code, begin, end in
+              bench.fit_budget(holds, 9e-6, least_of(holds, inner=(33, 34)), kept=(32,))}
+    print({code: round(length * 1e6, 2) for code, length in fitted.items()})
+    assert fitted[33] == pytest.approx(bench.INNER_LEAST_HOLD)
+    assert fitted[34] == pytest.approx(bench.INNER_LEAST_HOLD)
+    assert fitted[35] == pytest.approx(bench.LEAST_HOLD)
+
+
+def test_budget_without_the_least_of_a_code_fails():
+    holds = [(32, 0.3e-6, 5.3e-6), (33, 5.3e-6, 9.3e-6)]
+    with pytest.raises(MeasureError, match="no least hold for code 33"):
+        bench.fit_budget(holds, 6e-6, {32: bench.LEAST_HOLD})
+
+
+# inner codes
+
+@pytest.mark.parametrize("code, expected", [
+    (22 + bench.EDGE_CODES - 1, False), (22 + bench.EDGE_CODES, True),
+    (42 - bench.EDGE_CODES, True), (42 - bench.EDGE_CODES + 1, False),
+    (32, False), (31, False), (33, True), (30, True)])
+def test_inner_codes_lie_edge_codes_inside_both_edges(code, expected):
+    assert bench.inner(code, 32, 22, 42) is expected
+
+
+def test_window_too_narrow_for_inner_codes_has_none():
+    assert not any(bench.inner(code, 32, 28, 34) for code in range(26, 37))
+
+
+def test_plan_gives_inner_codes_the_shorter_least():
+    sweep = bench.plan(offsets_of(32.0), RATIO, sample=True)
+    for code in sweep.codes:
+        expected = bench.INNER_LEAST_HOLD if bench.inner(code, 32, 22, 42) else bench.LEAST_HOLD
+        assert sweep.least[code] == pytest.approx(math.ceil(expected / bench.GRID - 1e-6) * bench.GRID)
+    length = {code: end - begin for code, begin, end in sweep.holds}
+    assert all(length[code] >= sweep.least[code] - 1e-12 for code in sweep.codes)
+
+
+@pytest.mark.parametrize("phase", [0.0, 20.0, -20.0])
+def test_inner_hold_may_end_before_two_windows(phase):
+    start = phase - 2.0
+    length, _ = bench.hold_length(start, offset_at(phase), RATIO, 6e-6, least=bench.INNER_LEAST_HOLD)
+    assert bench.INNER_LEAST_HOLD - 1e-12 <= length < bench.LEAST_HOLD
+    assert bench.hold_length(start, offset_at(phase), RATIO, 6e-6)[0] == pytest.approx(
+        math.ceil(bench.LEAST_HOLD / bench.GRID - 1e-6) * bench.GRID)
+
+
+def test_hold_at_adlers_own_rate_is_shorter():
+    start, offset = 18.0, offset_at(20.0)
+    slow = bench.hold_length(start, offset, RATIO, 6e-6, least=bench.INNER_LEAST_HOLD)[0]
+    own = bench.hold_length(start, offset, RATIO, 6e-6, least=bench.INNER_LEAST_HOLD, slower=1.0)[0]
+    assert own < slow
+
+
+def test_plan_sizes_only_the_outer_codes_on_the_slower_equation(monkeypatch):
+    offsets = offsets_of(32.0)
+    code_of = {offset: code for code, offset in offsets.items()}
+    used, sized = {}, bench.hold_length
+
+    def recording(start, offset, ratio, cap, least=bench.LEAST_HOLD, slower=None):
+        used[code_of[offset]] = (least, slower)
+        return sized(start, offset, ratio, cap, least, slower)
+
+    monkeypatch.setattr(bench, "hold_length", recording)
+    bench.plan(offsets, RATIO, False)
+    assert sorted(used) == list(range(22, 43))
+    for code, (least, slower) in used.items():
+        deep = bench.inner(code, 32, 22, 42)
+        assert slower == (1.0 if deep else bench.SLOWER), code
+        assert least == pytest.approx(bench.INNER_LEAST_HOLD if deep else bench.LEAST_HOLD), code
+
+
+# deck and commands
+
+def test_deck_runs_the_scan_on_the_signoff_files():
+    steps = [(0.0, 63), (0.3e-6, 60), (2.3e-6, 48)]
+    text = bench.bench_deck([".include header.spice", ".include ilro.spice"], PORTS, 5, 1.8, steps, 4e-6, "lock at tt")
+    lines = text.splitlines()
+    assert lines[:4] == ["* lock at tt", ".include header.spice", ".include ilro.spice", bench.OPTIONS]
+    assert next(line for line in lines if line.startswith("vref")).startswith("vref ref 0 pwl(0 0.9 ")
+    assert f"tran {bench.STEP:.3g} 4e-06" in lines and "wrdata scan.txt v(out)" in lines
+    assert "save out ref code0 code1 code2 code3 code4 code5" in lines
+    assert lines[-2:] == [".endc", ".end"]
+
+
+def test_sweep_commands_put_ref_on_the_sine_and_step_the_codes():
+    steps = [(0.0, 63), (0.3e-6, 30), (4.3e-6, 31)]
+    commands = bench.sweep_commands(1.8, steps, 6.6e-6)
+    assert commands[0] == "alter @vref[sin] = [ 0.9 0.9 1e+07 ]"
+    assert commands[1:7] == ilro.bit_alters("code", steps, 1.8)
+    assert commands[7] == f"tran {bench.STEP:.3g} 6.6e-06"
+    assert commands[8] == "wrdata lock.txt v(out) v(ref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)"
+
+
 # the command
+
+PORTS = "VDD VSS REF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2".split()
+
+
+def under_signoff(monkeypatch, tmp_path) -> None:
+    netlist = tmp_path / "ilro.spice"
+    netlist.write_text(f".subckt ilro {' '.join(PORTS)}\n.ends\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path / "run")),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_SEED", "0")):
+        monkeypatch.setenv(name, value)
+    (tmp_path / "run").mkdir()
+
+
+@pytest.mark.parametrize("behaviour, message", [
+    ("dies", "ended \\(exit 139\\) before it finished the free-running scan"),
+    ("behaves", "scan.txt"),
+])
+def test_bench_whose_ngspice_fails_exits_non_zero(monkeypatch, tmp_path, capsys, behaviour, message):
+    under_signoff(monkeypatch, tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, behaviour)
+    assert bench.main([]) == 1
+    output = capsys.readouterr()
+    print(output.err)
+    assert re.search(message, output.err)
+    assert " = " not in output.out
+
+
+def test_bench_whose_ngspice_hangs_exits_non_zero(monkeypatch, tmp_path, capsys):
+    under_signoff(monkeypatch, tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, "hangs")
+    monkeypatch.setattr(bench, "TIMEOUT", 2)
+    assert bench.main([]) == 1
+    assert "did not finish the free-running scan within 2 s" in capsys.readouterr().err
+
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):

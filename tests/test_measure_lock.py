@@ -165,6 +165,14 @@ def test_adler_at_the_window_edge_settles_and_is_locked():
     assert lock.locked_codes({32: hold}) == [32]
 
 
+@pytest.mark.parametrize("length", [2.3e-6, 4e-6, 6e-6])
+def test_adler_just_past_the_edge_from_its_neighbour_stays_over_the_floor(length):
+    # 0.05% of wL past the edge, starting where the code one step of 0.088 wL inside locked
+    hold = judged(adler(1.0005, length=length, start=math.asin(1.0005 - 0.088)), length=length)
+    assert hold.drift_deg > lock.SETTLED_FLOOR_DEG
+    assert lock.locked_codes({32: hold}) == []
+
+
 def test_stepped_transient_with_a_slipping_outer_code():
     # codes 30 to 32 held 15 us each in one trace, the last one just outside the window
     lock_omega = LOCK_RATIO * OMEGA
@@ -190,28 +198,43 @@ def test_stepped_transient_with_a_slipping_outer_code():
 
 def test_outermost_code_not_settling_is_dropped_and_the_next_one_judged():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 27)}
-    holds = holds_of(phases, code26={"drift": 0.4, "before": 0.5}, code25={"drift": 0.3, "before": 0.4},
-                     code20={"drift": 0.2, "before": 0.3})
+    holds = holds_of(phases, code26={"drift": 0.9, "before": 1.0}, code25={"drift": 0.8, "before": 0.9},
+                     code20={"drift": 0.6, "before": 0.7})
     assert lock.locked_codes(holds) == [21, 22, 23, 24]
 
 
 def test_code_not_settling_inside_the_window_stays_locked():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code22={"drift": 0.3, "before": 0.3})
+    holds = holds_of(phases, code22={"drift": 0.6, "before": 0.6})
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
 def test_drift_under_the_floor_counts_as_settled():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code24={"drift": 0.019, "before": 0.02})
+    floor = lock.SETTLED_FLOOR_DEG
+    holds = holds_of(phases, code24={"drift": floor - 0.001, "before": floor})
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
 def test_drift_just_over_the_floor_must_halve():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code24={"drift": 0.021, "before": 0.04})
+    floor = lock.SETTLED_FLOOR_DEG
+    holds = holds_of(phases, code24={"drift": floor + 0.001, "before": 2 * floor})
     assert lock.locked_codes(holds) == [20, 21, 22, 23]
-    holds = holds_of(phases, code24={"drift": 0.021, "before": 0.043})
+    holds = holds_of(phases, code24={"drift": floor + 0.001, "before": 2 * floor + 0.003})
+    assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
+
+
+@pytest.mark.parametrize("drift, locked", [(lock.SETTLED_FLOOR_DEG - 0.001, 24), (lock.SETTLED_FLOOR_DEG + 0.001, 23)])
+def test_outermost_code_without_the_window_before_settles_only_under_the_floor(drift, locked):
+    phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
+    holds = holds_of(phases, code24={"drift": drift, "before": math.nan})
+    assert lock.locked_codes(holds) == list(range(20, locked + 1))
+
+
+def test_inner_code_without_the_window_before_stays_locked():
+    phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
+    holds = holds_of(phases, code22={"drift": 0.6, "before": math.nan})
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
@@ -330,10 +353,19 @@ def test_gap_across_180_wraps():
 
 # holds
 
-def test_hold_too_short_for_two_windows_fails():
+def test_hold_too_short_for_one_window_fails():
     trace = steady(10.0)
-    with pytest.raises(MeasureError, match="fewer than two windows"):
-        lock.measure_holds(trace, [(5, 0.0, 2.0e-6)])
+    with pytest.raises(MeasureError, match="holds 9 whole reference periods, fewer than one window"):
+        lock.measure_holds(trace, [(5, 0.0, 1.14e-6)])
+
+
+# REF rises at every 100 ns, and a window's rises must lie half a period inside the hold
+@pytest.mark.parametrize("length, before", [(1.16e-6, False), (2.14e-6, False), (2.16e-6, True)])
+def test_hold_with_room_for_one_window_has_no_window_before(length, before):
+    hold = lock.measure_holds(steady(10.0), [(5, 0.0, length)])[5]
+    assert hold.phase_deg == pytest.approx(10.0, abs=0.01)
+    assert hold.steady
+    assert math.isfinite(hold.previous_drift_deg) is before
 
 
 def test_code_held_twice_fails():
@@ -642,6 +674,16 @@ def test_phase_of_the_wrong_sign_is_caught():
     assert result["lock_ratio_to_sizing"] < 0
 
 
+def test_adler_hold_with_room_for_one_window_has_no_window_before():
+    offsets = {32: 0.0, 33: 0.006}
+    fit = {"psi0_deg": 0.0, "lock_ratio": 0.06, "centre": 0.0}
+    holds = lock.adler_holds([(32, 0.0, 2.2e-6), (33, 2.2e-6, 3.4e-6)], offsets, fit)
+    assert math.isfinite(holds[32].previous_drift_deg)
+    assert math.isnan(holds[33].previous_drift_deg)
+    with pytest.raises(MeasureError, match="too short for one window"):
+        lock.adler_holds([(32, 0.0, 2.2e-6), (33, 2.2e-6, 3.2e-6)], offsets, fit)
+
+
 def test_adler_holds_must_follow_each_other():
     with pytest.raises(MeasureError, match="not where the one before ended"):
         lock.adler_holds([(32, 0.0, HOLD), (33, 2 * HOLD, 3 * HOLD)], {32: 0.0, 33: 0.0},
@@ -659,7 +701,8 @@ def logged(capsys, holds: dict) -> str:
 
 def logged_window(capsys, tmp_path) -> Path:
     phases = sizing_curve(range(26, 39))
-    holds = holds_of(phases, code26={"drift": 0.3, "before": 0.3}, code38={"drift": 2.0, "before": 2.0})
+    holds = holds_of(phases, code26={"drift": 0.6, "before": 0.6}, code38={"drift": 2.0, "before": 2.0},
+                     code33={"drift": 0.1, "before": math.nan})
     path = tmp_path / "run.log"
     path.write_text(logged(capsys, holds))
     return path

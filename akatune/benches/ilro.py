@@ -3,12 +3,16 @@
 from __future__ import annotations
 
 import os
+import queue
 import re
 import shutil
 import subprocess
+import threading
 import time
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIMS = ROOT / "akatune" / "trims.toml"
@@ -99,10 +103,10 @@ def instance(ports: list) -> str:
     return f"xdut {' '.join(nets[port] for port in ports)} {CELL}"
 
 
-def bit_sources(prefix: str, steps: list, vdd: float) -> list:
-    """PWL sources that drive the bits of each (start, code) in turn, each bit changing over EDGE."""
+def bit_points(prefix: str, steps: list, vdd: float) -> list:
+    """The PWL points of each bit that drive each (start, code) in turn, each bit changing over EDGE."""
     bits = CODE_BITS if prefix == "code" else TRIM_BITS
-    sources = []
+    result = []
     for bit in range(bits):
         points, previous = [], None
         for start, code in steps:
@@ -112,8 +116,39 @@ def bit_sources(prefix: str, steps: list, vdd: float) -> list:
             elif level != previous:
                 points += [f"{start:.9g} {previous:g}", f"{start + EDGE:.9g} {level:g}"]
             previous = level
-        sources.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
-    return sources
+        result.append(points)
+    return result
+
+
+def bit_sources(prefix: str, steps: list, vdd: float) -> list:
+    """PWL sources that drive the bits of each (start, code) in turn."""
+    return [f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})"
+            for bit, points in enumerate(bit_points(prefix, steps, vdd))]
+
+
+def bit_alters(prefix: str, steps: list, vdd: float) -> list:
+    """Commands that give the running bit sources of a loaded circuit new steps."""
+    return [f"alter @v{prefix}{bit}[pwl] = [ {' '.join(points)} ]"
+            for bit, points in enumerate(bit_points(prefix, steps, vdd))]
+
+
+def bits_held(waveform: dict, prefix: str, steps: list, vdd: float) -> list:
+    """The steps whose code the bit vectors of a transient do not show halfway through the step.
+
+    Each step is (start, end, code), and each bit is read against half the supply.
+    """
+    bits = CODE_BITS if prefix == "code" else TRIM_BITS
+    missing = [f"v({prefix}{bit})" for bit in range(bits) if f"v({prefix}{bit})" not in waveform]
+    if missing:
+        raise BenchError(f"the transient lacks {', '.join(missing)}")
+    wrong = []
+    for start, end, code in steps:
+        middle = (start + end) / 2
+        levels = [float(np.interp(middle, waveform["time"], waveform[f"v({prefix}{bit})"])) for bit in range(bits)]
+        held = sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+        if held != code:
+            wrong.append((start, end, code, held))
+    return wrong
 
 
 def bench_sources(vdd: float) -> list:
@@ -162,6 +197,12 @@ def deck(title: str, includes: list, body: list, control: list) -> str:
 
 # Runs
 
+def errors_of(text: str) -> list:
+    """The lines of an ngspice log that void a run."""
+    return [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.I)
+            or re.search(r"aborted|timestep too small|no such command", line, re.I)]
+
+
 def run_ngspice(text: str, folder: Path, name: str, timeout: float = 1800) -> str:
     """Run one deck with one thread in a folder, failing on any ngspice error."""
     if shutil.which("ngspice") is None:
@@ -177,13 +218,119 @@ def run_ngspice(text: str, folder: Path, name: str, timeout: float = 1800) -> st
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish {path} within {timeout:.0f} s") from None
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines()
-              if re.match(r"\s*error\b", line, re.I) or re.search(r"aborted|timestep too small", line, re.I)]
+    errors = errors_of(run.stdout + run.stderr)
     if run.returncode != 0 or DONE not in run.stdout or errors:
         raise BenchError(f"ngspice failed on {path} (exit {run.returncode}):\n"
                          + "\n".join((errors or (run.stdout + run.stderr).splitlines())[-20:]))
     print(f"ngspice ran {path.name} in {time.time() - started:.0f} s", flush=True)
     return run.stdout
+
+
+class Pipe:
+    """One ngspice in pipe mode, which loads the models once and then takes commands in batches.
+
+    Each batch ends with an echoed marker, and any error in its output, an
+    end of the process before the marker or a run past the time-out fails.
+    The whole exchange goes to NAME.log in the folder.
+    """
+
+    def __init__(self, folder: Path, name: str, timeout: float = 1800):
+        if shutil.which("ngspice") is None:
+            raise BenchError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.deadline = time.time() + timeout
+        self.timeout = timeout
+        self.batches = 0
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.lines = queue.Queue()
+        threading.Thread(target=self.read, daemon=True).start()
+
+    def read(self) -> None:
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands: list) -> None:
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError, ValueError):
+            self.fail(f"ngspice stopped taking commands (exit {self.process.poll()})", [])
+
+    def next_line(self, what: str, seen: list):
+        while True:
+            left = self.deadline - time.time()
+            if left <= 0:
+                self.fail(f"ngspice did not finish {what} within {self.timeout:.0f} s", seen)
+            try:
+                return self.lines.get(timeout=min(left, 5.0))
+            except queue.Empty:
+                continue
+
+    def run(self, commands: list, what: str) -> str:
+        """Send a batch of commands and wait for its marker, returning what ngspice printed."""
+        self.batches += 1
+        marker = f"{DONE} {self.batches}"
+        started = time.time()
+        self.send([*commands, f"echo {marker}"])
+        seen = []
+        while True:
+            line = self.next_line(what, seen)
+            if line is None:
+                try:
+                    code = self.process.wait(timeout=10)
+                except subprocess.TimeoutExpired:
+                    code = None
+                self.fail(f"ngspice ended (exit {code}) before it finished {what}", seen)
+            self.log.write(line)
+            seen.append(line.rstrip("\n"))
+            if line.strip() == marker:
+                break
+        self.log.flush()
+        errors = errors_of("\n".join(seen))
+        if errors:
+            self.fail(f"ngspice failed on {what}", errors)
+        print(f"ngspice ran {what} in {time.time() - started:.0f} s", flush=True)
+        return "\n".join(seen)
+
+    def close(self) -> None:
+        """Quit ngspice, failing unless it ends on its own with exit 0 and no error."""
+        self.send(["quit"])
+        seen = []
+        while (line := self.next_line("quit", seen)) is not None:
+            self.log.write(line)
+            seen.append(line.rstrip("\n"))
+        try:
+            code = self.process.wait(timeout=max(1.0, self.deadline - time.time()))
+        except subprocess.TimeoutExpired:
+            self.fail("ngspice did not quit", seen)
+        self.log.close()
+        errors = errors_of("\n".join(seen))
+        if code != 0 or errors:
+            raise BenchError(f"ngspice ended with exit {code}:\n" + "\n".join((errors or seen)[-20:]))
+
+    def fail(self, message: str, lines: list) -> None:
+        self.stop()
+        raise BenchError(f"{message} ({self.folder / self.name}.log):\n" + "\n".join(lines[-20:]))
+
+    def stop(self) -> None:
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.stop()
+        return False
 
 
 # Sign-off's environment

@@ -20,35 +20,51 @@ import numpy as np
 from ..measure import lock
 from . import ilro
 
-# Simulator settings. With gear, reltol 1e-3 and a 1 ns step the phase of a
-# settled code wanders by about 0.01 deg over 10 cycles, under the measurement's
-# settled floor of 0.02 deg. A 2 ns step runs a third faster but wanders by
-# 0.05 deg, and the halving test would then reject settled edge codes.
-# noopiter goes straight to gmin stepping for the operating point, because
-# the plain Newton start of mismatch sample 21 at tt drives the injection
+# Simulator settings. The step cap sets the run time, about 500 points a
+# microsecond at 2 ns against 1,000 at 1 ns. Free-running at code 32 at tt,
+# gear runs 0.07% slow at 1 ns and 0.47% slow at 2 ns against gear at 0.5 ns,
+# and trapezoidal integration 0.11% slow at 2 ns. Gear's shift moves the lock
+# window by about a code (locked 20 to 42 with a span of 140.8 deg at tt,
+# against 21 to 43 and 125.5 deg with gear at 1 ns), and trap at 2 ns gives
+# 21 to 43 and 126.3 deg. Over 10 cycles a settled code wanders by 0.02 to
+# 0.045 deg with gear at 1 ns, 0.14 to 0.29 deg with gear at 2 ns and up to
+# 0.25 deg with trap at 2 ns, which the measurement's settled floor covers.
+# noopiter goes straight to gmin stepping for the operating point, because the
+# plain Newton start of mismatch sample 21 at tt drives the injection
 # resistor's model out of range, which ngspice reports as an error.
-OPTIONS = ".option reltol=1e-3 method=gear noopiter"
-STEP = 1e-9
+OPTIONS = ".option reltol=1e-3 method=trap noopiter"
+STEP = 2e-9
 
 # Free-running scan, codes stepped down after a short start at code 63, which
 # holds every bottom plate at ground when the ring leaves its operating point.
+# After a code step the period settles within two cycles (within 3e-4 from the
+# second at tt, even for the scan's steps of 12 codes), so 0.3 us is discarded.
 START = 0.3e-6
 SCAN_FIRST_DISCARD = 0.8e-6
-SCAN_HOLD = 1.2e-6
-SCAN_DISCARD = 0.5e-6
-SWEEP_HOLD = 1.4e-6
+SCAN_HOLD = 1.0e-6
+SCAN_DISCARD = 0.3e-6
+SWEEP_HOLD = 1.0e-6
 SAMPLE_SCAN = (60, 48, 36, 24, 12)
 NOMINAL_SWEEP = tuple(range(54, 9, -1))
 
 # Holds of the locked sweep, each sized on Adler's equation so that the
-# phase's drift over the judging window has fallen to DRIFT_TARGET_DEG. That
-# is well under the 1 deg limit and well over the simulator's wander, so an edge
-# code still shows the halving drift that the measurement asks of it. A code
-# that is held far longer settles into that wander, which near the edge is
-# 0.03 to 0.05 deg, and then fails the halving test although it is locked.
+# phase's drift over the judging window has fallen to DRIFT_TARGET_DEG, half
+# the measurement's settled floor. A settled edge code then stays under the
+# floor with most of the simulator's wander added, and one that has not
+# settled yet still shows the halving drift that the measurement asks of it.
 WINDOW = lock.CYCLES / lock.REFERENCE_HZ
 TAIL = 0.15e-6
 LEAST_HOLD = 2 * WINDOW + 0.3e-6
+
+# Only the outermost locked codes need the window before the judging one, for
+# the halving test. A code this many codes inside both predicted edges can be
+# held for the judging window alone after 1 us to settle, and if the window is
+# narrower than predicted and it ends up outermost, it counts as locked only
+# under the floor. These inner codes settle at the rate of Adler's equation:
+# at tt their drift fell 12 to 38 times from one window to the next, a time
+# constant of 0.27 to 0.40 us against Adler's 0.26 to 0.31 us.
+INNER_LEAST_HOLD = WINDOW + 1.0e-6
+EDGE_CODES = 3
 DRIFT_TARGET_DEG = 0.2
 
 # The ring settles more slowly near the window's edges than Adler's equation
@@ -65,14 +81,17 @@ GRID = 0.1e-6
 
 # A mismatch sample gets at most this much transient, scan included.
 SAMPLE_BUDGET = 60e-6
+TIMEOUT = 1800
 
 # The window that the holds are sized for, centred on the code that runs free
 # CENTRE above the reference with REF held at half the supply. The fit of the
 # tt run on the schematic (wL/w0 7.13% against the sizing's 6.44%, centre
 # +0.76%) sets both. They only place the window and size the holds.
-RATIO_TO_SIZING = 1.107
-CENTRE = 0.0076
+RATIO_TO_SIZING = 0.945
+CENTRE = 0.0037
 
+SAVED = ("out", "ref", *(f"code{bit}" for bit in range(ilro.CODE_BITS)))
+DECK = "lock"
 SCAN_WAVEFORM = "scan.txt"
 LOCK_WAVEFORM = "lock.txt"
 HOLDS_FILE = "holds.txt"
@@ -86,6 +105,7 @@ class Plan:
     centre: int
     low: int
     high: int
+    least: dict
 
 
 def is_sample() -> bool:
@@ -94,28 +114,22 @@ def is_sample() -> bool:
     return seed not in ("", "0")
 
 
-# Decks
+# Deck and commands
 
-def control_lines(stop: float, waveform: str, vectors: str) -> list:
-    return [f"tran {STEP:.3g} {stop:.6g}", f"wrdata {waveform} {vectors}"]
-
-
-def lock_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
-    body = [ilro.instance(ports), f"vdd vdd 0 {vdd:g}",
-            f"vref ref 0 sin({vdd / 2:g} {vdd / 2:g} {lock.REFERENCE_HZ:g})", f"cload out 0 {ilro.LOAD_FF:g}f",
-            *ilro.bit_sources("code", steps, vdd), *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
-    return text_of(title, includes, body, control_lines(stop, LOCK_WAVEFORM, "v(out) v(ref)"))
-
-
-def scan_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
+def bench_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
+    """The ilro with REF held after its kick and the scan's codes, whose control block runs the scan."""
     body = [ilro.instance(ports), *ilro.bench_sources(vdd),
             *ilro.bit_sources("code", steps, vdd), *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
-    return text_of(title, includes, body, control_lines(stop, SCAN_WAVEFORM, "v(out)"))
-
-
-def text_of(title: str, includes: list, body: list, control: list) -> str:
+    control = [f"save {' '.join(SAVED)}", f"tran {STEP:.3g} {stop:.6g}", f"wrdata {SCAN_WAVEFORM} v(out)"]
     return "\n".join([f"* {title}", *includes, OPTIONS, *body, ".control", "set num_threads=1",
-                      "set wr_singlescale", "set wr_vecnames", *control, f"echo {ilro.DONE}", ".endc", ".end", ""])
+                      "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
+
+
+def sweep_commands(vdd: float, steps: list, stop: float) -> list:
+    """Commands that turn the loaded scan into the locked sweep, REF on the sine and the codes on their steps."""
+    vectors = " ".join(f"v({name})" for name in SAVED)
+    return [f"alter @vref[sin] = [ {vdd / 2:g} {vdd / 2:g} {lock.REFERENCE_HZ:g} ]",
+            *ilro.bit_alters("code", steps, vdd), f"tran {STEP:.3g} {stop:.6g}", f"wrdata {LOCK_WAVEFORM} {vectors}"]
 
 
 # Free-running scan
@@ -192,26 +206,26 @@ def locked_phase(offset: float, ratio: float) -> float:
     return math.degrees(math.asin(max(-1.0, min(1.0, sine_of(offset, ratio)))))
 
 
-def hold_length(start: float, offset: float, ratio: float, cap: float) -> tuple:
-    """The shortest hold on the grid after which the judging window drifts by DRIFT_TARGET_DEG at most.
+def hold_length(start: float, offset: float, ratio: float, cap: float, least: float = LEAST_HOLD,
+                slower: float | None = None) -> tuple:
+    """The shortest hold on the grid, from least, after which the judging window drifts by DRIFT_TARGET_DEG at most.
 
-    The phase follows dpsi/dt = (w0 / SLOWER) ((x - centre) - ratio sin psi)
-    from start, in degrees. The judging window ends TAIL before the end of the hold. A code
-    that does not settle within cap is held for cap. Returns the hold and the
-    phase at its end.
+    The phase follows dpsi/dt = (w0 / slower) ((x - centre) - ratio sin psi)
+    from start, in degrees, with slower SLOWER unless given. The judging
+    window ends TAIL before the end of the hold. A code that does not settle
+    within cap is held for cap. Returns the hold and the phase at its end.
     """
     from scipy.integrate import solve_ivp
 
     omega = 2 * math.pi * lock.REFERENCE_HZ
     detuning = offset - CENTRE
-    rate = omega / SLOWER
+    rate = omega / (SLOWER if slower is None else slower)
     solution = solve_ivp(lambda _, psi: rate * (detuning - ratio * np.sin(psi)), (0.0, cap), [math.radians(start)],
                          rtol=1e-8, atol=1e-10, max_step=WINDOW / 20, dense_output=True)
     if not solution.success:
         raise lock.MeasureError(f"Adler's equation failed for the hold at offset {offset:+.4f}: {solution.message}")
     steps = math.floor(cap / GRID + 1e-6)
-    least = math.ceil(LEAST_HOLD / GRID - 1e-6)
-    for count in range(least, steps + 1):
+    for count in range(grid_steps(least), steps + 1):
         length = count * GRID
         stop = length - TAIL
         samples = np.degrees(solution.sol(np.linspace(stop - WINDOW, stop, lock.CYCLES + 1))[0])
@@ -220,41 +234,57 @@ def hold_length(start: float, offset: float, ratio: float, cap: float) -> tuple:
     return cap, math.degrees(float(solution.sol(cap)[0]))
 
 
+def grid_steps(length: float) -> int:
+    return math.ceil(length / GRID - 1e-6)
+
+
+def inner(code: int, centre: int, low: int, high: int) -> bool:
+    """True for a code EDGE_CODES or more inside both edges of the predicted window, other than the two that acquire."""
+    return low + EDGE_CODES <= code <= high - EDGE_CODES and code not in (centre, centre - 1)
+
+
 def plan(predicted: dict, ratio: float, sample: bool) -> Plan:
     """Hold the codes outward from the centre, each until Adler's phase has settled, up to a cap.
 
     The first code and the first one below the centre lock from a phase
     ACQUIRE_DEG away. The codes outside the predicted window are held for
-    NOMINAL_OUTSIDE_HOLD, or for LEAST_HOLD alone in a mismatch sample.
+    NOMINAL_OUTSIDE_HOLD, or for LEAST_HOLD alone in a mismatch sample. The
+    inner codes are sized on Adler's equation at its own rate and may be held
+    for INNER_LEAST_HOLD, which has room for the judging window alone.
     """
     centre, low, high = window_of(predicted, ratio)
     codes = outward(centre, low, high)
-    least = math.ceil(LEAST_HOLD / GRID - 1e-6) * GRID
-    holds, begin, phase = [], START, 0.0
+    holds, least, begin, phase = [], {}, START, 0.0
     for code in codes:
         if code in (centre, centre - 1):
             phase = locked_phase(predicted[code], ratio) + ACQUIRE_DEG
+        deep = inner(code, centre, low, high)
+        least[code] = grid_steps(INNER_LEAST_HOLD if deep else LEAST_HOLD) * GRID
         if not low <= code <= high:
-            length = least if sample else NOMINAL_OUTSIDE_HOLD
+            length = least[code] if sample else NOMINAL_OUTSIDE_HOLD
         else:
-            length, phase = hold_length(phase, predicted[code], ratio, SAMPLE_CAP if sample else NOMINAL_CAP)
+            length, phase = hold_length(phase, predicted[code], ratio, SAMPLE_CAP if sample else NOMINAL_CAP,
+                                        least[code], 1.0 if deep else SLOWER)
         holds.append((code, begin, begin + length))
         begin += length
-    return Plan(codes, holds, centre, low, high)
+    return Plan(codes, holds, centre, low, high, least)
 
 
-def fit_budget(holds: list, budget: float, kept=()) -> list:
-    """Shorten the holds beyond LEAST_HOLD in proportion, so that the sweep ends within the budget.
+def fit_budget(holds: list, budget: float, least: dict, kept=()) -> list:
+    """Shorten the holds beyond their least in proportion, so that the sweep ends within the budget.
 
     The holds of the kept codes are left whole, because a code that locks
     from a slipping phase and is judged too early breaks the locked run. A
-    sweep that needs more than the budget with every other hold at LEAST_HOLD
+    sweep that needs more than the budget with every other hold at its least
     runs past it, because a shorter hold cannot be judged.
     """
     stop = holds[-1][2]
     if stop <= budget:
         return holds
-    spare = sum(end - begin - LEAST_HOLD for code, begin, end in holds if code not in kept)
+    missing = [code for code, _, _ in holds if code not in least]
+    if missing:
+        raise lock.MeasureError(f"no least hold for code {', '.join(map(str, missing))}")
+    spare = sum(end - begin - least[code] for code, begin, end in holds if code not in kept)
     cut = stop - budget
     if cut > spare:
         print(f"note: {len(holds)} codes need {(stop - spare - holds[0][1]) * 1e6:.1f} us at the least, "
@@ -264,7 +294,7 @@ def fit_budget(holds: list, budget: float, kept=()) -> list:
     for code, start, end in holds:
         length = end - start
         if code not in kept:
-            length = LEAST_HOLD + math.floor((length - LEAST_HOLD) * keep / GRID + 1e-6) * GRID
+            length = least[code] + math.floor((length - least[code]) * keep / GRID + 1e-6) * GRID
         result.append((code, begin, begin + length))
         begin += length
     return result
@@ -284,11 +314,12 @@ def run(sample: bool) -> dict:
     started = time.time()
     bench = ilro.signoff_run()
     corner = bench["corner"]
+    vdd = bench["vdd"]
     trim = ilro.committed_trim(corner)
     ports = ilro.subckt_ports(bench["netlist"])
     includes = [f".include {bench['header']}", f".include {bench['netlist']}"]
     reference = lock.REFERENCE_HZ
-    threshold = bench["vdd"] / 2
+    threshold = vdd / 2
     ratio = RATIO_TO_SIZING * lock.sized_lock_ratio("tt" if sample else corner)
     folder = bench["folder"]
 
@@ -300,32 +331,40 @@ def run(sample: bool) -> dict:
           f"trim {trim}, free-running scan of codes {codes[0]} to {codes[-1]} over {scan_stop * 1e6:.1f} us",
           flush=True)
     steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _, _ in scanned]
-    ilro.run_ngspice(scan_deck(includes, ports, trim, bench["vdd"], steps, scan_stop,
-                               f"ilro lock bench, free-running scan at {corner}, trim {trim}"), folder, "scan")
-    waveform = lock.read_trace(folder / SCAN_WAVEFORM, ("v(out)",))
-    frequencies = scan_frequencies(waveform, scanned, threshold)
-    write_free(folder / FREE_FILE, frequencies)
+    (folder / f"{DECK}.sp").write_text(bench_deck(includes, ports, trim, vdd, steps, scan_stop,
+                                                  f"ilro lock bench at {corner}, trim {trim}"))
+    with ilro.Pipe(folder, DECK, TIMEOUT) as pipe:
+        pipe.run([f"source {DECK}.sp"], "the free-running scan")
+        waveform = lock.read_trace(folder / SCAN_WAVEFORM, ("v(out)",))
+        frequencies = scan_frequencies(waveform, scanned, threshold)
+        write_free(folder / FREE_FILE, frequencies)
 
-    # locked sweep
-    sweep = plan(predict_offsets(frequencies, reference), ratio, sample)
-    holds = sweep.holds
-    if sample:
-        holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, kept=(sweep.centre, sweep.centre - 1))
-    missing = [code for code in sweep.codes if not sample and code not in frequencies]
-    if missing:
-        raise lock.MeasureError(f"codes {missing} lie outside the free-running sweep of "
-                                f"{min(codes)} to {max(codes)}, so the fit would lack their detuning")
-    stop = holds[-1][2]
-    print(f"predicted window: codes {sweep.low} to {sweep.high} about code {sweep.centre}, at wL/w0 "
-          f"{100 * ratio:.2f}% and a centre {100 * CENTRE:+.2f}% from the reference; "
-          f"codes {', '.join(map(str, sweep.codes))} over {stop * 1e6:.1f} us", flush=True)
-    write_holds(folder / HOLDS_FILE, holds)
-    steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _ in holds]
-    ilro.run_ngspice(lock_deck(includes, ports, trim, bench["vdd"], steps, stop,
-                               f"ilro lock bench, locked sweep at {corner}, trim {trim}"), folder, "lock")
+        # locked sweep
+        sweep = plan(predict_offsets(frequencies, reference), ratio, sample)
+        holds = sweep.holds
+        if sample:
+            holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, sweep.least, kept=(sweep.centre, sweep.centre - 1))
+        missing = [code for code in sweep.codes if not sample and code not in frequencies]
+        if missing:
+            raise lock.MeasureError(f"codes {missing} lie outside the free-running sweep of "
+                                    f"{min(codes)} to {max(codes)}, so the fit would lack their detuning")
+        stop = holds[-1][2]
+        print(f"predicted window: codes {sweep.low} to {sweep.high} about code {sweep.centre}, at wL/w0 "
+              f"{100 * ratio:.2f}% and a centre {100 * CENTRE:+.2f}% from the reference; "
+              f"codes {', '.join(map(str, sweep.codes))} over {stop * 1e6:.1f} us", flush=True)
+        write_holds(folder / HOLDS_FILE, holds)
+        steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _ in holds]
+        pipe.run(sweep_commands(vdd, steps, stop), "the locked sweep")
+        pipe.close()
+
+    # check the codes that the sweep held
+    waveform = lock.read_trace(folder / LOCK_WAVEFORM, ("v(out)", "v(ref)"))
+    wrong = ilro.bits_held(waveform, "code", [(begin, end, code) for code, begin, end in holds], vdd)
+    if wrong:
+        raise lock.MeasureError("the locked sweep held other codes than planned: " + ", ".join(
+            f"{held} for {code} at {(begin + end) / 2 * 1e6:.2f} us" for begin, end, code, held in wrong))
 
     # judge every hold
-    waveform = lock.read_trace(folder / LOCK_WAVEFORM, ("v(out)", "v(ref)"))
     trace = lock.Trace(waveform["time"], waveform["v(ref)"], waveform["v(out)"], threshold)
     judged = lock.measure_holds(trace, holds)
     lock.print_holds(judged)
