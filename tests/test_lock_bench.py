@@ -190,13 +190,9 @@ def test_sample_holds_the_codes_outside_the_window_the_least():
     assert sample[33] == pytest.approx(nominal[33])
 
 
-def least_of(holds: list, inner=()) -> dict:
-    return {code: bench.INNER_LEAST_HOLD if code in inner else bench.LEAST_HOLD for code, _, _ in holds}
-
-
 def test_budget_leaves_holds_that_fit_alone():
     holds = [(32, 0.3e-6, 3.3e-6), (33, 3.3e-6, 6.0e-6)]
-    assert bench.fit_budget(holds, 60e-6, {}) == holds
+    assert bench.fit_budget(holds, 60e-6) == holds
 
 
 def test_budget_shortens_the_long_holds_and_keeps_two_windows():
@@ -204,7 +200,7 @@ def test_budget_shortens_the_long_holds_and_keeps_two_windows():
     for code, length in ((32, 3e-6), (33, 2.3e-6), (34, 8e-6), (35, 6e-6)):
         holds.append((code, begin, begin + length))
         begin += length
-    fitted = bench.fit_budget(holds, 15e-6, least_of(holds))
+    fitted = bench.fit_budget(holds, 15e-6)
     assert fitted[-1][2] <= 15e-6
     assert [code for code, _, _ in fitted] == [32, 33, 34, 35]
     lengths = [end - begin for _, begin, end in fitted]
@@ -217,7 +213,7 @@ def test_budget_leaves_the_kept_codes_whole():
     for code, length in ((32, 4e-6), (33, 2.3e-6), (34, 8e-6), (31, 4e-6), (30, 6e-6)):
         holds.append((code, begin, begin + length))
         begin += length
-    fitted = {code: end - begin for code, begin, end in bench.fit_budget(holds, 18e-6, least_of(holds), kept=(32, 31))}
+    fitted = {code: end - begin for code, begin, end in bench.fit_budget(holds, 18e-6, kept=(32, 31))}
     assert fitted[32] == pytest.approx(4e-6)
     assert fitted[31] == pytest.approx(4e-6)
     assert fitted[34] < 8e-6
@@ -227,86 +223,10 @@ def test_budget_leaves_the_kept_codes_whole():
 
 def test_budget_too_small_for_two_windows_each_holds_every_code_the_least(capsys):
     holds = [(code, 0.3e-6 + index * 3e-6, 0.3e-6 + (index + 1) * 3e-6) for index, code in enumerate(range(20, 44))]
-    fitted = bench.fit_budget(holds, 40e-6, least_of(holds))
+    fitted = bench.fit_budget(holds, 40e-6)
     assert [code for code, _, _ in fitted] == list(range(20, 44))
     assert [end - begin for _, begin, end in fitted] == pytest.approx([bench.LEAST_HOLD] * 24)
     assert "runs past it" in capsys.readouterr().out
-
-
-def test_budget_shortens_inner_codes_to_their_own_least():
-    holds, begin = [], 0.3e-6
-    for code, length in ((32, 4e-6), (33, 3e-6), (34, 3e-6), (35, 3e-6)):
-        holds.append((code, begin, begin + length))
-        begin += length
-    fitted = {code: end - begin for code, begin, end in
-              bench.fit_budget(holds, 9e-6, least_of(holds, inner=(33, 34)), kept=(32,))}
-    print({code: round(length * 1e6, 2) for code, length in fitted.items()})
-    assert fitted[33] == pytest.approx(bench.INNER_LEAST_HOLD)
-    assert fitted[34] == pytest.approx(bench.INNER_LEAST_HOLD)
-    assert fitted[35] == pytest.approx(bench.LEAST_HOLD)
-
-
-def test_budget_without_the_least_of_a_code_fails():
-    holds = [(32, 0.3e-6, 5.3e-6), (33, 5.3e-6, 9.3e-6)]
-    with pytest.raises(MeasureError, match="no least hold for code 33"):
-        bench.fit_budget(holds, 6e-6, {32: bench.LEAST_HOLD})
-
-
-# inner codes
-
-@pytest.mark.parametrize("code, expected", [
-    (22 + bench.EDGE_CODES - 1, False), (22 + bench.EDGE_CODES, True),
-    (42 - bench.EDGE_CODES, True), (42 - bench.EDGE_CODES + 1, False),
-    (32, False), (31, False), (33, True), (30, True)])
-def test_inner_codes_lie_edge_codes_inside_both_edges(code, expected):
-    assert bench.inner(code, 32, 22, 42) is expected
-
-
-def test_window_too_narrow_for_inner_codes_has_none():
-    assert not any(bench.inner(code, 32, 28, 34) for code in range(26, 37))
-
-
-def test_plan_gives_inner_codes_the_shorter_least():
-    sweep = bench.plan(offsets_of(32.0), RATIO, sample=True)
-    for code in sweep.codes:
-        expected = bench.INNER_LEAST_HOLD if bench.inner(code, 32, 22, 42) else bench.LEAST_HOLD
-        assert sweep.least[code] == pytest.approx(math.ceil(expected / bench.GRID - 1e-6) * bench.GRID)
-    length = {code: end - begin for code, begin, end in sweep.holds}
-    assert all(length[code] >= sweep.least[code] - 1e-12 for code in sweep.codes)
-
-
-@pytest.mark.parametrize("phase", [0.0, 20.0, -20.0])
-def test_inner_hold_may_end_before_two_windows(phase):
-    start = phase - 2.0
-    length, _ = bench.hold_length(start, offset_at(phase), RATIO, 6e-6, least=bench.INNER_LEAST_HOLD)
-    assert bench.INNER_LEAST_HOLD - 1e-12 <= length < bench.LEAST_HOLD
-    assert bench.hold_length(start, offset_at(phase), RATIO, 6e-6)[0] == pytest.approx(
-        math.ceil(bench.LEAST_HOLD / bench.GRID - 1e-6) * bench.GRID)
-
-
-def test_hold_at_adlers_own_rate_is_shorter():
-    start, offset = 18.0, offset_at(20.0)
-    slow = bench.hold_length(start, offset, RATIO, 6e-6, least=bench.INNER_LEAST_HOLD)[0]
-    own = bench.hold_length(start, offset, RATIO, 6e-6, least=bench.INNER_LEAST_HOLD, slower=1.0)[0]
-    assert own < slow
-
-
-def test_plan_sizes_only_the_outer_codes_on_the_slower_equation(monkeypatch):
-    offsets = offsets_of(32.0)
-    code_of = {offset: code for code, offset in offsets.items()}
-    used, sized = {}, bench.hold_length
-
-    def recording(start, offset, ratio, cap, least=bench.LEAST_HOLD, slower=None):
-        used[code_of[offset]] = (least, slower)
-        return sized(start, offset, ratio, cap, least, slower)
-
-    monkeypatch.setattr(bench, "hold_length", recording)
-    bench.plan(offsets, RATIO, False)
-    assert sorted(used) == list(range(22, 43))
-    for code, (least, slower) in used.items():
-        deep = bench.inner(code, 32, 22, 42)
-        assert slower == (1.0 if deep else bench.SLOWER), code
-        assert least == pytest.approx(bench.INNER_LEAST_HOLD if deep else bench.LEAST_HOLD), code
 
 
 # deck and commands

@@ -225,19 +225,6 @@ def test_drift_just_over_the_floor_must_halve():
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
-@pytest.mark.parametrize("drift, locked", [(lock.SETTLED_FLOOR_DEG - 0.001, 24), (lock.SETTLED_FLOOR_DEG + 0.001, 23)])
-def test_outermost_code_without_the_window_before_settles_only_under_the_floor(drift, locked):
-    phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code24={"drift": drift, "before": math.nan})
-    assert lock.locked_codes(holds) == list(range(20, locked + 1))
-
-
-def test_inner_code_without_the_window_before_stays_locked():
-    phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code22={"drift": 0.6, "before": math.nan})
-    assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
-
-
 def test_period_error_just_past_the_tolerance_unlocks_a_code():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
     assert lock.locked_codes(holds_of(phases, code24={"period_error": -0.00101})) == [20, 21, 22, 23]
@@ -353,19 +340,10 @@ def test_gap_across_180_wraps():
 
 # holds
 
-def test_hold_too_short_for_one_window_fails():
+def test_hold_too_short_for_two_windows_fails():
     trace = steady(10.0)
-    with pytest.raises(MeasureError, match="holds 9 whole reference periods, fewer than one window"):
-        lock.measure_holds(trace, [(5, 0.0, 1.14e-6)])
-
-
-# REF rises at every 100 ns, and a window's rises must lie half a period inside the hold
-@pytest.mark.parametrize("length, before", [(1.16e-6, False), (2.14e-6, False), (2.16e-6, True)])
-def test_hold_with_room_for_one_window_has_no_window_before(length, before):
-    hold = lock.measure_holds(steady(10.0), [(5, 0.0, length)])[5]
-    assert hold.phase_deg == pytest.approx(10.0, abs=0.01)
-    assert hold.steady
-    assert math.isfinite(hold.previous_drift_deg) is before
+    with pytest.raises(MeasureError, match="fewer than two windows"):
+        lock.measure_holds(trace, [(5, 0.0, 2.0e-6)])
 
 
 def test_code_held_twice_fails():
@@ -674,16 +652,6 @@ def test_phase_of_the_wrong_sign_is_caught():
     assert result["lock_ratio_to_sizing"] < 0
 
 
-def test_adler_hold_with_room_for_one_window_has_no_window_before():
-    offsets = {32: 0.0, 33: 0.006}
-    fit = {"psi0_deg": 0.0, "lock_ratio": 0.06, "centre": 0.0}
-    holds = lock.adler_holds([(32, 0.0, 2.2e-6), (33, 2.2e-6, 3.4e-6)], offsets, fit)
-    assert math.isfinite(holds[32].previous_drift_deg)
-    assert math.isnan(holds[33].previous_drift_deg)
-    with pytest.raises(MeasureError, match="too short for one window"):
-        lock.adler_holds([(32, 0.0, 2.2e-6), (33, 2.2e-6, 3.2e-6)], offsets, fit)
-
-
 def test_adler_holds_must_follow_each_other():
     with pytest.raises(MeasureError, match="not where the one before ended"):
         lock.adler_holds([(32, 0.0, HOLD), (33, 2 * HOLD, 3 * HOLD)], {32: 0.0, 33: 0.0},
@@ -701,8 +669,7 @@ def logged(capsys, holds: dict) -> str:
 
 def logged_window(capsys, tmp_path) -> Path:
     phases = sizing_curve(range(26, 39))
-    holds = holds_of(phases, code26={"drift": 0.6, "before": 0.6}, code38={"drift": 2.0, "before": 2.0},
-                     code33={"drift": 0.1, "before": math.nan})
+    holds = holds_of(phases, code26={"drift": 0.6, "before": 0.6}, code38={"drift": 2.0, "before": 2.0})
     path = tmp_path / "run.log"
     path.write_text(logged(capsys, holds))
     return path

@@ -55,16 +55,6 @@ NOMINAL_SWEEP = tuple(range(54, 9, -1))
 WINDOW = lock.CYCLES / lock.REFERENCE_HZ
 TAIL = 0.15e-6
 LEAST_HOLD = 2 * WINDOW + 0.3e-6
-
-# Only the outermost locked codes need the window before the judging one, for
-# the halving test. A code this many codes inside both predicted edges can be
-# held for the judging window alone after 1 us to settle, and if the window is
-# narrower than predicted and it ends up outermost, it counts as locked only
-# under the floor. These inner codes settle at the rate of Adler's equation:
-# at tt their drift fell 12 to 38 times from one window to the next, a time
-# constant of 0.27 to 0.40 us against Adler's 0.26 to 0.31 us.
-INNER_LEAST_HOLD = WINDOW + 1.0e-6
-EDGE_CODES = 3
 DRIFT_TARGET_DEG = 0.2
 
 # The ring settles more slowly near the window's edges than Adler's equation
@@ -85,10 +75,11 @@ TIMEOUT = 1800
 
 # The window that the holds are sized for, centred on the code that runs free
 # CENTRE above the reference with REF held at half the supply. The fit of the
-# tt run on the schematic (wL/w0 7.13% against the sizing's 6.44%, centre
-# +0.76%) sets both. They only place the window and size the holds.
+# bench's tt run on the merged extraction ('signoff sim signoff/akatune.toml
+# lock --corner tt', wL/w0 6.09% against the sizing's 6.44%, centre +0.38%)
+# sets both. They only place the window and size the holds.
 RATIO_TO_SIZING = 0.945
-CENTRE = 0.0037
+CENTRE = 0.0038
 
 SAVED = ("out", "ref", *(f"code{bit}" for bit in range(ilro.CODE_BITS)))
 DECK = "lock"
@@ -105,7 +96,6 @@ class Plan:
     centre: int
     low: int
     high: int
-    least: dict
 
 
 def is_sample() -> bool:
@@ -206,26 +196,26 @@ def locked_phase(offset: float, ratio: float) -> float:
     return math.degrees(math.asin(max(-1.0, min(1.0, sine_of(offset, ratio)))))
 
 
-def hold_length(start: float, offset: float, ratio: float, cap: float, least: float = LEAST_HOLD,
-                slower: float | None = None) -> tuple:
-    """The shortest hold on the grid, from least, after which the judging window drifts by DRIFT_TARGET_DEG at most.
+def hold_length(start: float, offset: float, ratio: float, cap: float) -> tuple:
+    """The shortest hold on the grid after which the judging window drifts by DRIFT_TARGET_DEG at most.
 
-    The phase follows dpsi/dt = (w0 / slower) ((x - centre) - ratio sin psi)
-    from start, in degrees, with slower SLOWER unless given. The judging
-    window ends TAIL before the end of the hold. A code that does not settle
-    within cap is held for cap. Returns the hold and the phase at its end.
+    The phase follows dpsi/dt = (w0 / SLOWER) ((x - centre) - ratio sin psi)
+    from start, in degrees. The judging window ends TAIL before the end of the hold. A code
+    that does not settle within cap is held for cap. Returns the hold and the
+    phase at its end.
     """
     from scipy.integrate import solve_ivp
 
     omega = 2 * math.pi * lock.REFERENCE_HZ
     detuning = offset - CENTRE
-    rate = omega / (SLOWER if slower is None else slower)
+    rate = omega / SLOWER
     solution = solve_ivp(lambda _, psi: rate * (detuning - ratio * np.sin(psi)), (0.0, cap), [math.radians(start)],
                          rtol=1e-8, atol=1e-10, max_step=WINDOW / 20, dense_output=True)
     if not solution.success:
         raise lock.MeasureError(f"Adler's equation failed for the hold at offset {offset:+.4f}: {solution.message}")
     steps = math.floor(cap / GRID + 1e-6)
-    for count in range(grid_steps(least), steps + 1):
+    least = math.ceil(LEAST_HOLD / GRID - 1e-6)
+    for count in range(least, steps + 1):
         length = count * GRID
         stop = length - TAIL
         samples = np.degrees(solution.sol(np.linspace(stop - WINDOW, stop, lock.CYCLES + 1))[0])
@@ -234,57 +224,41 @@ def hold_length(start: float, offset: float, ratio: float, cap: float, least: fl
     return cap, math.degrees(float(solution.sol(cap)[0]))
 
 
-def grid_steps(length: float) -> int:
-    return math.ceil(length / GRID - 1e-6)
-
-
-def inner(code: int, centre: int, low: int, high: int) -> bool:
-    """True for a code EDGE_CODES or more inside both edges of the predicted window, other than the two that acquire."""
-    return low + EDGE_CODES <= code <= high - EDGE_CODES and code not in (centre, centre - 1)
-
-
 def plan(predicted: dict, ratio: float, sample: bool) -> Plan:
     """Hold the codes outward from the centre, each until Adler's phase has settled, up to a cap.
 
     The first code and the first one below the centre lock from a phase
     ACQUIRE_DEG away. The codes outside the predicted window are held for
-    NOMINAL_OUTSIDE_HOLD, or for LEAST_HOLD alone in a mismatch sample. The
-    inner codes are sized on Adler's equation at its own rate and may be held
-    for INNER_LEAST_HOLD, which has room for the judging window alone.
+    NOMINAL_OUTSIDE_HOLD, or for LEAST_HOLD alone in a mismatch sample.
     """
     centre, low, high = window_of(predicted, ratio)
     codes = outward(centre, low, high)
-    holds, least, begin, phase = [], {}, START, 0.0
+    least = math.ceil(LEAST_HOLD / GRID - 1e-6) * GRID
+    holds, begin, phase = [], START, 0.0
     for code in codes:
         if code in (centre, centre - 1):
             phase = locked_phase(predicted[code], ratio) + ACQUIRE_DEG
-        deep = inner(code, centre, low, high)
-        least[code] = grid_steps(INNER_LEAST_HOLD if deep else LEAST_HOLD) * GRID
         if not low <= code <= high:
-            length = least[code] if sample else NOMINAL_OUTSIDE_HOLD
+            length = least if sample else NOMINAL_OUTSIDE_HOLD
         else:
-            length, phase = hold_length(phase, predicted[code], ratio, SAMPLE_CAP if sample else NOMINAL_CAP,
-                                        least[code], 1.0 if deep else SLOWER)
+            length, phase = hold_length(phase, predicted[code], ratio, SAMPLE_CAP if sample else NOMINAL_CAP)
         holds.append((code, begin, begin + length))
         begin += length
-    return Plan(codes, holds, centre, low, high, least)
+    return Plan(codes, holds, centre, low, high)
 
 
-def fit_budget(holds: list, budget: float, least: dict, kept=()) -> list:
-    """Shorten the holds beyond their least in proportion, so that the sweep ends within the budget.
+def fit_budget(holds: list, budget: float, kept=()) -> list:
+    """Shorten the holds beyond LEAST_HOLD in proportion, so that the sweep ends within the budget.
 
     The holds of the kept codes are left whole, because a code that locks
     from a slipping phase and is judged too early breaks the locked run. A
-    sweep that needs more than the budget with every other hold at its least
+    sweep that needs more than the budget with every other hold at LEAST_HOLD
     runs past it, because a shorter hold cannot be judged.
     """
     stop = holds[-1][2]
     if stop <= budget:
         return holds
-    missing = [code for code, _, _ in holds if code not in least]
-    if missing:
-        raise lock.MeasureError(f"no least hold for code {', '.join(map(str, missing))}")
-    spare = sum(end - begin - least[code] for code, begin, end in holds if code not in kept)
+    spare = sum(end - begin - LEAST_HOLD for code, begin, end in holds if code not in kept)
     cut = stop - budget
     if cut > spare:
         print(f"note: {len(holds)} codes need {(stop - spare - holds[0][1]) * 1e6:.1f} us at the least, "
@@ -294,7 +268,7 @@ def fit_budget(holds: list, budget: float, least: dict, kept=()) -> list:
     for code, start, end in holds:
         length = end - start
         if code not in kept:
-            length = least[code] + math.floor((length - least[code]) * keep / GRID + 1e-6) * GRID
+            length = LEAST_HOLD + math.floor((length - LEAST_HOLD) * keep / GRID + 1e-6) * GRID
         result.append((code, begin, begin + length))
         begin += length
     return result
@@ -343,7 +317,7 @@ def run(sample: bool) -> dict:
         sweep = plan(predict_offsets(frequencies, reference), ratio, sample)
         holds = sweep.holds
         if sample:
-            holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, sweep.least, kept=(sweep.centre, sweep.centre - 1))
+            holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, kept=(sweep.centre, sweep.centre - 1))
         missing = [code for code in sweep.codes if not sample and code not in frequencies]
         if missing:
             raise lock.MeasureError(f"codes {missing} lie outside the free-running sweep of "

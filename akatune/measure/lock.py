@@ -25,11 +25,11 @@ SIZED = Path(__file__).resolve().parents[1] / "sized.toml"
 # A settled code still wanders over 10 cycles from the simulator's own noise,
 # on the extracted ilro at tt by 0.02 to 0.045 deg at a 1 ns step and by up to
 # 0.29 deg at the lock bench's 2 ns, so a drift below this floor counts as
-# settled and the halving test is not asked of it. A code just past the
-# window's edge, stepped from the phase of its locked neighbour, still drifts
-# by at least 0.61 deg over the last 10 cycles of a 6 us hold on Adler's
-# equation (0.69 deg at a code step of 0.087 wL), so the floor lets none of
-# them through.
+# settled and the halving test is not asked of it. On Adler's equation a code
+# just past the window's edge, stepped from the phase of its locked neighbour
+# 0.05 to 0.09 wL inside, still drifts by at least 0.61 deg over the last 10
+# cycles of a 6 us hold, the longest that the bench gives, so the floor lets
+# none of them through.
 SETTLED_FLOOR_DEG = 0.4
 
 
@@ -244,7 +244,6 @@ class Hold:
 
     @property
     def settling(self) -> bool:
-        # a hold too short for the window before has a nan drift there, so only the floor settles it
         return self.drift_deg < SETTLED_FLOOR_DEG or self.drift_deg < SETTLING_RATIO * self.previous_drift_deg
 
 
@@ -263,8 +262,7 @@ class Trace:
 
         The judging window ends at the last rising crossing of REF that lies at
         least half a period before the end of the hold, so that the half-cycle
-        centres that sample it stay inside the hold. A hold too short for the
-        window before has None in its place.
+        centres that sample it stay inside the hold.
         """
         rises = self.ref_rises[(self.ref_rises >= begin) & (self.ref_rises <= end)]
         if len(rises) < 2:
@@ -272,13 +270,11 @@ class Trace:
                                f"between {begin * 1e6:g} and {end * 1e6:g} us")
         half = 0.5 * np.median(np.diff(rises))
         rises = rises[(rises - half >= begin) & (rises + half <= end)]
-        if len(rises) < cycles + 1:
-            raise MeasureError(f"the hold from {begin * 1e6:g} to {end * 1e6:g} us holds {max(len(rises) - 1, 0)} "
-                               f"whole reference periods, fewer than one window of {cycles}")
-        window = (float(rises[-1 - cycles]), float(rises[-1]))
         if len(rises) < 2 * cycles + 1:
-            return window, None
-        return window, (float(rises[-1 - 2 * cycles]), float(rises[-1 - cycles]))
+            raise MeasureError(f"the hold from {begin * 1e6:g} to {end * 1e6:g} us holds {max(len(rises) - 1, 0)} "
+                               f"whole reference periods, fewer than two windows of {cycles}")
+        return ((float(rises[-1 - cycles]), float(rises[-1])),
+                (float(rises[-1 - 2 * cycles]), float(rises[-1 - cycles])))
 
     def zero_crossing(self, start: float, stop: float, cycles: int, begin: float) -> tuple:
         """Return the mean phase, the drift and the period error over a window.
@@ -317,7 +313,7 @@ class Trace:
         """Judge one code held from begin to end."""
         window, previous = self.windows(begin, end, cycles)
         phase, drift, period_error = self.zero_crossing(*window, cycles, begin)
-        before = math.nan if previous is None else self.zero_crossing(*previous, cycles, begin)[1]
+        before = self.zero_crossing(*previous, cycles, begin)[1]
         return Hold(code, phase, self.fft(*window, cycles), period_error, drift, before, window)
 
 
@@ -514,16 +510,14 @@ def adler_holds(steps: list, offsets: dict, fit: dict, reference_hz: float = REF
 
         # sample the judging window and the one before it at the REF crossings
         stop = math.floor((end - period / 2) / period) * period
-        windows = 2 if stop - 2 * cycles * period - period / 2 >= begin else 1
-        start = stop - windows * cycles * period
+        start = stop - 2 * cycles * period
         if start - period / 2 < begin:
-            raise MeasureError(f"the hold of code {code} is too short for one window of {cycles} reference periods")
-        samples = np.degrees(solution.sol(start + period * np.arange(windows * cycles + 1))[0])
-        window = samples[-1 - cycles:]
-        before = float(np.ptp(samples[:cycles + 1])) if windows == 2 else math.nan
+            raise MeasureError(f"the hold of code {code} is too short for two windows of {cycles} reference periods")
+        samples = np.degrees(solution.sol(start + period * np.arange(2 * cycles + 1))[0])
+        window, before = samples[cycles:], samples[:cycles + 1]
         phase = wrap(window.mean())
         period_error = -(window[-1] - window[0]) / (360.0 * cycles)
-        holds[code] = Hold(code, phase, phase, period_error, float(np.ptp(window)), before,
+        holds[code] = Hold(code, phase, phase, period_error, float(np.ptp(window)), float(np.ptp(before)),
                            (stop - cycles * period, stop))
     return holds
 
