@@ -262,25 +262,41 @@ Lock bench
 
 The lock bench (``.venv/bin/python -m akatune.benches.lock``, the bench lock
 of the sign-off configuration) runs once for each corner and each mismatch
-sample, at the corner's committed trim. It first runs the oscillator free with
-REF held at 0.9 V over codes 54 down to 10, 1.4 us each, and predicts the lock
-window from those frequencies. The prediction takes ωL/ω0 as 1.107 times the
-sizing's value at the corner and centres the window on the code that runs
-free 0.76% above the reference, both from the fit at tt. A second transient
-then drives REF with the sine and steps the window's codes and two more on
-each side, from the centre up and then from the centre down. Every code is
-judged as described under `Monotonic figure`_ and by the measurement's lock
-rules, and the arcsine fit frees ψ0, ωL/ω0 and the centre.
+sample, at the corner's committed trim. All of its simulation is one ngspice
+process in pipe mode (``ngspice -p``), so the models load once. The bench
+writes a plain deck around sign-off's header and netlist, whose control block
+runs the oscillator free with REF held at 0.9 V over codes 54 down to 10,
+1.0 us each with the first 0.3 us discarded, and it predicts the lock window
+from those frequencies. The period settles within two cycles of a code step.
+The prediction takes ωL/ω0 as 0.945 times the sizing's value at the corner
+and centres the window on the code that runs free 0.37% above the reference,
+both from the fit at tt on the merged extraction. ``alter`` commands then put
+REF on the sine and the code sources on the window's codes and two more on
+each side, from the centre up and then from the centre down, and a second
+transient runs in the same process. The bench reads the code bits back from
+that transient and fails when a hold shows another code than the planned one.
+An ngspice error, a batch whose end marker never comes, a time-out or a
+non-zero exit also fails it. Every code is judged as described under
+`Monotonic figure`_ and by the measurement's lock rules, and the arcsine fit
+frees ψ0, ωL/ω0 and the centre.
 
 Each hold lasts until Adler's equation, run 1.6 times slower than the
 predicted ωL gives, drifts by no more than 0.2° over the 10 judging cycles.
-The ring settles more slowly near the window's edges than the equation says,
-and a code held much longer than this settles into the simulator's wander of
-0.03 to 0.05° near the edge, so that it fails the halving test although it is
-locked. No hold is shorter than 2.3 us, which leaves room for the judging
-window and the one before it. The first code and the first code below the
-centre lock from a phase 170° away. Codes predicted outside the window are held
-for 4 us.
+The ring settles more slowly near the window's edges than the equation says.
+The target is half the measurement's settled floor of 0.4°, so that a settled
+edge code stays under the floor with most of the simulator's wander added. No
+hold is shorter than 2.3 us, which leaves room for the judging window and the
+one before it. The first code and the first code below the centre lock from a
+phase 170° away. Codes predicted outside the window are held for 4 us.
+
+Codes deep inside the window need no window before the judging one, and were
+tried with holds of 2.0 us, the judging window and 1 us to settle, on codes at
+least 3 inside both predicted edges. The settling after a step of one code
+takes about as long as a window, so this changed the verdicts. In samples 2, 3
+and 4 at tt, whose holds the budget had cut to the least, codes up to 3 inside
+the predicted edge still drifted by 1.0° to 2.0°, which shrank the window of
+sample 2 to codes 19 to 31 (19 to 38 with 2.3 us holds) and made sample 4 not
+monotonic. Every code therefore keeps two windows.
 
 A mismatch sample skips the fit. Its scan holds only codes 60, 48, 36, 24 and
 12, and the period of every other code is interpolated linearly in code. It
@@ -291,12 +307,133 @@ first code below it, which lock from a slipping phase. Judged after 2.3 us,
 that second code was still drifting in two samples and broke their locked
 run. A window of more than about 20 codes needs more than 60 us even so,
 because no hold can be shorter than 2.3 us, and such a sample runs past the
-budget.
+budget. On the merged extraction every one of samples 1 to 8 at tt runs past
+it, with 23 to 33 codes and 62.4 to 85.4 us of transient.
 
 The operating point is found by gmin stepping alone (``.option noopiter``).
 The plain Newton start of mismatch sample 21 drove the injection resistor's
 model out of range, and ngspice reported an error, which voids a run, although
 gmin stepping then converged.
+
+Both transients use trapezoidal integration, reltol 1e-3 and a largest step
+of 2 ns, which has half the points of a 1 ns step. The bench was calibrated
+with gear at 1 ns, and the study ``benches/studies/lock_step.py`` compares the
+two on the merged extraction at tt. It runs the ring free at code 32 for
+8 us, and holds codes 32, 27, 24, 22, 21, 37, 40, 42 and 43 locked for 8 to
+14 us each, taking the largest drift over the last seven windows of 10 cycles
+of each hold as its wander.
+
+.. list-table:: Integration and step on the merged extraction at tt
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - Method and step
+     - Code 32 free-running
+     - Wander over 10 cycles
+     - Locked codes
+     - Phase span
+   * - gear, 0.5 ns
+     - 9.9671 MHz
+     - free-running only
+     -
+     -
+   * - gear, 1 ns
+     - -0.07%
+     - 0.021° to 0.044°
+     - 21 to 43
+     - 125.5°
+   * - gear, 2 ns
+     - -0.47%
+     - 0.21° to 0.29°, code 43 slips
+     - 20 to 42
+     - 140.8°
+   * - trap, 1 ns
+     - +0.06%
+     - free-running only
+     -
+     -
+   * - trap, 2 ns
+     - -0.11%
+     - 0.001° to 0.25°
+     - 21 to 43
+     - 126.3°
+
+The free-running column is relative to gear at 0.5 ns, and the wander column
+is the range over the nine held codes. Gear at 0.5 ns and trap at 1 ns serve
+as references for the frequency only, so the study holds no locked codes with
+them. The locked codes and spans come from
+``signoff sim signoff/akatune.toml lock --corner tt --samples 0``: with gear at
+1 ns from the bench as it stood before (commit 9ce2f9e), with gear at 2 ns
+from this bench with ``method=gear`` in its options, and with trap at 2 ns
+from this bench.
+
+Gear at 2 ns runs the ring slow enough to move the window by about a code,
+which adds 15° to the span at tt, while trapezoidal integration at 2 ns keeps
+the window and the span of gear at 1 ns. At either step the extraction wanders
+more than the schematic did (0.001° to 0.011° with gear at 1 ns), so the
+measurement's settled floor is 0.4°. On Adler's equation a code just past the
+window's edge, stepped from the phase of its locked neighbour 0.05 to 0.09 ωL
+inside, still drifts by at least 0.61° over the last 10 cycles of a 6 us
+hold, the longest that the bench gives, so the floor lets no such code count
+as locked.
+
+.. list-table:: Lock bench on the merged extraction
+   :header-rows: 1
+   :widths: 10 8 14 12 12 14 14 12
+
+   * - Corner
+     - Trim
+     - Locked codes
+     - Phase span
+     - Phase gap
+     - Fitted ωL/ω0
+     - Fitted centre
+     - Fit residual
+   * - tt
+     - 5
+     - 21 to 43
+     - 126.3°
+     - 1.06°
+     - 6.09%
+     - +0.37%
+     - 1.24°
+   * - ss
+     - 6
+     - 19 to 39
+     - 132.1°
+     - 0.93°
+     - 5.62%
+     - +0.42%
+     - 0.99°
+   * - ff
+     - 4
+     - 16 to 37
+     - 124.4°
+     - 1.10°
+     - 6.72%
+     - +0.70%
+     - 1.39°
+
+Every corner is monotonic. The fitted ωL/ω0 is 0.945, 0.936 and 0.983 times
+the sizing's at tt, ss and ff. Code 20 at tt (sin ψ of 0.97) and code 38 at
+ff (-1.00) are steady but not settling, with drifts of 0.84° after 1.27° and
+0.61° after 0.87°, so they are left out. Of
+mismatch samples 1 to 8 at tt, 6 are monotonic, with 17 to 25 codes locked and
+a phase span of 97° to 115°. In sample 3 code 40, and in sample 5 code 32,
+drift by 1.10° and 1.22° after holds of 2.3 us, the least the budget leaves,
+and they break the locked run. The bench as it stood before, with two ngspice
+runs and gear at 1 ns, gives the same two samples 0 (code 40 at 1.01°, code 32
+at 1.32°) and the same locked codes in samples 1, 3, 4 and 5, and codes 20 to
+38 in sample 2 against 19 to 38.
+
+The figures at tt and of the samples come from ``taskset -c 4,5 signoff sim
+signoff/akatune.toml lock --corner tt --samples 8 -j 2``, and those at ss and
+ff from ``taskset -c 4,5 signoff sim signoff/akatune.toml lock --corner ss,ff
+--samples 0 -j 2``. The earlier bench ran with ``--samples 5 -j 2`` on a copy
+of the same tree.
+
+Before the layout, the bench, then at a 1 ns gear step and with its prediction
+calibrated on the schematic, gave the following on the schematic.
 
 .. list-table:: Lock bench on the ilro schematic
    :header-rows: 1
@@ -358,14 +495,16 @@ those at ss and ff from ``taskset -c 5 signoff sim signoff/akatune.toml lock
 --corner ss,ff --schematic --samples 0``, both at commit 4848716.
 
 The bench's runtimes are taken on one core of this machine while other jobs
-shared it. At tt without samples the whole ``signoff sim`` took 138 s, of which
-65 s went to the 63 us free-running sweep and 71 s to the 70 us locked sweep.
-The widest sample (sample 5, a 6.6 us scan and a 61.2 us sweep over 25 codes)
-took 94 s of processor time, and a sample whose window lies off the codes takes
-about 35 s. The transient runs at about 1.12 s per microsecond after 9 s of
-model loading for each of its two ngspice runs. The 40 samples then need about
-2,860 s of processor time, which is 24 min with sign-off held to 2 cores. They
-took 20.6 min on 3 cores.
+shared it, in the runs named above. A nominal corner took 192 to 194 s, of
+which about 60 s went to the 45.8 us free-running sweep and 128 to 132 s to the
+locked sweep of 92.6 to 96.7 us. Samples 1 to 8 took 80 to 114 s, 96 s on
+average, and the widest, sample 8, ran 85.4 us over 33 codes in 101 s. The 40
+samples then need about 3,900 s of processor time, which is 32 min with
+sign-off held to 2 cores, against the 20 min that the CI budget gives them.
+The earlier bench took 331 s at tt and 132 to 202 s for samples 1 to 5 in the
+same conditions. On the schematic it took 138 s at tt and 94 s for its widest
+sample, at about 1.12 s per microsecond after 9 s of model loading for each
+of its two ngspice runs.
 
 Reference waveform study
 ------------------------

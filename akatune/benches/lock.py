@@ -1,10 +1,15 @@
 """Lock bench of the ilro"""
 
-# Runtime on the ilro schematic, on one core: 138 s for the whole signoff sim
-# at tt without samples (a 63 us free-running sweep in 65 s and a 70 us locked
-# sweep in 71 s, each with about 9 s of model loading), and 94 s for the widest
-# mismatch sample at tt (a 6.6 us scan and a 61.2 us sweep). The 40 samples at
-# tt need about 2,860 s of processor time, 24 min with sign-off held to 2 cores.
+# Runtime on the merged extraction, each run on one core of this machine while
+# other jobs shared it ('signoff sim signoff/akatune.toml lock --corner tt
+# --samples 8 -j 2' and '--corner ss,ff --samples 0 -j 2'): 194, 192 and 192 s
+# at tt, ss and ff, each a 45.8 us free-running sweep and a 93.8, 92.6 and
+# 96.7 us locked sweep, and 80 to 114 s for the samples at tt, 96 s on
+# average. The widest, sample 8, ran 85.4 us (a 5.8 us scan and a 79.6 us
+# sweep over 33 codes) in 101 s. The 40 samples then need about 3,900 s of
+# processor time, 32 min with sign-off held to 2 cores. The bench with two
+# ngspice runs at a 1 ns gear step took 331 s at tt and 132 to 202 s for
+# samples 1 to 5 in the same conditions.
 
 from __future__ import annotations
 
@@ -21,14 +26,15 @@ from ..measure import lock
 from . import ilro
 
 # Simulator settings. The step cap sets the run time, about 500 points a
-# microsecond at 2 ns against 1,000 at 1 ns. Free-running at code 32 at tt,
-# gear runs 0.07% slow at 1 ns and 0.47% slow at 2 ns against gear at 0.5 ns,
-# and trapezoidal integration 0.11% slow at 2 ns. Gear's shift moves the lock
-# window by about a code (locked 20 to 42 with a span of 140.8 deg at tt,
-# against 21 to 43 and 125.5 deg with gear at 1 ns), and trap at 2 ns gives
-# 21 to 43 and 126.3 deg. Over 10 cycles a settled code wanders by 0.02 to
-# 0.045 deg with gear at 1 ns, 0.14 to 0.29 deg with gear at 2 ns and up to
-# 0.25 deg with trap at 2 ns, which the measurement's settled floor covers.
+# microsecond at 2 ns against 1,000 at 1 ns. Free-running at code 32 at tt
+# (benches/studies/lock_step.py), gear runs 0.07% slow at 1 ns and 0.47% slow
+# at 2 ns against gear at 0.5 ns, and trapezoidal integration 0.11% slow at
+# 2 ns. Gear's shift moves the lock window by about a code (locked 20 to 42
+# with a span of 140.8 deg at tt, against 21 to 43 and 125.5 deg with gear at
+# 1 ns), and trap at 2 ns gives 21 to 43 and 126.3 deg. Over 10 cycles a
+# settled code wanders by 0.021 to 0.044 deg with gear at 1 ns, 0.21 to 0.29
+# deg with gear at 2 ns and 0.001 to 0.25 deg with trap at 2 ns, which the
+# measurement's settled floor covers.
 # noopiter goes straight to gmin stepping for the operating point, because the
 # plain Newton start of mismatch sample 21 at tt drives the injection
 # resistor's model out of range, which ngspice reports as an error.
@@ -76,10 +82,10 @@ TIMEOUT = 1800
 # The window that the holds are sized for, centred on the code that runs free
 # CENTRE above the reference with REF held at half the supply. The fit of the
 # bench's tt run on the merged extraction ('signoff sim signoff/akatune.toml
-# lock --corner tt', wL/w0 6.09% against the sizing's 6.44%, centre +0.38%)
-# sets both. They only place the window and size the holds.
+# lock --corner tt --samples 8 -j 2', wL/w0 6.09% against the sizing's 6.44%,
+# centre +0.37%) sets both. They only place the window and size the holds.
 RATIO_TO_SIZING = 0.945
-CENTRE = 0.0038
+CENTRE = 0.0037
 
 SAVED = ("out", "ref", *(f"code{bit}" for bit in range(ilro.CODE_BITS)))
 DECK = "lock"

@@ -23,8 +23,8 @@ FIT_LEAST_CODES = 4
 SIZED = Path(__file__).resolve().parents[1] / "sized.toml"
 
 # A settled code still wanders over 10 cycles from the simulator's own noise,
-# on the extracted ilro at tt by 0.02 to 0.045 deg at a 1 ns step and by up to
-# 0.29 deg at the lock bench's 2 ns, so a drift below this floor counts as
+# on the extracted ilro at tt by 0.021 to 0.044 deg at a 1 ns step and by up
+# to 0.29 deg at the lock bench's 2 ns, so a drift below this floor counts as
 # settled and the halving test is not asked of it. On Adler's equation a code
 # just past the window's edge, stepped from the phase of its locked neighbour
 # 0.05 to 0.09 wL inside, still drifts by at least 0.61 deg over the last 10
