@@ -1,10 +1,13 @@
 """Window prediction and hold sizing of the lock bench"""
 
 import math
+import re
 
 import numpy as np
 import pytest
+from conftest import fake_ngspice
 
+from akatune.benches import ilro
 from akatune.benches import lock as bench
 from akatune.measure.lock import MeasureError
 
@@ -226,7 +229,65 @@ def test_budget_too_small_for_two_windows_each_holds_every_code_the_least(capsys
     assert "runs past it" in capsys.readouterr().out
 
 
+# deck and commands
+
+def test_deck_runs_the_scan_on_the_signoff_files():
+    steps = [(0.0, 63), (0.3e-6, 60), (2.3e-6, 48)]
+    text = bench.bench_deck([".include header.spice", ".include ilro.spice"], PORTS, 5, 1.8, steps, 4e-6, "lock at tt")
+    lines = text.splitlines()
+    assert lines[:4] == ["* lock at tt", ".include header.spice", ".include ilro.spice", bench.OPTIONS]
+    assert next(line for line in lines if line.startswith("vref")).startswith("vref ref 0 pwl(0 0.9 ")
+    assert f"tran {bench.STEP:.3g} 4e-06" in lines and "wrdata scan.txt v(out)" in lines
+    assert "save out ref code0 code1 code2 code3 code4 code5" in lines
+    assert lines[-2:] == [".endc", ".end"]
+
+
+def test_sweep_commands_put_ref_on_the_sine_and_step_the_codes():
+    steps = [(0.0, 63), (0.3e-6, 30), (4.3e-6, 31)]
+    commands = bench.sweep_commands(1.8, steps, 6.6e-6)
+    assert commands[0] == "alter @vref[sin] = [ 0.9 0.9 1e+07 ]"
+    assert commands[1:7] == ilro.bit_alters("code", steps, 1.8)
+    assert commands[7] == f"tran {bench.STEP:.3g} 6.6e-06"
+    assert commands[8] == "wrdata lock.txt v(out) v(ref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)"
+
+
 # the command
+
+PORTS = "VDD VSS REF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2".split()
+
+
+def under_signoff(monkeypatch, tmp_path) -> None:
+    netlist = tmp_path / "ilro.spice"
+    netlist.write_text(f".subckt ilro {' '.join(PORTS)}\n.ends\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path / "run")),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_SEED", "0")):
+        monkeypatch.setenv(name, value)
+    (tmp_path / "run").mkdir()
+
+
+@pytest.mark.parametrize("behaviour, message", [
+    ("dies", "ended \\(exit 139\\) before it finished the free-running scan"),
+    ("behaves", "scan.txt"),
+])
+def test_bench_whose_ngspice_fails_exits_non_zero(monkeypatch, tmp_path, capsys, behaviour, message):
+    under_signoff(monkeypatch, tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, behaviour)
+    assert bench.main([]) == 1
+    output = capsys.readouterr()
+    print(output.err)
+    assert re.search(message, output.err)
+    assert " = " not in output.out
+
+
+def test_bench_whose_ngspice_hangs_exits_non_zero(monkeypatch, tmp_path, capsys):
+    under_signoff(monkeypatch, tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, "hangs")
+    monkeypatch.setattr(bench, "TIMEOUT", 2)
+    assert bench.main([]) == 1
+    assert "did not finish the free-running scan within 2 s" in capsys.readouterr().err
+
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):

@@ -165,6 +165,14 @@ def test_adler_at_the_window_edge_settles_and_is_locked():
     assert lock.locked_codes({32: hold}) == [32]
 
 
+@pytest.mark.parametrize("length", [2.3e-6, 4e-6, 6e-6])
+def test_adler_just_past_the_edge_from_its_neighbour_stays_over_the_floor(length):
+    # 0.05% of wL past the edge, starting where the code one step of 0.088 wL inside locked
+    hold = judged(adler(1.0005, length=length, start=math.asin(1.0005 - 0.088)), length=length)
+    assert hold.drift_deg > lock.SETTLED_FLOOR_DEG
+    assert lock.locked_codes({32: hold}) == []
+
+
 def test_stepped_transient_with_a_slipping_outer_code():
     # codes 30 to 32 held 15 us each in one trace, the last one just outside the window
     lock_omega = LOCK_RATIO * OMEGA
@@ -190,28 +198,30 @@ def test_stepped_transient_with_a_slipping_outer_code():
 
 def test_outermost_code_not_settling_is_dropped_and_the_next_one_judged():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 27)}
-    holds = holds_of(phases, code26={"drift": 0.4, "before": 0.5}, code25={"drift": 0.3, "before": 0.4},
-                     code20={"drift": 0.2, "before": 0.3})
+    holds = holds_of(phases, code26={"drift": 0.9, "before": 1.0}, code25={"drift": 0.8, "before": 0.9},
+                     code20={"drift": 0.6, "before": 0.7})
     assert lock.locked_codes(holds) == [21, 22, 23, 24]
 
 
 def test_code_not_settling_inside_the_window_stays_locked():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code22={"drift": 0.3, "before": 0.3})
+    holds = holds_of(phases, code22={"drift": 0.6, "before": 0.6})
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
 def test_drift_under_the_floor_counts_as_settled():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code24={"drift": 0.019, "before": 0.02})
+    floor = lock.SETTLED_FLOOR_DEG
+    holds = holds_of(phases, code24={"drift": floor - 0.001, "before": floor})
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
 def test_drift_just_over_the_floor_must_halve():
     phases = {code: 10.0 - 5 * (code - 20) for code in range(20, 25)}
-    holds = holds_of(phases, code24={"drift": 0.021, "before": 0.04})
+    floor = lock.SETTLED_FLOOR_DEG
+    holds = holds_of(phases, code24={"drift": floor + 0.001, "before": 2 * floor})
     assert lock.locked_codes(holds) == [20, 21, 22, 23]
-    holds = holds_of(phases, code24={"drift": 0.021, "before": 0.043})
+    holds = holds_of(phases, code24={"drift": floor + 0.001, "before": 2 * floor + 0.003})
     assert lock.locked_codes(holds) == [20, 21, 22, 23, 24]
 
 
@@ -659,7 +669,7 @@ def logged(capsys, holds: dict) -> str:
 
 def logged_window(capsys, tmp_path) -> Path:
     phases = sizing_curve(range(26, 39))
-    holds = holds_of(phases, code26={"drift": 0.3, "before": 0.3}, code38={"drift": 2.0, "before": 2.0})
+    holds = holds_of(phases, code26={"drift": 0.6, "before": 0.6}, code38={"drift": 2.0, "before": 2.0})
     path = tmp_path / "run.log"
     path.write_text(logged(capsys, holds))
     return path

@@ -1,10 +1,15 @@
 """Lock bench of the ilro"""
 
-# Runtime on the ilro schematic, on one core: 138 s for the whole signoff sim
-# at tt without samples (a 63 us free-running sweep in 65 s and a 70 us locked
-# sweep in 71 s, each with about 9 s of model loading), and 94 s for the widest
-# mismatch sample at tt (a 6.6 us scan and a 61.2 us sweep). The 40 samples at
-# tt need about 2,860 s of processor time, 24 min with sign-off held to 2 cores.
+# Runtime on the merged extraction, each run on one core of this machine while
+# other jobs shared it ('signoff sim signoff/akatune.toml lock --corner tt
+# --samples 8 -j 2' and '--corner ss,ff --samples 0 -j 2'): 194, 192 and 192 s
+# at tt, ss and ff, each a 45.8 us free-running sweep and a 93.8, 92.6 and
+# 96.7 us locked sweep, and 80 to 114 s for the samples at tt, 96 s on
+# average. The widest, sample 8, ran 85.4 us (a 5.8 us scan and a 79.6 us
+# sweep over 33 codes) in 101 s. The 40 samples then need about 3,900 s of
+# processor time, 32 min with sign-off held to 2 cores. The bench with two
+# ngspice runs at a 1 ns gear step took 331 s at tt and 132 to 202 s for
+# samples 1 to 5 in the same conditions.
 
 from __future__ import annotations
 
@@ -20,32 +25,39 @@ import numpy as np
 from ..measure import lock
 from . import ilro
 
-# Simulator settings. With gear, reltol 1e-3 and a 1 ns step the phase of a
-# settled code wanders by about 0.01 deg over 10 cycles, under the measurement's
-# settled floor of 0.02 deg. A 2 ns step runs a third faster but wanders by
-# 0.05 deg, and the halving test would then reject settled edge codes.
-# noopiter goes straight to gmin stepping for the operating point, because
-# the plain Newton start of mismatch sample 21 at tt drives the injection
+# Simulator settings. The step cap sets the run time, about 500 points a
+# microsecond at 2 ns against 1,000 at 1 ns. Free-running at code 32 at tt
+# (benches/studies/lock_step.py), gear runs 0.07% slow at 1 ns and 0.47% slow
+# at 2 ns against gear at 0.5 ns, and trapezoidal integration 0.11% slow at
+# 2 ns. Gear's shift moves the lock window by about a code (locked 20 to 42
+# with a span of 140.8 deg at tt, against 21 to 43 and 125.5 deg with gear at
+# 1 ns), and trap at 2 ns gives 21 to 43 and 126.3 deg. Over 10 cycles a
+# settled code wanders by 0.021 to 0.044 deg with gear at 1 ns, 0.21 to 0.29
+# deg with gear at 2 ns and 0.001 to 0.25 deg with trap at 2 ns, which the
+# measurement's settled floor covers.
+# noopiter goes straight to gmin stepping for the operating point, because the
+# plain Newton start of mismatch sample 21 at tt drives the injection
 # resistor's model out of range, which ngspice reports as an error.
-OPTIONS = ".option reltol=1e-3 method=gear noopiter"
-STEP = 1e-9
+OPTIONS = ".option reltol=1e-3 method=trap noopiter"
+STEP = 2e-9
 
 # Free-running scan, codes stepped down after a short start at code 63, which
 # holds every bottom plate at ground when the ring leaves its operating point.
+# After a code step the period settles within two cycles (within 3e-4 from the
+# second at tt, even for the scan's steps of 12 codes), so 0.3 us is discarded.
 START = 0.3e-6
 SCAN_FIRST_DISCARD = 0.8e-6
-SCAN_HOLD = 1.2e-6
-SCAN_DISCARD = 0.5e-6
-SWEEP_HOLD = 1.4e-6
+SCAN_HOLD = 1.0e-6
+SCAN_DISCARD = 0.3e-6
+SWEEP_HOLD = 1.0e-6
 SAMPLE_SCAN = (60, 48, 36, 24, 12)
 NOMINAL_SWEEP = tuple(range(54, 9, -1))
 
 # Holds of the locked sweep, each sized on Adler's equation so that the
-# phase's drift over the judging window has fallen to DRIFT_TARGET_DEG. That
-# is well under the 1 deg limit and well over the simulator's wander, so an edge
-# code still shows the halving drift that the measurement asks of it. A code
-# that is held far longer settles into that wander, which near the edge is
-# 0.03 to 0.05 deg, and then fails the halving test although it is locked.
+# phase's drift over the judging window has fallen to DRIFT_TARGET_DEG, half
+# the measurement's settled floor. A settled edge code then stays under the
+# floor with most of the simulator's wander added, and one that has not
+# settled yet still shows the halving drift that the measurement asks of it.
 WINDOW = lock.CYCLES / lock.REFERENCE_HZ
 TAIL = 0.15e-6
 LEAST_HOLD = 2 * WINDOW + 0.3e-6
@@ -65,14 +77,18 @@ GRID = 0.1e-6
 
 # A mismatch sample gets at most this much transient, scan included.
 SAMPLE_BUDGET = 60e-6
+TIMEOUT = 1800
 
 # The window that the holds are sized for, centred on the code that runs free
 # CENTRE above the reference with REF held at half the supply. The fit of the
-# tt run on the schematic (wL/w0 7.13% against the sizing's 6.44%, centre
-# +0.76%) sets both. They only place the window and size the holds.
-RATIO_TO_SIZING = 1.107
-CENTRE = 0.0076
+# bench's tt run on the merged extraction ('signoff sim signoff/akatune.toml
+# lock --corner tt --samples 8 -j 2', wL/w0 6.09% against the sizing's 6.44%,
+# centre +0.37%) sets both. They only place the window and size the holds.
+RATIO_TO_SIZING = 0.945
+CENTRE = 0.0037
 
+SAVED = ("out", "ref", *(f"code{bit}" for bit in range(ilro.CODE_BITS)))
+DECK = "lock"
 SCAN_WAVEFORM = "scan.txt"
 LOCK_WAVEFORM = "lock.txt"
 HOLDS_FILE = "holds.txt"
@@ -94,28 +110,22 @@ def is_sample() -> bool:
     return seed not in ("", "0")
 
 
-# Decks
+# Deck and commands
 
-def control_lines(stop: float, waveform: str, vectors: str) -> list:
-    return [f"tran {STEP:.3g} {stop:.6g}", f"wrdata {waveform} {vectors}"]
-
-
-def lock_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
-    body = [ilro.instance(ports), f"vdd vdd 0 {vdd:g}",
-            f"vref ref 0 sin({vdd / 2:g} {vdd / 2:g} {lock.REFERENCE_HZ:g})", f"cload out 0 {ilro.LOAD_FF:g}f",
-            *ilro.bit_sources("code", steps, vdd), *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
-    return text_of(title, includes, body, control_lines(stop, LOCK_WAVEFORM, "v(out) v(ref)"))
-
-
-def scan_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
+def bench_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
+    """The ilro with REF held after its kick and the scan's codes, whose control block runs the scan."""
     body = [ilro.instance(ports), *ilro.bench_sources(vdd),
             *ilro.bit_sources("code", steps, vdd), *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
-    return text_of(title, includes, body, control_lines(stop, SCAN_WAVEFORM, "v(out)"))
-
-
-def text_of(title: str, includes: list, body: list, control: list) -> str:
+    control = [f"save {' '.join(SAVED)}", f"tran {STEP:.3g} {stop:.6g}", f"wrdata {SCAN_WAVEFORM} v(out)"]
     return "\n".join([f"* {title}", *includes, OPTIONS, *body, ".control", "set num_threads=1",
-                      "set wr_singlescale", "set wr_vecnames", *control, f"echo {ilro.DONE}", ".endc", ".end", ""])
+                      "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
+
+
+def sweep_commands(vdd: float, steps: list, stop: float) -> list:
+    """Commands that turn the loaded scan into the locked sweep, REF on the sine and the codes on their steps."""
+    vectors = " ".join(f"v({name})" for name in SAVED)
+    return [f"alter @vref[sin] = [ {vdd / 2:g} {vdd / 2:g} {lock.REFERENCE_HZ:g} ]",
+            *ilro.bit_alters("code", steps, vdd), f"tran {STEP:.3g} {stop:.6g}", f"wrdata {LOCK_WAVEFORM} {vectors}"]
 
 
 # Free-running scan
@@ -284,11 +294,12 @@ def run(sample: bool) -> dict:
     started = time.time()
     bench = ilro.signoff_run()
     corner = bench["corner"]
+    vdd = bench["vdd"]
     trim = ilro.committed_trim(corner)
     ports = ilro.subckt_ports(bench["netlist"])
     includes = [f".include {bench['header']}", f".include {bench['netlist']}"]
     reference = lock.REFERENCE_HZ
-    threshold = bench["vdd"] / 2
+    threshold = vdd / 2
     ratio = RATIO_TO_SIZING * lock.sized_lock_ratio("tt" if sample else corner)
     folder = bench["folder"]
 
@@ -300,32 +311,40 @@ def run(sample: bool) -> dict:
           f"trim {trim}, free-running scan of codes {codes[0]} to {codes[-1]} over {scan_stop * 1e6:.1f} us",
           flush=True)
     steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _, _ in scanned]
-    ilro.run_ngspice(scan_deck(includes, ports, trim, bench["vdd"], steps, scan_stop,
-                               f"ilro lock bench, free-running scan at {corner}, trim {trim}"), folder, "scan")
-    waveform = lock.read_trace(folder / SCAN_WAVEFORM, ("v(out)",))
-    frequencies = scan_frequencies(waveform, scanned, threshold)
-    write_free(folder / FREE_FILE, frequencies)
+    (folder / f"{DECK}.sp").write_text(bench_deck(includes, ports, trim, vdd, steps, scan_stop,
+                                                  f"ilro lock bench at {corner}, trim {trim}"))
+    with ilro.Pipe(folder, DECK, TIMEOUT) as pipe:
+        pipe.run([f"source {DECK}.sp"], "the free-running scan")
+        waveform = lock.read_trace(folder / SCAN_WAVEFORM, ("v(out)",))
+        frequencies = scan_frequencies(waveform, scanned, threshold)
+        write_free(folder / FREE_FILE, frequencies)
 
-    # locked sweep
-    sweep = plan(predict_offsets(frequencies, reference), ratio, sample)
-    holds = sweep.holds
-    if sample:
-        holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, kept=(sweep.centre, sweep.centre - 1))
-    missing = [code for code in sweep.codes if not sample and code not in frequencies]
-    if missing:
-        raise lock.MeasureError(f"codes {missing} lie outside the free-running sweep of "
-                                f"{min(codes)} to {max(codes)}, so the fit would lack their detuning")
-    stop = holds[-1][2]
-    print(f"predicted window: codes {sweep.low} to {sweep.high} about code {sweep.centre}, at wL/w0 "
-          f"{100 * ratio:.2f}% and a centre {100 * CENTRE:+.2f}% from the reference; "
-          f"codes {', '.join(map(str, sweep.codes))} over {stop * 1e6:.1f} us", flush=True)
-    write_holds(folder / HOLDS_FILE, holds)
-    steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _ in holds]
-    ilro.run_ngspice(lock_deck(includes, ports, trim, bench["vdd"], steps, stop,
-                               f"ilro lock bench, locked sweep at {corner}, trim {trim}"), folder, "lock")
+        # locked sweep
+        sweep = plan(predict_offsets(frequencies, reference), ratio, sample)
+        holds = sweep.holds
+        if sample:
+            holds = fit_budget(holds, SAMPLE_BUDGET - scan_stop, kept=(sweep.centre, sweep.centre - 1))
+        missing = [code for code in sweep.codes if not sample and code not in frequencies]
+        if missing:
+            raise lock.MeasureError(f"codes {missing} lie outside the free-running sweep of "
+                                    f"{min(codes)} to {max(codes)}, so the fit would lack their detuning")
+        stop = holds[-1][2]
+        print(f"predicted window: codes {sweep.low} to {sweep.high} about code {sweep.centre}, at wL/w0 "
+              f"{100 * ratio:.2f}% and a centre {100 * CENTRE:+.2f}% from the reference; "
+              f"codes {', '.join(map(str, sweep.codes))} over {stop * 1e6:.1f} us", flush=True)
+        write_holds(folder / HOLDS_FILE, holds)
+        steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _ in holds]
+        pipe.run(sweep_commands(vdd, steps, stop), "the locked sweep")
+        pipe.close()
+
+    # check the codes that the sweep held
+    waveform = lock.read_trace(folder / LOCK_WAVEFORM, ("v(out)", "v(ref)"))
+    wrong = ilro.bits_held(waveform, "code", [(begin, end, code) for code, begin, end in holds], vdd)
+    if wrong:
+        raise lock.MeasureError("the locked sweep held other codes than planned: " + ", ".join(
+            f"{held} for {code} at {(begin + end) / 2 * 1e6:.2f} us" for begin, end, code, held in wrong))
 
     # judge every hold
-    waveform = lock.read_trace(folder / LOCK_WAVEFORM, ("v(out)", "v(ref)"))
     trace = lock.Trace(waveform["time"], waveform["v(ref)"], waveform["v(out)"], threshold)
     judged = lock.measure_holds(trace, holds)
     lock.print_holds(judged)

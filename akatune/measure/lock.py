@@ -22,10 +22,15 @@ SAMPLES_PER_PERIOD = 1024
 FIT_LEAST_CODES = 4
 SIZED = Path(__file__).resolve().parents[1] / "sized.toml"
 
-# A settled code still wanders by 0.001 to 0.011 deg over 10 cycles from the
-# simulator's own noise, so a drift below this floor counts as settled and the
-# halving test is not asked of it.
-SETTLED_FLOOR_DEG = 0.02
+# A settled code still wanders over 10 cycles from the simulator's own noise,
+# on the extracted ilro at tt by 0.021 to 0.044 deg at a 1 ns step and by up
+# to 0.29 deg at the lock bench's 2 ns, so a drift below this floor counts as
+# settled and the halving test is not asked of it. On Adler's equation a code
+# just past the window's edge, stepped from the phase of its locked neighbour
+# 0.05 to 0.09 wL inside, still drifts by at least 0.61 deg over the last 10
+# cycles of a 6 us hold, the longest that the bench gives, so the floor lets
+# none of them through.
+SETTLED_FLOOR_DEG = 0.4
 
 
 class MeasureError(Exception):
