@@ -689,7 +689,7 @@ def ilro_layout() -> Layout:
 CATALOGUE_CELLS = {
     "betaref": (betaref_layout, betaref_schematic,
                 "the beta-multiplier reference: 1/2 um pfet units with K = 4, the degenerated device in a well "
-                "tied to its source, a 10-segment res_xhigh_po string, an nfet diode of 19 units of 0.5/2 um on "
+                "tied to its source, a 3-segment res_xhigh_po string, an nfet diode of 19 units of 0.5/2 um on "
                 "NBIAS, and a start-up nfet diode from PG to NBIAS"),
     "trimlegs": (trimlegs_layout, trimlegs_schematic,
                  "the trim legs on NBIAS: 10 nfet units of 0.5/2 um always on and legs of 1, 2 and 4 units, "

@@ -59,11 +59,16 @@ NFET_UNIT = (0.5, 2.0)
 FAULT_SWITCH = (0.42, 15.0)
 
 # injection and reference strings
+# Each string has few long segments, because the kit's res_xhigh_po model is a
+# behavioural resistor that costs most of every Newton iteration: in a 5 us run
+# of the extracted ilro, 20 segments took 3.8 s of the 5.2 s. Seven is the
+# fewest injection segments whose string still fits beside the fixed loads, and
+# three the fewest reference segments that keep the reference in its row.
 INJECTION_WIDTH = 0.35
-INJECTION_SEGMENTS = 10
+INJECTION_SEGMENTS = 7
 CATALOGUE_INJECTION = (INJECTION["width"], INJECTION["segment_length"], INJECTION["segments"])
 REFERENCE_WIDTH = 0.35
-REFERENCE_SEGMENTS = 10
+REFERENCE_SEGMENTS = 3
 LONGEST_SEGMENT_UM = 100.0
 
 # beta-multiplier reference

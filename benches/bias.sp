@@ -29,8 +29,7 @@ xzero vddzero nbiaszero 0 betaref
 vloadzero loadzero 0 0.7
 xloadzero loadzero nbiaszero 0 0 sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 m=19
 .ic v(xzero.pg)=0 v(xzero.rs)=0 v(nbiaszero)=0
-+ v(xzero.rn1)=0 v(xzero.rn2)=0 v(xzero.rn3)=0 v(xzero.rn4)=0 v(xzero.rn5)=0
-+ v(xzero.rn6)=0 v(xzero.rn7)=0 v(xzero.rn8)=0 v(xzero.rn9)=0
++ v(xzero.rn1)=0 v(xzero.rn2)=0
 
 .control
 set num_threads=1

@@ -1188,13 +1188,13 @@ box 35.370um 10.440um 35.560um 12.440um
 paint mcon
 box 35.340um 10.380um 35.590um 12.500um
 paint metal1
-box 35.290um 14.240um 35.640um 16.400um
+box 35.290um 18.565um 35.640um 20.725um
 paint xpc
-box 35.370um 14.320um 35.560um 16.320um
+box 35.370um 18.645um 35.560um 20.645um
 paint mcon
-box 35.340um 14.260um 35.590um 16.380um
+box 35.340um 18.585um 35.590um 20.705um
 paint metal1
-box 35.290um 12.520um 35.640um 14.240um
+box 35.290um 12.520um 35.640um 18.565um
 paint uhrpoly
 box 36.120um 10.360um 36.470um 12.520um
 paint xpc
@@ -1202,13 +1202,13 @@ box 36.200um 10.440um 36.390um 12.440um
 paint mcon
 box 36.170um 10.380um 36.420um 12.500um
 paint metal1
-box 36.120um 14.240um 36.470um 16.400um
+box 36.120um 18.565um 36.470um 20.725um
 paint xpc
-box 36.200um 14.320um 36.390um 16.320um
+box 36.200um 18.645um 36.390um 20.645um
 paint mcon
-box 36.170um 14.260um 36.420um 16.380um
+box 36.170um 18.585um 36.420um 20.705um
 paint metal1
-box 36.120um 12.520um 36.470um 14.240um
+box 36.120um 12.520um 36.470um 18.565um
 paint uhrpoly
 box 36.950um 10.360um 37.300um 12.520um
 paint xpc
@@ -1216,13 +1216,13 @@ box 37.030um 10.440um 37.220um 12.440um
 paint mcon
 box 37.000um 10.380um 37.250um 12.500um
 paint metal1
-box 36.950um 14.240um 37.300um 16.400um
+box 36.950um 18.565um 37.300um 20.725um
 paint xpc
-box 37.030um 14.320um 37.220um 16.320um
+box 37.030um 18.645um 37.220um 20.645um
 paint mcon
-box 37.000um 14.260um 37.250um 16.380um
+box 37.000um 18.585um 37.250um 20.705um
 paint metal1
-box 36.950um 12.520um 37.300um 14.240um
+box 36.950um 12.520um 37.300um 18.565um
 paint uhrpoly
 box 37.780um 10.360um 38.130um 12.520um
 paint xpc
@@ -1230,13 +1230,13 @@ box 37.860um 10.440um 38.050um 12.440um
 paint mcon
 box 37.830um 10.380um 38.080um 12.500um
 paint metal1
-box 37.780um 14.240um 38.130um 16.400um
+box 37.780um 18.565um 38.130um 20.725um
 paint xpc
-box 37.860um 14.320um 38.050um 16.320um
+box 37.860um 18.645um 38.050um 20.645um
 paint mcon
-box 37.830um 14.260um 38.080um 16.380um
+box 37.830um 18.585um 38.080um 20.705um
 paint metal1
-box 37.780um 12.520um 38.130um 14.240um
+box 37.780um 12.520um 38.130um 18.565um
 paint uhrpoly
 box 38.610um 10.360um 38.960um 12.520um
 paint xpc
@@ -1244,177 +1244,65 @@ box 38.690um 10.440um 38.880um 12.440um
 paint mcon
 box 38.660um 10.380um 38.910um 12.500um
 paint metal1
-box 38.610um 14.240um 38.960um 16.400um
+box 38.610um 18.565um 38.960um 20.725um
 paint xpc
-box 38.690um 14.320um 38.880um 16.320um
+box 38.690um 18.645um 38.880um 20.645um
 paint mcon
-box 38.660um 14.260um 38.910um 16.380um
+box 38.660um 18.585um 38.910um 20.705um
 paint metal1
-box 38.610um 12.520um 38.960um 14.240um
+box 38.610um 12.520um 38.960um 18.565um
 paint uhrpoly
-box 39.440um 10.360um 39.790um 12.520um
-paint xpc
-box 39.520um 10.440um 39.710um 12.440um
-paint mcon
-box 39.490um 10.380um 39.740um 12.500um
-paint metal1
-box 39.440um 14.240um 39.790um 16.400um
-paint xpc
-box 39.520um 14.320um 39.710um 16.320um
-paint mcon
-box 39.490um 14.260um 39.740um 16.380um
-paint metal1
-box 39.440um 12.520um 39.790um 14.240um
-paint uhrpoly
-box 40.270um 10.360um 40.620um 12.520um
-paint xpc
-box 40.350um 10.440um 40.540um 12.440um
-paint mcon
-box 40.320um 10.380um 40.570um 12.500um
-paint metal1
-box 40.270um 14.240um 40.620um 16.400um
-paint xpc
-box 40.350um 14.320um 40.540um 16.320um
-paint mcon
-box 40.320um 14.260um 40.570um 16.380um
-paint metal1
-box 40.270um 12.520um 40.620um 14.240um
-paint uhrpoly
-box 41.100um 10.360um 41.450um 12.520um
-paint xpc
-box 41.180um 10.440um 41.370um 12.440um
-paint mcon
-box 41.150um 10.380um 41.400um 12.500um
-paint metal1
-box 41.100um 14.240um 41.450um 16.400um
-paint xpc
-box 41.180um 14.320um 41.370um 16.320um
-paint mcon
-box 41.150um 14.260um 41.400um 16.380um
-paint metal1
-box 41.100um 12.520um 41.450um 14.240um
-paint uhrpoly
-box 41.930um 10.360um 42.280um 12.520um
-paint xpc
-box 42.010um 10.440um 42.200um 12.440um
-paint mcon
-box 41.980um 10.380um 42.230um 12.500um
-paint metal1
-box 41.930um 14.240um 42.280um 16.400um
-paint xpc
-box 42.010um 14.320um 42.200um 16.320um
-paint mcon
-box 41.980um 14.260um 42.230um 16.380um
-paint metal1
-box 41.930um 12.520um 42.280um 14.240um
-paint uhrpoly
-box 42.760um 10.360um 43.110um 12.520um
-paint xpc
-box 42.840um 10.440um 43.030um 12.440um
-paint mcon
-box 42.810um 10.380um 43.060um 12.500um
-paint metal1
-box 42.760um 14.240um 43.110um 16.400um
-paint xpc
-box 42.840um 14.320um 43.030um 16.320um
-paint mcon
-box 42.810um 14.260um 43.060um 16.380um
-paint metal1
-box 42.760um 12.520um 43.110um 14.240um
-paint uhrpoly
-box 43.590um 10.360um 43.940um 12.520um
-paint xpc
-box 43.670um 10.440um 43.860um 12.440um
-paint mcon
-box 43.640um 10.380um 43.890um 12.500um
-paint metal1
-box 43.590um 14.240um 43.940um 16.400um
-paint xpc
-box 43.670um 14.320um 43.860um 16.320um
-paint mcon
-box 43.640um 14.260um 43.890um 16.380um
-paint metal1
-box 43.590um 12.520um 43.940um 14.240um
-paint uhrpoly
-box 44.420um 10.360um 44.770um 12.520um
-paint xpc
-box 44.500um 10.440um 44.690um 12.440um
-paint mcon
-box 44.470um 10.380um 44.720um 12.500um
-paint metal1
-box 44.420um 14.240um 44.770um 16.400um
-paint xpc
-box 44.500um 14.320um 44.690um 16.320um
-paint mcon
-box 44.470um 14.260um 44.720um 16.380um
-paint metal1
-box 44.420um 12.520um 44.770um 14.240um
-paint uhrpoly
-box 36.170um 14.260um 37.250um 16.380um
+box 36.170um 18.585um 37.250um 20.705um
 paint metal1
 box 37.000um 10.380um 38.080um 12.500um
 paint metal1
-box 37.830um 14.260um 38.910um 16.380um
-paint metal1
-box 38.660um 10.380um 39.740um 12.500um
-paint metal1
-box 39.490um 14.260um 40.570um 16.380um
-paint metal1
-box 40.320um 10.380um 41.400um 12.500um
-paint metal1
-box 41.150um 14.260um 42.230um 16.380um
-paint metal1
-box 41.980um 10.380um 43.060um 12.500um
-paint metal1
-box 42.810um 14.260um 43.890um 16.380um
-paint metal1
 box 35.340um 10.380um 35.590um 12.500um
 paint metal1
-box 35.340um 14.260um 35.590um 16.380um
+box 35.340um 18.585um 35.590um 20.705um
 paint metal1
-box 44.470um 10.380um 44.720um 12.500um
+box 38.660um 10.380um 38.910um 12.500um
 paint metal1
-box 44.470um 14.260um 44.720um 16.380um
+box 38.660um 18.585um 38.910um 20.705um
 paint metal1
-box 34.450um 9.520um 45.610um 9.860um
+box 34.450um 9.520um 39.800um 9.860um
 paint psubdiff
-box 34.450um 16.900um 45.610um 17.240um
+box 34.450um 21.225um 39.800um 21.565um
 paint psubdiff
-box 34.450um 9.860um 34.790um 16.900um
+box 34.450um 9.860um 34.790um 21.225um
 paint psubdiff
-box 45.270um 9.860um 45.610um 16.900um
+box 39.460um 9.860um 39.800um 21.225um
 paint psubdiff
-box 34.990um 16.985um 45.480um 17.155um
+box 34.990um 21.310um 39.670um 21.480um
 paint psc
-box 34.990um 16.985um 45.480um 17.155um
+box 34.990um 21.310um 39.670um 21.480um
 paint mcon
-box 45.355um 10.060um 45.525um 16.700um
+box 39.545um 10.060um 39.715um 21.025um
 paint psc
-box 45.355um 10.060um 45.525um 16.700um
+box 39.545um 10.060um 39.715um 21.025um
 paint mcon
-box 34.490um 9.560um 45.570um 9.820um
+box 34.490um 9.560um 39.760um 9.820um
 paint locali
-box 34.490um 16.940um 45.570um 17.200um
+box 34.490um 21.265um 39.760um 21.525um
 paint locali
-box 34.490um 9.820um 34.750um 16.940um
+box 34.490um 9.820um 34.750um 21.265um
 paint locali
-box 45.310um 9.820um 45.570um 16.940um
+box 39.500um 9.820um 39.760um 21.265um
 paint locali
-box 34.475um 9.545um 45.585um 9.835um
+box 34.475um 9.545um 39.775um 9.835um
 paint metal1
-box 34.475um 16.925um 45.585um 17.215um
+box 34.475um 21.250um 39.775um 21.540um
 paint metal1
-box 34.475um 9.835um 34.765um 16.925um
+box 34.475um 9.835um 34.765um 21.250um
 paint metal1
-box 45.295um 9.835um 45.585um 16.925um
+box 39.485um 9.835um 39.775um 21.250um
 paint metal1
 box 34.715um 10.380um 35.390um 12.500um
 paint metal1
-box 34.715um 14.260um 35.390um 16.380um
+box 34.715um 18.585um 35.390um 20.705um
 paint metal1
-box 44.670um 10.380um 45.345um 12.500um
+box 38.860um 10.380um 39.535um 12.500um
 paint metal1
-box 44.670um 14.260um 45.345um 16.380um
+box 38.860um 18.585um 39.535um 20.705um
 paint metal1
 box 18.040um 3.895um 18.440um 4.295um
 paint metal2
@@ -1514,35 +1402,35 @@ box 19.740um 8.155um 20.060um 8.475um
 paint via3
 box 4.290um 8.115um 20.140um 8.515um
 paint metal4
-box 33.335um 10.510um 33.735um 10.910um
+box 31.735um 10.510um 32.135um 10.910um
 paint metal1
-box 33.405um 10.580um 33.665um 10.840um
+box 31.805um 10.580um 32.065um 10.840um
 paint via1
-box 33.335um 10.510um 33.735um 10.910um
+box 31.735um 10.510um 32.135um 10.910um
 paint metal2
-box 33.395um 10.570um 33.675um 10.850um
+box 31.795um 10.570um 32.075um 10.850um
 paint via2
-box 33.335um 10.510um 33.735um 10.910um
+box 31.735um 10.510um 32.135um 10.910um
 paint metal3
-box 33.335um 10.320um 33.735um 10.970um
+box 31.735um 10.385um 32.135um 11.035um
 paint metal3
-box 33.375um 10.420um 33.695um 10.740um
+box 31.775um 10.550um 32.095um 10.870um
 paint via3
-box 43.565um 10.380um 43.965um 10.780um
+box 37.755um 18.585um 38.155um 18.985um
 paint metal1
-box 43.635um 10.450um 43.895um 10.710um
+box 37.825um 18.655um 38.085um 18.915um
 paint via1
-box 43.565um 10.380um 43.965um 10.780um
+box 37.755um 18.585um 38.155um 18.985um
 paint metal2
-box 43.625um 10.440um 43.905um 10.720um
+box 37.815um 18.645um 38.095um 18.925um
 paint via2
-box 43.565um 10.380um 43.965um 10.780um
+box 37.755um 18.585um 38.155um 18.985um
 paint metal3
-box 43.565um 10.255um 43.965um 10.905um
+box 37.755um 10.510um 38.155um 18.985um
 paint metal3
-box 43.605um 10.420um 43.925um 10.740um
+box 37.795um 10.550um 38.115um 10.870um
 paint via3
-box 33.335um 10.380um 43.965um 10.780um
+box 31.735um 10.510um 38.155um 10.910um
 paint metal4
 box 15.935um 10.510um 16.335um 10.910um
 paint metal1
@@ -1554,9 +1442,9 @@ box 15.995um 10.570um 16.275um 10.850um
 paint via2
 box 15.935um 10.510um 16.335um 10.910um
 paint metal3
-box 15.935um 9.680um 16.335um 10.910um
+box 15.935um 9.780um 16.335um 10.910um
 paint metal3
-box 15.975um 9.720um 16.295um 10.040um
+box 15.975um 9.820um 16.295um 10.140um
 paint via3
 box 36.095um 10.380um 36.495um 10.780um
 paint metal1
@@ -1568,11 +1456,11 @@ box 36.155um 10.440um 36.435um 10.720um
 paint via2
 box 36.095um 10.380um 36.495um 10.780um
 paint metal3
-box 36.095um 9.680um 36.495um 10.780um
+box 36.095um 9.780um 36.495um 10.780um
 paint metal3
-box 36.135um 9.720um 36.455um 10.040um
+box 36.135um 9.820um 36.455um 10.140um
 paint via3
-box 15.935um 9.680um 36.495um 10.080um
+box 15.935um 9.780um 36.495um 10.180um
 paint metal4
 box 6.985um 10.565um 16.335um 10.855um
 label VDD c metal1
@@ -1589,24 +1477,10 @@ label VSS c metal1
 port make 3
 port VSS class inout
 port VSS use ground
-box 36.170um 14.260um 37.250um 16.380um
+box 36.170um 18.585um 37.250um 20.705um
 label RN1 c metal1
 box 37.000um 10.380um 38.080um 12.500um
 label RN2 c metal1
-box 37.830um 14.260um 38.910um 16.380um
-label RN3 c metal1
-box 38.660um 10.380um 39.740um 12.500um
-label RN4 c metal1
-box 39.490um 14.260um 40.570um 16.380um
-label RN5 c metal1
-box 40.320um 10.380um 41.400um 12.500um
-label RN6 c metal1
-box 41.150um 14.260um 42.230um 16.380um
-label RN7 c metal1
-box 41.980um 10.380um 43.060um 12.500um
-label RN8 c metal1
-box 42.810um 14.260um 43.890um 16.380um
-label RN9 c metal1
 box 7.800um 14.390um 15.520um 14.720um
 label PG c metal2
 box 18.085um 10.565um 33.745um 10.855um

@@ -9536,13 +9536,13 @@ box 94.590um 24.640um 94.780um 26.640um
 paint mcon
 box 94.560um 24.580um 94.810um 26.700um
 paint metal1
-box 94.510um 32.170um 94.860um 34.330um
+box 94.510um 34.565um 94.860um 36.725um
 paint xpc
-box 94.590um 32.250um 94.780um 34.250um
+box 94.590um 34.645um 94.780um 36.645um
 paint mcon
-box 94.560um 32.190um 94.810um 34.310um
+box 94.560um 34.585um 94.810um 36.705um
 paint metal1
-box 94.510um 26.720um 94.860um 32.170um
+box 94.510um 26.720um 94.860um 34.565um
 paint uhrpoly
 box 95.340um 24.560um 95.690um 26.720um
 paint xpc
@@ -9550,13 +9550,13 @@ box 95.420um 24.640um 95.610um 26.640um
 paint mcon
 box 95.390um 24.580um 95.640um 26.700um
 paint metal1
-box 95.340um 32.170um 95.690um 34.330um
+box 95.340um 34.565um 95.690um 36.725um
 paint xpc
-box 95.420um 32.250um 95.610um 34.250um
+box 95.420um 34.645um 95.610um 36.645um
 paint mcon
-box 95.390um 32.190um 95.640um 34.310um
+box 95.390um 34.585um 95.640um 36.705um
 paint metal1
-box 95.340um 26.720um 95.690um 32.170um
+box 95.340um 26.720um 95.690um 34.565um
 paint uhrpoly
 box 96.170um 24.560um 96.520um 26.720um
 paint xpc
@@ -9564,13 +9564,13 @@ box 96.250um 24.640um 96.440um 26.640um
 paint mcon
 box 96.220um 24.580um 96.470um 26.700um
 paint metal1
-box 96.170um 32.170um 96.520um 34.330um
+box 96.170um 34.565um 96.520um 36.725um
 paint xpc
-box 96.250um 32.250um 96.440um 34.250um
+box 96.250um 34.645um 96.440um 36.645um
 paint mcon
-box 96.220um 32.190um 96.470um 34.310um
+box 96.220um 34.585um 96.470um 36.705um
 paint metal1
-box 96.170um 26.720um 96.520um 32.170um
+box 96.170um 26.720um 96.520um 34.565um
 paint uhrpoly
 box 97.000um 24.560um 97.350um 26.720um
 paint xpc
@@ -9578,13 +9578,13 @@ box 97.080um 24.640um 97.270um 26.640um
 paint mcon
 box 97.050um 24.580um 97.300um 26.700um
 paint metal1
-box 97.000um 32.170um 97.350um 34.330um
+box 97.000um 34.565um 97.350um 36.725um
 paint xpc
-box 97.080um 32.250um 97.270um 34.250um
+box 97.080um 34.645um 97.270um 36.645um
 paint mcon
-box 97.050um 32.190um 97.300um 34.310um
+box 97.050um 34.585um 97.300um 36.705um
 paint metal1
-box 97.000um 26.720um 97.350um 32.170um
+box 97.000um 26.720um 97.350um 34.565um
 paint uhrpoly
 box 97.830um 24.560um 98.180um 26.720um
 paint xpc
@@ -9592,13 +9592,13 @@ box 97.910um 24.640um 98.100um 26.640um
 paint mcon
 box 97.880um 24.580um 98.130um 26.700um
 paint metal1
-box 97.830um 32.170um 98.180um 34.330um
+box 97.830um 34.565um 98.180um 36.725um
 paint xpc
-box 97.910um 32.250um 98.100um 34.250um
+box 97.910um 34.645um 98.100um 36.645um
 paint mcon
-box 97.880um 32.190um 98.130um 34.310um
+box 97.880um 34.585um 98.130um 36.705um
 paint metal1
-box 97.830um 26.720um 98.180um 32.170um
+box 97.830um 26.720um 98.180um 34.565um
 paint uhrpoly
 box 98.660um 24.560um 99.010um 26.720um
 paint xpc
@@ -9606,13 +9606,13 @@ box 98.740um 24.640um 98.930um 26.640um
 paint mcon
 box 98.710um 24.580um 98.960um 26.700um
 paint metal1
-box 98.660um 32.170um 99.010um 34.330um
+box 98.660um 34.565um 99.010um 36.725um
 paint xpc
-box 98.740um 32.250um 98.930um 34.250um
+box 98.740um 34.645um 98.930um 36.645um
 paint mcon
-box 98.710um 32.190um 98.960um 34.310um
+box 98.710um 34.585um 98.960um 36.705um
 paint metal1
-box 98.660um 26.720um 99.010um 32.170um
+box 98.660um 26.720um 99.010um 34.565um
 paint uhrpoly
 box 99.490um 24.560um 99.840um 26.720um
 paint xpc
@@ -9620,13 +9620,13 @@ box 99.570um 24.640um 99.760um 26.640um
 paint mcon
 box 99.540um 24.580um 99.790um 26.700um
 paint metal1
-box 99.490um 32.170um 99.840um 34.330um
+box 99.490um 34.565um 99.840um 36.725um
 paint xpc
-box 99.570um 32.250um 99.760um 34.250um
+box 99.570um 34.645um 99.760um 36.645um
 paint mcon
-box 99.540um 32.190um 99.790um 34.310um
+box 99.540um 34.585um 99.790um 36.705um
 paint metal1
-box 99.490um 26.720um 99.840um 32.170um
+box 99.490um 26.720um 99.840um 34.565um
 paint uhrpoly
 box 100.320um 24.560um 100.670um 26.720um
 paint xpc
@@ -9634,13 +9634,13 @@ box 100.400um 24.640um 100.590um 26.640um
 paint mcon
 box 100.370um 24.580um 100.620um 26.700um
 paint metal1
-box 100.320um 32.170um 100.670um 34.330um
+box 100.320um 34.565um 100.670um 36.725um
 paint xpc
-box 100.400um 32.250um 100.590um 34.250um
+box 100.400um 34.645um 100.590um 36.645um
 paint mcon
-box 100.370um 32.190um 100.620um 34.310um
+box 100.370um 34.585um 100.620um 36.705um
 paint metal1
-box 100.320um 26.720um 100.670um 32.170um
+box 100.320um 26.720um 100.670um 34.565um
 paint uhrpoly
 box 101.150um 24.560um 101.500um 26.720um
 paint xpc
@@ -9648,129 +9648,81 @@ box 101.230um 24.640um 101.420um 26.640um
 paint mcon
 box 101.200um 24.580um 101.450um 26.700um
 paint metal1
-box 101.150um 32.170um 101.500um 34.330um
+box 101.150um 34.565um 101.500um 36.725um
 paint xpc
-box 101.230um 32.250um 101.420um 34.250um
+box 101.230um 34.645um 101.420um 36.645um
 paint mcon
-box 101.200um 32.190um 101.450um 34.310um
+box 101.200um 34.585um 101.450um 36.705um
 paint metal1
-box 101.150um 26.720um 101.500um 32.170um
+box 101.150um 26.720um 101.500um 34.565um
 paint uhrpoly
-box 101.980um 24.560um 102.330um 26.720um
-paint xpc
-box 102.060um 24.640um 102.250um 26.640um
-paint mcon
-box 102.030um 24.580um 102.280um 26.700um
-paint metal1
-box 101.980um 32.170um 102.330um 34.330um
-paint xpc
-box 102.060um 32.250um 102.250um 34.250um
-paint mcon
-box 102.030um 32.190um 102.280um 34.310um
-paint metal1
-box 101.980um 26.720um 102.330um 32.170um
-paint uhrpoly
-box 102.810um 24.560um 103.160um 26.720um
-paint xpc
-box 102.890um 24.640um 103.080um 26.640um
-paint mcon
-box 102.860um 24.580um 103.110um 26.700um
-paint metal1
-box 102.810um 32.170um 103.160um 34.330um
-paint xpc
-box 102.890um 32.250um 103.080um 34.250um
-paint mcon
-box 102.860um 32.190um 103.110um 34.310um
-paint metal1
-box 102.810um 26.720um 103.160um 32.170um
-paint uhrpoly
-box 103.640um 24.560um 103.990um 26.720um
-paint xpc
-box 103.720um 24.640um 103.910um 26.640um
-paint mcon
-box 103.690um 24.580um 103.940um 26.700um
-paint metal1
-box 103.640um 32.170um 103.990um 34.330um
-paint xpc
-box 103.720um 32.250um 103.910um 34.250um
-paint mcon
-box 103.690um 32.190um 103.940um 34.310um
-paint metal1
-box 103.640um 26.720um 103.990um 32.170um
-paint uhrpoly
-box 95.390um 32.190um 96.470um 34.310um
+box 95.390um 34.585um 96.470um 36.705um
 paint metal1
 box 96.220um 24.580um 97.300um 26.700um
 paint metal1
-box 97.050um 32.190um 98.130um 34.310um
+box 97.050um 34.585um 98.130um 36.705um
 paint metal1
 box 97.880um 24.580um 98.960um 26.700um
 paint metal1
-box 98.710um 32.190um 99.790um 34.310um
+box 98.710um 34.585um 99.790um 36.705um
 paint metal1
 box 99.540um 24.580um 100.620um 26.700um
 paint metal1
-box 100.370um 32.190um 101.450um 34.310um
-paint metal1
-box 101.200um 24.580um 102.280um 26.700um
-paint metal1
-box 102.030um 32.190um 103.110um 34.310um
-paint metal1
 box 94.560um 24.580um 94.810um 26.700um
 paint metal1
-box 94.560um 32.190um 94.810um 34.310um
+box 94.560um 34.585um 94.810um 36.705um
 paint metal1
-box 103.690um 24.580um 103.940um 26.700um
+box 101.200um 24.580um 101.450um 26.700um
 paint metal1
-box 103.690um 32.190um 103.940um 34.310um
+box 101.200um 34.585um 101.450um 36.705um
 paint metal1
-box 93.670um 23.720um 104.830um 24.060um
+box 93.670um 23.720um 102.340um 24.060um
 paint psubdiff
-box 93.670um 34.830um 104.830um 35.170um
+box 93.670um 37.225um 102.340um 37.565um
 paint psubdiff
-box 93.670um 24.060um 94.010um 34.830um
+box 93.670um 24.060um 94.010um 37.225um
 paint psubdiff
-box 104.490um 24.060um 104.830um 34.830um
+box 102.000um 24.060um 102.340um 37.225um
 paint psubdiff
-box 93.800um 23.805um 104.700um 23.975um
+box 93.800um 23.805um 102.210um 23.975um
 paint psc
-box 93.800um 23.805um 104.700um 23.975um
+box 93.800um 23.805um 102.210um 23.975um
 paint mcon
-box 93.800um 34.915um 104.700um 35.085um
+box 93.800um 37.310um 102.210um 37.480um
 paint psc
-box 93.800um 34.915um 104.700um 35.085um
+box 93.800um 37.310um 102.210um 37.480um
 paint mcon
-box 93.755um 24.260um 93.925um 34.630um
+box 93.755um 24.260um 93.925um 37.025um
 paint psc
-box 93.755um 24.260um 93.925um 34.630um
+box 93.755um 24.260um 93.925um 37.025um
 paint mcon
-box 104.575um 24.260um 104.745um 34.630um
+box 102.085um 24.260um 102.255um 37.025um
 paint psc
-box 104.575um 24.260um 104.745um 34.630um
+box 102.085um 24.260um 102.255um 37.025um
 paint mcon
-box 93.710um 23.760um 104.790um 24.020um
+box 93.710um 23.760um 102.300um 24.020um
 paint locali
-box 93.710um 34.870um 104.790um 35.130um
+box 93.710um 37.265um 102.300um 37.525um
 paint locali
-box 93.710um 24.020um 93.970um 34.870um
+box 93.710um 24.020um 93.970um 37.265um
 paint locali
-box 104.530um 24.020um 104.790um 34.870um
+box 102.040um 24.020um 102.300um 37.265um
 paint locali
-box 93.695um 23.745um 104.805um 24.035um
+box 93.695um 23.745um 102.315um 24.035um
 paint metal1
-box 93.695um 34.855um 104.805um 35.145um
+box 93.695um 37.250um 102.315um 37.540um
 paint metal1
-box 93.695um 24.035um 93.985um 34.855um
+box 93.695um 24.035um 93.985um 37.250um
 paint metal1
-box 104.515um 24.035um 104.805um 34.855um
+box 102.025um 24.035um 102.315um 37.250um
 paint metal1
 box 93.935um 24.580um 94.610um 26.700um
 paint metal1
-box 93.935um 32.190um 94.610um 34.310um
+box 93.935um 34.585um 94.610um 36.705um
 paint metal1
-box 103.890um 24.580um 104.565um 26.700um
+box 101.400um 24.580um 102.075um 26.700um
 paint metal1
-box 103.890um 32.190um 104.565um 34.310um
+box 101.400um 34.585um 102.075um 36.705um
 paint metal1
 box 93.030um 23.080um 141.360um 23.420um
 paint psubdiff
@@ -11766,13 +11718,13 @@ box 123.740um 56.205um 123.930um 58.205um
 paint mcon
 box 123.710um 56.145um 123.960um 58.265um
 paint metal1
-box 123.660um 60.005um 124.010um 62.165um
+box 123.660um 64.330um 124.010um 66.490um
 paint xpc
-box 123.740um 60.085um 123.930um 62.085um
+box 123.740um 64.410um 123.930um 66.410um
 paint mcon
-box 123.710um 60.025um 123.960um 62.145um
+box 123.710um 64.350um 123.960um 66.470um
 paint metal1
-box 123.660um 58.285um 124.010um 60.005um
+box 123.660um 58.285um 124.010um 64.330um
 paint uhrpoly
 box 124.490um 56.125um 124.840um 58.285um
 paint xpc
@@ -11780,13 +11732,13 @@ box 124.570um 56.205um 124.760um 58.205um
 paint mcon
 box 124.540um 56.145um 124.790um 58.265um
 paint metal1
-box 124.490um 60.005um 124.840um 62.165um
+box 124.490um 64.330um 124.840um 66.490um
 paint xpc
-box 124.570um 60.085um 124.760um 62.085um
+box 124.570um 64.410um 124.760um 66.410um
 paint mcon
-box 124.540um 60.025um 124.790um 62.145um
+box 124.540um 64.350um 124.790um 66.470um
 paint metal1
-box 124.490um 58.285um 124.840um 60.005um
+box 124.490um 58.285um 124.840um 64.330um
 paint uhrpoly
 box 125.320um 56.125um 125.670um 58.285um
 paint xpc
@@ -11794,13 +11746,13 @@ box 125.400um 56.205um 125.590um 58.205um
 paint mcon
 box 125.370um 56.145um 125.620um 58.265um
 paint metal1
-box 125.320um 60.005um 125.670um 62.165um
+box 125.320um 64.330um 125.670um 66.490um
 paint xpc
-box 125.400um 60.085um 125.590um 62.085um
+box 125.400um 64.410um 125.590um 66.410um
 paint mcon
-box 125.370um 60.025um 125.620um 62.145um
+box 125.370um 64.350um 125.620um 66.470um
 paint metal1
-box 125.320um 58.285um 125.670um 60.005um
+box 125.320um 58.285um 125.670um 64.330um
 paint uhrpoly
 box 126.150um 56.125um 126.500um 58.285um
 paint xpc
@@ -11808,13 +11760,13 @@ box 126.230um 56.205um 126.420um 58.205um
 paint mcon
 box 126.200um 56.145um 126.450um 58.265um
 paint metal1
-box 126.150um 60.005um 126.500um 62.165um
+box 126.150um 64.330um 126.500um 66.490um
 paint xpc
-box 126.230um 60.085um 126.420um 62.085um
+box 126.230um 64.410um 126.420um 66.410um
 paint mcon
-box 126.200um 60.025um 126.450um 62.145um
+box 126.200um 64.350um 126.450um 66.470um
 paint metal1
-box 126.150um 58.285um 126.500um 60.005um
+box 126.150um 58.285um 126.500um 64.330um
 paint uhrpoly
 box 126.980um 56.125um 127.330um 58.285um
 paint xpc
@@ -11822,177 +11774,65 @@ box 127.060um 56.205um 127.250um 58.205um
 paint mcon
 box 127.030um 56.145um 127.280um 58.265um
 paint metal1
-box 126.980um 60.005um 127.330um 62.165um
+box 126.980um 64.330um 127.330um 66.490um
 paint xpc
-box 127.060um 60.085um 127.250um 62.085um
+box 127.060um 64.410um 127.250um 66.410um
 paint mcon
-box 127.030um 60.025um 127.280um 62.145um
+box 127.030um 64.350um 127.280um 66.470um
 paint metal1
-box 126.980um 58.285um 127.330um 60.005um
+box 126.980um 58.285um 127.330um 64.330um
 paint uhrpoly
-box 127.810um 56.125um 128.160um 58.285um
-paint xpc
-box 127.890um 56.205um 128.080um 58.205um
-paint mcon
-box 127.860um 56.145um 128.110um 58.265um
-paint metal1
-box 127.810um 60.005um 128.160um 62.165um
-paint xpc
-box 127.890um 60.085um 128.080um 62.085um
-paint mcon
-box 127.860um 60.025um 128.110um 62.145um
-paint metal1
-box 127.810um 58.285um 128.160um 60.005um
-paint uhrpoly
-box 128.640um 56.125um 128.990um 58.285um
-paint xpc
-box 128.720um 56.205um 128.910um 58.205um
-paint mcon
-box 128.690um 56.145um 128.940um 58.265um
-paint metal1
-box 128.640um 60.005um 128.990um 62.165um
-paint xpc
-box 128.720um 60.085um 128.910um 62.085um
-paint mcon
-box 128.690um 60.025um 128.940um 62.145um
-paint metal1
-box 128.640um 58.285um 128.990um 60.005um
-paint uhrpoly
-box 129.470um 56.125um 129.820um 58.285um
-paint xpc
-box 129.550um 56.205um 129.740um 58.205um
-paint mcon
-box 129.520um 56.145um 129.770um 58.265um
-paint metal1
-box 129.470um 60.005um 129.820um 62.165um
-paint xpc
-box 129.550um 60.085um 129.740um 62.085um
-paint mcon
-box 129.520um 60.025um 129.770um 62.145um
-paint metal1
-box 129.470um 58.285um 129.820um 60.005um
-paint uhrpoly
-box 130.300um 56.125um 130.650um 58.285um
-paint xpc
-box 130.380um 56.205um 130.570um 58.205um
-paint mcon
-box 130.350um 56.145um 130.600um 58.265um
-paint metal1
-box 130.300um 60.005um 130.650um 62.165um
-paint xpc
-box 130.380um 60.085um 130.570um 62.085um
-paint mcon
-box 130.350um 60.025um 130.600um 62.145um
-paint metal1
-box 130.300um 58.285um 130.650um 60.005um
-paint uhrpoly
-box 131.130um 56.125um 131.480um 58.285um
-paint xpc
-box 131.210um 56.205um 131.400um 58.205um
-paint mcon
-box 131.180um 56.145um 131.430um 58.265um
-paint metal1
-box 131.130um 60.005um 131.480um 62.165um
-paint xpc
-box 131.210um 60.085um 131.400um 62.085um
-paint mcon
-box 131.180um 60.025um 131.430um 62.145um
-paint metal1
-box 131.130um 58.285um 131.480um 60.005um
-paint uhrpoly
-box 131.960um 56.125um 132.310um 58.285um
-paint xpc
-box 132.040um 56.205um 132.230um 58.205um
-paint mcon
-box 132.010um 56.145um 132.260um 58.265um
-paint metal1
-box 131.960um 60.005um 132.310um 62.165um
-paint xpc
-box 132.040um 60.085um 132.230um 62.085um
-paint mcon
-box 132.010um 60.025um 132.260um 62.145um
-paint metal1
-box 131.960um 58.285um 132.310um 60.005um
-paint uhrpoly
-box 132.790um 56.125um 133.140um 58.285um
-paint xpc
-box 132.870um 56.205um 133.060um 58.205um
-paint mcon
-box 132.840um 56.145um 133.090um 58.265um
-paint metal1
-box 132.790um 60.005um 133.140um 62.165um
-paint xpc
-box 132.870um 60.085um 133.060um 62.085um
-paint mcon
-box 132.840um 60.025um 133.090um 62.145um
-paint metal1
-box 132.790um 58.285um 133.140um 60.005um
-paint uhrpoly
-box 124.540um 60.025um 125.620um 62.145um
+box 124.540um 64.350um 125.620um 66.470um
 paint metal1
 box 125.370um 56.145um 126.450um 58.265um
 paint metal1
-box 126.200um 60.025um 127.280um 62.145um
-paint metal1
-box 127.030um 56.145um 128.110um 58.265um
-paint metal1
-box 127.860um 60.025um 128.940um 62.145um
-paint metal1
-box 128.690um 56.145um 129.770um 58.265um
-paint metal1
-box 129.520um 60.025um 130.600um 62.145um
-paint metal1
-box 130.350um 56.145um 131.430um 58.265um
-paint metal1
-box 131.180um 60.025um 132.260um 62.145um
-paint metal1
 box 123.710um 56.145um 123.960um 58.265um
 paint metal1
-box 123.710um 60.025um 123.960um 62.145um
+box 123.710um 64.350um 123.960um 66.470um
 paint metal1
-box 132.840um 56.145um 133.090um 58.265um
+box 127.030um 56.145um 127.280um 58.265um
 paint metal1
-box 132.840um 60.025um 133.090um 62.145um
+box 127.030um 64.350um 127.280um 66.470um
 paint metal1
-box 122.820um 55.285um 133.980um 55.625um
+box 122.820um 55.285um 128.170um 55.625um
 paint psubdiff
-box 122.820um 62.665um 133.980um 63.005um
+box 122.820um 66.990um 128.170um 67.330um
 paint psubdiff
-box 122.820um 55.625um 123.160um 62.665um
+box 122.820um 55.625um 123.160um 66.990um
 paint psubdiff
-box 133.640um 55.625um 133.980um 62.665um
+box 127.830um 55.625um 128.170um 66.990um
 paint psubdiff
-box 123.360um 62.750um 133.850um 62.920um
+box 123.360um 67.075um 128.040um 67.245um
 paint psc
-box 123.360um 62.750um 133.850um 62.920um
+box 123.360um 67.075um 128.040um 67.245um
 paint mcon
-box 133.725um 55.825um 133.895um 62.465um
+box 127.915um 55.825um 128.085um 66.790um
 paint psc
-box 133.725um 55.825um 133.895um 62.465um
+box 127.915um 55.825um 128.085um 66.790um
 paint mcon
-box 122.860um 55.325um 133.940um 55.585um
+box 122.860um 55.325um 128.130um 55.585um
 paint locali
-box 122.860um 62.705um 133.940um 62.965um
+box 122.860um 67.030um 128.130um 67.290um
 paint locali
-box 122.860um 55.585um 123.120um 62.705um
+box 122.860um 55.585um 123.120um 67.030um
 paint locali
-box 133.680um 55.585um 133.940um 62.705um
+box 127.870um 55.585um 128.130um 67.030um
 paint locali
-box 122.845um 55.310um 133.955um 55.600um
+box 122.845um 55.310um 128.145um 55.600um
 paint metal1
-box 122.845um 62.690um 133.955um 62.980um
+box 122.845um 67.015um 128.145um 67.305um
 paint metal1
-box 122.845um 55.600um 123.135um 62.690um
+box 122.845um 55.600um 123.135um 67.015um
 paint metal1
-box 133.665um 55.600um 133.955um 62.690um
+box 127.855um 55.600um 128.145um 67.015um
 paint metal1
 box 123.085um 56.145um 123.760um 58.265um
 paint metal1
-box 123.085um 60.025um 123.760um 62.145um
+box 123.085um 64.350um 123.760um 66.470um
 paint metal1
-box 133.040um 56.145um 133.715um 58.265um
+box 127.230um 56.145um 127.905um 58.265um
 paint metal1
-box 133.040um 60.025um 133.715um 62.145um
+box 127.230um 64.350um 127.905um 66.470um
 paint metal1
 box 106.410um 49.660um 106.810um 50.060um
 paint metal2
@@ -12092,35 +11932,35 @@ box 108.110um 53.920um 108.430um 54.240um
 paint via3
 box 92.660um 53.880um 108.510um 54.280um
 paint metal4
-box 121.705um 56.275um 122.105um 56.675um
+box 120.105um 56.275um 120.505um 56.675um
 paint metal1
-box 121.775um 56.345um 122.035um 56.605um
+box 120.175um 56.345um 120.435um 56.605um
 paint via1
-box 121.705um 56.275um 122.105um 56.675um
+box 120.105um 56.275um 120.505um 56.675um
 paint metal2
-box 121.765um 56.335um 122.045um 56.615um
+box 120.165um 56.335um 120.445um 56.615um
 paint via2
-box 121.705um 56.275um 122.105um 56.675um
+box 120.105um 56.275um 120.505um 56.675um
 paint metal3
-box 121.705um 56.085um 122.105um 56.735um
+box 120.105um 56.150um 120.505um 56.800um
 paint metal3
-box 121.745um 56.185um 122.065um 56.505um
+box 120.145um 56.315um 120.465um 56.635um
 paint via3
-box 131.935um 56.145um 132.335um 56.545um
+box 126.125um 64.350um 126.525um 64.750um
 paint metal1
-box 132.005um 56.215um 132.265um 56.475um
+box 126.195um 64.420um 126.455um 64.680um
 paint via1
-box 131.935um 56.145um 132.335um 56.545um
+box 126.125um 64.350um 126.525um 64.750um
 paint metal2
-box 131.995um 56.205um 132.275um 56.485um
+box 126.185um 64.410um 126.465um 64.690um
 paint via2
-box 131.935um 56.145um 132.335um 56.545um
+box 126.125um 64.350um 126.525um 64.750um
 paint metal3
-box 131.935um 56.020um 132.335um 56.670um
+box 126.125um 56.275um 126.525um 64.750um
 paint metal3
-box 131.975um 56.185um 132.295um 56.505um
+box 126.165um 56.315um 126.485um 56.635um
 paint via3
-box 121.705um 56.145um 132.335um 56.545um
+box 120.105um 56.275um 126.525um 56.675um
 paint metal4
 box 104.305um 56.275um 104.705um 56.675um
 paint metal1
@@ -12132,9 +11972,9 @@ box 104.365um 56.335um 104.645um 56.615um
 paint via2
 box 104.305um 56.275um 104.705um 56.675um
 paint metal3
-box 104.305um 55.445um 104.705um 56.675um
+box 104.305um 55.545um 104.705um 56.675um
 paint metal3
-box 104.345um 55.485um 104.665um 55.805um
+box 104.345um 55.585um 104.665um 55.905um
 paint via3
 box 124.465um 56.145um 124.865um 56.545um
 paint metal1
@@ -12146,11 +11986,11 @@ box 124.525um 56.205um 124.805um 56.485um
 paint via2
 box 124.465um 56.145um 124.865um 56.545um
 paint metal3
-box 124.465um 55.445um 124.865um 56.545um
+box 124.465um 55.545um 124.865um 56.545um
 paint metal3
-box 124.505um 55.485um 124.825um 55.805um
+box 124.505um 55.585um 124.825um 55.905um
 paint via3
-box 104.305um 55.445um 124.865um 55.845um
+box 104.305um 55.545um 124.865um 55.945um
 paint metal4
 box 87.730um 45.125um 141.360um 45.465um
 paint psubdiff
@@ -12278,21 +12118,21 @@ box 68.540um 16.445um 68.940um 24.350um
 paint metal3
 box 68.580um 16.485um 68.900um 16.805um
 paint via3
-box 102.785um 24.580um 103.185um 24.980um
+box 100.295um 34.585um 100.695um 34.985um
 paint metal1
-box 102.855um 24.650um 103.115um 24.910um
+box 100.365um 34.655um 100.625um 34.915um
 paint via1
-box 102.785um 24.580um 103.185um 24.980um
+box 100.295um 34.585um 100.695um 34.985um
 paint metal2
-box 102.845um 24.640um 103.125um 24.920um
+box 100.355um 34.645um 100.635um 34.925um
 paint via2
-box 102.785um 24.580um 103.185um 24.980um
+box 100.295um 34.585um 100.695um 34.985um
 paint metal3
-box 102.785um 16.445um 103.185um 24.980um
+box 100.295um 16.445um 100.695um 34.985um
 paint metal3
-box 102.825um 16.485um 103.145um 16.805um
+box 100.335um 16.485um 100.655um 16.805um
 paint via3
-box 32.670um 16.445um 103.185um 16.845um
+box 32.670um 16.445um 100.695um 16.845um
 paint metal4
 box 71.880um 13.495um 72.280um 13.895um
 paint metal2

@@ -44,8 +44,8 @@ def test_betaref_takes_the_committed_sizes():
     assert devices["MN1"][:3] == devices["MN2"][:3] == ("0.5", "2", "19")
     assert devices["MS"][:3] == ("0.42", "4", "1")
     resistors = [name for name in devices if name.startswith("R")]
-    assert len(resistors) == 10
-    assert {devices[name][1] for name in resistors} == {"1.88"}
+    assert len(resistors) == 3
+    assert {devices[name][1] for name in resistors} == {"6.205"}
 
 
 def test_betaref_follows_an_edited_sizing(tmp_path, monkeypatch):
@@ -111,7 +111,7 @@ def test_betaref_layout_ports_and_inner_names():
     print("drawing betaref")
     layout = blocks.betaref_layout()
     assert [port.name for port in layout.ports] == [port.name for port in blocks.betaref_schematic().ports]
-    assert sorted(name for name, _ in layout.labels) == sorted(["PG", "RS"] + [f"RN{node}" for node in range(1, 10)])
+    assert sorted(name for name, _ in layout.labels) == sorted(["PG", "RS"] + [f"RN{node}" for node in range(1, 3)])
     assert layout.bbox()[:2] == (0, 0)
 
 

@@ -75,8 +75,13 @@ NOMINAL_OUTSIDE_HOLD = 4e-6
 OUTSIDE = 2
 GRID = 0.1e-6
 
-# A mismatch sample gets at most this much transient, scan included.
-SAMPLE_BUDGET = 60e-6
+# A mismatch sample gets at most this much transient, scan included. With the
+# reference's and the injection string's few long segments the merged ilro
+# runs at about 0.55 s a microsecond on one core, so 80 us and the model
+# loading take under a minute. Holds cut to fit 60 us left an edge code of two
+# samples drifting 1.1 and 1.2 deg at the end of its least hold, which broke
+# their locked run.
+SAMPLE_BUDGET = 80e-6
 TIMEOUT = 1800
 
 # The window that the holds are sized for, centred on the code that runs free

@@ -1,6 +1,6 @@
 # Beta-multiplier reference
 
-betaref is the current reference of the ilro. Every current of the oscillator is mirrored from its output NBIAS, the gate of an nfet diode of 19 units of 0.5/2 um nfet_01v8, which the trim legs copy. The reference is a beta multiplier on 1/2 um pfet_01v8 units. The diode pfet MP1 is one unit, and the degenerated pfet MP2 is four units (K = 4) in an n-well of its own tied to its source RS, so that it has no body effect. A string of ten res_xhigh_po segments of 0.35 um x 1.88 um (136.5 kohm at tt) runs from VDD to RS. The nfet MN1 (19 units, drain PG) and the diode MN2 (19 units, drain NBIAS) force equal currents into the two branches, and each branch carries 1.0 uA by design (1.002 uA by the square law at tt). The sizes are read from the sizing's [reference] and [tail] tables when the cell is drawn.
+betaref is the current reference of the ilro. Every current of the oscillator is mirrored from its output NBIAS, the gate of an nfet diode of 19 units of 0.5/2 um nfet_01v8, which the trim legs copy. The reference is a beta multiplier on 1/2 um pfet_01v8 units. The diode pfet MP1 is one unit, and the degenerated pfet MP2 is four units (K = 4) in an n-well of its own tied to its source RS, so that it has no body effect. A string of three res_xhigh_po segments of 0.35 um x 6.205 um (136.7 kohm at tt) runs from VDD to RS. The nfet MN1 (19 units, drain PG) and the diode MN2 (19 units, drain NBIAS) force equal currents into the two branches, and each branch carries 1.0 uA by design (1.000 uA by the square law at tt). The sizes are read from the sizing's [reference] and [tail] tables when the cell is drawn.
 
 ## Call
 

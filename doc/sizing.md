@@ -31,14 +31,14 @@ Every figure in this table comes from `make sizing` at commit e408049. The targe
 | Reference, bias branches and buffer, greatest corner | 4.61 uA (ss) | at most 5 uA | |
 | Supply current, greatest corner | 20.21 uA (ff) | 17 uA | 25 uA |
 | Supply current with the tail doubled, least corner | 32.04 uA (ss) | at least 29 uA | above 25 uA |
-| Injection resistor | 411.7 kohm, 10 x 0.35 x 5.61 um | about 500 kohm | |
+| Injection resistor | 411.8 kohm, 7 x 0.35 x 8.005 um | about 500 kohm | |
 | ωL/ω0, least corner | 6.00% (ss) | at least 6% | |
 | Worst phase span, least corner | 130.8 deg (ss) | | at least 120 deg |
 | MSB switch resistance that hides the MSB | 49.5 kohm | stated | |
 | Reference branch current | 1.00 uA at tt | 1 uA | |
 | Area of the parts | 4682 um2 | 5000 um2 | 12000 um2 |
 
-There is no shortfall. The catalogue cell resinject, 10 segments of 6.8 um and 499.4 kohm, would give ωL/ω0 of only 5.31% at tt and 4.95% at ss, so the injection string needs segments of 5.61 um. The catalogue cell resinject_sized reads them from `akatune/sized.toml` and draws that string. The area counts the parts only, before the wiring between them.
+There is no shortfall. The catalogue cell resinject, 10 segments of 6.8 um and 499.4 kohm, would give ωL/ω0 of only 5.31% at tt and 4.95% at ss, so the injection string needs 7 segments of 8.005 um. Both strings are drawn with few long segments, because the kit's res_xhigh_po model is a behavioural resistor that costs most of every Newton iteration of the ilro's benches. In a 5 us run of the extracted ilro with 20 segments, the segments took 3.8 s of the 5.2 s, and the same run with 2 and 7 segments took 2.5 s. Seven is the fewest injection segments whose string still fits beside the fixed loads, and three the fewest reference segments that keep the reference within the row above the trim legs. The catalogue cell resinject_sized reads them from `akatune/sized.toml` and draws that string. The area counts the parts only, before the wiring between them.
 
 ## Characterisation
 
@@ -70,7 +70,7 @@ The locking range is Adler's, recast for a ring through the impulse sensitivity 
 
 ωL = Γ1·Iinj / (2·q_max),   q_max = C_n2·VDD = 443.1 fC,   Iinj = 0.9 V / R.
 
-With the least Γ1, 1.529 at ss, an ωL of 6% of ω0 needs Iinj of 2.185 uA and R of at most 411.9 kohm. Ten 0.35 um segments of 5.61 um give 411.7 kohm in the kit's model, and ωL/ω0 of 6.44% at tt, 6.00% at ss and 6.84% at ff.
+With the least Γ1, 1.529 at ss, an ωL of 6% of ω0 needs Iinj of 2.185 uA and R of at most 411.9 kohm. Seven 0.35 um segments of 8.005 um give 411.8 kohm in the kit's model, and ωL/ω0 of 6.44% at tt, 6.00% at ss and 6.84% at ff.
 
 The MSB vanishes when its shared switch cannot sink the displacement current of its plates during an edge of n1. The node slews at I/C_n1, so the 32 plates of 174.2 fF draw I_d = I·174.2/246.1 = 10.44 uA at tt. A switch whose square-law saturation current (VDD − Vth)/(2·R_on) is below that lets the bottom plate follow the top plate, which gives
 
@@ -92,7 +92,7 @@ The reference follows the square law
 
 I = 2 / (µCox·(W/L)·R²) · (1 − 1/√K)²,
 
-with K = 4, W/L = 1/2 and µCox = 53.5 uA/V2 at tt. A branch current of 1 uA needs R = 136.7 kohm, and ten 0.35 um segments of 1.88 um give 136.5 kohm. The diode pfet then has an overdrive of 0.273 V and a gate-source voltage of 1.195 V.
+with K = 4, W/L = 1/2 and µCox = 53.5 uA/V2 at tt. A branch current of 1 uA needs R = 136.7 kohm, and three 0.35 um segments of 6.205 um give 136.7 kohm. The diode pfet then has an overdrive of 0.273 V and a gate-source voltage of 1.195 V.
 
 On the code grid, code k runs free at f_k, and the trim leaves a centring error e of up to half a trim step, 3.57%. A code locks when x_k = ((1 + e)·f_k/f_32 − 1) / (ωL/ω0) lies within ±1, and it settles at ψ_k = arcsin(x_k). The span is the difference of ψ between the outermost locked codes, and the sizing takes the worst over e. One code is 0.090 ωL at tt, and the worst span is 131.1 deg at tt, 130.8 deg at ss and 134.3 deg at ff. On a uniform grid the same arithmetic gives the plan's example, sin ψ = ±0.880 and 123.3 deg for a step of 0.16 ωL, and 114.7 deg with 5% less ωL (`test_plans_example_of_the_code_grid` and `test_five_percent_less_lock_loses_span`).
 
