@@ -64,7 +64,7 @@ Each net leaves every port it joins on a via stack to metal3, runs on a metal3 v
 
 ## Area
 
-Sign-off reports 9,849 um2 for the ilro's bounding box, 141.36 um x 69.30 um, against the limit of 12,000 um2 (`signoff run signoff/akatune.toml --only drc,lvs,pex,lef` at commit COMMIT_STRINGS). The plan's target of 5,000 um2 cannot be met with these parts, which take 7,675 um2 on their own as sign-off measures the catalogue cells, with the ring stage counted three times. Of the remaining 2,174 um2, the two empty rings take 865 um2, and the outer ring of the injection string, stretched to fill its row beside the fixed loads, takes 583 um2 more than the string needs. The other outer rings and the room under the plates take the rest.
+Sign-off reports 9,849 um2 for the ilro's bounding box, 141.36 um x 69.30 um, against the limit of 12,000 um2 (`signoff run signoff/akatune.toml --only drc,lvs,pex,lef` at commit 568e62b). The plan's target of 5,000 um2 cannot be met with these parts, which take 7,675 um2 on their own as sign-off measures the catalogue cells, with the ring stage counted three times. Of the remaining 2,174 um2, the two empty rings take 865 um2, and the outer ring of the injection string, stretched to fill its row beside the fixed loads, takes 583 um2 more than the string needs. The other outer rings and the room under the plates take the rest.
 
 ## Extracted node capacitance
 
@@ -74,7 +74,7 @@ Sign-off reports 9,849 um2 for the ilro's bounding box, 141.36 um x 69.30 um, ag
 | n2 | 31.3 | 18.2 (stage input and output 5.2, n2 plate 12.2, string end 0.8) | VSS 18.3, n1 4.9, VDD 3.2 |
 | n3 | 33.6 | 20.1 (stage input and output 5.2, n3 plate 12.2, buffer input 2.7) | VSS 15.7, PBIAS 6.8, VDD 6.0 |
 
-The wiring capacitance is the sum of the Cw elements on each node in `build/merged/explicit/ilro.spice`, which `make merged` wrote with `signoff extract` at commit COMMIT_STRINGS. The parts' own figures come from extractions of each part alone at commit 75be81c, and from one of resinject_sized at commit COMMIT_STRINGS. The top-level routing adds 15.5 fF to n1, 13.1 fF to n2 and 13.5 fF to n3. With the trunks of the nodes at the least spacing, n1 and n2 coupled by 9.3 fF, and 1.5 um between trunks brought that to 5.0 fF.
+The wiring capacitance is the sum of the Cw elements on each node in `build/merged/explicit/ilro.spice`, which `make merged` wrote with `signoff extract` at commit 568e62b. The parts' own figures come from extractions of each part alone at commit 75be81c, and from one of resinject_sized at commit 568e62b. The top-level routing adds 15.5 fF to n1, 13.1 fF to n2 and 13.5 fF to n3. With the trunks of the nodes at the least spacing, n1 and n2 coupled by 9.3 fF, and 1.5 um between trunks brought that to 5.0 fF.
 
 ## Schematic against extracted netlist
 
