@@ -77,11 +77,12 @@ GRID = 0.1e-6
 
 # A mismatch sample gets at most this much transient, scan included. With the
 # reference's and the injection string's few long segments the merged ilro
-# runs at about 0.55 s a microsecond on one core, so 80 us and the model
-# loading take under a minute. Holds cut to fit 60 us left an edge code of two
-# samples drifting 1.1 and 1.2 deg at the end of its least hold, which broke
+# runs at about 0.55 s a microsecond on one core. Holds cut to fit 60 us, and
+# then 80 us, left an edge code drifting by 1.0 to 1.2 deg at the end of its
+# least hold in samples whose window lies among the high codes, where the
+# code step is smallest and the window holds up to 26 codes, and that broke
 # their locked run.
-SAMPLE_BUDGET = 80e-6
+SAMPLE_BUDGET = 100e-6
 TIMEOUT = 1800
 
 # The window that the holds are sized for, centred on the code that runs free
@@ -239,7 +240,9 @@ def plan(predicted: dict, ratio: float, sample: bool) -> Plan:
     """Hold the codes outward from the centre, each until Adler's phase has settled, up to a cap.
 
     The first code and the first one below the centre lock from a phase
-    ACQUIRE_DEG away. The codes outside the predicted window are held for
+    ACQUIRE_DEG away, and they may take NOMINAL_CAP in a mismatch sample too,
+    because the first code below the centre of one sample was still drifting
+    by 1.6 deg after SAMPLE_CAP. The codes outside the predicted window are held for
     NOMINAL_OUTSIDE_HOLD, or for LEAST_HOLD alone in a mismatch sample.
     """
     centre, low, high = window_of(predicted, ratio)
@@ -247,12 +250,14 @@ def plan(predicted: dict, ratio: float, sample: bool) -> Plan:
     least = math.ceil(LEAST_HOLD / GRID - 1e-6) * GRID
     holds, begin, phase = [], START, 0.0
     for code in codes:
-        if code in (centre, centre - 1):
+        acquiring = code in (centre, centre - 1)
+        if acquiring:
             phase = locked_phase(predicted[code], ratio) + ACQUIRE_DEG
         if not low <= code <= high:
             length = least if sample else NOMINAL_OUTSIDE_HOLD
         else:
-            length, phase = hold_length(phase, predicted[code], ratio, SAMPLE_CAP if sample else NOMINAL_CAP)
+            cap = SAMPLE_CAP if sample and not acquiring else NOMINAL_CAP
+            length, phase = hold_length(phase, predicted[code], ratio, cap)
         holds.append((code, begin, begin + length))
         begin += length
     return Plan(codes, holds, centre, low, high)
