@@ -72,6 +72,12 @@ REFERENCE_SEGMENTS = 3
 LONGEST_SEGMENT_UM = 100.0
 
 # beta-multiplier reference
+# Its pfet units are 2/4 um, four times the area of the ring's 1/2 um unit at
+# the same W/L. The Vth mismatch of its diode and degenerated pfets sets most
+# of the spread of the reference current, which is 2·ΔVth over the 137 mV
+# across the string, and with 1/2 um units the free-running frequency of 40
+# mismatch samples at tt spread by 9.5% (one sigma).
+REFERENCE_PFET_UNIT = (2.0, 4.0)
 REFERENCE_RATIO = 4
 REFERENCE_CURRENT_UA = 1.0
 STARTUP_NFET = (0.42, 4.0)
@@ -426,7 +432,8 @@ def characterisation_deck(corner: str, probe: Probe | None, vdd: float) -> str:
         control += ["let ron_fault = 0.01 / abs(i(vfault))", 'echo "ron_fault = $&ron_fault"']
 
     # sweep the square law of the reference unit
-    lines += ["vsq 0 gsq dc 1.2", "vsqs vsq 0 0", device("xsq", "gsq", "gsq", "vsq", "vsq", "pfet", PFET_UNIT)]
+    lines += ["vsq 0 gsq dc 1.2", "vsqs vsq 0 0",
+              device("xsq", "gsq", "gsq", "vsq", "vsq", "pfet", REFERENCE_PFET_UNIT)]
     control += ["dc vsq 0.6 1.7 0.005", "wrdata square.txt i(vsqs)"]
 
     # run the probe ring at mid code
@@ -596,7 +603,7 @@ def characterise(corner: str, probe: Probe | None, vdd: float) -> dict:
         if probe is not None:
             result["ron_fault"] = characterise(corner, None, vdd)["ron_fault"]
         mobility, threshold = square_law(read_columns(folder / "square.txt", 2), REFERENCE_RATIO,
-                                         REFERENCE_CURRENT_UA * 1e-6, PFET_UNIT)
+                                         REFERENCE_CURRENT_UA * 1e-6, REFERENCE_PFET_UNIT)
         result.update(mobility=mobility, vth_square_law=threshold)
         if probe is None:
             return result
@@ -799,7 +806,7 @@ class Reference:
 def size_reference(sizing: Sizing, corners: Corners) -> Reference:
     """Size the beta-multiplier's resistor from the square law of the pfet unit at tt."""
     mobility = corners.mobility
-    unit_ratio = PFET_UNIT[0] / PFET_UNIT[1]
+    unit_ratio = REFERENCE_PFET_UNIT[0] / REFERENCE_PFET_UNIT[1]
     factor = (1 - 1 / math.sqrt(REFERENCE_RATIO)) ** 2
     design_current = REFERENCE_CURRENT_UA * 1e-6
     resistance = math.sqrt(2 * factor / (mobility["tt"] * unit_ratio * design_current))
@@ -812,8 +819,8 @@ def size_reference(sizing: Sizing, corners: Corners) -> Reference:
     put = sizing.put
     put("reference", "branch_current", REFERENCE_CURRENT_UA, "uA", "each of the two branches")
     put("reference", "ratio", REFERENCE_RATIO, "", "K, the degenerated pfet against the diode pfet")
-    put("reference", "unit_width", PFET_UNIT[0], "um", "pfet unit, W")
-    put("reference", "unit_length", PFET_UNIT[1], "um", "pfet unit, L")
+    put("reference", "unit_width", REFERENCE_PFET_UNIT[0], "um", "pfet unit, W")
+    put("reference", "unit_length", REFERENCE_PFET_UNIT[1], "um", "pfet unit, L")
     put("reference", "mobility", mobility["tt"] * 1e6, "uA/V2", "µCox at tt")
     put("reference", "threshold", threshold, "V", "pfet unit at tt, square-law fit")
     put("reference", "overdrive", overdrive, "V", "diode pfet at the branch current")

@@ -5,7 +5,7 @@
 * zero-current state that the .ic line holds. The first transient is kept for
 * xop and the second for xzero, because .ic also pins its nodes during the
 * operating point of a run without uic.
-* Each copy feeds a load of 19 nfet units, a copy of its own diode, whose
+* Each copy feeds a load of 17 nfet units, a copy of its own diode, whose
 * drain is held at 0.7 V, near the drain of the biaschain's pfet diode at
 * 1.8 V, because the load carries about 24% more at tt with its drain at 1.8 V.
 * The branch current is half the supply current of the reference.
@@ -21,13 +21,13 @@ vsupply supply 0 pwl(0 0 {tramp} {vdd})
 vop supply vddop 0
 xop vddop nbiasop 0 betaref
 vloadop loadop 0 0.7
-xloadop loadop nbiasop 0 0 sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 m=19
+xloadop loadop nbiasop 0 0 sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 m=17
 
 * reference from the zero-current state
 vzero supply vddzero 0
 xzero vddzero nbiaszero 0 betaref
 vloadzero loadzero 0 0.7
-xloadzero loadzero nbiaszero 0 0 sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 m=19
+xloadzero loadzero nbiaszero 0 0 sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 m=17
 .ic v(xzero.pg)=0 v(xzero.rs)=0 v(nbiaszero)=0
 + v(xzero.rn1)=0 v(xzero.rn2)=0
 

@@ -70,11 +70,12 @@ Findings of the first review
        window codes and two on each side, outward from the centre, with
        holds sized from ωL. Mismatch samples skip the fit's free-running
        sweep. A bench that is too slow is made faster, never skipped.
-     - The lock bench, described under `Lock bench`_, is built and runs on
-       the ilro schematic, and its header records its runtime at tt. The 40
-       samples need an estimated 24 min with sign-off held to 2 cores, over
-       the 20 min that CI allots them. The timed run on the extracted ilro
-       waits for the ilro's layout.
+     - The lock bench, described under `Lock bench`_, runs on the merged
+       extraction of the ilro, and its header records its runtimes. The
+       40 samples at tt took 8 min 22 s on 6 cores (47 min of processor
+       time) in ``signoff sim signoff/akatune.toml lock --corner tt
+       --samples 40 -j 6`` after commit 568e62b, and the whole of CI is
+       timed under `Review of the ilro composition`_.
    * - 4
      - The 120° phase span has little margin at an ωL of 4% of f0. With a
        code step of 0.16 ωL the outermost locked codes sit at sin ψ = ±0.88
@@ -201,6 +202,90 @@ Cases of the second review
        traces of the three examples above and of a reference that never
        starts. All are built. The ff trace gives 20.83 us, a miss, the ss
        trace 9.0 us, a pass, and the dead reference the run's full length.
+
+Review of the ilro composition
+------------------------------
+
+The composition of the ilro, the benches that follow the corner and the CI
+budget were reviewed once more, with short ngspice decks where a number
+decided the case. The table gives each finding with the run or test that now
+covers it on the drawn ilro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - 8
+     - Magic's extraction keeps every unit device apart, so the ilro's
+       benches on the extracted netlist would not fit the CI budget.
+     - high
+     - Holds, and it was worse than the review found. The ilro's benches
+       run on ``build/merged/ilro.spice``, Magic's extraction with identical
+       parallel devices merged with m = N and mult = N and shorted dummies
+       dropped (423 devices into 58 instances). A 10 us run took 69 s on
+       Magic's netlist and 24 s merged. Most of what remained was the kit's
+       res_xhigh_po model, a behavioural resistor evaluated at every Newton
+       iteration: 20 string segments took 3.8 s of a 5.2 s run of 5 us. The
+       reference and injection strings now have 3 and 7 long segments, and
+       the same run takes 2.5 s. The benches use trapezoidal steps of 2 ns
+       with reltol 1e-3, which halved the tune bench's time with every
+       code's frequency within 0.08% of gear at 1 ns.
+     - tests/test_parallel.py (device count and width of every group, every
+       net and capacitor, the free-running frequency of the merged against
+       Magic's netlist within 0.1%), the runtimes in each bench's header,
+       and the CI time below.
+   * - 9
+     - A code just outside the lock window can pass as locked, adding about
+       24° of false span.
+     - medium
+     - Holds. The outermost locked code on each side must show a settling
+       phase, its drift over the judging window less than half that over
+       the window before. On the extraction a settled code wanders by up
+       to 0.25° at 2 ns steps, so drifts under 0.4° count as settled.
+     - tests/test_measure_lock.py, whose synthetic Adler traces hold a code
+       at Δω = 1.002 ωL unlocked and one at sin ψ = 0.985 locked, and a
+       code just past the window edge over the floor.
+   * - 10
+     - A 0.42/20 fault switch stops ngspice at ss, so the catch of
+       msb_switch_shrunk would rest on tt alone.
+     - medium
+     - Holds. The fault switch is one 0.42/15 nfet. On the extracted ilro
+       the fault gives fratio 1.257 at tt, 1.237 at ss and 1.267 at ff, so
+       it is caught at every corner.
+     - tests/test_device_sizes.py, an operating point of every distinct
+       MOS size of the ilro and of the fault switch at tt, ss and ff, and a
+       0.42/20 device at ss that must fail.
+   * - 11
+     - The sizing's trim can leave code 32 near the window's edge at ss.
+     - medium
+     - Holds, and the extraction moves the trims further. ``make trims``
+       runs the merged extraction at code 32 and chose trims 5, 6 and 4 at
+       tt, ss and ff, against 2, 3 and 2 on the schematic and 4 from the
+       sizing.
+     - tests/test_trims.py, which holds each committed trim within half a
+       trim step of 10 MHz at code 32.
+   * - 12
+     - The kit's two model libraries disagree by 21% on res_xhigh_po.
+     - low
+     - Holds. Every simulation of the project uses libs.tech/combined.
+     - tests/test_model_library.py, which fails on any deck or source that
+       names the older library.
+
+CI on 2 cores
+~~~~~~~~~~~~~
+
+The tune, supply and lock benches at tt, ss and ff took 2 min 37 s on 4
+cores (8 min of processor time) in ``signoff sim signoff/akatune.toml tune
+supply lock --corner tt,ss,ff --samples 0 -j 4`` on the working tree of
+2026-12-20 after commit 37d1a2b, and the 40 lock samples at tt took 8 min 22 s
+on 6 cores (47 min of processor time, with other jobs on the machine). Of the
+40 samples, 39 are monotonic: the ring of one sample never runs under
+sign-off's ngspice settings, so it locks no code and scores 0.
 
 Rules for the lock and bias benches
 -----------------------------------

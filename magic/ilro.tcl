@@ -9306,2757 +9306,2713 @@ box 33.610um 23.980um 33.930um 24.300um
 paint via3
 box 33.570um 23.940um 33.970um 24.340um
 paint metal3
-box 62.435um 32.460um 66.620um 36.645um
+box 62.435um 32.435um 66.660um 36.660um
 paint mimcap
-box 62.295um 32.320um 66.760um 36.785um
+box 62.295um 32.295um 66.800um 36.800um
 paint metal3
-box 62.635um 32.660um 66.420um 36.445um
+box 62.635um 32.635um 66.460um 36.460um
 paint mimcc
-box 62.535um 32.560um 66.520um 36.545um
+box 62.535um 32.535um 66.560um 36.560um
 paint metal4
-box 61.455um 31.480um 67.600um 31.820um
+box 61.455um 31.455um 67.640um 31.795um
 paint psubdiff
-box 61.455um 37.285um 67.600um 37.625um
+box 61.455um 37.300um 67.640um 37.640um
 paint psubdiff
-box 61.455um 31.820um 61.795um 37.285um
+box 61.455um 31.795um 61.795um 37.300um
 paint psubdiff
-box 67.260um 31.820um 67.600um 37.285um
+box 67.300um 31.795um 67.640um 37.300um
 paint psubdiff
-box 61.585um 31.565um 67.470um 31.735um
+box 61.585um 31.540um 67.510um 31.710um
 paint psc
-box 61.585um 31.565um 67.470um 31.735um
+box 61.585um 31.540um 67.510um 31.710um
 paint mcon
-box 61.585um 37.370um 67.470um 37.540um
+box 61.585um 37.385um 67.510um 37.555um
 paint psc
-box 61.585um 37.370um 67.470um 37.540um
+box 61.585um 37.385um 67.510um 37.555um
 paint mcon
-box 61.540um 32.020um 61.710um 37.085um
+box 61.540um 31.995um 61.710um 37.100um
 paint psc
-box 61.540um 32.020um 61.710um 37.085um
+box 61.540um 31.995um 61.710um 37.100um
 paint mcon
-box 67.345um 32.020um 67.515um 37.085um
+box 67.385um 31.995um 67.555um 37.100um
 paint psc
-box 67.345um 32.020um 67.515um 37.085um
+box 67.385um 31.995um 67.555um 37.100um
 paint mcon
-box 61.495um 31.520um 67.560um 31.780um
+box 61.495um 31.495um 67.600um 31.755um
 paint locali
-box 61.495um 37.325um 67.560um 37.585um
+box 61.495um 37.340um 67.600um 37.600um
 paint locali
-box 61.495um 31.780um 61.755um 37.325um
+box 61.495um 31.755um 61.755um 37.340um
 paint locali
-box 67.300um 31.780um 67.560um 37.325um
+box 67.340um 31.755um 67.600um 37.340um
 paint locali
-box 61.480um 31.505um 67.575um 31.795um
+box 61.480um 31.480um 67.615um 31.770um
 paint metal1
-box 61.480um 37.310um 67.575um 37.600um
+box 61.480um 37.325um 67.615um 37.615um
 paint metal1
-box 61.480um 31.795um 61.770um 37.310um
+box 61.480um 31.770um 61.770um 37.325um
 paint metal1
-box 67.285um 31.795um 67.575um 37.310um
+box 67.325um 31.770um 67.615um 37.325um
 paint metal1
-box 64.325um 31.505um 64.725um 31.905um
+box 64.345um 31.480um 64.745um 31.880um
 paint metal1
-box 64.395um 31.575um 64.655um 31.835um
+box 64.415um 31.550um 64.675um 31.810um
 paint via1
-box 64.325um 31.505um 64.725um 31.905um
+box 64.345um 31.480um 64.745um 31.880um
 paint metal2
-box 64.385um 31.565um 64.665um 31.845um
+box 64.405um 31.540um 64.685um 31.820um
 paint via2
-box 64.325um 31.505um 64.725um 31.905um
+box 64.345um 31.480um 64.745um 31.880um
 paint metal3
-box 64.325um 31.505um 64.725um 32.720um
+box 64.345um 31.480um 64.745um 32.695um
 paint metal3
-box 68.240um 25.700um 79.185um 36.645um
+box 68.280um 25.700um 79.240um 36.660um
 paint mimcap
-box 68.100um 25.560um 79.325um 36.785um
+box 68.140um 25.560um 79.380um 36.800um
 paint metal3
-box 68.440um 25.900um 78.985um 36.445um
+box 68.480um 25.900um 79.040um 36.460um
 paint mimcc
-box 68.340um 25.800um 79.085um 36.545um
+box 68.380um 25.800um 79.140um 36.560um
 paint metal4
-box 67.260um 24.720um 80.165um 25.060um
+box 67.300um 24.720um 80.220um 25.060um
 paint psubdiff
-box 67.260um 37.285um 80.165um 37.625um
+box 67.300um 37.300um 80.220um 37.640um
 paint psubdiff
-box 67.260um 25.060um 67.600um 37.285um
+box 67.300um 25.060um 67.640um 37.300um
 paint psubdiff
-box 79.825um 25.060um 80.165um 37.285um
+box 79.880um 25.060um 80.220um 37.300um
 paint psubdiff
-box 67.800um 24.805um 80.035um 24.975um
+box 67.840um 24.805um 80.090um 24.975um
 paint psc
-box 67.800um 24.805um 80.035um 24.975um
+box 67.840um 24.805um 80.090um 24.975um
 paint mcon
-box 67.800um 37.370um 80.035um 37.540um
+box 67.840um 37.385um 80.090um 37.555um
 paint psc
-box 67.800um 37.370um 80.035um 37.540um
+box 67.840um 37.385um 80.090um 37.555um
 paint mcon
-box 79.910um 25.260um 80.080um 37.085um
+box 79.965um 25.260um 80.135um 37.100um
 paint psc
-box 79.910um 25.260um 80.080um 37.085um
+box 79.965um 25.260um 80.135um 37.100um
 paint mcon
-box 67.300um 24.760um 80.125um 25.020um
+box 67.340um 24.760um 80.180um 25.020um
 paint locali
-box 67.300um 37.325um 80.125um 37.585um
+box 67.340um 37.340um 80.180um 37.600um
 paint locali
-box 67.300um 25.020um 67.560um 37.325um
+box 67.340um 25.020um 67.600um 37.340um
 paint locali
-box 79.865um 25.020um 80.125um 37.325um
+box 79.920um 25.020um 80.180um 37.340um
 paint locali
-box 67.285um 24.745um 80.140um 25.035um
+box 67.325um 24.745um 80.195um 25.035um
 paint metal1
-box 67.285um 37.310um 80.140um 37.600um
+box 67.325um 37.325um 80.195um 37.615um
 paint metal1
-box 67.285um 25.035um 67.575um 37.310um
+box 67.325um 25.035um 67.615um 37.325um
 paint metal1
-box 79.850um 25.035um 80.140um 37.310um
+box 79.905um 25.035um 80.195um 37.325um
 paint metal1
-box 73.510um 24.745um 73.910um 25.145um
+box 73.560um 24.745um 73.960um 25.145um
 paint metal1
-box 73.580um 24.815um 73.840um 25.075um
+box 73.630um 24.815um 73.890um 25.075um
 paint via1
-box 73.510um 24.745um 73.910um 25.145um
+box 73.560um 24.745um 73.960um 25.145um
 paint metal2
-box 73.570um 24.805um 73.850um 25.085um
+box 73.620um 24.805um 73.900um 25.085um
 paint via2
-box 73.510um 24.745um 73.910um 25.145um
+box 73.560um 24.745um 73.960um 25.145um
 paint metal3
-box 73.510um 24.745um 73.910um 25.960um
+box 73.560um 24.745um 73.960um 25.960um
 paint metal3
-box 80.805um 25.700um 91.750um 36.645um
+box 80.860um 25.700um 91.820um 36.660um
 paint mimcap
-box 80.665um 25.560um 91.890um 36.785um
+box 80.720um 25.560um 91.960um 36.800um
 paint metal3
-box 81.005um 25.900um 91.550um 36.445um
+box 81.060um 25.900um 91.620um 36.460um
 paint mimcc
-box 80.905um 25.800um 91.650um 36.545um
+box 80.960um 25.800um 91.720um 36.560um
 paint metal4
-box 79.825um 24.720um 92.730um 25.060um
+box 79.880um 24.720um 92.800um 25.060um
 paint psubdiff
-box 79.825um 37.285um 92.730um 37.625um
+box 79.880um 37.300um 92.800um 37.640um
 paint psubdiff
-box 79.825um 25.060um 80.165um 37.285um
+box 79.880um 25.060um 80.220um 37.300um
 paint psubdiff
-box 92.390um 25.060um 92.730um 37.285um
+box 92.460um 25.060um 92.800um 37.300um
 paint psubdiff
-box 80.365um 24.805um 92.600um 24.975um
+box 80.420um 24.805um 92.670um 24.975um
 paint psc
-box 80.365um 24.805um 92.600um 24.975um
+box 80.420um 24.805um 92.670um 24.975um
 paint mcon
-box 80.365um 37.370um 92.600um 37.540um
+box 80.420um 37.385um 92.670um 37.555um
 paint psc
-box 80.365um 37.370um 92.600um 37.540um
+box 80.420um 37.385um 92.670um 37.555um
 paint mcon
-box 92.475um 25.260um 92.645um 37.085um
+box 92.545um 25.260um 92.715um 37.100um
 paint psc
-box 92.475um 25.260um 92.645um 37.085um
+box 92.545um 25.260um 92.715um 37.100um
 paint mcon
-box 79.865um 24.760um 92.690um 25.020um
+box 79.920um 24.760um 92.760um 25.020um
 paint locali
-box 79.865um 37.325um 92.690um 37.585um
+box 79.920um 37.340um 92.760um 37.600um
 paint locali
-box 79.865um 25.020um 80.125um 37.325um
+box 79.920um 25.020um 80.180um 37.340um
 paint locali
-box 92.430um 25.020um 92.690um 37.325um
+box 92.500um 25.020um 92.760um 37.340um
 paint locali
-box 79.850um 24.745um 92.705um 25.035um
+box 79.905um 24.745um 92.775um 25.035um
 paint metal1
-box 79.850um 37.310um 92.705um 37.600um
+box 79.905um 37.325um 92.775um 37.615um
 paint metal1
-box 79.850um 25.035um 80.140um 37.310um
+box 79.905um 25.035um 80.195um 37.325um
 paint metal1
-box 92.415um 25.035um 92.705um 37.310um
+box 92.485um 25.035um 92.775um 37.325um
 paint metal1
-box 86.075um 24.745um 86.475um 25.145um
+box 86.140um 24.745um 86.540um 25.145um
 paint metal1
-box 86.145um 24.815um 86.405um 25.075um
+box 86.210um 24.815um 86.470um 25.075um
 paint via1
-box 86.075um 24.745um 86.475um 25.145um
+box 86.140um 24.745um 86.540um 25.145um
 paint metal2
-box 86.135um 24.805um 86.415um 25.085um
+box 86.200um 24.805um 86.480um 25.085um
 paint via2
-box 86.075um 24.745um 86.475um 25.145um
+box 86.140um 24.745um 86.540um 25.145um
 paint metal3
-box 86.075um 24.745um 86.475um 25.960um
+box 86.140um 24.745um 86.540um 25.960um
 paint metal3
-box 60.815um 23.080um 93.370um 23.420um
+box 60.815um 23.080um 93.440um 23.420um
 paint psubdiff
-box 60.815um 37.925um 93.370um 38.265um
+box 60.815um 37.940um 93.440um 38.280um
 paint psubdiff
-box 60.815um 23.420um 61.155um 37.925um
+box 60.815um 23.420um 61.155um 37.940um
 paint psubdiff
-box 93.030um 23.420um 93.370um 37.925um
+box 93.100um 23.420um 93.440um 37.940um
 paint psubdiff
-box 61.355um 38.010um 93.240um 38.180um
+box 61.355um 38.025um 93.310um 38.195um
 paint psc
-box 61.355um 38.010um 93.240um 38.180um
+box 61.355um 38.025um 93.310um 38.195um
 paint mcon
-box 93.115um 23.620um 93.285um 37.725um
+box 93.185um 23.620um 93.355um 37.740um
 paint psc
-box 93.115um 23.620um 93.285um 37.725um
+box 93.185um 23.620um 93.355um 37.740um
 paint mcon
-box 60.855um 23.120um 93.330um 23.380um
+box 60.855um 23.120um 93.400um 23.380um
 paint locali
-box 60.855um 37.965um 93.330um 38.225um
+box 60.855um 37.980um 93.400um 38.240um
 paint locali
-box 60.855um 23.380um 61.115um 37.965um
+box 60.855um 23.380um 61.115um 37.980um
 paint locali
-box 93.070um 23.380um 93.330um 37.965um
+box 93.140um 23.380um 93.400um 37.980um
 paint locali
-box 60.840um 23.105um 93.345um 23.395um
+box 60.840um 23.105um 93.415um 23.395um
 paint metal1
-box 60.840um 37.950um 93.345um 38.240um
+box 60.840um 37.965um 93.415um 38.255um
 paint metal1
-box 60.840um 23.395um 61.130um 37.950um
+box 60.840um 23.395um 61.130um 37.965um
 paint metal1
-box 93.055um 23.395um 93.345um 37.950um
+box 93.125um 23.395um 93.415um 37.965um
 paint metal1
-box 61.080um 31.505um 61.880um 31.795um
+box 61.080um 31.480um 61.880um 31.770um
 paint metal1
-box 62.735um 29.860um 63.135um 32.760um
+box 62.735um 30.685um 63.135um 32.735um
 paint metal4
-box 62.775um 29.900um 63.095um 30.220um
+box 62.775um 30.725um 63.095um 31.045um
 paint via3
-box 62.735um 29.860um 63.135um 30.260um
+box 62.735um 30.685um 63.135um 31.085um
 paint metal3
-box 68.540um 23.950um 68.940um 26.000um
+box 68.580um 23.950um 68.980um 26.000um
 paint metal4
-box 68.580um 23.990um 68.900um 24.310um
+box 68.620um 23.990um 68.940um 24.310um
 paint via3
-box 68.540um 23.950um 68.940um 24.350um
+box 68.580um 23.950um 68.980um 24.350um
 paint metal3
-box 81.105um 23.950um 81.505um 26.000um
+box 81.160um 23.950um 81.560um 26.000um
 paint metal4
-box 81.145um 23.990um 81.465um 24.310um
+box 81.200um 23.990um 81.520um 24.310um
 paint via3
-box 81.105um 23.950um 81.505um 24.350um
+box 81.160um 23.950um 81.560um 24.350um
 paint metal3
-box 94.510um 24.560um 94.860um 26.720um
+box 94.580um 24.560um 94.930um 26.720um
 paint xpc
-box 94.590um 24.640um 94.780um 26.640um
+box 94.660um 24.640um 94.850um 26.640um
 paint mcon
-box 94.560um 24.580um 94.810um 26.700um
+box 94.630um 24.580um 94.880um 26.700um
 paint metal1
-box 94.510um 34.565um 94.860um 36.725um
+box 94.580um 34.575um 94.930um 36.735um
 paint xpc
-box 94.590um 34.645um 94.780um 36.645um
+box 94.660um 34.655um 94.850um 36.655um
 paint mcon
-box 94.560um 34.585um 94.810um 36.705um
+box 94.630um 34.595um 94.880um 36.715um
 paint metal1
-box 94.510um 26.720um 94.860um 34.565um
+box 94.580um 26.720um 94.930um 34.575um
 paint uhrpoly
-box 95.340um 24.560um 95.690um 26.720um
+box 95.410um 24.560um 95.760um 26.720um
 paint xpc
-box 95.420um 24.640um 95.610um 26.640um
+box 95.490um 24.640um 95.680um 26.640um
 paint mcon
-box 95.390um 24.580um 95.640um 26.700um
+box 95.460um 24.580um 95.710um 26.700um
 paint metal1
-box 95.340um 34.565um 95.690um 36.725um
+box 95.410um 34.575um 95.760um 36.735um
 paint xpc
-box 95.420um 34.645um 95.610um 36.645um
+box 95.490um 34.655um 95.680um 36.655um
 paint mcon
-box 95.390um 34.585um 95.640um 36.705um
+box 95.460um 34.595um 95.710um 36.715um
 paint metal1
-box 95.340um 26.720um 95.690um 34.565um
+box 95.410um 26.720um 95.760um 34.575um
 paint uhrpoly
-box 96.170um 24.560um 96.520um 26.720um
+box 96.240um 24.560um 96.590um 26.720um
 paint xpc
-box 96.250um 24.640um 96.440um 26.640um
+box 96.320um 24.640um 96.510um 26.640um
 paint mcon
-box 96.220um 24.580um 96.470um 26.700um
+box 96.290um 24.580um 96.540um 26.700um
 paint metal1
-box 96.170um 34.565um 96.520um 36.725um
+box 96.240um 34.575um 96.590um 36.735um
 paint xpc
-box 96.250um 34.645um 96.440um 36.645um
+box 96.320um 34.655um 96.510um 36.655um
 paint mcon
-box 96.220um 34.585um 96.470um 36.705um
+box 96.290um 34.595um 96.540um 36.715um
 paint metal1
-box 96.170um 26.720um 96.520um 34.565um
+box 96.240um 26.720um 96.590um 34.575um
 paint uhrpoly
-box 97.000um 24.560um 97.350um 26.720um
+box 97.070um 24.560um 97.420um 26.720um
 paint xpc
-box 97.080um 24.640um 97.270um 26.640um
+box 97.150um 24.640um 97.340um 26.640um
 paint mcon
-box 97.050um 24.580um 97.300um 26.700um
+box 97.120um 24.580um 97.370um 26.700um
 paint metal1
-box 97.000um 34.565um 97.350um 36.725um
+box 97.070um 34.575um 97.420um 36.735um
 paint xpc
-box 97.080um 34.645um 97.270um 36.645um
+box 97.150um 34.655um 97.340um 36.655um
 paint mcon
-box 97.050um 34.585um 97.300um 36.705um
+box 97.120um 34.595um 97.370um 36.715um
 paint metal1
-box 97.000um 26.720um 97.350um 34.565um
+box 97.070um 26.720um 97.420um 34.575um
 paint uhrpoly
-box 97.830um 24.560um 98.180um 26.720um
+box 97.900um 24.560um 98.250um 26.720um
 paint xpc
-box 97.910um 24.640um 98.100um 26.640um
+box 97.980um 24.640um 98.170um 26.640um
 paint mcon
-box 97.880um 24.580um 98.130um 26.700um
+box 97.950um 24.580um 98.200um 26.700um
 paint metal1
-box 97.830um 34.565um 98.180um 36.725um
+box 97.900um 34.575um 98.250um 36.735um
 paint xpc
-box 97.910um 34.645um 98.100um 36.645um
+box 97.980um 34.655um 98.170um 36.655um
 paint mcon
-box 97.880um 34.585um 98.130um 36.705um
+box 97.950um 34.595um 98.200um 36.715um
 paint metal1
-box 97.830um 26.720um 98.180um 34.565um
+box 97.900um 26.720um 98.250um 34.575um
 paint uhrpoly
-box 98.660um 24.560um 99.010um 26.720um
+box 98.730um 24.560um 99.080um 26.720um
 paint xpc
-box 98.740um 24.640um 98.930um 26.640um
+box 98.810um 24.640um 99.000um 26.640um
 paint mcon
-box 98.710um 24.580um 98.960um 26.700um
+box 98.780um 24.580um 99.030um 26.700um
 paint metal1
-box 98.660um 34.565um 99.010um 36.725um
+box 98.730um 34.575um 99.080um 36.735um
 paint xpc
-box 98.740um 34.645um 98.930um 36.645um
+box 98.810um 34.655um 99.000um 36.655um
 paint mcon
-box 98.710um 34.585um 98.960um 36.705um
+box 98.780um 34.595um 99.030um 36.715um
 paint metal1
-box 98.660um 26.720um 99.010um 34.565um
+box 98.730um 26.720um 99.080um 34.575um
 paint uhrpoly
-box 99.490um 24.560um 99.840um 26.720um
+box 99.560um 24.560um 99.910um 26.720um
 paint xpc
-box 99.570um 24.640um 99.760um 26.640um
+box 99.640um 24.640um 99.830um 26.640um
 paint mcon
-box 99.540um 24.580um 99.790um 26.700um
+box 99.610um 24.580um 99.860um 26.700um
 paint metal1
-box 99.490um 34.565um 99.840um 36.725um
+box 99.560um 34.575um 99.910um 36.735um
 paint xpc
-box 99.570um 34.645um 99.760um 36.645um
+box 99.640um 34.655um 99.830um 36.655um
 paint mcon
-box 99.540um 34.585um 99.790um 36.705um
+box 99.610um 34.595um 99.860um 36.715um
 paint metal1
-box 99.490um 26.720um 99.840um 34.565um
+box 99.560um 26.720um 99.910um 34.575um
 paint uhrpoly
-box 100.320um 24.560um 100.670um 26.720um
+box 100.390um 24.560um 100.740um 26.720um
 paint xpc
-box 100.400um 24.640um 100.590um 26.640um
+box 100.470um 24.640um 100.660um 26.640um
 paint mcon
-box 100.370um 24.580um 100.620um 26.700um
+box 100.440um 24.580um 100.690um 26.700um
 paint metal1
-box 100.320um 34.565um 100.670um 36.725um
+box 100.390um 34.575um 100.740um 36.735um
 paint xpc
-box 100.400um 34.645um 100.590um 36.645um
+box 100.470um 34.655um 100.660um 36.655um
 paint mcon
-box 100.370um 34.585um 100.620um 36.705um
+box 100.440um 34.595um 100.690um 36.715um
 paint metal1
-box 100.320um 26.720um 100.670um 34.565um
+box 100.390um 26.720um 100.740um 34.575um
 paint uhrpoly
-box 101.150um 24.560um 101.500um 26.720um
+box 101.220um 24.560um 101.570um 26.720um
 paint xpc
-box 101.230um 24.640um 101.420um 26.640um
+box 101.300um 24.640um 101.490um 26.640um
 paint mcon
-box 101.200um 24.580um 101.450um 26.700um
+box 101.270um 24.580um 101.520um 26.700um
 paint metal1
-box 101.150um 34.565um 101.500um 36.725um
+box 101.220um 34.575um 101.570um 36.735um
 paint xpc
-box 101.230um 34.645um 101.420um 36.645um
+box 101.300um 34.655um 101.490um 36.655um
 paint mcon
-box 101.200um 34.585um 101.450um 36.705um
+box 101.270um 34.595um 101.520um 36.715um
 paint metal1
-box 101.150um 26.720um 101.500um 34.565um
+box 101.220um 26.720um 101.570um 34.575um
 paint uhrpoly
-box 95.390um 34.585um 96.470um 36.705um
+box 95.460um 34.595um 96.540um 36.715um
 paint metal1
-box 96.220um 24.580um 97.300um 26.700um
+box 96.290um 24.580um 97.370um 26.700um
 paint metal1
-box 97.050um 34.585um 98.130um 36.705um
+box 97.120um 34.595um 98.200um 36.715um
 paint metal1
-box 97.880um 24.580um 98.960um 26.700um
+box 97.950um 24.580um 99.030um 26.700um
 paint metal1
-box 98.710um 34.585um 99.790um 36.705um
+box 98.780um 34.595um 99.860um 36.715um
 paint metal1
-box 99.540um 24.580um 100.620um 26.700um
+box 99.610um 24.580um 100.690um 26.700um
 paint metal1
-box 94.560um 24.580um 94.810um 26.700um
+box 94.630um 24.580um 94.880um 26.700um
 paint metal1
-box 94.560um 34.585um 94.810um 36.705um
+box 94.630um 34.595um 94.880um 36.715um
 paint metal1
-box 101.200um 24.580um 101.450um 26.700um
+box 101.270um 24.580um 101.520um 26.700um
 paint metal1
-box 101.200um 34.585um 101.450um 36.705um
+box 101.270um 34.595um 101.520um 36.715um
 paint metal1
-box 93.670um 23.720um 102.340um 24.060um
+box 93.740um 23.720um 102.410um 24.060um
 paint psubdiff
-box 93.670um 37.225um 102.340um 37.565um
+box 93.740um 37.235um 102.410um 37.575um
 paint psubdiff
-box 93.670um 24.060um 94.010um 37.225um
+box 93.740um 24.060um 94.080um 37.235um
 paint psubdiff
-box 102.000um 24.060um 102.340um 37.225um
+box 102.070um 24.060um 102.410um 37.235um
 paint psubdiff
-box 93.800um 23.805um 102.210um 23.975um
+box 93.870um 23.805um 102.280um 23.975um
 paint psc
-box 93.800um 23.805um 102.210um 23.975um
+box 93.870um 23.805um 102.280um 23.975um
 paint mcon
-box 93.800um 37.310um 102.210um 37.480um
+box 93.870um 37.320um 102.280um 37.490um
 paint psc
-box 93.800um 37.310um 102.210um 37.480um
+box 93.870um 37.320um 102.280um 37.490um
 paint mcon
-box 93.755um 24.260um 93.925um 37.025um
+box 93.825um 24.260um 93.995um 37.035um
 paint psc
-box 93.755um 24.260um 93.925um 37.025um
+box 93.825um 24.260um 93.995um 37.035um
 paint mcon
-box 102.085um 24.260um 102.255um 37.025um
+box 102.155um 24.260um 102.325um 37.035um
 paint psc
-box 102.085um 24.260um 102.255um 37.025um
+box 102.155um 24.260um 102.325um 37.035um
 paint mcon
-box 93.710um 23.760um 102.300um 24.020um
+box 93.780um 23.760um 102.370um 24.020um
 paint locali
-box 93.710um 37.265um 102.300um 37.525um
+box 93.780um 37.275um 102.370um 37.535um
 paint locali
-box 93.710um 24.020um 93.970um 37.265um
+box 93.780um 24.020um 94.040um 37.275um
 paint locali
-box 102.040um 24.020um 102.300um 37.265um
+box 102.110um 24.020um 102.370um 37.275um
 paint locali
-box 93.695um 23.745um 102.315um 24.035um
+box 93.765um 23.745um 102.385um 24.035um
 paint metal1
-box 93.695um 37.250um 102.315um 37.540um
+box 93.765um 37.260um 102.385um 37.550um
 paint metal1
-box 93.695um 24.035um 93.985um 37.250um
+box 93.765um 24.035um 94.055um 37.260um
 paint metal1
-box 102.025um 24.035um 102.315um 37.250um
+box 102.095um 24.035um 102.385um 37.260um
 paint metal1
-box 93.935um 24.580um 94.610um 26.700um
+box 94.005um 24.580um 94.680um 26.700um
 paint metal1
-box 93.935um 34.585um 94.610um 36.705um
+box 94.005um 34.595um 94.680um 36.715um
 paint metal1
-box 101.400um 24.580um 102.075um 26.700um
+box 101.470um 24.580um 102.145um 26.700um
 paint metal1
-box 101.400um 34.585um 102.075um 36.705um
+box 101.470um 34.595um 102.145um 36.715um
 paint metal1
-box 93.030um 23.080um 141.360um 23.420um
+box 93.100um 23.080um 141.360um 23.420um
 paint psubdiff
-box 93.030um 37.925um 141.360um 38.265um
+box 93.100um 37.940um 141.360um 38.280um
 paint psubdiff
-box 93.030um 23.420um 93.370um 37.925um
+box 93.100um 23.420um 93.440um 37.940um
 paint psubdiff
-box 141.020um 23.420um 141.360um 37.925um
+box 141.020um 23.420um 141.360um 37.940um
 paint psubdiff
-box 93.570um 38.010um 141.230um 38.180um
+box 93.640um 38.025um 141.230um 38.195um
 paint psc
-box 93.570um 38.010um 141.230um 38.180um
+box 93.640um 38.025um 141.230um 38.195um
 paint mcon
-box 141.105um 23.620um 141.275um 37.725um
+box 141.105um 23.620um 141.275um 37.740um
 paint psc
-box 141.105um 23.620um 141.275um 37.725um
+box 141.105um 23.620um 141.275um 37.740um
 paint mcon
-box 93.070um 23.120um 141.320um 23.380um
+box 93.140um 23.120um 141.320um 23.380um
 paint locali
-box 93.070um 37.965um 141.320um 38.225um
+box 93.140um 37.980um 141.320um 38.240um
 paint locali
-box 93.070um 23.380um 93.330um 37.965um
+box 93.140um 23.380um 93.400um 37.980um
 paint locali
-box 141.060um 23.380um 141.320um 37.965um
+box 141.060um 23.380um 141.320um 37.980um
 paint locali
-box 93.055um 23.105um 141.335um 23.395um
+box 93.125um 23.105um 141.335um 23.395um
 paint metal1
-box 93.055um 37.950um 141.335um 38.240um
+box 93.125um 37.965um 141.335um 38.255um
 paint metal1
-box 93.055um 23.395um 93.345um 37.950um
+box 93.125um 23.395um 93.415um 37.965um
 paint metal1
-box 141.045um 23.395um 141.335um 37.950um
+box 141.045um 23.395um 141.335um 37.965um
 paint metal1
-box 93.695um 23.345um 94.695um 24.035um
+box 93.765um 23.345um 94.765um 24.035um
 paint metal1
-box 89.210um 41.165um 91.790um 41.665um
+box 83.760um 41.180um 86.340um 41.680um
 paint ndiff
-box 92.060um 41.165um 133.570um 41.665um
+box 86.610um 41.180um 123.540um 41.680um
 paint ndiff
-box 89.210um 41.915um 133.570um 42.245um
-paint metal2
-box 89.210um 42.495um 133.570um 42.825um
-paint metal2
-box 89.210um 43.075um 133.570um 43.405um
-paint metal2
-box 89.210um 43.655um 133.570um 43.985um
-paint metal2
-box 89.210um 39.405um 133.570um 39.735um
-paint metal2
-box 89.210um 40.585um 133.570um 40.915um
-paint metal1
-box 89.270um 41.225um 89.440um 41.605um
-paint ndc
-box 89.270um 41.145um 89.440um 41.685um
-paint locali
-box 89.270um 41.225um 89.440um 41.605um
-paint mcon
-box 89.240um 40.585um 89.470um 41.665um
-paint metal1
-box 91.560um 41.225um 91.730um 41.605um
-paint ndc
-box 91.560um 41.145um 91.730um 41.685um
-paint locali
-box 91.560um 41.225um 91.730um 41.605um
-paint mcon
-box 91.530um 40.585um 91.760um 41.665um
-paint metal1
-box 92.120um 41.225um 92.290um 41.605um
-paint ndc
-box 92.120um 41.145um 92.290um 41.685um
-paint locali
-box 92.120um 41.225um 92.290um 41.605um
-paint mcon
-box 92.090um 41.165um 92.320um 42.660um
-paint metal1
-box 92.075um 42.530um 92.335um 42.790um
-paint via1
-box 92.075um 42.500um 92.335um 42.820um
-paint metal1
-box 94.410um 41.225um 94.580um 41.605um
-paint ndc
-box 94.410um 41.145um 94.580um 41.685um
-paint locali
-box 94.410um 41.225um 94.580um 41.605um
-paint mcon
-box 94.380um 40.585um 94.610um 41.665um
-paint metal1
-box 96.700um 41.225um 96.870um 41.605um
-paint ndc
-box 96.700um 41.145um 96.870um 41.685um
-paint locali
-box 96.700um 41.225um 96.870um 41.605um
-paint mcon
-box 96.670um 41.165um 96.900um 42.080um
-paint metal1
-box 96.655um 41.950um 96.915um 42.210um
-paint via1
-box 96.655um 41.920um 96.915um 42.240um
-paint metal1
-box 98.990um 41.225um 99.160um 41.605um
-paint ndc
-box 98.990um 41.145um 99.160um 41.685um
-paint locali
-box 98.990um 41.225um 99.160um 41.605um
-paint mcon
-box 98.960um 40.585um 99.190um 41.665um
-paint metal1
-box 101.280um 41.225um 101.450um 41.605um
-paint ndc
-box 101.280um 41.145um 101.450um 41.685um
-paint locali
-box 101.280um 41.225um 101.450um 41.605um
-paint mcon
-box 101.250um 41.165um 101.480um 42.080um
-paint metal1
-box 101.235um 41.950um 101.495um 42.210um
-paint via1
-box 101.235um 41.920um 101.495um 42.240um
-paint metal1
-box 103.570um 41.225um 103.740um 41.605um
-paint ndc
-box 103.570um 41.145um 103.740um 41.685um
-paint locali
-box 103.570um 41.225um 103.740um 41.605um
-paint mcon
-box 103.540um 40.585um 103.770um 41.665um
-paint metal1
-box 105.860um 41.225um 106.030um 41.605um
-paint ndc
-box 105.860um 41.145um 106.030um 41.685um
-paint locali
-box 105.860um 41.225um 106.030um 41.605um
-paint mcon
-box 105.830um 41.165um 106.060um 43.820um
-paint metal1
-box 105.815um 43.690um 106.075um 43.950um
-paint via1
-box 105.815um 43.660um 106.075um 43.980um
-paint metal1
-box 108.150um 41.225um 108.320um 41.605um
-paint ndc
-box 108.150um 41.145um 108.320um 41.685um
-paint locali
-box 108.150um 41.225um 108.320um 41.605um
-paint mcon
-box 108.120um 40.585um 108.350um 41.665um
-paint metal1
-box 110.440um 41.225um 110.610um 41.605um
-paint ndc
-box 110.440um 41.145um 110.610um 41.685um
-paint locali
-box 110.440um 41.225um 110.610um 41.605um
-paint mcon
-box 110.410um 41.165um 110.640um 43.240um
-paint metal1
-box 110.395um 43.110um 110.655um 43.370um
-paint via1
-box 110.395um 43.080um 110.655um 43.400um
-paint metal1
-box 112.730um 41.225um 112.900um 41.605um
-paint ndc
-box 112.730um 41.145um 112.900um 41.685um
-paint locali
-box 112.730um 41.225um 112.900um 41.605um
-paint mcon
-box 112.700um 40.585um 112.930um 41.665um
-paint metal1
-box 115.020um 41.225um 115.190um 41.605um
-paint ndc
-box 115.020um 41.145um 115.190um 41.685um
-paint locali
-box 115.020um 41.225um 115.190um 41.605um
-paint mcon
-box 114.990um 41.165um 115.220um 42.080um
-paint metal1
-box 114.975um 41.950um 115.235um 42.210um
-paint via1
-box 114.975um 41.920um 115.235um 42.240um
-paint metal1
-box 117.310um 41.225um 117.480um 41.605um
-paint ndc
-box 117.310um 41.145um 117.480um 41.685um
-paint locali
-box 117.310um 41.225um 117.480um 41.605um
-paint mcon
-box 117.280um 40.585um 117.510um 41.665um
-paint metal1
-box 119.600um 41.225um 119.770um 41.605um
-paint ndc
-box 119.600um 41.145um 119.770um 41.685um
-paint locali
-box 119.600um 41.225um 119.770um 41.605um
-paint mcon
-box 119.570um 41.165um 119.800um 43.820um
-paint metal1
-box 119.555um 43.690um 119.815um 43.950um
-paint via1
-box 119.555um 43.660um 119.815um 43.980um
-paint metal1
-box 121.890um 41.225um 122.060um 41.605um
-paint ndc
-box 121.890um 41.145um 122.060um 41.685um
-paint locali
-box 121.890um 41.225um 122.060um 41.605um
-paint mcon
-box 121.860um 40.585um 122.090um 41.665um
-paint metal1
-box 124.180um 41.225um 124.350um 41.605um
-paint ndc
-box 124.180um 41.145um 124.350um 41.685um
-paint locali
-box 124.180um 41.225um 124.350um 41.605um
-paint mcon
-box 124.150um 41.165um 124.380um 42.080um
-paint metal1
-box 124.135um 41.950um 124.395um 42.210um
-paint via1
-box 124.135um 41.920um 124.395um 42.240um
-paint metal1
-box 126.470um 41.225um 126.640um 41.605um
-paint ndc
-box 126.470um 41.145um 126.640um 41.685um
-paint locali
-box 126.470um 41.225um 126.640um 41.605um
-paint mcon
-box 126.440um 40.585um 126.670um 41.665um
-paint metal1
-box 128.760um 41.225um 128.930um 41.605um
-paint ndc
-box 128.760um 41.145um 128.930um 41.685um
-paint locali
-box 128.760um 41.225um 128.930um 41.605um
-paint mcon
-box 128.730um 41.165um 128.960um 42.080um
-paint metal1
-box 128.715um 41.950um 128.975um 42.210um
-paint via1
-box 128.715um 41.920um 128.975um 42.240um
-paint metal1
-box 131.050um 41.225um 131.220um 41.605um
-paint ndc
-box 131.050um 41.145um 131.220um 41.685um
-paint locali
-box 131.050um 41.225um 131.220um 41.605um
-paint mcon
-box 131.020um 40.585um 131.250um 41.665um
-paint metal1
-box 133.340um 41.225um 133.510um 41.605um
-paint ndc
-box 133.340um 41.145um 133.510um 41.685um
-paint locali
-box 133.340um 41.225um 133.510um 41.605um
-paint mcon
-box 133.310um 40.585um 133.540um 41.665um
-paint metal1
-box 89.500um 40.335um 91.500um 41.795um
-paint poly
-box 92.350um 40.335um 94.350um 41.795um
-paint poly
-box 94.640um 40.335um 96.640um 41.795um
-paint poly
-box 96.930um 40.335um 98.930um 41.795um
-paint poly
-box 99.220um 40.335um 101.220um 41.795um
-paint poly
-box 101.510um 40.335um 103.510um 41.795um
-paint poly
-box 103.800um 40.335um 105.800um 41.795um
-paint poly
-box 106.090um 40.335um 108.090um 41.795um
-paint poly
-box 108.380um 40.335um 110.380um 41.795um
-paint poly
-box 110.670um 40.335um 112.670um 41.795um
-paint poly
-box 112.960um 40.335um 114.960um 41.795um
-paint poly
-box 115.250um 40.335um 117.250um 41.795um
-paint poly
-box 117.540um 40.335um 119.540um 41.795um
-paint poly
-box 119.830um 40.335um 121.830um 41.795um
-paint poly
-box 122.120um 40.335um 124.120um 41.795um
-paint poly
-box 124.410um 40.335um 126.410um 41.795um
-paint poly
-box 126.700um 40.335um 128.700um 41.795um
-paint poly
-box 128.990um 40.335um 130.990um 41.795um
-paint poly
-box 131.280um 40.335um 133.280um 41.795um
-paint poly
-box 89.500um 39.985um 91.500um 40.335um
-paint poly
-box 89.580um 40.075um 91.410um 40.245um
-paint pc
-box 89.500um 40.075um 91.490um 40.245um
-paint locali
-box 89.580um 40.075um 91.410um 40.245um
-paint mcon
-box 89.520um 40.045um 91.470um 40.275um
-paint metal1
-box 89.520um 40.045um 91.470um 40.915um
-paint metal1
-box 92.350um 39.985um 130.990um 40.335um
-paint poly
-box 92.440um 40.075um 130.900um 40.245um
-paint pc
-box 92.360um 40.075um 130.980um 40.245um
-paint locali
-box 92.440um 40.075um 130.900um 40.245um
-paint mcon
-box 92.380um 40.045um 130.960um 40.275um
-paint metal1
-box 111.540um 39.570um 111.800um 40.275um
-paint metal1
-box 111.540um 39.440um 111.800um 39.700um
-paint via1
-box 111.540um 39.410um 111.800um 39.730um
-paint metal1
-box 131.280um 39.985um 133.280um 40.335um
-paint poly
-box 131.370um 40.075um 133.200um 40.245um
-paint pc
-box 131.290um 40.075um 133.280um 40.245um
-paint locali
-box 131.370um 40.075um 133.200um 40.245um
-paint mcon
-box 131.310um 40.045um 133.260um 40.275um
-paint metal1
-box 131.310um 40.045um 133.260um 40.915um
-paint metal1
-box 88.370um 38.565um 134.410um 38.905um
-paint psubdiff
-box 88.370um 44.485um 134.410um 44.825um
-paint psubdiff
-box 88.370um 38.905um 88.710um 44.485um
-paint psubdiff
-box 134.070um 38.905um 134.410um 44.485um
-paint psubdiff
-box 88.500um 38.650um 134.280um 38.820um
-paint psc
-box 88.500um 38.650um 134.280um 38.820um
-paint mcon
-box 88.500um 44.570um 134.280um 44.740um
-paint psc
-box 88.500um 44.570um 134.280um 44.740um
-paint mcon
-box 88.455um 39.105um 88.625um 44.285um
-paint psc
-box 88.455um 39.105um 88.625um 44.285um
-paint mcon
-box 134.155um 39.105um 134.325um 44.285um
-paint psc
-box 134.155um 39.105um 134.325um 44.285um
-paint mcon
-box 88.410um 38.605um 134.370um 38.865um
-paint locali
-box 88.410um 44.525um 134.370um 44.785um
-paint locali
-box 88.410um 38.865um 88.670um 44.525um
-paint locali
-box 134.110um 38.865um 134.370um 44.525um
-paint locali
-box 88.395um 38.590um 134.385um 38.880um
-paint metal1
-box 88.395um 44.510um 134.385um 44.800um
-paint metal1
-box 88.395um 38.880um 88.685um 44.510um
-paint metal1
-box 134.095um 38.880um 134.385um 44.510um
-paint metal1
-box 88.635um 40.585um 89.260um 40.915um
-paint metal1
-box 134.910um 42.985um 135.640um 43.405um
+box 123.810um 41.180um 126.390um 41.680um
 paint ndiff
-box 134.910um 43.655um 135.640um 43.985um
+box 83.760um 41.930um 126.390um 42.260um
 paint metal2
-box 134.910um 41.225um 135.640um 41.555um
+box 83.760um 42.510um 126.390um 42.840um
 paint metal2
-box 134.910um 42.405um 135.640um 42.735um
+box 83.760um 43.090um 126.390um 43.420um
+paint metal2
+box 83.760um 43.670um 126.390um 44.000um
+paint metal2
+box 83.760um 39.420um 126.390um 39.750um
+paint metal2
+box 83.760um 40.600um 126.390um 40.930um
 paint metal1
-box 134.970um 43.045um 135.140um 43.345um
+box 83.820um 41.240um 83.990um 41.620um
 paint ndc
-box 134.970um 42.965um 135.140um 43.425um
+box 83.820um 41.160um 83.990um 41.700um
 paint locali
-box 134.970um 43.045um 135.140um 43.345um
+box 83.820um 41.240um 83.990um 41.620um
 paint mcon
-box 134.940um 42.405um 135.170um 43.405um
+box 83.790um 40.600um 84.020um 41.680um
 paint metal1
-box 135.410um 43.045um 135.580um 43.345um
+box 86.110um 41.240um 86.280um 41.620um
 paint ndc
-box 135.410um 42.965um 135.580um 43.425um
+box 86.110um 41.160um 86.280um 41.700um
 paint locali
-box 135.410um 43.045um 135.580um 43.345um
+box 86.110um 41.240um 86.280um 41.620um
 paint mcon
-box 135.380um 42.985um 135.610um 43.820um
+box 86.080um 40.600um 86.310um 41.680um
 paint metal1
-box 135.365um 43.690um 135.625um 43.950um
+box 86.670um 41.240um 86.840um 41.620um
+paint ndc
+box 86.670um 41.160um 86.840um 41.700um
+paint locali
+box 86.670um 41.240um 86.840um 41.620um
+paint mcon
+box 86.640um 41.180um 86.870um 42.095um
+paint metal1
+box 86.625um 41.965um 86.885um 42.225um
 paint via1
-box 135.365um 43.660um 135.625um 43.980um
+box 86.625um 41.935um 86.885um 42.255um
 paint metal1
-box 135.200um 42.155um 135.350um 43.535um
+box 88.960um 41.240um 89.130um 41.620um
+paint ndc
+box 88.960um 41.160um 89.130um 41.700um
+paint locali
+box 88.960um 41.240um 89.130um 41.620um
+paint mcon
+box 88.930um 40.600um 89.160um 41.680um
+paint metal1
+box 91.250um 41.240um 91.420um 41.620um
+paint ndc
+box 91.250um 41.160um 91.420um 41.700um
+paint locali
+box 91.250um 41.240um 91.420um 41.620um
+paint mcon
+box 91.220um 41.180um 91.450um 42.095um
+paint metal1
+box 91.205um 41.965um 91.465um 42.225um
+paint via1
+box 91.205um 41.935um 91.465um 42.255um
+paint metal1
+box 93.540um 41.240um 93.710um 41.620um
+paint ndc
+box 93.540um 41.160um 93.710um 41.700um
+paint locali
+box 93.540um 41.240um 93.710um 41.620um
+paint mcon
+box 93.510um 40.600um 93.740um 41.680um
+paint metal1
+box 95.830um 41.240um 96.000um 41.620um
+paint ndc
+box 95.830um 41.160um 96.000um 41.700um
+paint locali
+box 95.830um 41.240um 96.000um 41.620um
+paint mcon
+box 95.800um 41.180um 96.030um 43.835um
+paint metal1
+box 95.785um 43.705um 96.045um 43.965um
+paint via1
+box 95.785um 43.675um 96.045um 43.995um
+paint metal1
+box 98.120um 41.240um 98.290um 41.620um
+paint ndc
+box 98.120um 41.160um 98.290um 41.700um
+paint locali
+box 98.120um 41.240um 98.290um 41.620um
+paint mcon
+box 98.090um 40.600um 98.320um 41.680um
+paint metal1
+box 100.410um 41.240um 100.580um 41.620um
+paint ndc
+box 100.410um 41.160um 100.580um 41.700um
+paint locali
+box 100.410um 41.240um 100.580um 41.620um
+paint mcon
+box 100.380um 41.180um 100.610um 42.095um
+paint metal1
+box 100.365um 41.965um 100.625um 42.225um
+paint via1
+box 100.365um 41.935um 100.625um 42.255um
+paint metal1
+box 102.700um 41.240um 102.870um 41.620um
+paint ndc
+box 102.700um 41.160um 102.870um 41.700um
+paint locali
+box 102.700um 41.240um 102.870um 41.620um
+paint mcon
+box 102.670um 40.600um 102.900um 41.680um
+paint metal1
+box 104.990um 41.240um 105.160um 41.620um
+paint ndc
+box 104.990um 41.160um 105.160um 41.700um
+paint locali
+box 104.990um 41.240um 105.160um 41.620um
+paint mcon
+box 104.960um 41.180um 105.190um 43.255um
+paint metal1
+box 104.945um 43.125um 105.205um 43.385um
+paint via1
+box 104.945um 43.095um 105.205um 43.415um
+paint metal1
+box 107.280um 41.240um 107.450um 41.620um
+paint ndc
+box 107.280um 41.160um 107.450um 41.700um
+paint locali
+box 107.280um 41.240um 107.450um 41.620um
+paint mcon
+box 107.250um 40.600um 107.480um 41.680um
+paint metal1
+box 109.570um 41.240um 109.740um 41.620um
+paint ndc
+box 109.570um 41.160um 109.740um 41.700um
+paint locali
+box 109.570um 41.240um 109.740um 41.620um
+paint mcon
+box 109.540um 41.180um 109.770um 42.095um
+paint metal1
+box 109.525um 41.965um 109.785um 42.225um
+paint via1
+box 109.525um 41.935um 109.785um 42.255um
+paint metal1
+box 111.860um 41.240um 112.030um 41.620um
+paint ndc
+box 111.860um 41.160um 112.030um 41.700um
+paint locali
+box 111.860um 41.240um 112.030um 41.620um
+paint mcon
+box 111.830um 40.600um 112.060um 41.680um
+paint metal1
+box 114.150um 41.240um 114.320um 41.620um
+paint ndc
+box 114.150um 41.160um 114.320um 41.700um
+paint locali
+box 114.150um 41.240um 114.320um 41.620um
+paint mcon
+box 114.120um 41.180um 114.350um 43.835um
+paint metal1
+box 114.105um 43.705um 114.365um 43.965um
+paint via1
+box 114.105um 43.675um 114.365um 43.995um
+paint metal1
+box 116.440um 41.240um 116.610um 41.620um
+paint ndc
+box 116.440um 41.160um 116.610um 41.700um
+paint locali
+box 116.440um 41.240um 116.610um 41.620um
+paint mcon
+box 116.410um 40.600um 116.640um 41.680um
+paint metal1
+box 118.730um 41.240um 118.900um 41.620um
+paint ndc
+box 118.730um 41.160um 118.900um 41.700um
+paint locali
+box 118.730um 41.240um 118.900um 41.620um
+paint mcon
+box 118.700um 41.180um 118.930um 42.095um
+paint metal1
+box 118.685um 41.965um 118.945um 42.225um
+paint via1
+box 118.685um 41.935um 118.945um 42.255um
+paint metal1
+box 121.020um 41.240um 121.190um 41.620um
+paint ndc
+box 121.020um 41.160um 121.190um 41.700um
+paint locali
+box 121.020um 41.240um 121.190um 41.620um
+paint mcon
+box 120.990um 40.600um 121.220um 41.680um
+paint metal1
+box 123.310um 41.240um 123.480um 41.620um
+paint ndc
+box 123.310um 41.160um 123.480um 41.700um
+paint locali
+box 123.310um 41.240um 123.480um 41.620um
+paint mcon
+box 123.280um 41.180um 123.510um 42.675um
+paint metal1
+box 123.265um 42.545um 123.525um 42.805um
+paint via1
+box 123.265um 42.515um 123.525um 42.835um
+paint metal1
+box 123.870um 41.240um 124.040um 41.620um
+paint ndc
+box 123.870um 41.160um 124.040um 41.700um
+paint locali
+box 123.870um 41.240um 124.040um 41.620um
+paint mcon
+box 123.840um 40.600um 124.070um 41.680um
+paint metal1
+box 126.160um 41.240um 126.330um 41.620um
+paint ndc
+box 126.160um 41.160um 126.330um 41.700um
+paint locali
+box 126.160um 41.240um 126.330um 41.620um
+paint mcon
+box 126.130um 40.600um 126.360um 41.680um
+paint metal1
+box 84.050um 40.350um 86.050um 41.810um
 paint poly
-box 135.020um 41.805um 135.350um 42.155um
+box 86.900um 40.350um 88.900um 41.810um
 paint poly
-box 135.100um 41.895um 135.270um 42.065um
+box 89.190um 40.350um 91.190um 41.810um
+paint poly
+box 91.480um 40.350um 93.480um 41.810um
+paint poly
+box 93.770um 40.350um 95.770um 41.810um
+paint poly
+box 96.060um 40.350um 98.060um 41.810um
+paint poly
+box 98.350um 40.350um 100.350um 41.810um
+paint poly
+box 100.640um 40.350um 102.640um 41.810um
+paint poly
+box 102.930um 40.350um 104.930um 41.810um
+paint poly
+box 105.220um 40.350um 107.220um 41.810um
+paint poly
+box 107.510um 40.350um 109.510um 41.810um
+paint poly
+box 109.800um 40.350um 111.800um 41.810um
+paint poly
+box 112.090um 40.350um 114.090um 41.810um
+paint poly
+box 114.380um 40.350um 116.380um 41.810um
+paint poly
+box 116.670um 40.350um 118.670um 41.810um
+paint poly
+box 118.960um 40.350um 120.960um 41.810um
+paint poly
+box 121.250um 40.350um 123.250um 41.810um
+paint poly
+box 124.100um 40.350um 126.100um 41.810um
+paint poly
+box 84.050um 40.000um 86.050um 40.350um
+paint poly
+box 84.130um 40.090um 85.960um 40.260um
 paint pc
-box 135.020um 41.895um 135.350um 42.065um
+box 84.050um 40.090um 86.040um 40.260um
 paint locali
-box 135.100um 41.895um 135.270um 42.065um
+box 84.130um 40.090um 85.960um 40.260um
 paint mcon
-box 135.040um 41.865um 135.330um 42.095um
+box 84.070um 40.060um 86.020um 40.290um
 paint metal1
-box 135.055um 41.390um 135.315um 42.095um
+box 84.070um 40.060um 86.020um 40.930um
 paint metal1
-box 135.055um 41.260um 135.315um 41.520um
+box 86.900um 40.000um 123.250um 40.350um
+paint poly
+box 86.990um 40.090um 123.160um 40.260um
+paint pc
+box 86.910um 40.090um 123.240um 40.260um
+paint locali
+box 86.990um 40.090um 123.160um 40.260um
+paint mcon
+box 86.930um 40.060um 123.220um 40.290um
+paint metal1
+box 104.945um 39.585um 105.205um 40.290um
+paint metal1
+box 104.945um 39.455um 105.205um 39.715um
 paint via1
-box 135.055um 41.230um 135.315um 41.550um
+box 104.945um 39.425um 105.205um 39.745um
 paint metal1
-box 134.070um 40.385um 136.480um 40.725um
-paint psubdiff
-box 134.070um 44.485um 136.480um 44.825um
-paint psubdiff
-box 134.070um 40.725um 134.410um 44.485um
-paint psubdiff
-box 136.140um 40.725um 136.480um 44.485um
-paint psubdiff
-box 134.610um 40.470um 136.350um 40.640um
-paint psc
-box 134.610um 40.470um 136.350um 40.640um
+box 124.100um 40.000um 126.100um 40.350um
+paint poly
+box 124.190um 40.090um 126.020um 40.260um
+paint pc
+box 124.110um 40.090um 126.100um 40.260um
+paint locali
+box 124.190um 40.090um 126.020um 40.260um
 paint mcon
-box 134.610um 44.570um 136.350um 44.740um
+box 124.130um 40.060um 126.080um 40.290um
+paint metal1
+box 124.130um 40.060um 126.080um 40.930um
+paint metal1
+box 82.920um 38.580um 127.230um 38.920um
+paint psubdiff
+box 82.920um 44.500um 127.230um 44.840um
+paint psubdiff
+box 82.920um 38.920um 83.260um 44.500um
+paint psubdiff
+box 126.890um 38.920um 127.230um 44.500um
+paint psubdiff
+box 83.050um 38.665um 127.100um 38.835um
 paint psc
-box 134.610um 44.570um 136.350um 44.740um
+box 83.050um 38.665um 127.100um 38.835um
 paint mcon
-box 136.225um 40.925um 136.395um 44.285um
+box 83.050um 44.585um 127.100um 44.755um
 paint psc
-box 136.225um 40.925um 136.395um 44.285um
+box 83.050um 44.585um 127.100um 44.755um
 paint mcon
-box 134.110um 40.425um 136.440um 40.685um
+box 83.005um 39.120um 83.175um 44.300um
+paint psc
+box 83.005um 39.120um 83.175um 44.300um
+paint mcon
+box 126.975um 39.120um 127.145um 44.300um
+paint psc
+box 126.975um 39.120um 127.145um 44.300um
+paint mcon
+box 82.960um 38.620um 127.190um 38.880um
 paint locali
-box 134.110um 44.525um 136.440um 44.785um
+box 82.960um 44.540um 127.190um 44.800um
 paint locali
-box 134.110um 40.685um 134.370um 44.525um
+box 82.960um 38.880um 83.220um 44.540um
 paint locali
-box 136.180um 40.685um 136.440um 44.525um
+box 126.930um 38.880um 127.190um 44.540um
 paint locali
-box 134.095um 40.410um 136.455um 40.700um
+box 82.945um 38.605um 127.205um 38.895um
 paint metal1
-box 134.095um 44.510um 136.455um 44.800um
+box 82.945um 44.525um 127.205um 44.815um
 paint metal1
-box 134.095um 40.700um 134.385um 44.510um
+box 82.945um 38.895um 83.235um 44.525um
 paint metal1
-box 136.165um 40.700um 136.455um 44.510um
+box 126.915um 38.895um 127.205um 44.525um
 paint metal1
-box 136.980um 42.985um 137.710um 43.405um
+box 83.185um 40.600um 83.810um 40.930um
+paint metal1
+box 127.730um 43.000um 128.460um 43.420um
 paint ndiff
-box 136.980um 43.655um 137.710um 43.985um
+box 127.730um 43.670um 128.460um 44.000um
 paint metal2
-box 136.980um 41.225um 137.710um 41.555um
+box 127.730um 41.240um 128.460um 41.570um
 paint metal2
-box 136.980um 42.405um 137.710um 42.735um
+box 127.730um 42.420um 128.460um 42.750um
 paint metal1
-box 137.040um 43.045um 137.210um 43.345um
+box 127.790um 43.060um 127.960um 43.360um
 paint ndc
-box 137.040um 42.965um 137.210um 43.425um
+box 127.790um 42.980um 127.960um 43.440um
 paint locali
-box 137.040um 43.045um 137.210um 43.345um
+box 127.790um 43.060um 127.960um 43.360um
 paint mcon
-box 137.010um 42.405um 137.240um 43.405um
+box 127.760um 42.420um 127.990um 43.420um
 paint metal1
-box 137.480um 43.045um 137.650um 43.345um
+box 128.230um 43.060um 128.400um 43.360um
 paint ndc
-box 137.480um 42.965um 137.650um 43.425um
+box 128.230um 42.980um 128.400um 43.440um
 paint locali
-box 137.480um 43.045um 137.650um 43.345um
+box 128.230um 43.060um 128.400um 43.360um
 paint mcon
-box 137.450um 42.985um 137.680um 43.820um
+box 128.200um 43.000um 128.430um 43.835um
 paint metal1
-box 137.435um 43.690um 137.695um 43.950um
+box 128.185um 43.705um 128.445um 43.965um
 paint via1
-box 137.435um 43.660um 137.695um 43.980um
+box 128.185um 43.675um 128.445um 43.995um
 paint metal1
-box 137.270um 42.155um 137.420um 43.535um
+box 128.020um 42.170um 128.170um 43.550um
 paint poly
-box 137.090um 41.805um 137.420um 42.155um
+box 127.840um 41.820um 128.170um 42.170um
 paint poly
-box 137.170um 41.895um 137.340um 42.065um
+box 127.920um 41.910um 128.090um 42.080um
 paint pc
-box 137.090um 41.895um 137.420um 42.065um
+box 127.840um 41.910um 128.170um 42.080um
 paint locali
-box 137.170um 41.895um 137.340um 42.065um
+box 127.920um 41.910um 128.090um 42.080um
 paint mcon
-box 137.110um 41.865um 137.400um 42.095um
+box 127.860um 41.880um 128.150um 42.110um
 paint metal1
-box 137.125um 41.390um 137.385um 42.095um
+box 127.875um 41.405um 128.135um 42.110um
 paint metal1
-box 137.125um 41.260um 137.385um 41.520um
+box 127.875um 41.275um 128.135um 41.535um
 paint via1
-box 137.125um 41.230um 137.385um 41.550um
+box 127.875um 41.245um 128.135um 41.565um
 paint metal1
-box 136.140um 40.385um 138.550um 40.725um
+box 126.890um 40.400um 129.300um 40.740um
 paint psubdiff
-box 136.140um 44.485um 138.550um 44.825um
+box 126.890um 44.500um 129.300um 44.840um
 paint psubdiff
-box 136.140um 40.725um 136.480um 44.485um
+box 126.890um 40.740um 127.230um 44.500um
 paint psubdiff
-box 138.210um 40.725um 138.550um 44.485um
+box 128.960um 40.740um 129.300um 44.500um
 paint psubdiff
-box 136.680um 40.470um 138.420um 40.640um
+box 127.430um 40.485um 129.170um 40.655um
 paint psc
-box 136.680um 40.470um 138.420um 40.640um
+box 127.430um 40.485um 129.170um 40.655um
 paint mcon
-box 136.680um 44.570um 138.420um 44.740um
+box 127.430um 44.585um 129.170um 44.755um
 paint psc
-box 136.680um 44.570um 138.420um 44.740um
+box 127.430um 44.585um 129.170um 44.755um
 paint mcon
-box 138.295um 40.925um 138.465um 44.285um
+box 129.045um 40.940um 129.215um 44.300um
 paint psc
-box 138.295um 40.925um 138.465um 44.285um
+box 129.045um 40.940um 129.215um 44.300um
 paint mcon
-box 136.180um 40.425um 138.510um 40.685um
+box 126.930um 40.440um 129.260um 40.700um
 paint locali
-box 136.180um 44.525um 138.510um 44.785um
+box 126.930um 44.540um 129.260um 44.800um
 paint locali
-box 136.180um 40.685um 136.440um 44.525um
+box 126.930um 40.700um 127.190um 44.540um
 paint locali
-box 138.250um 40.685um 138.510um 44.525um
+box 129.000um 40.700um 129.260um 44.540um
 paint locali
-box 136.165um 40.410um 138.525um 40.700um
+box 126.915um 40.425um 129.275um 40.715um
 paint metal1
-box 136.165um 44.510um 138.525um 44.800um
+box 126.915um 44.525um 129.275um 44.815um
 paint metal1
-box 136.165um 40.700um 136.455um 44.510um
+box 126.915um 40.715um 127.205um 44.525um
 paint metal1
-box 138.235um 40.700um 138.525um 44.510um
+box 128.985um 40.715um 129.275um 44.525um
 paint metal1
-box 139.050um 42.985um 139.780um 43.405um
+box 129.800um 43.000um 130.530um 43.420um
 paint ndiff
-box 139.050um 43.655um 139.780um 43.985um
+box 129.800um 43.670um 130.530um 44.000um
 paint metal2
-box 139.050um 41.225um 139.780um 41.555um
+box 129.800um 41.240um 130.530um 41.570um
 paint metal2
-box 139.050um 42.405um 139.780um 42.735um
+box 129.800um 42.420um 130.530um 42.750um
 paint metal1
-box 139.110um 43.045um 139.280um 43.345um
+box 129.860um 43.060um 130.030um 43.360um
 paint ndc
-box 139.110um 42.965um 139.280um 43.425um
+box 129.860um 42.980um 130.030um 43.440um
 paint locali
-box 139.110um 43.045um 139.280um 43.345um
+box 129.860um 43.060um 130.030um 43.360um
 paint mcon
-box 139.080um 42.405um 139.310um 43.405um
+box 129.830um 42.420um 130.060um 43.420um
 paint metal1
-box 139.550um 43.045um 139.720um 43.345um
+box 130.300um 43.060um 130.470um 43.360um
 paint ndc
-box 139.550um 42.965um 139.720um 43.425um
+box 130.300um 42.980um 130.470um 43.440um
 paint locali
-box 139.550um 43.045um 139.720um 43.345um
+box 130.300um 43.060um 130.470um 43.360um
 paint mcon
-box 139.520um 42.985um 139.750um 43.820um
+box 130.270um 43.000um 130.500um 43.835um
 paint metal1
-box 139.505um 43.690um 139.765um 43.950um
+box 130.255um 43.705um 130.515um 43.965um
 paint via1
-box 139.505um 43.660um 139.765um 43.980um
+box 130.255um 43.675um 130.515um 43.995um
 paint metal1
-box 139.340um 42.155um 139.490um 43.535um
+box 130.090um 42.170um 130.240um 43.550um
 paint poly
-box 139.160um 41.805um 139.490um 42.155um
+box 129.910um 41.820um 130.240um 42.170um
 paint poly
-box 139.240um 41.895um 139.410um 42.065um
+box 129.990um 41.910um 130.160um 42.080um
 paint pc
-box 139.160um 41.895um 139.490um 42.065um
+box 129.910um 41.910um 130.240um 42.080um
 paint locali
-box 139.240um 41.895um 139.410um 42.065um
+box 129.990um 41.910um 130.160um 42.080um
 paint mcon
-box 139.180um 41.865um 139.470um 42.095um
+box 129.930um 41.880um 130.220um 42.110um
 paint metal1
-box 139.195um 41.390um 139.455um 42.095um
+box 129.945um 41.405um 130.205um 42.110um
 paint metal1
-box 139.195um 41.260um 139.455um 41.520um
+box 129.945um 41.275um 130.205um 41.535um
 paint via1
-box 139.195um 41.230um 139.455um 41.550um
+box 129.945um 41.245um 130.205um 41.565um
 paint metal1
-box 138.210um 40.385um 140.620um 40.725um
+box 128.960um 40.400um 131.370um 40.740um
 paint psubdiff
-box 138.210um 44.485um 140.620um 44.825um
+box 128.960um 44.500um 131.370um 44.840um
 paint psubdiff
-box 138.210um 40.725um 138.550um 44.485um
+box 128.960um 40.740um 129.300um 44.500um
 paint psubdiff
-box 140.280um 40.725um 140.620um 44.485um
+box 131.030um 40.740um 131.370um 44.500um
 paint psubdiff
-box 138.750um 40.470um 140.490um 40.640um
+box 129.500um 40.485um 131.240um 40.655um
 paint psc
-box 138.750um 40.470um 140.490um 40.640um
+box 129.500um 40.485um 131.240um 40.655um
 paint mcon
-box 138.750um 44.570um 140.490um 44.740um
+box 129.500um 44.585um 131.240um 44.755um
 paint psc
-box 138.750um 44.570um 140.490um 44.740um
+box 129.500um 44.585um 131.240um 44.755um
 paint mcon
-box 140.365um 40.925um 140.535um 44.285um
+box 131.115um 40.940um 131.285um 44.300um
 paint psc
-box 140.365um 40.925um 140.535um 44.285um
+box 131.115um 40.940um 131.285um 44.300um
 paint mcon
-box 138.250um 40.425um 140.580um 40.685um
+box 129.000um 40.440um 131.330um 40.700um
 paint locali
-box 138.250um 44.525um 140.580um 44.785um
+box 129.000um 44.540um 131.330um 44.800um
 paint locali
-box 138.250um 40.685um 138.510um 44.525um
+box 129.000um 40.700um 129.260um 44.540um
 paint locali
-box 140.320um 40.685um 140.580um 44.525um
+box 131.070um 40.700um 131.330um 44.540um
 paint locali
-box 138.235um 40.410um 140.595um 40.700um
+box 128.985um 40.425um 131.345um 40.715um
 paint metal1
-box 138.235um 44.510um 140.595um 44.800um
+box 128.985um 44.525um 131.345um 44.815um
 paint metal1
-box 138.235um 40.700um 138.525um 44.510um
+box 128.985um 40.715um 129.275um 44.525um
 paint metal1
-box 140.305um 40.700um 140.595um 44.510um
+box 131.055um 40.715um 131.345um 44.525um
 paint metal1
-box 130.660um 41.880um 131.060um 42.280um
+box 131.870um 43.000um 132.600um 43.420um
+paint ndiff
+box 131.870um 43.670um 132.600um 44.000um
 paint metal2
-box 130.720um 41.940um 131.000um 42.220um
+box 131.870um 41.240um 132.600um 41.570um
+paint metal2
+box 131.870um 42.420um 132.600um 42.750um
+paint metal1
+box 131.930um 43.060um 132.100um 43.360um
+paint ndc
+box 131.930um 42.980um 132.100um 43.440um
+paint locali
+box 131.930um 43.060um 132.100um 43.360um
+paint mcon
+box 131.900um 42.420um 132.130um 43.420um
+paint metal1
+box 132.370um 43.060um 132.540um 43.360um
+paint ndc
+box 132.370um 42.980um 132.540um 43.440um
+paint locali
+box 132.370um 43.060um 132.540um 43.360um
+paint mcon
+box 132.340um 43.000um 132.570um 43.835um
+paint metal1
+box 132.325um 43.705um 132.585um 43.965um
+paint via1
+box 132.325um 43.675um 132.585um 43.995um
+paint metal1
+box 132.160um 42.170um 132.310um 43.550um
+paint poly
+box 131.980um 41.820um 132.310um 42.170um
+paint poly
+box 132.060um 41.910um 132.230um 42.080um
+paint pc
+box 131.980um 41.910um 132.310um 42.080um
+paint locali
+box 132.060um 41.910um 132.230um 42.080um
+paint mcon
+box 132.000um 41.880um 132.290um 42.110um
+paint metal1
+box 132.015um 41.405um 132.275um 42.110um
+paint metal1
+box 132.015um 41.275um 132.275um 41.535um
+paint via1
+box 132.015um 41.245um 132.275um 41.565um
+paint metal1
+box 131.030um 40.400um 133.440um 40.740um
+paint psubdiff
+box 131.030um 44.500um 133.440um 44.840um
+paint psubdiff
+box 131.030um 40.740um 131.370um 44.500um
+paint psubdiff
+box 133.100um 40.740um 133.440um 44.500um
+paint psubdiff
+box 131.570um 40.485um 133.310um 40.655um
+paint psc
+box 131.570um 40.485um 133.310um 40.655um
+paint mcon
+box 131.570um 44.585um 133.310um 44.755um
+paint psc
+box 131.570um 44.585um 133.310um 44.755um
+paint mcon
+box 133.185um 40.940um 133.355um 44.300um
+paint psc
+box 133.185um 40.940um 133.355um 44.300um
+paint mcon
+box 131.070um 40.440um 133.400um 40.700um
+paint locali
+box 131.070um 44.540um 133.400um 44.800um
+paint locali
+box 131.070um 40.700um 131.330um 44.540um
+paint locali
+box 133.140um 40.700um 133.400um 44.540um
+paint locali
+box 131.055um 40.425um 133.415um 40.715um
+paint metal1
+box 131.055um 44.525um 133.415um 44.815um
+paint metal1
+box 131.055um 40.715um 131.345um 44.525um
+paint metal1
+box 133.125um 40.715um 133.415um 44.525um
+paint metal1
+box 123.710um 41.895um 124.110um 42.295um
+paint metal2
+box 123.770um 41.955um 124.050um 42.235um
 paint via2
-box 130.660um 41.880um 131.060um 42.280um
+box 123.710um 41.895um 124.110um 42.295um
 paint metal3
-box 130.660um 41.880um 131.060um 44.030um
+box 123.710um 41.895um 124.110um 44.045um
 paint metal3
-box 130.700um 43.670um 131.020um 43.990um
+box 123.750um 43.685um 124.070um 44.005um
 paint via3
-box 134.910um 43.620um 135.310um 44.020um
+box 127.730um 43.635um 128.130um 44.035um
 paint metal2
-box 134.970um 43.680um 135.250um 43.960um
+box 127.790um 43.695um 128.070um 43.975um
 paint via2
-box 134.910um 43.620um 135.310um 44.020um
+box 127.730um 43.635um 128.130um 44.035um
 paint metal3
-box 134.910um 43.500um 135.310um 44.150um
+box 127.730um 43.515um 128.130um 44.165um
 paint metal3
-box 134.950um 43.670um 135.270um 43.990um
+box 127.770um 43.685um 128.090um 44.005um
 paint via3
-box 136.980um 43.620um 137.380um 44.020um
+box 129.800um 43.635um 130.200um 44.035um
 paint metal2
-box 137.040um 43.680um 137.320um 43.960um
+box 129.860um 43.695um 130.140um 43.975um
 paint via2
-box 136.980um 43.620um 137.380um 44.020um
+box 129.800um 43.635um 130.200um 44.035um
 paint metal3
-box 136.980um 43.500um 137.380um 44.150um
+box 129.800um 43.515um 130.200um 44.165um
 paint metal3
-box 137.020um 43.670um 137.340um 43.990um
+box 129.840um 43.685um 130.160um 44.005um
 paint via3
-box 139.050um 43.620um 139.450um 44.020um
+box 131.870um 43.635um 132.270um 44.035um
 paint metal2
-box 139.110um 43.680um 139.390um 43.960um
+box 131.930um 43.695um 132.210um 43.975um
 paint via2
-box 139.050um 43.620um 139.450um 44.020um
+box 131.870um 43.635um 132.270um 44.035um
 paint metal3
-box 139.050um 43.500um 139.450um 44.150um
+box 131.870um 43.515um 132.270um 44.165um
 paint metal3
-box 139.090um 43.670um 139.410um 43.990um
+box 131.910um 43.685um 132.230um 44.005um
 paint via3
-box 130.660um 43.630um 139.450um 44.030um
+box 123.710um 43.645um 132.270um 44.045um
 paint metal4
-box 123.110um 42.460um 123.510um 42.860um
+box 116.360um 42.475um 116.760um 42.875um
 paint metal2
-box 123.170um 42.520um 123.450um 42.800um
+box 116.420um 42.535um 116.700um 42.815um
 paint via2
-box 123.110um 42.460um 123.510um 42.860um
+box 116.360um 42.475um 116.760um 42.875um
 paint metal3
-box 123.110um 42.290um 123.510um 42.940um
+box 116.360um 42.305um 116.760um 42.955um
 paint metal3
-box 123.150um 42.410um 123.470um 42.730um
+box 116.400um 42.425um 116.720um 42.745um
 paint via3
-box 134.910um 42.370um 135.310um 42.770um
+box 127.730um 42.385um 128.130um 42.785um
 paint metal1
-box 134.980um 42.440um 135.240um 42.700um
+box 127.800um 42.455um 128.060um 42.715um
 paint via1
-box 134.910um 42.370um 135.310um 42.770um
+box 127.730um 42.385um 128.130um 42.785um
 paint metal2
-box 134.970um 42.430um 135.250um 42.710um
+box 127.790um 42.445um 128.070um 42.725um
 paint via2
-box 134.910um 42.370um 135.310um 42.770um
+box 127.730um 42.385um 128.130um 42.785um
 paint metal3
-box 134.910um 42.245um 135.310um 42.895um
+box 127.730um 42.260um 128.130um 42.910um
 paint metal3
-box 134.950um 42.410um 135.270um 42.730um
+box 127.770um 42.425um 128.090um 42.745um
 paint via3
-box 123.110um 42.370um 135.310um 42.770um
+box 116.360um 42.385um 128.130um 42.785um
 paint metal4
-box 124.160um 43.040um 124.560um 43.440um
+box 117.410um 43.055um 117.810um 43.455um
 paint metal2
-box 124.220um 43.100um 124.500um 43.380um
+box 117.470um 43.115um 117.750um 43.395um
 paint via2
-box 124.160um 43.040um 124.560um 43.440um
+box 117.410um 43.055um 117.810um 43.455um
 paint metal3
-box 124.160um 41.670um 124.560um 43.440um
+box 117.410um 41.685um 117.810um 43.455um
 paint metal3
-box 124.200um 41.710um 124.520um 42.030um
+box 117.450um 41.725um 117.770um 42.045um
 paint via3
-box 136.980um 42.370um 137.380um 42.770um
+box 129.800um 42.385um 130.200um 42.785um
 paint metal1
-box 137.050um 42.440um 137.310um 42.700um
+box 129.870um 42.455um 130.130um 42.715um
 paint via1
-box 136.980um 42.370um 137.380um 42.770um
+box 129.800um 42.385um 130.200um 42.785um
 paint metal2
-box 137.040um 42.430um 137.320um 42.710um
+box 129.860um 42.445um 130.140um 42.725um
 paint via2
-box 136.980um 42.370um 137.380um 42.770um
+box 129.800um 42.385um 130.200um 42.785um
 paint metal3
-box 136.980um 41.670um 137.380um 42.770um
+box 129.800um 41.685um 130.200um 42.785um
 paint metal3
-box 137.020um 41.710um 137.340um 42.030um
+box 129.840um 41.725um 130.160um 42.045um
 paint via3
-box 124.160um 41.670um 137.380um 42.070um
+box 117.410um 41.685um 130.200um 42.085um
 paint metal4
-box 125.210um 43.620um 125.610um 44.020um
+box 118.460um 43.635um 118.860um 44.035um
 paint metal2
-box 125.270um 43.680um 125.550um 43.960um
+box 118.520um 43.695um 118.800um 43.975um
 paint via2
-box 125.210um 43.620um 125.610um 44.020um
+box 118.460um 43.635um 118.860um 44.035um
 paint metal3
-box 125.210um 40.970um 125.610um 44.020um
+box 118.460um 40.985um 118.860um 44.035um
 paint metal3
-box 125.250um 41.010um 125.570um 41.330um
+box 118.500um 41.025um 118.820um 41.345um
 paint via3
-box 139.050um 42.370um 139.450um 42.770um
+box 131.870um 42.385um 132.270um 42.785um
 paint metal1
-box 139.120um 42.440um 139.380um 42.700um
+box 131.940um 42.455um 132.200um 42.715um
 paint via1
-box 139.050um 42.370um 139.450um 42.770um
+box 131.870um 42.385um 132.270um 42.785um
 paint metal2
-box 139.110um 42.430um 139.390um 42.710um
+box 131.930um 42.445um 132.210um 42.725um
 paint via2
-box 139.050um 42.370um 139.450um 42.770um
+box 131.870um 42.385um 132.270um 42.785um
 paint metal3
-box 139.050um 40.970um 139.450um 42.770um
+box 131.870um 40.985um 132.270um 42.785um
 paint metal3
-box 139.090um 41.010um 139.410um 41.330um
+box 131.910um 41.025um 132.230um 41.345um
 paint via3
-box 125.210um 40.970um 139.450um 41.370um
+box 118.460um 40.985um 132.270um 41.385um
 paint metal4
-box 87.730um 37.925um 141.360um 38.265um
+box 82.280um 37.940um 141.360um 38.280um
 paint psubdiff
-box 87.730um 45.125um 141.360um 45.465um
+box 82.280um 45.140um 141.360um 45.480um
 paint psubdiff
-box 87.730um 38.265um 88.070um 45.125um
+box 82.280um 38.280um 82.620um 45.140um
 paint psubdiff
-box 141.020um 38.265um 141.360um 45.125um
+box 141.020um 38.280um 141.360um 45.140um
 paint psubdiff
-box 87.860um 45.210um 141.230um 45.380um
+box 82.410um 45.225um 141.230um 45.395um
 paint psc
-box 87.860um 45.210um 141.230um 45.380um
+box 82.410um 45.225um 141.230um 45.395um
 paint mcon
-box 87.815um 38.465um 87.985um 44.925um
+box 82.365um 38.480um 82.535um 44.940um
 paint psc
-box 87.815um 38.465um 87.985um 44.925um
+box 82.365um 38.480um 82.535um 44.940um
 paint mcon
-box 141.105um 38.465um 141.275um 44.925um
+box 141.105um 38.480um 141.275um 44.940um
 paint psc
-box 141.105um 38.465um 141.275um 44.925um
+box 141.105um 38.480um 141.275um 44.940um
 paint mcon
-box 87.770um 37.965um 141.320um 38.225um
+box 82.320um 37.980um 141.320um 38.240um
 paint locali
-box 87.770um 45.165um 141.320um 45.425um
+box 82.320um 45.180um 141.320um 45.440um
 paint locali
-box 87.770um 38.225um 88.030um 45.165um
+box 82.320um 38.240um 82.580um 45.180um
 paint locali
-box 141.060um 38.225um 141.320um 45.165um
+box 141.060um 38.240um 141.320um 45.180um
 paint locali
-box 87.755um 37.950um 141.335um 38.240um
+box 82.305um 37.965um 141.335um 38.255um
 paint metal1
-box 87.755um 45.150um 141.335um 45.440um
+box 82.305um 45.165um 141.335um 45.455um
 paint metal1
-box 87.755um 38.240um 88.045um 45.150um
+box 82.305um 38.255um 82.595um 45.165um
 paint metal1
-box 141.045um 38.240um 141.335um 45.150um
+box 141.045um 38.255um 141.335um 45.165um
 paint metal1
-box 88.395um 38.190um 89.395um 38.880um
+box 82.945um 38.205um 83.945um 38.895um
 paint metal1
-box 60.815um 37.925um 88.070um 38.265um
+box 60.815um 37.940um 82.620um 38.280um
 paint psubdiff
-box 60.815um 45.125um 88.070um 45.465um
+box 60.815um 45.140um 82.620um 45.480um
 paint psubdiff
-box 60.815um 38.265um 61.155um 45.125um
+box 60.815um 38.280um 61.155um 45.140um
 paint psubdiff
-box 87.730um 38.265um 88.070um 45.125um
+box 82.280um 38.280um 82.620um 45.140um
 paint psubdiff
-box 61.355um 45.210um 87.530um 45.380um
+box 61.355um 45.225um 82.080um 45.395um
 paint psc
-box 61.355um 45.210um 87.530um 45.380um
+box 61.355um 45.225um 82.080um 45.395um
 paint mcon
-box 60.855um 37.965um 88.030um 38.225um
+box 60.855um 37.980um 82.580um 38.240um
 paint locali
-box 60.855um 45.165um 88.030um 45.425um
+box 60.855um 45.180um 82.580um 45.440um
 paint locali
-box 60.855um 38.225um 61.115um 45.165um
+box 60.855um 38.240um 61.115um 45.180um
 paint locali
-box 87.770um 38.225um 88.030um 45.165um
+box 82.320um 38.240um 82.580um 45.180um
 paint locali
-box 60.840um 37.950um 88.045um 38.240um
+box 60.840um 37.965um 82.595um 38.255um
 paint metal1
-box 60.840um 45.150um 88.045um 45.440um
+box 60.840um 45.165um 82.595um 45.455um
 paint metal1
-box 60.840um 38.240um 61.130um 45.150um
+box 60.840um 38.255um 61.130um 45.165um
 paint metal1
-box 87.755um 38.240um 88.045um 45.150um
+box 82.305um 38.255um 82.595um 45.165um
 paint metal1
-box 89.210um 48.365um 139.880um 48.865um
+box 83.760um 48.380um 86.340um 48.880um
 paint ndiff
-box 89.210um 49.115um 139.880um 49.445um
-paint metal2
-box 89.210um 49.695um 139.880um 50.025um
-paint metal2
-box 89.210um 46.605um 139.880um 46.935um
-paint metal2
-box 89.210um 47.785um 139.880um 48.115um
-paint metal1
-box 89.270um 48.425um 89.440um 48.805um
-paint ndc
-box 89.270um 48.345um 89.440um 48.885um
-paint locali
-box 89.270um 48.425um 89.440um 48.805um
-paint mcon
-box 89.240um 47.785um 89.470um 48.865um
-paint metal1
-box 91.560um 48.425um 91.730um 48.805um
-paint ndc
-box 91.560um 48.345um 91.730um 48.885um
-paint locali
-box 91.560um 48.425um 91.730um 48.805um
-paint mcon
-box 91.530um 47.785um 91.760um 48.865um
-paint metal1
-box 93.850um 48.425um 94.020um 48.805um
-paint ndc
-box 93.850um 48.345um 94.020um 48.885um
-paint locali
-box 93.850um 48.425um 94.020um 48.805um
-paint mcon
-box 93.820um 48.365um 94.050um 49.280um
-paint metal1
-box 93.805um 49.150um 94.065um 49.410um
-paint via1
-box 93.805um 49.120um 94.065um 49.440um
-paint metal1
-box 96.140um 48.425um 96.310um 48.805um
-paint ndc
-box 96.140um 48.345um 96.310um 48.885um
-paint locali
-box 96.140um 48.425um 96.310um 48.805um
-paint mcon
-box 96.110um 47.785um 96.340um 48.865um
-paint metal1
-box 98.430um 48.425um 98.600um 48.805um
-paint ndc
-box 98.430um 48.345um 98.600um 48.885um
-paint locali
-box 98.430um 48.425um 98.600um 48.805um
-paint mcon
-box 98.400um 48.365um 98.630um 49.860um
-paint metal1
-box 98.385um 49.730um 98.645um 49.990um
-paint via1
-box 98.385um 49.700um 98.645um 50.020um
-paint metal1
-box 100.720um 48.425um 100.890um 48.805um
-paint ndc
-box 100.720um 48.345um 100.890um 48.885um
-paint locali
-box 100.720um 48.425um 100.890um 48.805um
-paint mcon
-box 100.690um 47.785um 100.920um 48.865um
-paint metal1
-box 103.010um 48.425um 103.180um 48.805um
-paint ndc
-box 103.010um 48.345um 103.180um 48.885um
-paint locali
-box 103.010um 48.425um 103.180um 48.805um
-paint mcon
-box 102.980um 48.365um 103.210um 49.280um
-paint metal1
-box 102.965um 49.150um 103.225um 49.410um
-paint via1
-box 102.965um 49.120um 103.225um 49.440um
-paint metal1
-box 105.300um 48.425um 105.470um 48.805um
-paint ndc
-box 105.300um 48.345um 105.470um 48.885um
-paint locali
-box 105.300um 48.425um 105.470um 48.805um
-paint mcon
-box 105.270um 47.785um 105.500um 48.865um
-paint metal1
-box 107.590um 48.425um 107.760um 48.805um
-paint ndc
-box 107.590um 48.345um 107.760um 48.885um
-paint locali
-box 107.590um 48.425um 107.760um 48.805um
-paint mcon
-box 107.560um 48.365um 107.790um 49.860um
-paint metal1
-box 107.545um 49.730um 107.805um 49.990um
-paint via1
-box 107.545um 49.700um 107.805um 50.020um
-paint metal1
-box 109.880um 48.425um 110.050um 48.805um
-paint ndc
-box 109.880um 48.345um 110.050um 48.885um
-paint locali
-box 109.880um 48.425um 110.050um 48.805um
-paint mcon
-box 109.850um 47.785um 110.080um 48.865um
-paint metal1
-box 112.170um 48.425um 112.340um 48.805um
-paint ndc
-box 112.170um 48.345um 112.340um 48.885um
-paint locali
-box 112.170um 48.425um 112.340um 48.805um
-paint mcon
-box 112.140um 48.365um 112.370um 49.280um
-paint metal1
-box 112.125um 49.150um 112.385um 49.410um
-paint via1
-box 112.125um 49.120um 112.385um 49.440um
-paint metal1
-box 114.460um 48.425um 114.630um 48.805um
-paint ndc
-box 114.460um 48.345um 114.630um 48.885um
-paint locali
-box 114.460um 48.425um 114.630um 48.805um
-paint mcon
-box 114.430um 47.785um 114.660um 48.865um
-paint metal1
-box 116.750um 48.425um 116.920um 48.805um
-paint ndc
-box 116.750um 48.345um 116.920um 48.885um
-paint locali
-box 116.750um 48.425um 116.920um 48.805um
-paint mcon
-box 116.720um 48.365um 116.950um 49.860um
-paint metal1
-box 116.705um 49.730um 116.965um 49.990um
-paint via1
-box 116.705um 49.700um 116.965um 50.020um
-paint metal1
-box 119.040um 48.425um 119.210um 48.805um
-paint ndc
-box 119.040um 48.345um 119.210um 48.885um
-paint locali
-box 119.040um 48.425um 119.210um 48.805um
-paint mcon
-box 119.010um 47.785um 119.240um 48.865um
-paint metal1
-box 121.330um 48.425um 121.500um 48.805um
-paint ndc
-box 121.330um 48.345um 121.500um 48.885um
-paint locali
-box 121.330um 48.425um 121.500um 48.805um
-paint mcon
-box 121.300um 48.365um 121.530um 49.280um
-paint metal1
-box 121.285um 49.150um 121.545um 49.410um
-paint via1
-box 121.285um 49.120um 121.545um 49.440um
-paint metal1
-box 123.620um 48.425um 123.790um 48.805um
-paint ndc
-box 123.620um 48.345um 123.790um 48.885um
-paint locali
-box 123.620um 48.425um 123.790um 48.805um
-paint mcon
-box 123.590um 47.785um 123.820um 48.865um
-paint metal1
-box 125.910um 48.425um 126.080um 48.805um
-paint ndc
-box 125.910um 48.345um 126.080um 48.885um
-paint locali
-box 125.910um 48.425um 126.080um 48.805um
-paint mcon
-box 125.880um 48.365um 126.110um 49.860um
-paint metal1
-box 125.865um 49.730um 126.125um 49.990um
-paint via1
-box 125.865um 49.700um 126.125um 50.020um
-paint metal1
-box 128.200um 48.425um 128.370um 48.805um
-paint ndc
-box 128.200um 48.345um 128.370um 48.885um
-paint locali
-box 128.200um 48.425um 128.370um 48.805um
-paint mcon
-box 128.170um 47.785um 128.400um 48.865um
-paint metal1
-box 130.490um 48.425um 130.660um 48.805um
-paint ndc
-box 130.490um 48.345um 130.660um 48.885um
-paint locali
-box 130.490um 48.425um 130.660um 48.805um
-paint mcon
-box 130.460um 48.365um 130.690um 49.280um
-paint metal1
-box 130.445um 49.150um 130.705um 49.410um
-paint via1
-box 130.445um 49.120um 130.705um 49.440um
-paint metal1
-box 132.780um 48.425um 132.950um 48.805um
-paint ndc
-box 132.780um 48.345um 132.950um 48.885um
-paint locali
-box 132.780um 48.425um 132.950um 48.805um
-paint mcon
-box 132.750um 47.785um 132.980um 48.865um
-paint metal1
-box 135.070um 48.425um 135.240um 48.805um
-paint ndc
-box 135.070um 48.345um 135.240um 48.885um
-paint locali
-box 135.070um 48.425um 135.240um 48.805um
-paint mcon
-box 135.040um 48.365um 135.270um 49.860um
-paint metal1
-box 135.025um 49.730um 135.285um 49.990um
-paint via1
-box 135.025um 49.700um 135.285um 50.020um
-paint metal1
-box 137.360um 48.425um 137.530um 48.805um
-paint ndc
-box 137.360um 48.345um 137.530um 48.885um
-paint locali
-box 137.360um 48.425um 137.530um 48.805um
-paint mcon
-box 137.330um 47.785um 137.560um 48.865um
-paint metal1
-box 139.650um 48.425um 139.820um 48.805um
-paint ndc
-box 139.650um 48.345um 139.820um 48.885um
-paint locali
-box 139.650um 48.425um 139.820um 48.805um
-paint mcon
-box 139.620um 47.785um 139.850um 48.865um
-paint metal1
-box 89.500um 47.535um 91.500um 48.995um
-paint poly
-box 91.790um 47.535um 93.790um 48.995um
-paint poly
-box 94.080um 47.535um 96.080um 48.995um
-paint poly
-box 96.370um 47.535um 98.370um 48.995um
-paint poly
-box 98.660um 47.535um 100.660um 48.995um
-paint poly
-box 100.950um 47.535um 102.950um 48.995um
-paint poly
-box 103.240um 47.535um 105.240um 48.995um
-paint poly
-box 105.530um 47.535um 107.530um 48.995um
-paint poly
-box 107.820um 47.535um 109.820um 48.995um
-paint poly
-box 110.110um 47.535um 112.110um 48.995um
-paint poly
-box 112.400um 47.535um 114.400um 48.995um
-paint poly
-box 114.690um 47.535um 116.690um 48.995um
-paint poly
-box 116.980um 47.535um 118.980um 48.995um
-paint poly
-box 119.270um 47.535um 121.270um 48.995um
-paint poly
-box 121.560um 47.535um 123.560um 48.995um
-paint poly
-box 123.850um 47.535um 125.850um 48.995um
-paint poly
-box 126.140um 47.535um 128.140um 48.995um
-paint poly
-box 128.430um 47.535um 130.430um 48.995um
-paint poly
-box 130.720um 47.535um 132.720um 48.995um
-paint poly
-box 133.010um 47.535um 135.010um 48.995um
-paint poly
-box 135.300um 47.535um 137.300um 48.995um
-paint poly
-box 137.590um 47.535um 139.590um 48.995um
-paint poly
-box 89.500um 47.185um 91.500um 47.535um
-paint poly
-box 89.580um 47.275um 91.410um 47.445um
-paint pc
-box 89.500um 47.275um 91.490um 47.445um
-paint locali
-box 89.580um 47.275um 91.410um 47.445um
-paint mcon
-box 89.520um 47.245um 91.470um 47.475um
-paint metal1
-box 89.520um 47.245um 91.470um 48.115um
-paint metal1
-box 91.790um 47.185um 137.300um 47.535um
-paint poly
-box 91.880um 47.275um 137.210um 47.445um
-paint pc
-box 91.800um 47.275um 137.290um 47.445um
-paint locali
-box 91.880um 47.275um 137.210um 47.445um
-paint mcon
-box 91.820um 47.245um 137.270um 47.475um
-paint metal1
-box 114.415um 46.770um 114.675um 47.475um
-paint metal1
-box 114.415um 46.640um 114.675um 46.900um
-paint via1
-box 114.415um 46.610um 114.675um 46.930um
-paint metal1
-box 137.590um 47.185um 139.590um 47.535um
-paint poly
-box 137.680um 47.275um 139.510um 47.445um
-paint pc
-box 137.600um 47.275um 139.590um 47.445um
-paint locali
-box 137.680um 47.275um 139.510um 47.445um
-paint mcon
-box 137.620um 47.245um 139.570um 47.475um
-paint metal1
-box 137.620um 47.245um 139.570um 48.115um
-paint metal1
-box 112.090um 46.605um 112.420um 49.445um
-paint metal2
-box 88.370um 45.765um 140.720um 46.105um
-paint psubdiff
-box 88.370um 50.525um 140.720um 50.865um
-paint psubdiff
-box 88.370um 46.105um 88.710um 50.525um
-paint psubdiff
-box 140.380um 46.105um 140.720um 50.525um
-paint psubdiff
-box 88.500um 45.850um 140.590um 46.020um
-paint psc
-box 88.500um 45.850um 140.590um 46.020um
-paint mcon
-box 88.500um 50.610um 140.590um 50.780um
-paint psc
-box 88.500um 50.610um 140.590um 50.780um
-paint mcon
-box 88.455um 46.305um 88.625um 50.325um
-paint psc
-box 88.455um 46.305um 88.625um 50.325um
-paint mcon
-box 140.465um 46.305um 140.635um 50.325um
-paint psc
-box 140.465um 46.305um 140.635um 50.325um
-paint mcon
-box 88.410um 45.805um 140.680um 46.065um
-paint locali
-box 88.410um 50.565um 140.680um 50.825um
-paint locali
-box 88.410um 46.065um 88.670um 50.565um
-paint locali
-box 140.420um 46.065um 140.680um 50.565um
-paint locali
-box 88.395um 45.790um 140.695um 46.080um
-paint metal1
-box 88.395um 50.550um 140.695um 50.840um
-paint metal1
-box 88.395um 46.080um 88.685um 50.550um
-paint metal1
-box 140.405um 46.080um 140.695um 50.550um
-paint metal1
-box 88.635um 47.785um 89.260um 48.115um
-paint metal1
-box 89.210um 53.125um 91.790um 53.625um
+box 86.610um 48.380um 128.120um 48.880um
 paint ndiff
-box 92.060um 53.125um 133.570um 53.625um
+box 128.390um 48.380um 130.970um 48.880um
 paint ndiff
-box 133.840um 53.125um 136.420um 53.625um
+box 83.760um 49.130um 130.970um 49.460um
+paint metal2
+box 83.760um 49.710um 130.970um 50.040um
+paint metal2
+box 83.760um 46.620um 130.970um 46.950um
+paint metal2
+box 83.760um 47.800um 130.970um 48.130um
+paint metal1
+box 83.820um 48.440um 83.990um 48.820um
+paint ndc
+box 83.820um 48.360um 83.990um 48.900um
+paint locali
+box 83.820um 48.440um 83.990um 48.820um
+paint mcon
+box 83.790um 47.800um 84.020um 48.880um
+paint metal1
+box 86.110um 48.440um 86.280um 48.820um
+paint ndc
+box 86.110um 48.360um 86.280um 48.900um
+paint locali
+box 86.110um 48.440um 86.280um 48.820um
+paint mcon
+box 86.080um 47.800um 86.310um 48.880um
+paint metal1
+box 86.670um 48.440um 86.840um 48.820um
+paint ndc
+box 86.670um 48.360um 86.840um 48.900um
+paint locali
+box 86.670um 48.440um 86.840um 48.820um
+paint mcon
+box 86.640um 48.380um 86.870um 49.295um
+paint metal1
+box 86.625um 49.165um 86.885um 49.425um
+paint via1
+box 86.625um 49.135um 86.885um 49.455um
+paint metal1
+box 88.960um 48.440um 89.130um 48.820um
+paint ndc
+box 88.960um 48.360um 89.130um 48.900um
+paint locali
+box 88.960um 48.440um 89.130um 48.820um
+paint mcon
+box 88.930um 47.800um 89.160um 48.880um
+paint metal1
+box 91.250um 48.440um 91.420um 48.820um
+paint ndc
+box 91.250um 48.360um 91.420um 48.900um
+paint locali
+box 91.250um 48.440um 91.420um 48.820um
+paint mcon
+box 91.220um 48.380um 91.450um 49.875um
+paint metal1
+box 91.205um 49.745um 91.465um 50.005um
+paint via1
+box 91.205um 49.715um 91.465um 50.035um
+paint metal1
+box 93.540um 48.440um 93.710um 48.820um
+paint ndc
+box 93.540um 48.360um 93.710um 48.900um
+paint locali
+box 93.540um 48.440um 93.710um 48.820um
+paint mcon
+box 93.510um 47.800um 93.740um 48.880um
+paint metal1
+box 95.830um 48.440um 96.000um 48.820um
+paint ndc
+box 95.830um 48.360um 96.000um 48.900um
+paint locali
+box 95.830um 48.440um 96.000um 48.820um
+paint mcon
+box 95.800um 48.380um 96.030um 49.295um
+paint metal1
+box 95.785um 49.165um 96.045um 49.425um
+paint via1
+box 95.785um 49.135um 96.045um 49.455um
+paint metal1
+box 98.120um 48.440um 98.290um 48.820um
+paint ndc
+box 98.120um 48.360um 98.290um 48.900um
+paint locali
+box 98.120um 48.440um 98.290um 48.820um
+paint mcon
+box 98.090um 47.800um 98.320um 48.880um
+paint metal1
+box 100.410um 48.440um 100.580um 48.820um
+paint ndc
+box 100.410um 48.360um 100.580um 48.900um
+paint locali
+box 100.410um 48.440um 100.580um 48.820um
+paint mcon
+box 100.380um 48.380um 100.610um 49.875um
+paint metal1
+box 100.365um 49.745um 100.625um 50.005um
+paint via1
+box 100.365um 49.715um 100.625um 50.035um
+paint metal1
+box 102.700um 48.440um 102.870um 48.820um
+paint ndc
+box 102.700um 48.360um 102.870um 48.900um
+paint locali
+box 102.700um 48.440um 102.870um 48.820um
+paint mcon
+box 102.670um 47.800um 102.900um 48.880um
+paint metal1
+box 104.990um 48.440um 105.160um 48.820um
+paint ndc
+box 104.990um 48.360um 105.160um 48.900um
+paint locali
+box 104.990um 48.440um 105.160um 48.820um
+paint mcon
+box 104.960um 48.380um 105.190um 49.295um
+paint metal1
+box 104.945um 49.165um 105.205um 49.425um
+paint via1
+box 104.945um 49.135um 105.205um 49.455um
+paint metal1
+box 107.280um 48.440um 107.450um 48.820um
+paint ndc
+box 107.280um 48.360um 107.450um 48.900um
+paint locali
+box 107.280um 48.440um 107.450um 48.820um
+paint mcon
+box 107.250um 47.800um 107.480um 48.880um
+paint metal1
+box 109.570um 48.440um 109.740um 48.820um
+paint ndc
+box 109.570um 48.360um 109.740um 48.900um
+paint locali
+box 109.570um 48.440um 109.740um 48.820um
+paint mcon
+box 109.540um 48.380um 109.770um 49.875um
+paint metal1
+box 109.525um 49.745um 109.785um 50.005um
+paint via1
+box 109.525um 49.715um 109.785um 50.035um
+paint metal1
+box 111.860um 48.440um 112.030um 48.820um
+paint ndc
+box 111.860um 48.360um 112.030um 48.900um
+paint locali
+box 111.860um 48.440um 112.030um 48.820um
+paint mcon
+box 111.830um 47.800um 112.060um 48.880um
+paint metal1
+box 114.150um 48.440um 114.320um 48.820um
+paint ndc
+box 114.150um 48.360um 114.320um 48.900um
+paint locali
+box 114.150um 48.440um 114.320um 48.820um
+paint mcon
+box 114.120um 48.380um 114.350um 49.295um
+paint metal1
+box 114.105um 49.165um 114.365um 49.425um
+paint via1
+box 114.105um 49.135um 114.365um 49.455um
+paint metal1
+box 116.440um 48.440um 116.610um 48.820um
+paint ndc
+box 116.440um 48.360um 116.610um 48.900um
+paint locali
+box 116.440um 48.440um 116.610um 48.820um
+paint mcon
+box 116.410um 47.800um 116.640um 48.880um
+paint metal1
+box 118.730um 48.440um 118.900um 48.820um
+paint ndc
+box 118.730um 48.360um 118.900um 48.900um
+paint locali
+box 118.730um 48.440um 118.900um 48.820um
+paint mcon
+box 118.700um 48.380um 118.930um 49.875um
+paint metal1
+box 118.685um 49.745um 118.945um 50.005um
+paint via1
+box 118.685um 49.715um 118.945um 50.035um
+paint metal1
+box 121.020um 48.440um 121.190um 48.820um
+paint ndc
+box 121.020um 48.360um 121.190um 48.900um
+paint locali
+box 121.020um 48.440um 121.190um 48.820um
+paint mcon
+box 120.990um 47.800um 121.220um 48.880um
+paint metal1
+box 123.310um 48.440um 123.480um 48.820um
+paint ndc
+box 123.310um 48.360um 123.480um 48.900um
+paint locali
+box 123.310um 48.440um 123.480um 48.820um
+paint mcon
+box 123.280um 48.380um 123.510um 49.295um
+paint metal1
+box 123.265um 49.165um 123.525um 49.425um
+paint via1
+box 123.265um 49.135um 123.525um 49.455um
+paint metal1
+box 125.600um 48.440um 125.770um 48.820um
+paint ndc
+box 125.600um 48.360um 125.770um 48.900um
+paint locali
+box 125.600um 48.440um 125.770um 48.820um
+paint mcon
+box 125.570um 47.800um 125.800um 48.880um
+paint metal1
+box 127.890um 48.440um 128.060um 48.820um
+paint ndc
+box 127.890um 48.360um 128.060um 48.900um
+paint locali
+box 127.890um 48.440um 128.060um 48.820um
+paint mcon
+box 127.860um 48.380um 128.090um 49.875um
+paint metal1
+box 127.845um 49.745um 128.105um 50.005um
+paint via1
+box 127.845um 49.715um 128.105um 50.035um
+paint metal1
+box 128.450um 48.440um 128.620um 48.820um
+paint ndc
+box 128.450um 48.360um 128.620um 48.900um
+paint locali
+box 128.450um 48.440um 128.620um 48.820um
+paint mcon
+box 128.420um 47.800um 128.650um 48.880um
+paint metal1
+box 130.740um 48.440um 130.910um 48.820um
+paint ndc
+box 130.740um 48.360um 130.910um 48.900um
+paint locali
+box 130.740um 48.440um 130.910um 48.820um
+paint mcon
+box 130.710um 47.800um 130.940um 48.880um
+paint metal1
+box 84.050um 47.550um 86.050um 49.010um
+paint poly
+box 86.900um 47.550um 88.900um 49.010um
+paint poly
+box 89.190um 47.550um 91.190um 49.010um
+paint poly
+box 91.480um 47.550um 93.480um 49.010um
+paint poly
+box 93.770um 47.550um 95.770um 49.010um
+paint poly
+box 96.060um 47.550um 98.060um 49.010um
+paint poly
+box 98.350um 47.550um 100.350um 49.010um
+paint poly
+box 100.640um 47.550um 102.640um 49.010um
+paint poly
+box 102.930um 47.550um 104.930um 49.010um
+paint poly
+box 105.220um 47.550um 107.220um 49.010um
+paint poly
+box 107.510um 47.550um 109.510um 49.010um
+paint poly
+box 109.800um 47.550um 111.800um 49.010um
+paint poly
+box 112.090um 47.550um 114.090um 49.010um
+paint poly
+box 114.380um 47.550um 116.380um 49.010um
+paint poly
+box 116.670um 47.550um 118.670um 49.010um
+paint poly
+box 118.960um 47.550um 120.960um 49.010um
+paint poly
+box 121.250um 47.550um 123.250um 49.010um
+paint poly
+box 123.540um 47.550um 125.540um 49.010um
+paint poly
+box 125.830um 47.550um 127.830um 49.010um
+paint poly
+box 128.680um 47.550um 130.680um 49.010um
+paint poly
+box 84.050um 47.200um 86.050um 47.550um
+paint poly
+box 84.130um 47.290um 85.960um 47.460um
+paint pc
+box 84.050um 47.290um 86.040um 47.460um
+paint locali
+box 84.130um 47.290um 85.960um 47.460um
+paint mcon
+box 84.070um 47.260um 86.020um 47.490um
+paint metal1
+box 84.070um 47.260um 86.020um 48.130um
+paint metal1
+box 86.900um 47.200um 127.830um 47.550um
+paint poly
+box 86.990um 47.290um 127.740um 47.460um
+paint pc
+box 86.910um 47.290um 127.820um 47.460um
+paint locali
+box 86.990um 47.290um 127.740um 47.460um
+paint mcon
+box 86.930um 47.260um 127.800um 47.490um
+paint metal1
+box 107.235um 46.785um 107.495um 47.490um
+paint metal1
+box 107.235um 46.655um 107.495um 46.915um
+paint via1
+box 107.235um 46.625um 107.495um 46.945um
+paint metal1
+box 128.680um 47.200um 130.680um 47.550um
+paint poly
+box 128.770um 47.290um 130.600um 47.460um
+paint pc
+box 128.690um 47.290um 130.680um 47.460um
+paint locali
+box 128.770um 47.290um 130.600um 47.460um
+paint mcon
+box 128.710um 47.260um 130.660um 47.490um
+paint metal1
+box 128.710um 47.260um 130.660um 48.130um
+paint metal1
+box 104.910um 46.620um 105.240um 49.460um
+paint metal2
+box 82.920um 45.780um 131.810um 46.120um
+paint psubdiff
+box 82.920um 50.540um 131.810um 50.880um
+paint psubdiff
+box 82.920um 46.120um 83.260um 50.540um
+paint psubdiff
+box 131.470um 46.120um 131.810um 50.540um
+paint psubdiff
+box 83.050um 45.865um 131.680um 46.035um
+paint psc
+box 83.050um 45.865um 131.680um 46.035um
+paint mcon
+box 83.050um 50.625um 131.680um 50.795um
+paint psc
+box 83.050um 50.625um 131.680um 50.795um
+paint mcon
+box 83.005um 46.320um 83.175um 50.340um
+paint psc
+box 83.005um 46.320um 83.175um 50.340um
+paint mcon
+box 131.555um 46.320um 131.725um 50.340um
+paint psc
+box 131.555um 46.320um 131.725um 50.340um
+paint mcon
+box 82.960um 45.820um 131.770um 46.080um
+paint locali
+box 82.960um 50.580um 131.770um 50.840um
+paint locali
+box 82.960um 46.080um 83.220um 50.580um
+paint locali
+box 131.510um 46.080um 131.770um 50.580um
+paint locali
+box 82.945um 45.805um 131.785um 46.095um
+paint metal1
+box 82.945um 50.565um 131.785um 50.855um
+paint metal1
+box 82.945um 46.095um 83.235um 50.565um
+paint metal1
+box 131.495um 46.095um 131.785um 50.565um
+paint metal1
+box 83.185um 47.800um 83.810um 48.130um
+paint metal1
+box 83.760um 53.140um 125.270um 53.640um
 paint ndiff
-box 89.210um 53.875um 136.420um 54.205um
+box 83.760um 53.890um 125.270um 54.220um
 paint metal2
-box 89.210um 54.455um 136.420um 54.785um
+box 83.760um 54.470um 125.270um 54.800um
 paint metal2
-box 89.210um 51.365um 136.420um 51.695um
+box 83.760um 51.380um 125.270um 51.710um
 paint metal2
-box 89.210um 52.545um 136.420um 52.875um
+box 83.760um 52.560um 125.270um 52.890um
 paint metal1
-box 89.270um 53.185um 89.440um 53.565um
+box 83.820um 53.200um 83.990um 53.580um
 paint ndc
-box 89.270um 53.105um 89.440um 53.645um
+box 83.820um 53.120um 83.990um 53.660um
 paint locali
-box 89.270um 53.185um 89.440um 53.565um
+box 83.820um 53.200um 83.990um 53.580um
 paint mcon
-box 89.240um 52.545um 89.470um 53.625um
+box 83.790um 52.560um 84.020um 53.640um
 paint metal1
-box 91.560um 53.185um 91.730um 53.565um
+box 86.110um 53.200um 86.280um 53.580um
 paint ndc
-box 91.560um 53.105um 91.730um 53.645um
+box 86.110um 53.120um 86.280um 53.660um
 paint locali
-box 91.560um 53.185um 91.730um 53.565um
+box 86.110um 53.200um 86.280um 53.580um
 paint mcon
-box 91.530um 52.545um 91.760um 53.625um
+box 86.080um 52.560um 86.310um 53.640um
 paint metal1
-box 92.120um 53.185um 92.290um 53.565um
+box 88.400um 53.200um 88.570um 53.580um
 paint ndc
-box 92.120um 53.105um 92.290um 53.645um
+box 88.400um 53.120um 88.570um 53.660um
 paint locali
-box 92.120um 53.185um 92.290um 53.565um
+box 88.400um 53.200um 88.570um 53.580um
 paint mcon
-box 92.090um 53.125um 92.320um 54.040um
+box 88.370um 53.140um 88.600um 54.055um
 paint metal1
-box 92.075um 53.910um 92.335um 54.170um
+box 88.355um 53.925um 88.615um 54.185um
 paint via1
-box 92.075um 53.880um 92.335um 54.200um
+box 88.355um 53.895um 88.615um 54.215um
 paint metal1
-box 94.410um 53.185um 94.580um 53.565um
+box 90.690um 53.200um 90.860um 53.580um
 paint ndc
-box 94.410um 53.105um 94.580um 53.645um
+box 90.690um 53.120um 90.860um 53.660um
 paint locali
-box 94.410um 53.185um 94.580um 53.565um
+box 90.690um 53.200um 90.860um 53.580um
 paint mcon
-box 94.380um 52.545um 94.610um 53.625um
+box 90.660um 52.560um 90.890um 53.640um
 paint metal1
-box 96.700um 53.185um 96.870um 53.565um
+box 92.980um 53.200um 93.150um 53.580um
 paint ndc
-box 96.700um 53.105um 96.870um 53.645um
+box 92.980um 53.120um 93.150um 53.660um
 paint locali
-box 96.700um 53.185um 96.870um 53.565um
+box 92.980um 53.200um 93.150um 53.580um
 paint mcon
-box 96.670um 53.125um 96.900um 54.620um
+box 92.950um 53.140um 93.180um 54.635um
 paint metal1
-box 96.655um 54.490um 96.915um 54.750um
+box 92.935um 54.505um 93.195um 54.765um
 paint via1
-box 96.655um 54.460um 96.915um 54.780um
+box 92.935um 54.475um 93.195um 54.795um
 paint metal1
-box 98.990um 53.185um 99.160um 53.565um
+box 95.270um 53.200um 95.440um 53.580um
 paint ndc
-box 98.990um 53.105um 99.160um 53.645um
+box 95.270um 53.120um 95.440um 53.660um
 paint locali
-box 98.990um 53.185um 99.160um 53.565um
+box 95.270um 53.200um 95.440um 53.580um
 paint mcon
-box 98.960um 52.545um 99.190um 53.625um
+box 95.240um 52.560um 95.470um 53.640um
 paint metal1
-box 101.280um 53.185um 101.450um 53.565um
+box 97.560um 53.200um 97.730um 53.580um
 paint ndc
-box 101.280um 53.105um 101.450um 53.645um
+box 97.560um 53.120um 97.730um 53.660um
 paint locali
-box 101.280um 53.185um 101.450um 53.565um
+box 97.560um 53.200um 97.730um 53.580um
 paint mcon
-box 101.250um 53.125um 101.480um 54.040um
+box 97.530um 53.140um 97.760um 54.055um
 paint metal1
-box 101.235um 53.910um 101.495um 54.170um
+box 97.515um 53.925um 97.775um 54.185um
 paint via1
-box 101.235um 53.880um 101.495um 54.200um
+box 97.515um 53.895um 97.775um 54.215um
 paint metal1
-box 103.570um 53.185um 103.740um 53.565um
+box 99.850um 53.200um 100.020um 53.580um
 paint ndc
-box 103.570um 53.105um 103.740um 53.645um
+box 99.850um 53.120um 100.020um 53.660um
 paint locali
-box 103.570um 53.185um 103.740um 53.565um
+box 99.850um 53.200um 100.020um 53.580um
 paint mcon
-box 103.540um 52.545um 103.770um 53.625um
+box 99.820um 52.560um 100.050um 53.640um
 paint metal1
-box 105.860um 53.185um 106.030um 53.565um
+box 102.140um 53.200um 102.310um 53.580um
 paint ndc
-box 105.860um 53.105um 106.030um 53.645um
+box 102.140um 53.120um 102.310um 53.660um
 paint locali
-box 105.860um 53.185um 106.030um 53.565um
+box 102.140um 53.200um 102.310um 53.580um
 paint mcon
-box 105.830um 53.125um 106.060um 54.620um
+box 102.110um 53.140um 102.340um 54.635um
 paint metal1
-box 105.815um 54.490um 106.075um 54.750um
+box 102.095um 54.505um 102.355um 54.765um
 paint via1
-box 105.815um 54.460um 106.075um 54.780um
+box 102.095um 54.475um 102.355um 54.795um
 paint metal1
-box 108.150um 53.185um 108.320um 53.565um
+box 104.430um 53.200um 104.600um 53.580um
 paint ndc
-box 108.150um 53.105um 108.320um 53.645um
+box 104.430um 53.120um 104.600um 53.660um
 paint locali
-box 108.150um 53.185um 108.320um 53.565um
+box 104.430um 53.200um 104.600um 53.580um
 paint mcon
-box 108.120um 52.545um 108.350um 53.625um
+box 104.400um 52.560um 104.630um 53.640um
 paint metal1
-box 110.440um 53.185um 110.610um 53.565um
+box 106.720um 53.200um 106.890um 53.580um
 paint ndc
-box 110.440um 53.105um 110.610um 53.645um
+box 106.720um 53.120um 106.890um 53.660um
 paint locali
-box 110.440um 53.185um 110.610um 53.565um
+box 106.720um 53.200um 106.890um 53.580um
 paint mcon
-box 110.410um 53.125um 110.640um 54.040um
+box 106.690um 53.140um 106.920um 54.055um
 paint metal1
-box 110.395um 53.910um 110.655um 54.170um
+box 106.675um 53.925um 106.935um 54.185um
 paint via1
-box 110.395um 53.880um 110.655um 54.200um
+box 106.675um 53.895um 106.935um 54.215um
 paint metal1
-box 112.730um 53.185um 112.900um 53.565um
+box 109.010um 53.200um 109.180um 53.580um
 paint ndc
-box 112.730um 53.105um 112.900um 53.645um
+box 109.010um 53.120um 109.180um 53.660um
 paint locali
-box 112.730um 53.185um 112.900um 53.565um
+box 109.010um 53.200um 109.180um 53.580um
 paint mcon
-box 112.700um 52.545um 112.930um 53.625um
+box 108.980um 52.560um 109.210um 53.640um
 paint metal1
-box 115.020um 53.185um 115.190um 53.565um
+box 111.300um 53.200um 111.470um 53.580um
 paint ndc
-box 115.020um 53.105um 115.190um 53.645um
+box 111.300um 53.120um 111.470um 53.660um
 paint locali
-box 115.020um 53.185um 115.190um 53.565um
+box 111.300um 53.200um 111.470um 53.580um
 paint mcon
-box 114.990um 53.125um 115.220um 54.620um
+box 111.270um 53.140um 111.500um 54.635um
 paint metal1
-box 114.975um 54.490um 115.235um 54.750um
+box 111.255um 54.505um 111.515um 54.765um
 paint via1
-box 114.975um 54.460um 115.235um 54.780um
+box 111.255um 54.475um 111.515um 54.795um
 paint metal1
-box 117.310um 53.185um 117.480um 53.565um
+box 113.590um 53.200um 113.760um 53.580um
 paint ndc
-box 117.310um 53.105um 117.480um 53.645um
+box 113.590um 53.120um 113.760um 53.660um
 paint locali
-box 117.310um 53.185um 117.480um 53.565um
+box 113.590um 53.200um 113.760um 53.580um
 paint mcon
-box 117.280um 52.545um 117.510um 53.625um
+box 113.560um 52.560um 113.790um 53.640um
 paint metal1
-box 119.600um 53.185um 119.770um 53.565um
+box 115.880um 53.200um 116.050um 53.580um
 paint ndc
-box 119.600um 53.105um 119.770um 53.645um
+box 115.880um 53.120um 116.050um 53.660um
 paint locali
-box 119.600um 53.185um 119.770um 53.565um
+box 115.880um 53.200um 116.050um 53.580um
 paint mcon
-box 119.570um 53.125um 119.800um 54.040um
+box 115.850um 53.140um 116.080um 54.055um
 paint metal1
-box 119.555um 53.910um 119.815um 54.170um
+box 115.835um 53.925um 116.095um 54.185um
 paint via1
-box 119.555um 53.880um 119.815um 54.200um
+box 115.835um 53.895um 116.095um 54.215um
 paint metal1
-box 121.890um 53.185um 122.060um 53.565um
+box 118.170um 53.200um 118.340um 53.580um
 paint ndc
-box 121.890um 53.105um 122.060um 53.645um
+box 118.170um 53.120um 118.340um 53.660um
 paint locali
-box 121.890um 53.185um 122.060um 53.565um
+box 118.170um 53.200um 118.340um 53.580um
 paint mcon
-box 121.860um 52.545um 122.090um 53.625um
+box 118.140um 52.560um 118.370um 53.640um
 paint metal1
-box 124.180um 53.185um 124.350um 53.565um
+box 120.460um 53.200um 120.630um 53.580um
 paint ndc
-box 124.180um 53.105um 124.350um 53.645um
+box 120.460um 53.120um 120.630um 53.660um
 paint locali
-box 124.180um 53.185um 124.350um 53.565um
+box 120.460um 53.200um 120.630um 53.580um
 paint mcon
-box 124.150um 53.125um 124.380um 54.620um
+box 120.430um 53.140um 120.660um 54.635um
 paint metal1
-box 124.135um 54.490um 124.395um 54.750um
+box 120.415um 54.505um 120.675um 54.765um
 paint via1
-box 124.135um 54.460um 124.395um 54.780um
+box 120.415um 54.475um 120.675um 54.795um
 paint metal1
-box 126.470um 53.185um 126.640um 53.565um
+box 122.750um 53.200um 122.920um 53.580um
 paint ndc
-box 126.470um 53.105um 126.640um 53.645um
+box 122.750um 53.120um 122.920um 53.660um
 paint locali
-box 126.470um 53.185um 126.640um 53.565um
+box 122.750um 53.200um 122.920um 53.580um
 paint mcon
-box 126.440um 52.545um 126.670um 53.625um
+box 122.720um 52.560um 122.950um 53.640um
 paint metal1
-box 128.760um 53.185um 128.930um 53.565um
+box 125.040um 53.200um 125.210um 53.580um
 paint ndc
-box 128.760um 53.105um 128.930um 53.645um
+box 125.040um 53.120um 125.210um 53.660um
 paint locali
-box 128.760um 53.185um 128.930um 53.565um
+box 125.040um 53.200um 125.210um 53.580um
 paint mcon
-box 128.730um 53.125um 128.960um 54.040um
+box 125.010um 52.560um 125.240um 53.640um
 paint metal1
-box 128.715um 53.910um 128.975um 54.170um
-paint via1
-box 128.715um 53.880um 128.975um 54.200um
-paint metal1
-box 131.050um 53.185um 131.220um 53.565um
-paint ndc
-box 131.050um 53.105um 131.220um 53.645um
-paint locali
-box 131.050um 53.185um 131.220um 53.565um
-paint mcon
-box 131.020um 52.545um 131.250um 53.625um
-paint metal1
-box 133.340um 53.185um 133.510um 53.565um
-paint ndc
-box 133.340um 53.105um 133.510um 53.645um
-paint locali
-box 133.340um 53.185um 133.510um 53.565um
-paint mcon
-box 133.310um 53.125um 133.540um 54.620um
-paint metal1
-box 133.295um 54.490um 133.555um 54.750um
-paint via1
-box 133.295um 54.460um 133.555um 54.780um
-paint metal1
-box 133.900um 53.185um 134.070um 53.565um
-paint ndc
-box 133.900um 53.105um 134.070um 53.645um
-paint locali
-box 133.900um 53.185um 134.070um 53.565um
-paint mcon
-box 133.870um 52.545um 134.100um 53.625um
-paint metal1
-box 136.190um 53.185um 136.360um 53.565um
-paint ndc
-box 136.190um 53.105um 136.360um 53.645um
-paint locali
-box 136.190um 53.185um 136.360um 53.565um
-paint mcon
-box 136.160um 52.545um 136.390um 53.625um
-paint metal1
-box 89.500um 52.295um 91.500um 53.755um
+box 84.050um 52.310um 86.050um 53.770um
 paint poly
-box 92.350um 52.295um 94.350um 53.755um
+box 86.340um 52.310um 88.340um 53.770um
 paint poly
-box 94.640um 52.295um 96.640um 53.755um
+box 88.630um 52.310um 90.630um 53.770um
 paint poly
-box 96.930um 52.295um 98.930um 53.755um
+box 90.920um 52.310um 92.920um 53.770um
 paint poly
-box 99.220um 52.295um 101.220um 53.755um
+box 93.210um 52.310um 95.210um 53.770um
 paint poly
-box 101.510um 52.295um 103.510um 53.755um
+box 95.500um 52.310um 97.500um 53.770um
 paint poly
-box 103.800um 52.295um 105.800um 53.755um
+box 97.790um 52.310um 99.790um 53.770um
 paint poly
-box 106.090um 52.295um 108.090um 53.755um
+box 100.080um 52.310um 102.080um 53.770um
 paint poly
-box 108.380um 52.295um 110.380um 53.755um
+box 102.370um 52.310um 104.370um 53.770um
 paint poly
-box 110.670um 52.295um 112.670um 53.755um
+box 104.660um 52.310um 106.660um 53.770um
 paint poly
-box 112.960um 52.295um 114.960um 53.755um
+box 106.950um 52.310um 108.950um 53.770um
 paint poly
-box 115.250um 52.295um 117.250um 53.755um
+box 109.240um 52.310um 111.240um 53.770um
 paint poly
-box 117.540um 52.295um 119.540um 53.755um
+box 111.530um 52.310um 113.530um 53.770um
 paint poly
-box 119.830um 52.295um 121.830um 53.755um
+box 113.820um 52.310um 115.820um 53.770um
 paint poly
-box 122.120um 52.295um 124.120um 53.755um
+box 116.110um 52.310um 118.110um 53.770um
 paint poly
-box 124.410um 52.295um 126.410um 53.755um
+box 118.400um 52.310um 120.400um 53.770um
 paint poly
-box 126.700um 52.295um 128.700um 53.755um
+box 120.690um 52.310um 122.690um 53.770um
 paint poly
-box 128.990um 52.295um 130.990um 53.755um
+box 122.980um 52.310um 124.980um 53.770um
 paint poly
-box 131.280um 52.295um 133.280um 53.755um
+box 84.050um 51.960um 86.050um 52.310um
 paint poly
-box 134.130um 52.295um 136.130um 53.755um
-paint poly
-box 89.500um 51.945um 91.500um 52.295um
-paint poly
-box 89.580um 52.035um 91.410um 52.205um
+box 84.130um 52.050um 85.960um 52.220um
 paint pc
-box 89.500um 52.035um 91.490um 52.205um
+box 84.050um 52.050um 86.040um 52.220um
 paint locali
-box 89.580um 52.035um 91.410um 52.205um
+box 84.130um 52.050um 85.960um 52.220um
 paint mcon
-box 89.520um 52.005um 91.470um 52.235um
+box 84.070um 52.020um 86.020um 52.250um
 paint metal1
-box 89.520um 52.005um 91.470um 52.875um
+box 84.070um 52.020um 86.020um 52.890um
 paint metal1
-box 92.350um 51.945um 133.280um 52.295um
+box 86.340um 51.960um 122.690um 52.310um
 paint poly
-box 92.440um 52.035um 133.190um 52.205um
+box 86.430um 52.050um 122.600um 52.220um
 paint pc
-box 92.360um 52.035um 133.270um 52.205um
+box 86.350um 52.050um 122.680um 52.220um
 paint locali
-box 92.440um 52.035um 133.190um 52.205um
+box 86.430um 52.050um 122.600um 52.220um
 paint mcon
-box 92.380um 52.005um 133.250um 52.235um
+box 86.370um 52.020um 122.660um 52.250um
 paint metal1
-box 112.685um 51.530um 112.945um 52.235um
+box 104.385um 51.545um 104.645um 52.250um
 paint metal1
-box 112.685um 51.400um 112.945um 51.660um
+box 104.385um 51.415um 104.645um 51.675um
 paint via1
-box 112.685um 51.370um 112.945um 51.690um
+box 104.385um 51.385um 104.645um 51.705um
 paint metal1
-box 134.130um 51.945um 136.130um 52.295um
+box 122.980um 51.960um 124.980um 52.310um
 paint poly
-box 134.220um 52.035um 136.050um 52.205um
+box 123.070um 52.050um 124.900um 52.220um
 paint pc
-box 134.140um 52.035um 136.130um 52.205um
+box 122.990um 52.050um 124.980um 52.220um
 paint locali
-box 134.220um 52.035um 136.050um 52.205um
+box 123.070um 52.050um 124.900um 52.220um
 paint mcon
-box 134.160um 52.005um 136.110um 52.235um
+box 123.010um 52.020um 124.960um 52.250um
 paint metal1
-box 134.160um 52.005um 136.110um 52.875um
+box 123.010um 52.020um 124.960um 52.890um
 paint metal1
-box 110.360um 51.365um 110.690um 54.205um
+box 106.640um 51.380um 106.970um 54.220um
 paint metal2
-box 88.370um 50.525um 137.260um 50.865um
+box 82.920um 50.540um 126.110um 50.880um
 paint psubdiff
-box 88.370um 55.285um 137.260um 55.625um
+box 82.920um 55.300um 126.110um 55.640um
 paint psubdiff
-box 88.370um 50.865um 88.710um 55.285um
+box 82.920um 50.880um 83.260um 55.300um
 paint psubdiff
-box 136.920um 50.865um 137.260um 55.285um
+box 125.770um 50.880um 126.110um 55.300um
 paint psubdiff
-box 88.500um 55.370um 137.130um 55.540um
+box 83.050um 55.385um 125.980um 55.555um
 paint psc
-box 88.500um 55.370um 137.130um 55.540um
+box 83.050um 55.385um 125.980um 55.555um
 paint mcon
-box 88.455um 51.065um 88.625um 55.085um
+box 83.005um 51.080um 83.175um 55.100um
 paint psc
-box 88.455um 51.065um 88.625um 55.085um
+box 83.005um 51.080um 83.175um 55.100um
 paint mcon
-box 137.005um 51.065um 137.175um 55.085um
+box 125.855um 51.080um 126.025um 55.100um
 paint psc
-box 137.005um 51.065um 137.175um 55.085um
+box 125.855um 51.080um 126.025um 55.100um
 paint mcon
-box 88.410um 50.565um 137.220um 50.825um
+box 82.960um 50.580um 126.070um 50.840um
 paint locali
-box 88.410um 55.325um 137.220um 55.585um
+box 82.960um 55.340um 126.070um 55.600um
 paint locali
-box 88.410um 50.825um 88.670um 55.325um
+box 82.960um 50.840um 83.220um 55.340um
 paint locali
-box 136.960um 50.825um 137.220um 55.325um
+box 125.810um 50.840um 126.070um 55.340um
 paint locali
-box 88.395um 50.550um 137.235um 50.840um
+box 82.945um 50.565um 126.085um 50.855um
 paint metal1
-box 88.395um 55.310um 137.235um 55.600um
+box 82.945um 55.325um 126.085um 55.615um
 paint metal1
-box 88.395um 50.840um 88.685um 55.310um
+box 82.945um 50.855um 83.235um 55.325um
 paint metal1
-box 136.945um 50.840um 137.235um 55.310um
+box 125.795um 50.855um 126.085um 55.325um
 paint metal1
-box 88.635um 52.545um 89.260um 52.875um
+box 83.185um 52.560um 83.810um 52.890um
 paint metal1
-box 89.210um 57.885um 93.790um 58.305um
+box 83.760um 57.900um 88.340um 58.320um
 paint ndiff
-box 89.210um 58.555um 93.790um 58.885um
+box 83.760um 58.570um 88.340um 58.900um
 paint metal2
-box 89.210um 56.125um 93.790um 56.455um
+box 83.760um 56.140um 88.340um 56.470um
 paint metal2
-box 89.210um 57.305um 93.790um 57.635um
+box 83.760um 57.320um 88.340um 57.650um
 paint metal1
-box 89.270um 57.945um 89.440um 58.245um
+box 83.820um 57.960um 83.990um 58.260um
 paint ndc
-box 89.270um 57.865um 89.440um 58.325um
+box 83.820um 57.880um 83.990um 58.340um
 paint locali
-box 89.270um 57.945um 89.440um 58.245um
+box 83.820um 57.960um 83.990um 58.260um
 paint mcon
-box 89.240um 57.305um 89.470um 58.305um
+box 83.790um 57.320um 84.020um 58.320um
 paint metal1
-box 93.560um 57.945um 93.730um 58.245um
+box 88.110um 57.960um 88.280um 58.260um
 paint ndc
-box 93.560um 57.865um 93.730um 58.325um
+box 88.110um 57.880um 88.280um 58.340um
 paint locali
-box 93.560um 57.945um 93.730um 58.245um
+box 88.110um 57.960um 88.280um 58.260um
 paint mcon
-box 93.530um 57.885um 93.760um 58.720um
+box 88.080um 57.900um 88.310um 58.735um
 paint metal1
-box 93.515um 58.590um 93.775um 58.850um
+box 88.065um 58.605um 88.325um 58.865um
 paint via1
-box 93.515um 58.560um 93.775um 58.880um
+box 88.065um 58.575um 88.325um 58.895um
 paint metal1
-box 89.500um 57.055um 93.500um 58.435um
+box 84.050um 57.070um 88.050um 58.450um
 paint poly
-box 89.500um 56.705um 93.500um 57.055um
+box 84.050um 56.720um 88.050um 57.070um
 paint poly
-box 89.580um 56.795um 93.420um 56.965um
+box 84.130um 56.810um 87.970um 56.980um
 paint pc
-box 89.500um 56.795um 93.500um 56.965um
+box 84.050um 56.810um 88.050um 56.980um
 paint locali
-box 89.580um 56.795um 93.420um 56.965um
+box 84.130um 56.810um 87.970um 56.980um
 paint mcon
-box 89.520um 56.765um 93.480um 56.995um
+box 84.070um 56.780um 88.030um 57.010um
 paint metal1
-box 91.370um 56.290um 91.630um 56.995um
+box 85.920um 56.305um 86.180um 57.010um
 paint metal1
-box 91.370um 56.160um 91.630um 56.420um
+box 85.920um 56.175um 86.180um 56.435um
 paint via1
-box 91.370um 56.130um 91.630um 56.450um
+box 85.920um 56.145um 86.180um 56.465um
 paint metal1
-box 93.480um 56.125um 93.810um 58.885um
+box 88.030um 56.140um 88.360um 58.900um
 paint metal2
-box 88.370um 55.285um 94.650um 55.625um
+box 82.920um 55.300um 89.200um 55.640um
 paint psubdiff
-box 88.370um 59.385um 94.650um 59.725um
+box 82.920um 59.400um 89.200um 59.740um
 paint psubdiff
-box 88.370um 55.625um 88.710um 59.385um
+box 82.920um 55.640um 83.260um 59.400um
 paint psubdiff
-box 94.310um 55.625um 94.650um 59.385um
+box 88.860um 55.640um 89.200um 59.400um
 paint psubdiff
-box 88.500um 59.470um 94.520um 59.640um
+box 83.050um 59.485um 89.070um 59.655um
 paint psc
-box 88.500um 59.470um 94.520um 59.640um
+box 83.050um 59.485um 89.070um 59.655um
 paint mcon
-box 88.455um 55.825um 88.625um 59.185um
+box 83.005um 55.840um 83.175um 59.200um
 paint psc
-box 88.455um 55.825um 88.625um 59.185um
+box 83.005um 55.840um 83.175um 59.200um
 paint mcon
-box 94.395um 55.825um 94.565um 59.185um
+box 88.945um 55.840um 89.115um 59.200um
 paint psc
-box 94.395um 55.825um 94.565um 59.185um
+box 88.945um 55.840um 89.115um 59.200um
 paint mcon
-box 88.410um 55.325um 94.610um 55.585um
+box 82.960um 55.340um 89.160um 55.600um
 paint locali
-box 88.410um 59.425um 94.610um 59.685um
+box 82.960um 59.440um 89.160um 59.700um
 paint locali
-box 88.410um 55.585um 88.670um 59.425um
+box 82.960um 55.600um 83.220um 59.440um
 paint locali
-box 94.350um 55.585um 94.610um 59.425um
+box 88.900um 55.600um 89.160um 59.440um
 paint locali
-box 88.395um 55.310um 94.625um 55.600um
+box 82.945um 55.325um 89.175um 55.615um
 paint metal1
-box 88.395um 59.410um 94.625um 59.700um
+box 82.945um 59.425um 89.175um 59.715um
 paint metal1
-box 88.395um 55.600um 88.685um 59.410um
+box 82.945um 55.615um 83.235um 59.425um
 paint metal1
-box 94.335um 55.600um 94.625um 59.410um
+box 88.885um 55.615um 89.175um 59.425um
 paint metal1
-box 96.170um 58.905um 101.040um 59.905um
+box 90.720um 58.920um 99.590um 60.920um
 paint pdiff
-box 101.310um 58.905um 103.890um 59.905um
+box 99.860um 58.920um 104.440um 60.920um
 paint pdiff
-box 96.170um 60.155um 103.890um 60.485um
+box 90.720um 61.170um 104.440um 61.500um
 paint metal2
-box 96.170um 57.145um 103.890um 57.475um
+box 90.720um 57.160um 104.440um 57.490um
 paint metal2
-box 96.170um 58.325um 103.890um 58.655um
+box 90.720um 58.340um 104.440um 58.670um
 paint metal1
-box 96.230um 58.965um 96.400um 59.845um
+box 90.780um 58.980um 90.950um 60.860um
 paint pdc
-box 96.230um 58.885um 96.400um 59.925um
+box 90.780um 58.900um 90.950um 60.940um
 paint locali
-box 96.230um 58.965um 96.400um 59.845um
+box 90.780um 58.980um 90.950um 60.860um
 paint mcon
-box 96.200um 58.325um 96.430um 59.905um
+box 90.750um 58.340um 90.980um 60.920um
 paint metal1
-box 98.520um 58.965um 98.690um 59.845um
+box 95.070um 58.980um 95.240um 60.860um
 paint pdc
-box 98.520um 58.885um 98.690um 59.925um
+box 95.070um 58.900um 95.240um 60.940um
 paint locali
-box 98.520um 58.965um 98.690um 59.845um
+box 95.070um 58.980um 95.240um 60.860um
 paint mcon
-box 98.490um 58.325um 98.720um 59.905um
+box 95.040um 58.340um 95.270um 60.920um
 paint metal1
-box 100.810um 58.965um 100.980um 59.845um
+box 99.360um 58.980um 99.530um 60.860um
 paint pdc
-box 100.810um 58.885um 100.980um 59.925um
+box 99.360um 58.900um 99.530um 60.940um
 paint locali
-box 100.810um 58.965um 100.980um 59.845um
+box 99.360um 58.980um 99.530um 60.860um
 paint mcon
-box 100.780um 58.905um 101.010um 60.320um
+box 99.330um 58.920um 99.560um 61.335um
 paint metal1
-box 100.765um 60.190um 101.025um 60.450um
+box 99.315um 61.205um 99.575um 61.465um
 paint via1
-box 100.765um 60.160um 101.025um 60.480um
+box 99.315um 61.175um 99.575um 61.495um
 paint metal1
-box 101.370um 58.965um 101.540um 59.845um
+box 99.920um 58.980um 100.090um 60.860um
 paint pdc
-box 101.370um 58.885um 101.540um 59.925um
+box 99.920um 58.900um 100.090um 60.940um
 paint locali
-box 101.370um 58.965um 101.540um 59.845um
+box 99.920um 58.980um 100.090um 60.860um
 paint mcon
-box 101.340um 58.325um 101.570um 59.905um
+box 99.890um 58.340um 100.120um 60.920um
 paint metal1
-box 103.660um 58.965um 103.830um 59.845um
+box 104.210um 58.980um 104.380um 60.860um
 paint pdc
-box 103.660um 58.885um 103.830um 59.925um
+box 104.210um 58.900um 104.380um 60.940um
 paint locali
-box 103.660um 58.965um 103.830um 59.845um
+box 104.210um 58.980um 104.380um 60.860um
 paint mcon
-box 103.630um 58.325um 103.860um 59.905um
+box 104.180um 58.340um 104.410um 60.920um
 paint metal1
-box 96.460um 58.075um 98.460um 60.035um
+box 91.010um 58.090um 95.010um 61.050um
 paint poly
-box 98.750um 58.075um 100.750um 60.035um
+box 95.300um 58.090um 99.300um 61.050um
 paint poly
-box 101.600um 58.075um 103.600um 60.035um
+box 100.150um 58.090um 104.150um 61.050um
 paint poly
-box 96.460um 57.725um 98.460um 58.075um
+box 91.010um 57.740um 95.010um 58.090um
 paint poly
-box 96.540um 57.815um 98.370um 57.985um
+box 91.090um 57.830um 94.920um 58.000um
 paint pc
-box 96.460um 57.815um 98.450um 57.985um
+box 91.010um 57.830um 95.000um 58.000um
 paint locali
-box 96.540um 57.815um 98.370um 57.985um
+box 91.090um 57.830um 94.920um 58.000um
 paint mcon
-box 96.480um 57.785um 98.430um 58.015um
+box 91.030um 57.800um 94.980um 58.030um
 paint metal1
-box 96.480um 57.785um 98.430um 58.655um
+box 91.030um 57.800um 94.980um 58.670um
 paint metal1
-box 98.750um 57.725um 100.750um 58.075um
+box 95.300um 57.740um 99.300um 58.090um
 paint poly
-box 98.840um 57.815um 100.660um 57.985um
+box 95.390um 57.830um 99.210um 58.000um
 paint pc
-box 98.760um 57.815um 100.740um 57.985um
+box 95.310um 57.830um 99.290um 58.000um
 paint locali
-box 98.840um 57.815um 100.660um 57.985um
+box 95.390um 57.830um 99.210um 58.000um
 paint mcon
-box 98.780um 57.785um 100.720um 58.015um
+box 95.330um 57.800um 99.270um 58.030um
 paint metal1
-box 99.620um 57.310um 99.880um 58.015um
+box 97.170um 57.325um 97.430um 58.030um
 paint metal1
-box 99.620um 57.180um 99.880um 57.440um
+box 97.170um 57.195um 97.430um 57.455um
 paint via1
-box 99.620um 57.150um 99.880um 57.470um
+box 97.170um 57.165um 97.430um 57.485um
 paint metal1
-box 101.600um 57.725um 103.600um 58.075um
+box 100.150um 57.740um 104.150um 58.090um
 paint poly
-box 101.690um 57.815um 103.520um 57.985um
+box 100.240um 57.830um 104.070um 58.000um
 paint pc
-box 101.610um 57.815um 103.600um 57.985um
+box 100.160um 57.830um 104.150um 58.000um
 paint locali
-box 101.690um 57.815um 103.520um 57.985um
+box 100.240um 57.830um 104.070um 58.000um
 paint mcon
-box 101.630um 57.785um 103.580um 58.015um
+box 100.180um 57.800um 104.130um 58.030um
 paint metal1
-box 101.630um 57.785um 103.580um 58.655um
+box 100.180um 57.800um 104.130um 58.670um
 paint metal1
-box 100.730um 57.145um 101.060um 60.485um
+box 99.280um 57.160um 99.610um 61.500um
 paint metal2
-box 95.330um 56.305um 104.730um 56.645um
+box 89.880um 56.320um 105.280um 56.660um
 paint nsubdiff
-box 95.330um 60.985um 104.730um 61.325um
+box 89.880um 62.000um 105.280um 62.340um
 paint nsubdiff
-box 95.330um 56.645um 95.670um 60.985um
+box 89.880um 56.660um 90.220um 62.000um
 paint nsubdiff
-box 104.390um 56.645um 104.730um 60.985um
+box 104.940um 56.660um 105.280um 62.000um
 paint nsubdiff
-box 95.460um 56.390um 104.600um 56.560um
+box 90.010um 56.405um 105.150um 56.575um
 paint nsc
-box 95.460um 56.390um 104.600um 56.560um
+box 90.010um 56.405um 105.150um 56.575um
 paint mcon
-box 95.460um 61.070um 104.600um 61.240um
+box 90.010um 62.085um 105.150um 62.255um
 paint nsc
-box 95.460um 61.070um 104.600um 61.240um
+box 90.010um 62.085um 105.150um 62.255um
 paint mcon
-box 95.415um 56.845um 95.585um 60.785um
+box 89.965um 56.860um 90.135um 61.800um
 paint nsc
-box 95.415um 56.845um 95.585um 60.785um
+box 89.965um 56.860um 90.135um 61.800um
 paint mcon
-box 104.475um 56.845um 104.645um 60.785um
+box 105.025um 56.860um 105.195um 61.800um
 paint nsc
-box 104.475um 56.845um 104.645um 60.785um
+box 105.025um 56.860um 105.195um 61.800um
 paint mcon
-box 95.370um 56.345um 104.690um 56.605um
+box 89.920um 56.360um 105.240um 56.620um
 paint locali
-box 95.370um 61.025um 104.690um 61.285um
+box 89.920um 62.040um 105.240um 62.300um
 paint locali
-box 95.370um 56.605um 95.630um 61.025um
+box 89.920um 56.620um 90.180um 62.040um
 paint locali
-box 104.430um 56.605um 104.690um 61.025um
+box 104.980um 56.620um 105.240um 62.040um
 paint locali
-box 95.355um 56.330um 104.705um 56.620um
+box 89.905um 56.345um 105.255um 56.635um
 paint metal1
-box 95.355um 61.010um 104.705um 61.300um
+box 89.905um 62.025um 105.255um 62.315um
 paint metal1
-box 95.355um 56.620um 95.645um 61.010um
+box 89.905um 56.635um 90.195um 62.025um
 paint metal1
-box 104.415um 56.620um 104.705um 61.010um
+box 104.965um 56.635um 105.255um 62.025um
 paint metal1
-box 95.150um 56.125um 104.910um 61.505um
+box 89.700um 56.140um 105.460um 62.520um
 paint nwell
-box 94.310um 55.285um 105.750um 55.625um
+box 88.860um 55.300um 106.300um 55.640um
 paint psubdiff
-box 94.310um 62.005um 105.750um 62.345um
+box 88.860um 63.020um 106.300um 63.360um
 paint psubdiff
-box 94.310um 55.625um 94.650um 62.005um
+box 88.860um 55.640um 89.200um 63.020um
 paint psubdiff
-box 105.410um 55.625um 105.750um 62.005um
+box 105.960um 55.640um 106.300um 63.020um
 paint psubdiff
-box 94.850um 62.090um 105.620um 62.260um
+box 89.400um 63.105um 106.170um 63.275um
 paint psc
-box 94.850um 62.090um 105.620um 62.260um
+box 89.400um 63.105um 106.170um 63.275um
 paint mcon
-box 105.495um 55.825um 105.665um 61.805um
+box 106.045um 55.840um 106.215um 62.820um
 paint psc
-box 105.495um 55.825um 105.665um 61.805um
+box 106.045um 55.840um 106.215um 62.820um
 paint mcon
-box 94.350um 55.325um 105.710um 55.585um
+box 88.900um 55.340um 106.260um 55.600um
 paint locali
-box 94.350um 62.045um 105.710um 62.305um
+box 88.900um 63.060um 106.260um 63.320um
 paint locali
-box 94.350um 55.585um 94.610um 62.045um
+box 88.900um 55.600um 89.160um 63.060um
 paint locali
-box 105.450um 55.585um 105.710um 62.045um
+box 106.000um 55.600um 106.260um 63.060um
 paint locali
-box 94.335um 55.310um 105.725um 55.600um
+box 88.885um 55.325um 106.275um 55.615um
 paint metal1
-box 94.335um 62.030um 105.725um 62.320um
+box 88.885um 63.045um 106.275um 63.335um
 paint metal1
-box 94.335um 55.600um 94.625um 62.030um
+box 88.885um 55.615um 89.175um 63.045um
 paint metal1
-box 105.435um 55.600um 105.725um 62.030um
+box 105.985um 55.615um 106.275um 63.045um
 paint metal1
-box 95.595um 58.325um 96.220um 58.655um
+box 90.145um 58.340um 90.770um 58.670um
 paint metal1
-box 107.270um 58.905um 121.300um 59.905um
+box 107.820um 58.920um 133.850um 60.920um
 paint pdiff
-box 107.270um 60.155um 121.300um 60.485um
+box 107.820um 61.170um 133.850um 61.500um
 paint metal2
-box 107.270um 57.145um 121.300um 57.475um
+box 107.820um 57.160um 133.850um 57.490um
 paint metal2
-box 107.270um 58.325um 121.300um 58.655um
+box 107.820um 58.340um 133.850um 58.670um
 paint metal1
-box 107.330um 58.965um 107.500um 59.845um
+box 107.880um 58.980um 108.050um 60.860um
 paint pdc
-box 107.330um 58.885um 107.500um 59.925um
+box 107.880um 58.900um 108.050um 60.940um
 paint locali
-box 107.330um 58.965um 107.500um 59.845um
+box 107.880um 58.980um 108.050um 60.860um
 paint mcon
-box 107.300um 58.325um 107.530um 59.905um
+box 107.850um 58.340um 108.080um 60.920um
 paint metal1
-box 109.620um 58.965um 109.790um 59.845um
+box 112.170um 58.980um 112.340um 60.860um
 paint pdc
-box 109.620um 58.885um 109.790um 59.925um
+box 112.170um 58.900um 112.340um 60.940um
 paint locali
-box 109.620um 58.965um 109.790um 59.845um
+box 112.170um 58.980um 112.340um 60.860um
 paint mcon
-box 109.590um 58.325um 109.820um 59.905um
+box 112.140um 58.340um 112.370um 60.920um
 paint metal1
-box 111.910um 58.965um 112.080um 59.845um
+box 116.460um 58.980um 116.630um 60.860um
 paint pdc
-box 111.910um 58.885um 112.080um 59.925um
+box 116.460um 58.900um 116.630um 60.940um
 paint locali
-box 111.910um 58.965um 112.080um 59.845um
+box 116.460um 58.980um 116.630um 60.860um
 paint mcon
-box 111.880um 58.905um 112.110um 60.320um
+box 116.430um 58.920um 116.660um 61.335um
 paint metal1
-box 111.865um 60.190um 112.125um 60.450um
+box 116.415um 61.205um 116.675um 61.465um
 paint via1
-box 111.865um 60.160um 112.125um 60.480um
+box 116.415um 61.175um 116.675um 61.495um
 paint metal1
-box 114.200um 58.965um 114.370um 59.845um
+box 120.750um 58.980um 120.920um 60.860um
 paint pdc
-box 114.200um 58.885um 114.370um 59.925um
+box 120.750um 58.900um 120.920um 60.940um
 paint locali
-box 114.200um 58.965um 114.370um 59.845um
+box 120.750um 58.980um 120.920um 60.860um
 paint mcon
-box 114.170um 58.325um 114.400um 59.905um
+box 120.720um 58.340um 120.950um 60.920um
 paint metal1
-box 116.490um 58.965um 116.660um 59.845um
+box 125.040um 58.980um 125.210um 60.860um
 paint pdc
-box 116.490um 58.885um 116.660um 59.925um
+box 125.040um 58.900um 125.210um 60.940um
 paint locali
-box 116.490um 58.965um 116.660um 59.845um
+box 125.040um 58.980um 125.210um 60.860um
 paint mcon
-box 116.460um 58.905um 116.690um 60.320um
+box 125.010um 58.920um 125.240um 61.335um
 paint metal1
-box 116.445um 60.190um 116.705um 60.450um
+box 124.995um 61.205um 125.255um 61.465um
 paint via1
-box 116.445um 60.160um 116.705um 60.480um
+box 124.995um 61.175um 125.255um 61.495um
 paint metal1
-box 118.780um 58.965um 118.950um 59.845um
+box 129.330um 58.980um 129.500um 60.860um
 paint pdc
-box 118.780um 58.885um 118.950um 59.925um
+box 129.330um 58.900um 129.500um 60.940um
 paint locali
-box 118.780um 58.965um 118.950um 59.845um
+box 129.330um 58.980um 129.500um 60.860um
 paint mcon
-box 118.750um 58.325um 118.980um 59.905um
+box 129.300um 58.340um 129.530um 60.920um
 paint metal1
-box 121.070um 58.965um 121.240um 59.845um
+box 133.620um 58.980um 133.790um 60.860um
 paint pdc
-box 121.070um 58.885um 121.240um 59.925um
+box 133.620um 58.900um 133.790um 60.940um
 paint locali
-box 121.070um 58.965um 121.240um 59.845um
+box 133.620um 58.980um 133.790um 60.860um
 paint mcon
-box 121.040um 58.325um 121.270um 59.905um
+box 133.590um 58.340um 133.820um 60.920um
 paint metal1
-box 107.560um 58.075um 109.560um 60.035um
+box 108.110um 58.090um 112.110um 61.050um
 paint poly
-box 109.850um 58.075um 111.850um 60.035um
+box 112.400um 58.090um 116.400um 61.050um
 paint poly
-box 112.140um 58.075um 114.140um 60.035um
+box 116.690um 58.090um 120.690um 61.050um
 paint poly
-box 114.430um 58.075um 116.430um 60.035um
+box 120.980um 58.090um 124.980um 61.050um
 paint poly
-box 116.720um 58.075um 118.720um 60.035um
+box 125.270um 58.090um 129.270um 61.050um
 paint poly
-box 119.010um 58.075um 121.010um 60.035um
+box 129.560um 58.090um 133.560um 61.050um
 paint poly
-box 107.560um 57.725um 109.560um 58.075um
+box 108.110um 57.740um 112.110um 58.090um
 paint poly
-box 107.640um 57.815um 109.470um 57.985um
+box 108.190um 57.830um 112.020um 58.000um
 paint pc
-box 107.560um 57.815um 109.550um 57.985um
+box 108.110um 57.830um 112.100um 58.000um
 paint locali
-box 107.640um 57.815um 109.470um 57.985um
+box 108.190um 57.830um 112.020um 58.000um
 paint mcon
-box 107.580um 57.785um 109.530um 58.015um
+box 108.130um 57.800um 112.080um 58.030um
 paint metal1
-box 107.580um 57.785um 109.530um 58.655um
+box 108.130um 57.800um 112.080um 58.670um
 paint metal1
-box 109.850um 57.725um 118.720um 58.075um
+box 112.400um 57.740um 129.270um 58.090um
 paint poly
-box 109.940um 57.815um 118.630um 57.985um
+box 112.490um 57.830um 129.180um 58.000um
 paint pc
-box 109.860um 57.815um 118.710um 57.985um
+box 112.410um 57.830um 129.260um 58.000um
 paint locali
-box 109.940um 57.815um 118.630um 57.985um
+box 112.490um 57.830um 129.180um 58.000um
 paint mcon
-box 109.880um 57.785um 118.690um 58.015um
+box 112.430um 57.800um 129.240um 58.030um
 paint metal1
-box 114.155um 57.310um 114.415um 58.015um
+box 120.705um 57.325um 120.965um 58.030um
 paint metal1
-box 114.155um 57.180um 114.415um 57.440um
+box 120.705um 57.195um 120.965um 57.455um
 paint via1
-box 114.155um 57.150um 114.415um 57.470um
+box 120.705um 57.165um 120.965um 57.485um
 paint metal1
-box 119.010um 57.725um 121.010um 58.075um
+box 129.560um 57.740um 133.560um 58.090um
 paint poly
-box 119.100um 57.815um 120.930um 57.985um
+box 129.650um 57.830um 133.480um 58.000um
 paint pc
-box 119.020um 57.815um 121.010um 57.985um
+box 129.570um 57.830um 133.560um 58.000um
 paint locali
-box 119.100um 57.815um 120.930um 57.985um
+box 129.650um 57.830um 133.480um 58.000um
 paint mcon
-box 119.040um 57.785um 120.990um 58.015um
+box 129.590um 57.800um 133.540um 58.030um
 paint metal1
-box 119.040um 57.785um 120.990um 58.655um
+box 129.590um 57.800um 133.540um 58.670um
 paint metal1
-box 106.430um 56.305um 122.140um 56.645um
+box 106.980um 56.320um 134.690um 56.660um
 paint nsubdiff
-box 106.430um 60.985um 122.140um 61.325um
+box 106.980um 62.000um 134.690um 62.340um
 paint nsubdiff
-box 106.430um 56.645um 106.770um 60.985um
+box 106.980um 56.660um 107.320um 62.000um
 paint nsubdiff
-box 121.800um 56.645um 122.140um 60.985um
+box 134.350um 56.660um 134.690um 62.000um
 paint nsubdiff
-box 106.560um 56.390um 122.010um 56.560um
+box 107.110um 56.405um 134.560um 56.575um
 paint nsc
-box 106.560um 56.390um 122.010um 56.560um
+box 107.110um 56.405um 134.560um 56.575um
 paint mcon
-box 106.560um 61.070um 122.010um 61.240um
+box 107.110um 62.085um 134.560um 62.255um
 paint nsc
-box 106.560um 61.070um 122.010um 61.240um
+box 107.110um 62.085um 134.560um 62.255um
 paint mcon
-box 106.515um 56.845um 106.685um 60.785um
+box 107.065um 56.860um 107.235um 61.800um
 paint nsc
-box 106.515um 56.845um 106.685um 60.785um
+box 107.065um 56.860um 107.235um 61.800um
 paint mcon
-box 121.885um 56.845um 122.055um 60.785um
+box 134.435um 56.860um 134.605um 61.800um
 paint nsc
-box 121.885um 56.845um 122.055um 60.785um
+box 134.435um 56.860um 134.605um 61.800um
 paint mcon
-box 106.470um 56.345um 122.100um 56.605um
+box 107.020um 56.360um 134.650um 56.620um
 paint locali
-box 106.470um 61.025um 122.100um 61.285um
+box 107.020um 62.040um 134.650um 62.300um
 paint locali
-box 106.470um 56.605um 106.730um 61.025um
+box 107.020um 56.620um 107.280um 62.040um
 paint locali
-box 121.840um 56.605um 122.100um 61.025um
+box 134.390um 56.620um 134.650um 62.040um
 paint locali
-box 106.455um 56.330um 122.115um 56.620um
+box 107.005um 56.345um 134.665um 56.635um
 paint metal1
-box 106.455um 61.010um 122.115um 61.300um
+box 107.005um 62.025um 134.665um 62.315um
 paint metal1
-box 106.455um 56.620um 106.745um 61.010um
+box 107.005um 56.635um 107.295um 62.025um
 paint metal1
-box 121.825um 56.620um 122.115um 61.010um
+box 134.375um 56.635um 134.665um 62.025um
 paint metal1
-box 106.250um 56.125um 122.320um 61.505um
+box 106.800um 56.140um 134.870um 62.520um
 paint nwell
-box 105.410um 55.285um 123.160um 55.625um
+box 105.960um 55.300um 135.710um 55.640um
 paint psubdiff
-box 105.410um 62.005um 123.160um 62.345um
+box 105.960um 63.020um 135.710um 63.360um
 paint psubdiff
-box 105.410um 55.625um 105.750um 62.005um
+box 105.960um 55.640um 106.300um 63.020um
 paint psubdiff
-box 122.820um 55.625um 123.160um 62.005um
+box 135.370um 55.640um 135.710um 63.020um
 paint psubdiff
-box 105.950um 62.090um 123.030um 62.260um
+box 106.500um 63.105um 135.580um 63.275um
 paint psc
-box 105.950um 62.090um 123.030um 62.260um
+box 106.500um 63.105um 135.580um 63.275um
 paint mcon
-box 122.905um 55.825um 123.075um 61.805um
+box 135.455um 55.840um 135.625um 62.820um
 paint psc
-box 122.905um 55.825um 123.075um 61.805um
+box 135.455um 55.840um 135.625um 62.820um
 paint mcon
-box 105.450um 55.325um 123.120um 55.585um
+box 106.000um 55.340um 135.670um 55.600um
 paint locali
-box 105.450um 62.045um 123.120um 62.305um
+box 106.000um 63.060um 135.670um 63.320um
 paint locali
-box 105.450um 55.585um 105.710um 62.045um
+box 106.000um 55.600um 106.260um 63.060um
 paint locali
-box 122.860um 55.585um 123.120um 62.045um
+box 135.410um 55.600um 135.670um 63.060um
 paint locali
-box 105.435um 55.310um 123.135um 55.600um
+box 105.985um 55.325um 135.685um 55.615um
 paint metal1
-box 105.435um 62.030um 123.135um 62.320um
+box 105.985um 63.045um 135.685um 63.335um
 paint metal1
-box 105.435um 55.600um 105.725um 62.030um
+box 105.985um 55.615um 106.275um 63.045um
 paint metal1
-box 122.845um 55.600um 123.135um 62.030um
+box 135.395um 55.615um 135.685um 63.045um
 paint metal1
-box 106.695um 58.325um 107.320um 58.655um
+box 107.245um 58.340um 107.870um 58.670um
 paint metal1
-box 123.660um 56.125um 124.010um 58.285um
+box 136.210um 56.140um 136.560um 58.300um
 paint xpc
-box 123.740um 56.205um 123.930um 58.205um
+box 136.290um 56.220um 136.480um 58.220um
 paint mcon
-box 123.710um 56.145um 123.960um 58.265um
+box 136.260um 56.160um 136.510um 58.280um
 paint metal1
-box 123.660um 64.330um 124.010um 66.490um
+box 136.210um 64.350um 136.560um 66.510um
 paint xpc
-box 123.740um 64.410um 123.930um 66.410um
+box 136.290um 64.430um 136.480um 66.430um
 paint mcon
-box 123.710um 64.350um 123.960um 66.470um
+box 136.260um 64.370um 136.510um 66.490um
 paint metal1
-box 123.660um 58.285um 124.010um 64.330um
+box 136.210um 58.300um 136.560um 64.350um
 paint uhrpoly
-box 124.490um 56.125um 124.840um 58.285um
+box 137.040um 56.140um 137.390um 58.300um
 paint xpc
-box 124.570um 56.205um 124.760um 58.205um
+box 137.120um 56.220um 137.310um 58.220um
 paint mcon
-box 124.540um 56.145um 124.790um 58.265um
+box 137.090um 56.160um 137.340um 58.280um
 paint metal1
-box 124.490um 64.330um 124.840um 66.490um
+box 137.040um 64.350um 137.390um 66.510um
 paint xpc
-box 124.570um 64.410um 124.760um 66.410um
+box 137.120um 64.430um 137.310um 66.430um
 paint mcon
-box 124.540um 64.350um 124.790um 66.470um
+box 137.090um 64.370um 137.340um 66.490um
 paint metal1
-box 124.490um 58.285um 124.840um 64.330um
+box 137.040um 58.300um 137.390um 64.350um
 paint uhrpoly
-box 125.320um 56.125um 125.670um 58.285um
+box 137.870um 56.140um 138.220um 58.300um
 paint xpc
-box 125.400um 56.205um 125.590um 58.205um
+box 137.950um 56.220um 138.140um 58.220um
 paint mcon
-box 125.370um 56.145um 125.620um 58.265um
+box 137.920um 56.160um 138.170um 58.280um
 paint metal1
-box 125.320um 64.330um 125.670um 66.490um
+box 137.870um 64.350um 138.220um 66.510um
 paint xpc
-box 125.400um 64.410um 125.590um 66.410um
+box 137.950um 64.430um 138.140um 66.430um
 paint mcon
-box 125.370um 64.350um 125.620um 66.470um
+box 137.920um 64.370um 138.170um 66.490um
 paint metal1
-box 125.320um 58.285um 125.670um 64.330um
+box 137.870um 58.300um 138.220um 64.350um
 paint uhrpoly
-box 126.150um 56.125um 126.500um 58.285um
+box 138.700um 56.140um 139.050um 58.300um
 paint xpc
-box 126.230um 56.205um 126.420um 58.205um
+box 138.780um 56.220um 138.970um 58.220um
 paint mcon
-box 126.200um 56.145um 126.450um 58.265um
+box 138.750um 56.160um 139.000um 58.280um
 paint metal1
-box 126.150um 64.330um 126.500um 66.490um
+box 138.700um 64.350um 139.050um 66.510um
 paint xpc
-box 126.230um 64.410um 126.420um 66.410um
+box 138.780um 64.430um 138.970um 66.430um
 paint mcon
-box 126.200um 64.350um 126.450um 66.470um
+box 138.750um 64.370um 139.000um 66.490um
 paint metal1
-box 126.150um 58.285um 126.500um 64.330um
+box 138.700um 58.300um 139.050um 64.350um
 paint uhrpoly
-box 126.980um 56.125um 127.330um 58.285um
+box 139.530um 56.140um 139.880um 58.300um
 paint xpc
-box 127.060um 56.205um 127.250um 58.205um
+box 139.610um 56.220um 139.800um 58.220um
 paint mcon
-box 127.030um 56.145um 127.280um 58.265um
+box 139.580um 56.160um 139.830um 58.280um
 paint metal1
-box 126.980um 64.330um 127.330um 66.490um
+box 139.530um 64.350um 139.880um 66.510um
 paint xpc
-box 127.060um 64.410um 127.250um 66.410um
+box 139.610um 64.430um 139.800um 66.430um
 paint mcon
-box 127.030um 64.350um 127.280um 66.470um
+box 139.580um 64.370um 139.830um 66.490um
 paint metal1
-box 126.980um 58.285um 127.330um 64.330um
+box 139.530um 58.300um 139.880um 64.350um
 paint uhrpoly
-box 124.540um 64.350um 125.620um 66.470um
+box 137.090um 64.370um 138.170um 66.490um
 paint metal1
-box 125.370um 56.145um 126.450um 58.265um
+box 137.920um 56.160um 139.000um 58.280um
 paint metal1
-box 123.710um 56.145um 123.960um 58.265um
+box 136.260um 56.160um 136.510um 58.280um
 paint metal1
-box 123.710um 64.350um 123.960um 66.470um
+box 136.260um 64.370um 136.510um 66.490um
 paint metal1
-box 127.030um 56.145um 127.280um 58.265um
+box 139.580um 56.160um 139.830um 58.280um
 paint metal1
-box 127.030um 64.350um 127.280um 66.470um
+box 139.580um 64.370um 139.830um 66.490um
 paint metal1
-box 122.820um 55.285um 128.170um 55.625um
+box 135.370um 55.300um 140.720um 55.640um
 paint psubdiff
-box 122.820um 66.990um 128.170um 67.330um
+box 135.370um 67.010um 140.720um 67.350um
 paint psubdiff
-box 122.820um 55.625um 123.160um 66.990um
+box 135.370um 55.640um 135.710um 67.010um
 paint psubdiff
-box 127.830um 55.625um 128.170um 66.990um
+box 140.380um 55.640um 140.720um 67.010um
 paint psubdiff
-box 123.360um 67.075um 128.040um 67.245um
+box 135.910um 55.385um 140.590um 55.555um
 paint psc
-box 123.360um 67.075um 128.040um 67.245um
+box 135.910um 55.385um 140.590um 55.555um
 paint mcon
-box 127.915um 55.825um 128.085um 66.790um
+box 135.910um 67.095um 140.590um 67.265um
 paint psc
-box 127.915um 55.825um 128.085um 66.790um
+box 135.910um 67.095um 140.590um 67.265um
 paint mcon
-box 122.860um 55.325um 128.130um 55.585um
+box 140.465um 55.840um 140.635um 66.810um
+paint psc
+box 140.465um 55.840um 140.635um 66.810um
+paint mcon
+box 135.410um 55.340um 140.680um 55.600um
 paint locali
-box 122.860um 67.030um 128.130um 67.290um
+box 135.410um 67.050um 140.680um 67.310um
 paint locali
-box 122.860um 55.585um 123.120um 67.030um
+box 135.410um 55.600um 135.670um 67.050um
 paint locali
-box 127.870um 55.585um 128.130um 67.030um
+box 140.420um 55.600um 140.680um 67.050um
 paint locali
-box 122.845um 55.310um 128.145um 55.600um
+box 135.395um 55.325um 140.695um 55.615um
 paint metal1
-box 122.845um 67.015um 128.145um 67.305um
+box 135.395um 67.035um 140.695um 67.325um
 paint metal1
-box 122.845um 55.600um 123.135um 67.015um
+box 135.395um 55.615um 135.685um 67.035um
 paint metal1
-box 127.855um 55.600um 128.145um 67.015um
+box 140.405um 55.615um 140.695um 67.035um
 paint metal1
-box 123.085um 56.145um 123.760um 58.265um
+box 135.635um 56.160um 136.310um 58.280um
 paint metal1
-box 123.085um 64.350um 123.760um 66.470um
+box 135.635um 64.370um 136.310um 66.490um
 paint metal1
-box 127.230um 56.145um 127.905um 58.265um
+box 139.780um 56.160um 140.455um 58.280um
 paint metal1
-box 127.230um 64.350um 127.905um 66.470um
+box 139.780um 64.370um 140.455um 66.490um
 paint metal1
-box 106.410um 49.660um 106.810um 50.060um
+box 103.060um 49.675um 103.460um 50.075um
 paint metal2
-box 106.470um 49.720um 106.750um 50.000um
+box 103.120um 49.735um 103.400um 50.015um
 paint via2
-box 106.410um 49.660um 106.810um 50.060um
+box 103.060um 49.675um 103.460um 50.075um
 paint metal3
-box 106.410um 49.660um 106.810um 57.510um
+box 103.060um 49.675um 103.460um 57.525um
 paint metal3
-box 106.450um 57.150um 106.770um 57.470um
+box 103.100um 57.165um 103.420um 57.485um
 paint via3
-box 106.410um 54.420um 106.810um 54.820um
+box 103.060um 54.435um 103.460um 54.835um
 paint metal2
-box 106.470um 54.480um 106.750um 54.760um
+box 103.120um 54.495um 103.400um 54.775um
 paint via2
-box 106.410um 54.420um 106.810um 54.820um
+box 103.060um 54.435um 103.460um 54.835um
 paint metal3
-box 106.410um 54.420um 106.810um 57.510um
+box 103.060um 54.435um 103.460um 57.525um
 paint metal3
-box 106.450um 57.150um 106.770um 57.470um
+box 103.100um 57.165um 103.420um 57.485um
 paint via3
-box 93.360um 58.520um 93.760um 58.920um
+box 87.910um 58.535um 88.310um 58.935um
 paint metal2
-box 93.420um 58.580um 93.700um 58.860um
+box 87.970um 58.595um 88.250um 58.875um
 paint via2
-box 93.360um 58.520um 93.760um 58.920um
+box 87.910um 58.535um 88.310um 58.935um
 paint metal3
-box 93.360um 57.110um 93.760um 58.920um
+box 87.910um 57.125um 88.310um 58.935um
 paint metal3
-box 93.400um 57.150um 93.720um 57.470um
+box 87.950um 57.165um 88.270um 57.485um
 paint via3
-box 103.470um 60.120um 103.870um 60.520um
+box 103.070um 61.135um 103.470um 61.535um
 paint metal2
-box 103.530um 60.180um 103.810um 60.460um
+box 103.130um 61.195um 103.410um 61.475um
 paint via2
-box 103.470um 60.120um 103.870um 60.520um
+box 103.070um 61.135um 103.470um 61.535um
 paint metal3
-box 103.470um 57.110um 103.870um 60.520um
+box 103.070um 57.125um 103.470um 61.535um
 paint metal3
-box 103.510um 57.150um 103.830um 57.470um
+box 103.110um 57.165um 103.430um 57.485um
 paint via3
-box 107.270um 57.110um 107.670um 57.510um
+box 107.820um 57.125um 108.220um 57.525um
 paint metal2
-box 107.330um 57.170um 107.610um 57.450um
+box 107.880um 57.185um 108.160um 57.465um
 paint via2
-box 107.270um 57.110um 107.670um 57.510um
+box 107.820um 57.125um 108.220um 57.525um
 paint metal3
-box 107.270um 56.985um 107.670um 57.635um
+box 107.820um 57.000um 108.220um 57.650um
 paint metal3
-box 107.310um 57.150um 107.630um 57.470um
+box 107.860um 57.165um 108.180um 57.485um
 paint via3
-box 93.360um 57.110um 107.670um 57.510um
+box 87.910um 57.125um 108.220um 57.525um
 paint metal4
-box 108.110um 49.080um 108.510um 49.480um
+box 104.510um 49.095um 104.910um 49.495um
 paint metal2
-box 108.170um 49.140um 108.450um 49.420um
+box 104.570um 49.155um 104.850um 49.435um
 paint via2
-box 108.110um 49.080um 108.510um 49.480um
+box 104.510um 49.095um 104.910um 49.495um
 paint metal3
-box 108.110um 49.080um 108.510um 54.280um
+box 104.510um 49.095um 104.910um 54.295um
 paint metal3
-box 108.150um 53.920um 108.470um 54.240um
+box 104.550um 53.935um 104.870um 54.255um
 paint via3
-box 108.110um 53.840um 108.510um 54.240um
+box 104.510um 53.855um 104.910um 54.255um
 paint metal2
-box 108.170um 53.900um 108.450um 54.180um
+box 104.570um 53.915um 104.850um 54.195um
 paint via2
-box 108.110um 53.840um 108.510um 54.240um
+box 104.510um 53.855um 104.910um 54.255um
 paint metal3
-box 108.110um 53.735um 108.510um 54.385um
+box 104.510um 53.750um 104.910um 54.400um
 paint metal3
-box 108.150um 53.920um 108.470um 54.240um
+box 104.550um 53.935um 104.870um 54.255um
 paint via3
-box 92.660um 57.270um 93.060um 57.670um
+box 87.210um 57.285um 87.610um 57.685um
 paint metal1
-box 92.730um 57.340um 92.990um 57.600um
+box 87.280um 57.355um 87.540um 57.615um
 paint via1
-box 92.660um 57.270um 93.060um 57.670um
+box 87.210um 57.285um 87.610um 57.685um
 paint metal2
-box 92.720um 57.330um 93.000um 57.610um
+box 87.270um 57.345um 87.550um 57.625um
 paint via2
-box 92.660um 57.270um 93.060um 57.670um
+box 87.210um 57.285um 87.610um 57.685um
 paint metal3
-box 92.660um 53.880um 93.060um 57.670um
+box 87.210um 53.895um 87.610um 57.685um
 paint metal3
-box 92.700um 53.920um 93.020um 54.240um
+box 87.250um 53.935um 87.570um 54.255um
 paint via3
-box 108.070um 60.120um 108.470um 60.520um
+box 108.520um 61.135um 108.920um 61.535um
 paint metal2
-box 108.130um 60.180um 108.410um 60.460um
+box 108.580um 61.195um 108.860um 61.475um
 paint via2
-box 108.070um 60.120um 108.470um 60.520um
+box 108.520um 61.135um 108.920um 61.535um
 paint metal3
-box 108.070um 53.880um 108.470um 60.520um
+box 108.520um 53.895um 108.920um 61.535um
 paint metal3
-box 108.110um 53.920um 108.430um 54.240um
+box 108.560um 53.935um 108.880um 54.255um
 paint via3
-box 92.660um 53.880um 108.510um 54.280um
+box 87.210um 53.895um 108.920um 54.295um
 paint metal4
-box 120.105um 56.275um 120.505um 56.675um
+box 129.655um 56.290um 130.055um 56.690um
 paint metal1
-box 120.175um 56.345um 120.435um 56.605um
+box 129.725um 56.360um 129.985um 56.620um
 paint via1
-box 120.105um 56.275um 120.505um 56.675um
+box 129.655um 56.290um 130.055um 56.690um
 paint metal2
-box 120.165um 56.335um 120.445um 56.615um
+box 129.715um 56.350um 129.995um 56.630um
 paint via2
-box 120.105um 56.275um 120.505um 56.675um
+box 129.655um 56.290um 130.055um 56.690um
 paint metal3
-box 120.105um 56.150um 120.505um 56.800um
+box 129.655um 56.165um 130.055um 56.815um
 paint metal3
-box 120.145um 56.315um 120.465um 56.635um
+box 129.695um 56.330um 130.015um 56.650um
 paint via3
-box 126.125um 64.350um 126.525um 64.750um
+box 138.675um 64.370um 139.075um 64.770um
 paint metal1
-box 126.195um 64.420um 126.455um 64.680um
+box 138.745um 64.440um 139.005um 64.700um
 paint via1
-box 126.125um 64.350um 126.525um 64.750um
+box 138.675um 64.370um 139.075um 64.770um
 paint metal2
-box 126.185um 64.410um 126.465um 64.690um
+box 138.735um 64.430um 139.015um 64.710um
 paint via2
-box 126.125um 64.350um 126.525um 64.750um
+box 138.675um 64.370um 139.075um 64.770um
 paint metal3
-box 126.125um 56.275um 126.525um 64.750um
+box 138.675um 56.290um 139.075um 64.770um
 paint metal3
-box 126.165um 56.315um 126.485um 56.635um
+box 138.715um 56.330um 139.035um 56.650um
 paint via3
-box 120.105um 56.275um 126.525um 56.675um
+box 129.655um 56.290um 139.075um 56.690um
 paint metal4
-box 104.305um 56.275um 104.705um 56.675um
+box 104.855um 56.290um 105.255um 56.690um
 paint metal1
-box 104.375um 56.345um 104.635um 56.605um
+box 104.925um 56.360um 105.185um 56.620um
 paint via1
-box 104.305um 56.275um 104.705um 56.675um
+box 104.855um 56.290um 105.255um 56.690um
 paint metal2
-box 104.365um 56.335um 104.645um 56.615um
+box 104.915um 56.350um 105.195um 56.630um
 paint via2
-box 104.305um 56.275um 104.705um 56.675um
+box 104.855um 56.290um 105.255um 56.690um
 paint metal3
-box 104.305um 55.545um 104.705um 56.675um
+box 104.855um 55.560um 105.255um 56.690um
 paint metal3
-box 104.345um 55.585um 104.665um 55.905um
+box 104.895um 55.600um 105.215um 55.920um
 paint via3
-box 124.465um 56.145um 124.865um 56.545um
+box 137.015um 56.160um 137.415um 56.560um
 paint metal1
-box 124.535um 56.215um 124.795um 56.475um
+box 137.085um 56.230um 137.345um 56.490um
 paint via1
-box 124.465um 56.145um 124.865um 56.545um
+box 137.015um 56.160um 137.415um 56.560um
 paint metal2
-box 124.525um 56.205um 124.805um 56.485um
+box 137.075um 56.220um 137.355um 56.500um
 paint via2
-box 124.465um 56.145um 124.865um 56.545um
+box 137.015um 56.160um 137.415um 56.560um
 paint metal3
-box 124.465um 55.545um 124.865um 56.545um
+box 137.015um 55.560um 137.415um 56.560um
 paint metal3
-box 124.505um 55.585um 124.825um 55.905um
+box 137.055um 55.600um 137.375um 55.920um
 paint via3
-box 104.305um 55.545um 124.865um 55.945um
+box 104.855um 55.560um 137.415um 55.960um
 paint metal4
-box 87.730um 45.125um 141.360um 45.465um
+box 82.280um 45.140um 141.360um 45.480um
 paint psubdiff
-box 87.730um 68.960um 141.360um 69.300um
+box 82.280um 68.960um 141.360um 69.300um
 paint psubdiff
-box 87.730um 45.465um 88.070um 68.960um
+box 82.280um 45.480um 82.620um 68.960um
 paint psubdiff
-box 141.020um 45.465um 141.360um 68.960um
+box 141.020um 45.480um 141.360um 68.960um
 paint psubdiff
-box 87.860um 69.045um 141.230um 69.215um
+box 82.410um 69.045um 141.230um 69.215um
 paint psc
-box 87.860um 69.045um 141.230um 69.215um
+box 82.410um 69.045um 141.230um 69.215um
 paint mcon
-box 87.815um 45.665um 87.985um 68.760um
+box 82.365um 45.680um 82.535um 68.760um
 paint psc
-box 87.815um 45.665um 87.985um 68.760um
+box 82.365um 45.680um 82.535um 68.760um
 paint mcon
-box 141.105um 45.665um 141.275um 68.760um
+box 141.105um 45.680um 141.275um 68.760um
 paint psc
-box 141.105um 45.665um 141.275um 68.760um
+box 141.105um 45.680um 141.275um 68.760um
 paint mcon
-box 87.770um 45.165um 141.320um 45.425um
+box 82.320um 45.180um 141.320um 45.440um
 paint locali
-box 87.770um 69.000um 141.320um 69.260um
+box 82.320um 69.000um 141.320um 69.260um
 paint locali
-box 87.770um 45.425um 88.030um 69.000um
+box 82.320um 45.440um 82.580um 69.000um
 paint locali
-box 141.060um 45.425um 141.320um 69.000um
+box 141.060um 45.440um 141.320um 69.000um
 paint locali
-box 87.755um 45.150um 141.335um 45.440um
+box 82.305um 45.165um 141.335um 45.455um
 paint metal1
-box 87.755um 68.985um 141.335um 69.275um
+box 82.305um 68.985um 141.335um 69.275um
 paint metal1
-box 87.755um 45.440um 88.045um 68.985um
+box 82.305um 45.455um 82.595um 68.985um
 paint metal1
-box 141.045um 45.440um 141.335um 68.985um
+box 141.045um 45.455um 141.335um 68.985um
 paint metal1
-box 88.395um 45.390um 89.395um 46.080um
+box 82.945um 45.405um 83.945um 46.095um
 paint metal1
-box 60.815um 45.125um 88.070um 45.465um
+box 60.815um 45.140um 82.620um 45.480um
 paint psubdiff
-box 60.815um 68.960um 88.070um 69.300um
+box 60.815um 68.960um 82.620um 69.300um
 paint psubdiff
-box 60.815um 45.465um 61.155um 68.960um
+box 60.815um 45.480um 61.155um 68.960um
 paint psubdiff
-box 87.730um 45.465um 88.070um 68.960um
+box 82.280um 45.480um 82.620um 68.960um
 paint psubdiff
-box 61.355um 69.045um 87.530um 69.215um
+box 61.355um 69.045um 82.080um 69.215um
 paint psc
-box 61.355um 69.045um 87.530um 69.215um
+box 61.355um 69.045um 82.080um 69.215um
 paint mcon
-box 60.855um 45.165um 88.030um 45.425um
+box 60.855um 45.180um 82.580um 45.440um
 paint locali
-box 60.855um 69.000um 88.030um 69.260um
+box 60.855um 69.000um 82.580um 69.260um
 paint locali
-box 60.855um 45.425um 61.115um 69.000um
+box 60.855um 45.440um 61.115um 69.000um
 paint locali
-box 87.770um 45.425um 88.030um 69.000um
+box 82.320um 45.440um 82.580um 69.000um
 paint locali
-box 60.840um 45.150um 88.045um 45.440um
+box 60.840um 45.165um 82.595um 45.455um
 paint metal1
-box 60.840um 68.985um 88.045um 69.275um
+box 60.840um 68.985um 82.595um 69.275um
 paint metal1
-box 60.840um 45.440um 61.130um 68.985um
+box 60.840um 45.455um 61.130um 68.985um
 paint metal1
-box 87.755um 45.440um 88.045um 68.985um
+box 82.305um 45.455um 82.595um 68.985um
 paint metal1
 box 33.370um 10.645um 33.770um 11.045um
 paint metal2
@@ -12084,9 +12040,9 @@ box 33.570um 14.545um 33.970um 24.340um
 paint metal3
 box 33.610um 14.585um 33.930um 14.905um
 paint via3
-box 62.735um 29.860um 63.135um 30.260um
+box 62.735um 30.685um 63.135um 31.085um
 paint metal3
-box 62.735um 14.545um 63.135um 30.260um
+box 62.735um 14.545um 63.135um 31.085um
 paint metal3
 box 62.775um 14.585um 63.095um 14.905um
 paint via3
@@ -12112,27 +12068,27 @@ box 70.430um 10.645um 70.830um 16.845um
 paint metal3
 box 70.470um 16.485um 70.790um 16.805um
 paint via3
-box 68.540um 23.950um 68.940um 24.350um
+box 68.580um 23.950um 68.980um 24.350um
 paint metal3
-box 68.540um 16.445um 68.940um 24.350um
+box 68.580um 16.445um 68.980um 24.350um
 paint metal3
-box 68.580um 16.485um 68.900um 16.805um
+box 68.620um 16.485um 68.940um 16.805um
 paint via3
-box 100.295um 34.585um 100.695um 34.985um
+box 100.365um 34.595um 100.765um 34.995um
 paint metal1
-box 100.365um 34.655um 100.625um 34.915um
+box 100.435um 34.665um 100.695um 34.925um
 paint via1
-box 100.295um 34.585um 100.695um 34.985um
+box 100.365um 34.595um 100.765um 34.995um
 paint metal2
-box 100.355um 34.645um 100.635um 34.925um
+box 100.425um 34.655um 100.705um 34.935um
 paint via2
-box 100.295um 34.585um 100.695um 34.985um
+box 100.365um 34.595um 100.765um 34.995um
 paint metal3
-box 100.295um 16.445um 100.695um 34.985um
+box 100.365um 16.445um 100.765um 34.995um
 paint metal3
-box 100.335um 16.485um 100.655um 16.805um
+box 100.405um 16.485um 100.725um 16.805um
 paint via3
-box 32.670um 16.445um 100.695um 16.845um
+box 32.670um 16.445um 100.765um 16.845um
 paint metal4
 box 71.880um 13.495um 72.280um 13.895um
 paint metal2
@@ -12164,11 +12120,11 @@ box 127.730um 6.805um 128.130um 11.955um
 paint metal3
 box 127.770um 11.595um 128.090um 11.915um
 paint via3
-box 81.105um 23.950um 81.505um 24.350um
+box 81.160um 23.950um 81.560um 24.350um
 paint metal3
-box 81.105um 11.555um 81.505um 24.350um
+box 81.160um 11.555um 81.560um 24.350um
 paint metal3
-box 81.145um 11.595um 81.465um 11.915um
+box 81.200um 11.595um 81.520um 11.915um
 paint via3
 box 71.880um 11.555um 128.130um 11.955um
 paint metal4
@@ -12192,15 +12148,15 @@ box 65.910um 10.825um 66.310um 12.695um
 paint metal3
 box 65.950um 12.335um 66.270um 12.655um
 paint via3
-box 86.720um 10.825um 87.120um 11.225um
+box 85.670um 10.825um 86.070um 11.225um
 paint metal2
-box 86.780um 10.885um 87.060um 11.165um
+box 85.730um 10.885um 86.010um 11.165um
 paint via2
-box 86.720um 10.825um 87.120um 11.225um
+box 85.670um 10.825um 86.070um 11.225um
 paint metal3
-box 86.720um 10.825um 87.120um 12.695um
+box 85.670um 10.825um 86.070um 12.695um
 paint metal3
-box 86.760um 12.335um 87.080um 12.655um
+box 85.710um 12.335um 86.030um 12.655um
 paint via3
 box 115.930um 6.645um 116.330um 7.045um
 paint metal2
@@ -12222,15 +12178,15 @@ box 125.690um 12.295um 126.090um 18.055um
 paint metal3
 box 125.730um 12.335um 126.050um 12.655um
 paint via3
-box 93.110um 41.880um 93.510um 42.280um
+box 93.160um 41.895um 93.560um 42.295um
 paint metal2
-box 93.170um 41.940um 93.450um 42.220um
+box 93.220um 41.955um 93.500um 42.235um
 paint via2
-box 93.110um 41.880um 93.510um 42.280um
+box 93.160um 41.895um 93.560um 42.295um
 paint metal3
-box 93.110um 12.295um 93.510um 42.280um
+box 93.160um 12.295um 93.560um 42.295um
 paint metal3
-box 93.150um 12.335um 93.470um 12.655um
+box 93.200um 12.335um 93.520um 12.655um
 paint via3
 box 28.100um 12.295um 126.090um 12.695um
 paint metal4
@@ -12314,19 +12270,19 @@ box 66.745um 9.310um 67.145um 10.390um
 paint metal3
 box 66.785um 9.350um 67.105um 9.670um
 paint via3
-box 84.805um 9.990um 85.205um 10.390um
+box 84.405um 9.990um 84.805um 10.390um
 paint metal1
-box 84.875um 10.060um 85.135um 10.320um
+box 84.475um 10.060um 84.735um 10.320um
 paint via1
-box 84.805um 9.990um 85.205um 10.390um
+box 84.405um 9.990um 84.805um 10.390um
 paint metal2
-box 84.865um 10.050um 85.145um 10.330um
+box 84.465um 10.050um 84.745um 10.330um
 paint via2
-box 84.805um 9.990um 85.205um 10.390um
+box 84.405um 9.990um 84.805um 10.390um
 paint metal3
-box 84.805um 9.310um 85.205um 10.390um
+box 84.405um 9.310um 84.805um 10.390um
 paint metal3
-box 84.845um 9.350um 85.165um 9.670um
+box 84.445um 9.350um 84.765um 9.670um
 paint via3
 box 115.115um 5.810um 115.515um 6.210um
 paint metal1
@@ -12356,43 +12312,43 @@ box 124.175um 9.310um 124.575um 14.210um
 paint metal3
 box 124.215um 9.350um 124.535um 9.670um
 paint via3
-box 95.355um 56.275um 95.755um 56.675um
+box 93.905um 56.290um 94.305um 56.690um
 paint metal1
-box 95.425um 56.345um 95.685um 56.605um
+box 93.975um 56.360um 94.235um 56.620um
 paint via1
-box 95.355um 56.275um 95.755um 56.675um
+box 93.905um 56.290um 94.305um 56.690um
 paint metal2
-box 95.415um 56.335um 95.695um 56.615um
+box 93.965um 56.350um 94.245um 56.630um
 paint via2
-box 95.355um 56.275um 95.755um 56.675um
+box 93.905um 56.290um 94.305um 56.690um
 paint metal3
-box 95.355um 9.310um 95.755um 56.675um
+box 93.905um 9.310um 94.305um 56.690um
 paint metal3
-box 95.395um 9.350um 95.715um 9.670um
+box 93.945um 9.350um 94.265um 9.670um
 paint via3
 box 28.935um 9.310um 124.575um 9.710um
 paint metal4
-box 112.760um 39.370um 113.160um 39.770um
+box 106.010um 39.385um 106.410um 39.785um
 paint metal2
-box 112.820um 39.430um 113.100um 39.710um
+box 106.070um 39.445um 106.350um 39.725um
 paint via2
-box 112.760um 39.370um 113.160um 39.770um
+box 106.010um 39.385um 106.410um 39.785um
 paint metal3
-box 112.760um 39.245um 113.160um 39.895um
+box 106.010um 39.260um 106.410um 39.910um
 paint metal3
-box 112.800um 39.410um 113.120um 39.730um
+box 106.050um 39.425um 106.370um 39.745um
 paint via3
-box 112.760um 49.080um 113.160um 49.480um
+box 106.010um 49.095um 106.410um 49.495um
 paint metal2
-box 112.820um 49.140um 113.100um 49.420um
+box 106.070um 49.155um 106.350um 49.435um
 paint via2
-box 112.760um 49.080um 113.160um 49.480um
+box 106.010um 49.095um 106.410um 49.495um
 paint metal3
-box 112.760um 39.370um 113.160um 49.480um
+box 106.010um 39.385um 106.410um 49.495um
 paint metal3
-box 112.800um 39.410um 113.120um 39.730um
+box 106.050um 39.425um 106.370um 39.745um
 paint via3
-box 112.635um 39.370um 113.285um 39.770um
+box 105.885um 39.385um 106.535um 39.785um
 paint metal4
 box 1.685um 10.045um 29.355um 10.335um
 label VDD c metal1
@@ -12404,7 +12360,7 @@ label VSS c metal1
 port make 2
 port VSS class inout
 port VSS use ground
-box 95.390um 24.580um 95.640um 26.700um
+box 95.460um 24.580um 95.710um 26.700um
 label REF c metal1
 port make 3
 port REF class input
@@ -12444,22 +12400,22 @@ label CODE5 c metal1
 port make 10
 port CODE5 class input
 port CODE5 use signal
-box 134.910um 41.225um 135.640um 41.555um
+box 127.730um 41.240um 128.460um 41.570um
 label TRIM0 c metal2
 port make 11
 port TRIM0 class input
 port TRIM0 use signal
-box 136.980um 41.225um 137.710um 41.555um
+box 129.800um 41.240um 130.530um 41.570um
 label TRIM1 c metal2
 port make 12
 port TRIM1 class input
 port TRIM1 use signal
-box 139.050um 41.225um 139.780um 41.555um
+box 131.870um 41.240um 132.600um 41.570um
 label TRIM2 c metal2
 port make 13
 port TRIM2 class input
 port TRIM2 use signal
-box 106.455um 56.330um 122.115um 56.620um
+box 107.005um 56.345um 134.665um 56.635um
 label ref_RS c metal1
 box 39.495um 10.045um 67.165um 10.335um
 label VDD c metal1
@@ -12469,7 +12425,7 @@ box 115.115um 5.865um 124.465um 6.155um
 label VDD c metal1
 box 124.175um 13.865um 136.375um 14.155um
 label VDD c metal1
-box 95.355um 56.330um 104.705um 56.620um
+box 89.905um 56.345um 105.255um 56.635um
 label VDD c metal1
 box 1.685um 16.765um 29.355um 17.055um
 label VDD c metal1

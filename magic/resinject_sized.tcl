@@ -6,13 +6,13 @@ box 0.920um 0.920um 1.110um 2.920um
 paint mcon
 box 0.890um 0.860um 1.140um 2.980um
 paint metal1
-box 0.840um 10.845um 1.190um 13.005um
+box 0.840um 10.855um 1.190um 13.015um
 paint xpc
-box 0.920um 10.925um 1.110um 12.925um
+box 0.920um 10.935um 1.110um 12.935um
 paint mcon
-box 0.890um 10.865um 1.140um 12.985um
+box 0.890um 10.875um 1.140um 12.995um
 paint metal1
-box 0.840um 3.000um 1.190um 10.845um
+box 0.840um 3.000um 1.190um 10.855um
 paint uhrpoly
 box 1.670um 0.840um 2.020um 3.000um
 paint xpc
@@ -20,13 +20,13 @@ box 1.750um 0.920um 1.940um 2.920um
 paint mcon
 box 1.720um 0.860um 1.970um 2.980um
 paint metal1
-box 1.670um 10.845um 2.020um 13.005um
+box 1.670um 10.855um 2.020um 13.015um
 paint xpc
-box 1.750um 10.925um 1.940um 12.925um
+box 1.750um 10.935um 1.940um 12.935um
 paint mcon
-box 1.720um 10.865um 1.970um 12.985um
+box 1.720um 10.875um 1.970um 12.995um
 paint metal1
-box 1.670um 3.000um 2.020um 10.845um
+box 1.670um 3.000um 2.020um 10.855um
 paint uhrpoly
 box 2.500um 0.840um 2.850um 3.000um
 paint xpc
@@ -34,13 +34,13 @@ box 2.580um 0.920um 2.770um 2.920um
 paint mcon
 box 2.550um 0.860um 2.800um 2.980um
 paint metal1
-box 2.500um 10.845um 2.850um 13.005um
+box 2.500um 10.855um 2.850um 13.015um
 paint xpc
-box 2.580um 10.925um 2.770um 12.925um
+box 2.580um 10.935um 2.770um 12.935um
 paint mcon
-box 2.550um 10.865um 2.800um 12.985um
+box 2.550um 10.875um 2.800um 12.995um
 paint metal1
-box 2.500um 3.000um 2.850um 10.845um
+box 2.500um 3.000um 2.850um 10.855um
 paint uhrpoly
 box 3.330um 0.840um 3.680um 3.000um
 paint xpc
@@ -48,13 +48,13 @@ box 3.410um 0.920um 3.600um 2.920um
 paint mcon
 box 3.380um 0.860um 3.630um 2.980um
 paint metal1
-box 3.330um 10.845um 3.680um 13.005um
+box 3.330um 10.855um 3.680um 13.015um
 paint xpc
-box 3.410um 10.925um 3.600um 12.925um
+box 3.410um 10.935um 3.600um 12.935um
 paint mcon
-box 3.380um 10.865um 3.630um 12.985um
+box 3.380um 10.875um 3.630um 12.995um
 paint metal1
-box 3.330um 3.000um 3.680um 10.845um
+box 3.330um 3.000um 3.680um 10.855um
 paint uhrpoly
 box 4.160um 0.840um 4.510um 3.000um
 paint xpc
@@ -62,13 +62,13 @@ box 4.240um 0.920um 4.430um 2.920um
 paint mcon
 box 4.210um 0.860um 4.460um 2.980um
 paint metal1
-box 4.160um 10.845um 4.510um 13.005um
+box 4.160um 10.855um 4.510um 13.015um
 paint xpc
-box 4.240um 10.925um 4.430um 12.925um
+box 4.240um 10.935um 4.430um 12.935um
 paint mcon
-box 4.210um 10.865um 4.460um 12.985um
+box 4.210um 10.875um 4.460um 12.995um
 paint metal1
-box 4.160um 3.000um 4.510um 10.845um
+box 4.160um 3.000um 4.510um 10.855um
 paint uhrpoly
 box 4.990um 0.840um 5.340um 3.000um
 paint xpc
@@ -76,13 +76,13 @@ box 5.070um 0.920um 5.260um 2.920um
 paint mcon
 box 5.040um 0.860um 5.290um 2.980um
 paint metal1
-box 4.990um 10.845um 5.340um 13.005um
+box 4.990um 10.855um 5.340um 13.015um
 paint xpc
-box 5.070um 10.925um 5.260um 12.925um
+box 5.070um 10.935um 5.260um 12.935um
 paint mcon
-box 5.040um 10.865um 5.290um 12.985um
+box 5.040um 10.875um 5.290um 12.995um
 paint metal1
-box 4.990um 3.000um 5.340um 10.845um
+box 4.990um 3.000um 5.340um 10.855um
 paint uhrpoly
 box 5.820um 0.840um 6.170um 3.000um
 paint xpc
@@ -90,13 +90,13 @@ box 5.900um 0.920um 6.090um 2.920um
 paint mcon
 box 5.870um 0.860um 6.120um 2.980um
 paint metal1
-box 5.820um 10.845um 6.170um 13.005um
+box 5.820um 10.855um 6.170um 13.015um
 paint xpc
-box 5.900um 10.925um 6.090um 12.925um
+box 5.900um 10.935um 6.090um 12.935um
 paint mcon
-box 5.870um 10.865um 6.120um 12.985um
+box 5.870um 10.875um 6.120um 12.995um
 paint metal1
-box 5.820um 3.000um 6.170um 10.845um
+box 5.820um 3.000um 6.170um 10.855um
 paint uhrpoly
 box 6.650um 0.840um 7.000um 3.000um
 paint xpc
@@ -104,13 +104,13 @@ box 6.730um 0.920um 6.920um 2.920um
 paint mcon
 box 6.700um 0.860um 6.950um 2.980um
 paint metal1
-box 6.650um 10.845um 7.000um 13.005um
+box 6.650um 10.855um 7.000um 13.015um
 paint xpc
-box 6.730um 10.925um 6.920um 12.925um
+box 6.730um 10.935um 6.920um 12.935um
 paint mcon
-box 6.700um 10.865um 6.950um 12.985um
+box 6.700um 10.875um 6.950um 12.995um
 paint metal1
-box 6.650um 3.000um 7.000um 10.845um
+box 6.650um 3.000um 7.000um 10.855um
 paint uhrpoly
 box 7.480um 0.840um 7.830um 3.000um
 paint xpc
@@ -118,88 +118,88 @@ box 7.560um 0.920um 7.750um 2.920um
 paint mcon
 box 7.530um 0.860um 7.780um 2.980um
 paint metal1
-box 7.480um 10.845um 7.830um 13.005um
+box 7.480um 10.855um 7.830um 13.015um
 paint xpc
-box 7.560um 10.925um 7.750um 12.925um
+box 7.560um 10.935um 7.750um 12.935um
 paint mcon
-box 7.530um 10.865um 7.780um 12.985um
+box 7.530um 10.875um 7.780um 12.995um
 paint metal1
-box 7.480um 3.000um 7.830um 10.845um
+box 7.480um 3.000um 7.830um 10.855um
 paint uhrpoly
-box 1.720um 10.865um 2.800um 12.985um
+box 1.720um 10.875um 2.800um 12.995um
 paint metal1
 box 2.550um 0.860um 3.630um 2.980um
 paint metal1
-box 3.380um 10.865um 4.460um 12.985um
+box 3.380um 10.875um 4.460um 12.995um
 paint metal1
 box 4.210um 0.860um 5.290um 2.980um
 paint metal1
-box 5.040um 10.865um 6.120um 12.985um
+box 5.040um 10.875um 6.120um 12.995um
 paint metal1
 box 5.870um 0.860um 6.950um 2.980um
 paint metal1
 box 0.890um 0.860um 1.140um 2.980um
 paint metal1
-box 0.890um 10.865um 1.140um 12.985um
+box 0.890um 10.875um 1.140um 12.995um
 paint metal1
 box 7.530um 0.860um 7.780um 2.980um
 paint metal1
-box 7.530um 10.865um 7.780um 12.985um
+box 7.530um 10.875um 7.780um 12.995um
 paint metal1
 box 0.000um 0.000um 8.670um 0.340um
 paint psubdiff
-box 0.000um 13.505um 8.670um 13.845um
+box 0.000um 13.515um 8.670um 13.855um
 paint psubdiff
-box 0.000um 0.340um 0.340um 13.505um
+box 0.000um 0.340um 0.340um 13.515um
 paint psubdiff
-box 8.330um 0.340um 8.670um 13.505um
+box 8.330um 0.340um 8.670um 13.515um
 paint psubdiff
 box 0.130um 0.085um 8.540um 0.255um
 paint psc
 box 0.130um 0.085um 8.540um 0.255um
 paint mcon
-box 0.130um 13.590um 8.540um 13.760um
+box 0.130um 13.600um 8.540um 13.770um
 paint psc
-box 0.130um 13.590um 8.540um 13.760um
+box 0.130um 13.600um 8.540um 13.770um
 paint mcon
-box 0.085um 0.540um 0.255um 13.305um
+box 0.085um 0.540um 0.255um 13.315um
 paint psc
-box 0.085um 0.540um 0.255um 13.305um
+box 0.085um 0.540um 0.255um 13.315um
 paint mcon
-box 8.415um 0.540um 8.585um 13.305um
+box 8.415um 0.540um 8.585um 13.315um
 paint psc
-box 8.415um 0.540um 8.585um 13.305um
+box 8.415um 0.540um 8.585um 13.315um
 paint mcon
 box 0.040um 0.040um 8.630um 0.300um
 paint locali
-box 0.040um 13.545um 8.630um 13.805um
+box 0.040um 13.555um 8.630um 13.815um
 paint locali
-box 0.040um 0.300um 0.300um 13.545um
+box 0.040um 0.300um 0.300um 13.555um
 paint locali
-box 8.370um 0.300um 8.630um 13.545um
+box 8.370um 0.300um 8.630um 13.555um
 paint locali
 box 0.025um 0.025um 8.645um 0.315um
 paint metal1
-box 0.025um 13.530um 8.645um 13.820um
+box 0.025um 13.540um 8.645um 13.830um
 paint metal1
-box 0.025um 0.315um 0.315um 13.530um
+box 0.025um 0.315um 0.315um 13.540um
 paint metal1
-box 8.355um 0.315um 8.645um 13.530um
+box 8.355um 0.315um 8.645um 13.540um
 paint metal1
 box 0.265um 0.860um 0.940um 2.980um
 paint metal1
-box 0.265um 10.865um 0.940um 12.985um
+box 0.265um 10.875um 0.940um 12.995um
 paint metal1
 box 7.730um 0.860um 8.405um 2.980um
 paint metal1
-box 7.730um 10.865um 8.405um 12.985um
+box 7.730um 10.875um 8.405um 12.995um
 paint metal1
 box 1.720um 0.860um 1.970um 2.980um
 label A c metal1
 port make 1
 port A class inout
 port A use signal
-box 6.700um 10.865um 6.950um 12.985um
+box 6.700um 10.875um 6.950um 12.995um
 label B c metal1
 port make 2
 port B class inout

@@ -2,19 +2,21 @@
 # trimlegs
 box 0.840um 2.600um 3.420um 3.100um
 paint ndiff
-box 3.690um 2.600um 45.200um 3.100um
+box 3.690um 2.600um 40.620um 3.100um
 paint ndiff
-box 0.840um 3.350um 45.200um 3.680um
+box 40.890um 2.600um 43.470um 3.100um
+paint ndiff
+box 0.840um 3.350um 43.470um 3.680um
 paint metal2
-box 0.840um 3.930um 45.200um 4.260um
+box 0.840um 3.930um 43.470um 4.260um
 paint metal2
-box 0.840um 4.510um 45.200um 4.840um
+box 0.840um 4.510um 43.470um 4.840um
 paint metal2
-box 0.840um 5.090um 45.200um 5.420um
+box 0.840um 5.090um 43.470um 5.420um
 paint metal2
-box 0.840um 0.840um 45.200um 1.170um
+box 0.840um 0.840um 43.470um 1.170um
 paint metal2
-box 0.840um 2.020um 45.200um 2.350um
+box 0.840um 2.020um 43.470um 2.350um
 paint metal1
 box 0.900um 2.660um 1.070um 3.040um
 paint ndc
@@ -38,11 +40,11 @@ box 3.750um 2.580um 3.920um 3.120um
 paint locali
 box 3.750um 2.660um 3.920um 3.040um
 paint mcon
-box 3.720um 2.600um 3.950um 4.095um
+box 3.720um 2.600um 3.950um 3.515um
 paint metal1
-box 3.705um 3.965um 3.965um 4.225um
+box 3.705um 3.385um 3.965um 3.645um
 paint via1
-box 3.705um 3.935um 3.965um 4.255um
+box 3.705um 3.355um 3.965um 3.675um
 paint metal1
 box 6.040um 2.660um 6.210um 3.040um
 paint ndc
@@ -78,11 +80,11 @@ box 12.910um 2.580um 13.080um 3.120um
 paint locali
 box 12.910um 2.660um 13.080um 3.040um
 paint mcon
-box 12.880um 2.600um 13.110um 3.515um
+box 12.880um 2.600um 13.110um 5.255um
 paint metal1
-box 12.865um 3.385um 13.125um 3.645um
+box 12.865um 5.125um 13.125um 5.385um
 paint via1
-box 12.865um 3.355um 13.125um 3.675um
+box 12.865um 5.095um 13.125um 5.415um
 paint metal1
 box 15.200um 2.660um 15.370um 3.040um
 paint ndc
@@ -98,11 +100,11 @@ box 17.490um 2.580um 17.660um 3.120um
 paint locali
 box 17.490um 2.660um 17.660um 3.040um
 paint mcon
-box 17.460um 2.600um 17.690um 5.255um
+box 17.460um 2.600um 17.690um 3.515um
 paint metal1
-box 17.445um 5.125um 17.705um 5.385um
+box 17.445um 3.385um 17.705um 3.645um
 paint via1
-box 17.445um 5.095um 17.705um 5.415um
+box 17.445um 3.355um 17.705um 3.675um
 paint metal1
 box 19.780um 2.660um 19.950um 3.040um
 paint ndc
@@ -198,27 +200,27 @@ box 40.390um 2.580um 40.560um 3.120um
 paint locali
 box 40.390um 2.660um 40.560um 3.040um
 paint mcon
-box 40.360um 2.600um 40.590um 3.515um
+box 40.360um 2.600um 40.590um 4.095um
 paint metal1
-box 40.345um 3.385um 40.605um 3.645um
+box 40.345um 3.965um 40.605um 4.225um
 paint via1
-box 40.345um 3.355um 40.605um 3.675um
+box 40.345um 3.935um 40.605um 4.255um
 paint metal1
-box 42.680um 2.660um 42.850um 3.040um
+box 40.950um 2.660um 41.120um 3.040um
 paint ndc
-box 42.680um 2.580um 42.850um 3.120um
+box 40.950um 2.580um 41.120um 3.120um
 paint locali
-box 42.680um 2.660um 42.850um 3.040um
+box 40.950um 2.660um 41.120um 3.040um
 paint mcon
-box 42.650um 2.020um 42.880um 3.100um
+box 40.920um 2.020um 41.150um 3.100um
 paint metal1
-box 44.970um 2.660um 45.140um 3.040um
+box 43.240um 2.660um 43.410um 3.040um
 paint ndc
-box 44.970um 2.580um 45.140um 3.120um
+box 43.240um 2.580um 43.410um 3.120um
 paint locali
-box 44.970um 2.660um 45.140um 3.040um
+box 43.240um 2.660um 43.410um 3.040um
 paint mcon
-box 44.940um 2.020um 45.170um 3.100um
+box 43.210um 2.020um 43.440um 3.100um
 paint metal1
 box 1.130um 1.770um 3.130um 3.230um
 paint poly
@@ -254,9 +256,7 @@ box 36.040um 1.770um 38.040um 3.230um
 paint poly
 box 38.330um 1.770um 40.330um 3.230um
 paint poly
-box 40.620um 1.770um 42.620um 3.230um
-paint poly
-box 42.910um 1.770um 44.910um 3.230um
+box 41.180um 1.770um 43.180um 3.230um
 paint poly
 box 1.130um 1.420um 3.130um 1.770um
 paint poly
@@ -270,468 +270,468 @@ box 1.150um 1.480um 3.100um 1.710um
 paint metal1
 box 1.150um 1.480um 3.100um 2.350um
 paint metal1
-box 3.980um 1.420um 42.620um 1.770um
+box 3.980um 1.420um 40.330um 1.770um
 paint poly
-box 4.070um 1.510um 42.530um 1.680um
+box 4.070um 1.510um 40.240um 1.680um
 paint pc
-box 3.990um 1.510um 42.610um 1.680um
+box 3.990um 1.510um 40.320um 1.680um
 paint locali
-box 4.070um 1.510um 42.530um 1.680um
+box 4.070um 1.510um 40.240um 1.680um
 paint mcon
-box 4.010um 1.480um 42.590um 1.710um
+box 4.010um 1.480um 40.300um 1.710um
 paint metal1
-box 23.170um 1.005um 23.430um 1.710um
+box 22.025um 1.005um 22.285um 1.710um
 paint metal1
-box 23.170um 0.875um 23.430um 1.135um
+box 22.025um 0.875um 22.285um 1.135um
 paint via1
-box 23.170um 0.845um 23.430um 1.165um
+box 22.025um 0.845um 22.285um 1.165um
 paint metal1
-box 42.910um 1.420um 44.910um 1.770um
+box 41.180um 1.420um 43.180um 1.770um
 paint poly
-box 43.000um 1.510um 44.830um 1.680um
+box 41.270um 1.510um 43.100um 1.680um
 paint pc
-box 42.920um 1.510um 44.910um 1.680um
+box 41.190um 1.510um 43.180um 1.680um
 paint locali
-box 43.000um 1.510um 44.830um 1.680um
+box 41.270um 1.510um 43.100um 1.680um
 paint mcon
-box 42.940um 1.480um 44.890um 1.710um
+box 41.210um 1.480um 43.160um 1.710um
 paint metal1
-box 42.940um 1.480um 44.890um 2.350um
+box 41.210um 1.480um 43.160um 2.350um
 paint metal1
-box 0.000um 0.000um 46.040um 0.340um
+box 0.000um 0.000um 44.310um 0.340um
 paint psubdiff
-box 0.000um 5.920um 46.040um 6.260um
+box 0.000um 5.920um 44.310um 6.260um
 paint psubdiff
 box 0.000um 0.340um 0.340um 5.920um
 paint psubdiff
-box 45.700um 0.340um 46.040um 5.920um
+box 43.970um 0.340um 44.310um 5.920um
 paint psubdiff
-box 0.130um 0.085um 45.910um 0.255um
+box 0.130um 0.085um 44.180um 0.255um
 paint psc
-box 0.130um 0.085um 45.910um 0.255um
+box 0.130um 0.085um 44.180um 0.255um
 paint mcon
-box 0.130um 6.005um 45.910um 6.175um
+box 0.130um 6.005um 44.180um 6.175um
 paint psc
-box 0.130um 6.005um 45.910um 6.175um
+box 0.130um 6.005um 44.180um 6.175um
 paint mcon
 box 0.085um 0.540um 0.255um 5.720um
 paint psc
 box 0.085um 0.540um 0.255um 5.720um
 paint mcon
-box 45.785um 0.540um 45.955um 5.720um
+box 44.055um 0.540um 44.225um 5.720um
 paint psc
-box 45.785um 0.540um 45.955um 5.720um
+box 44.055um 0.540um 44.225um 5.720um
 paint mcon
-box 0.040um 0.040um 46.000um 0.300um
+box 0.040um 0.040um 44.270um 0.300um
 paint locali
-box 0.040um 5.960um 46.000um 6.220um
+box 0.040um 5.960um 44.270um 6.220um
 paint locali
 box 0.040um 0.300um 0.300um 5.960um
 paint locali
-box 45.740um 0.300um 46.000um 5.960um
+box 44.010um 0.300um 44.270um 5.960um
 paint locali
-box 0.025um 0.025um 46.015um 0.315um
+box 0.025um 0.025um 44.285um 0.315um
 paint metal1
-box 0.025um 5.945um 46.015um 6.235um
+box 0.025um 5.945um 44.285um 6.235um
 paint metal1
 box 0.025um 0.315um 0.315um 5.945um
 paint metal1
-box 45.725um 0.315um 46.015um 5.945um
+box 43.995um 0.315um 44.285um 5.945um
 paint metal1
 box 0.265um 2.020um 0.890um 2.350um
 paint metal1
-box 46.540um 4.420um 47.270um 4.840um
+box 44.810um 4.420um 45.540um 4.840um
 paint ndiff
-box 46.540um 5.090um 47.270um 5.420um
+box 44.810um 5.090um 45.540um 5.420um
 paint metal2
-box 46.540um 2.660um 47.270um 2.990um
+box 44.810um 2.660um 45.540um 2.990um
 paint metal2
-box 46.540um 3.840um 47.270um 4.170um
+box 44.810um 3.840um 45.540um 4.170um
 paint metal1
-box 46.600um 4.480um 46.770um 4.780um
+box 44.870um 4.480um 45.040um 4.780um
 paint ndc
-box 46.600um 4.400um 46.770um 4.860um
+box 44.870um 4.400um 45.040um 4.860um
 paint locali
-box 46.600um 4.480um 46.770um 4.780um
+box 44.870um 4.480um 45.040um 4.780um
 paint mcon
-box 46.570um 3.840um 46.800um 4.840um
+box 44.840um 3.840um 45.070um 4.840um
 paint metal1
-box 47.040um 4.480um 47.210um 4.780um
+box 45.310um 4.480um 45.480um 4.780um
 paint ndc
-box 47.040um 4.400um 47.210um 4.860um
+box 45.310um 4.400um 45.480um 4.860um
 paint locali
-box 47.040um 4.480um 47.210um 4.780um
+box 45.310um 4.480um 45.480um 4.780um
 paint mcon
-box 47.010um 4.420um 47.240um 5.255um
+box 45.280um 4.420um 45.510um 5.255um
 paint metal1
-box 46.995um 5.125um 47.255um 5.385um
+box 45.265um 5.125um 45.525um 5.385um
 paint via1
-box 46.995um 5.095um 47.255um 5.415um
+box 45.265um 5.095um 45.525um 5.415um
 paint metal1
-box 46.830um 3.590um 46.980um 4.970um
+box 45.100um 3.590um 45.250um 4.970um
 paint poly
-box 46.650um 3.240um 46.980um 3.590um
+box 44.920um 3.240um 45.250um 3.590um
 paint poly
-box 46.730um 3.330um 46.900um 3.500um
+box 45.000um 3.330um 45.170um 3.500um
 paint pc
-box 46.650um 3.330um 46.980um 3.500um
+box 44.920um 3.330um 45.250um 3.500um
 paint locali
-box 46.730um 3.330um 46.900um 3.500um
+box 45.000um 3.330um 45.170um 3.500um
 paint mcon
-box 46.670um 3.300um 46.960um 3.530um
+box 44.940um 3.300um 45.230um 3.530um
 paint metal1
-box 46.685um 2.825um 46.945um 3.530um
+box 44.955um 2.825um 45.215um 3.530um
 paint metal1
-box 46.685um 2.695um 46.945um 2.955um
+box 44.955um 2.695um 45.215um 2.955um
 paint via1
-box 46.685um 2.665um 46.945um 2.985um
+box 44.955um 2.665um 45.215um 2.985um
 paint metal1
-box 45.700um 1.820um 48.110um 2.160um
+box 43.970um 1.820um 46.380um 2.160um
 paint psubdiff
-box 45.700um 5.920um 48.110um 6.260um
+box 43.970um 5.920um 46.380um 6.260um
 paint psubdiff
-box 45.700um 2.160um 46.040um 5.920um
+box 43.970um 2.160um 44.310um 5.920um
 paint psubdiff
-box 47.770um 2.160um 48.110um 5.920um
+box 46.040um 2.160um 46.380um 5.920um
 paint psubdiff
-box 46.240um 1.905um 47.980um 2.075um
+box 44.510um 1.905um 46.250um 2.075um
 paint psc
-box 46.240um 1.905um 47.980um 2.075um
+box 44.510um 1.905um 46.250um 2.075um
 paint mcon
-box 46.240um 6.005um 47.980um 6.175um
+box 44.510um 6.005um 46.250um 6.175um
 paint psc
-box 46.240um 6.005um 47.980um 6.175um
+box 44.510um 6.005um 46.250um 6.175um
 paint mcon
-box 47.855um 2.360um 48.025um 5.720um
+box 46.125um 2.360um 46.295um 5.720um
 paint psc
-box 47.855um 2.360um 48.025um 5.720um
+box 46.125um 2.360um 46.295um 5.720um
 paint mcon
-box 45.740um 1.860um 48.070um 2.120um
+box 44.010um 1.860um 46.340um 2.120um
 paint locali
-box 45.740um 5.960um 48.070um 6.220um
+box 44.010um 5.960um 46.340um 6.220um
 paint locali
-box 45.740um 2.120um 46.000um 5.960um
+box 44.010um 2.120um 44.270um 5.960um
 paint locali
-box 47.810um 2.120um 48.070um 5.960um
+box 46.080um 2.120um 46.340um 5.960um
 paint locali
-box 45.725um 1.845um 48.085um 2.135um
+box 43.995um 1.845um 46.355um 2.135um
 paint metal1
-box 45.725um 5.945um 48.085um 6.235um
+box 43.995um 5.945um 46.355um 6.235um
 paint metal1
-box 45.725um 2.135um 46.015um 5.945um
+box 43.995um 2.135um 44.285um 5.945um
 paint metal1
-box 47.795um 2.135um 48.085um 5.945um
+box 46.065um 2.135um 46.355um 5.945um
 paint metal1
-box 48.610um 4.420um 49.340um 4.840um
+box 46.880um 4.420um 47.610um 4.840um
 paint ndiff
-box 48.610um 5.090um 49.340um 5.420um
+box 46.880um 5.090um 47.610um 5.420um
 paint metal2
-box 48.610um 2.660um 49.340um 2.990um
+box 46.880um 2.660um 47.610um 2.990um
 paint metal2
-box 48.610um 3.840um 49.340um 4.170um
+box 46.880um 3.840um 47.610um 4.170um
 paint metal1
-box 48.670um 4.480um 48.840um 4.780um
+box 46.940um 4.480um 47.110um 4.780um
 paint ndc
-box 48.670um 4.400um 48.840um 4.860um
+box 46.940um 4.400um 47.110um 4.860um
 paint locali
-box 48.670um 4.480um 48.840um 4.780um
+box 46.940um 4.480um 47.110um 4.780um
 paint mcon
-box 48.640um 3.840um 48.870um 4.840um
+box 46.910um 3.840um 47.140um 4.840um
 paint metal1
-box 49.110um 4.480um 49.280um 4.780um
+box 47.380um 4.480um 47.550um 4.780um
 paint ndc
-box 49.110um 4.400um 49.280um 4.860um
+box 47.380um 4.400um 47.550um 4.860um
 paint locali
-box 49.110um 4.480um 49.280um 4.780um
+box 47.380um 4.480um 47.550um 4.780um
 paint mcon
-box 49.080um 4.420um 49.310um 5.255um
+box 47.350um 4.420um 47.580um 5.255um
 paint metal1
-box 49.065um 5.125um 49.325um 5.385um
+box 47.335um 5.125um 47.595um 5.385um
 paint via1
-box 49.065um 5.095um 49.325um 5.415um
+box 47.335um 5.095um 47.595um 5.415um
 paint metal1
-box 48.900um 3.590um 49.050um 4.970um
+box 47.170um 3.590um 47.320um 4.970um
 paint poly
-box 48.720um 3.240um 49.050um 3.590um
+box 46.990um 3.240um 47.320um 3.590um
 paint poly
-box 48.800um 3.330um 48.970um 3.500um
+box 47.070um 3.330um 47.240um 3.500um
 paint pc
-box 48.720um 3.330um 49.050um 3.500um
+box 46.990um 3.330um 47.320um 3.500um
 paint locali
-box 48.800um 3.330um 48.970um 3.500um
+box 47.070um 3.330um 47.240um 3.500um
 paint mcon
-box 48.740um 3.300um 49.030um 3.530um
+box 47.010um 3.300um 47.300um 3.530um
 paint metal1
-box 48.755um 2.825um 49.015um 3.530um
+box 47.025um 2.825um 47.285um 3.530um
 paint metal1
-box 48.755um 2.695um 49.015um 2.955um
+box 47.025um 2.695um 47.285um 2.955um
 paint via1
-box 48.755um 2.665um 49.015um 2.985um
+box 47.025um 2.665um 47.285um 2.985um
 paint metal1
-box 47.770um 1.820um 50.180um 2.160um
+box 46.040um 1.820um 48.450um 2.160um
 paint psubdiff
-box 47.770um 5.920um 50.180um 6.260um
+box 46.040um 5.920um 48.450um 6.260um
 paint psubdiff
-box 47.770um 2.160um 48.110um 5.920um
+box 46.040um 2.160um 46.380um 5.920um
 paint psubdiff
-box 49.840um 2.160um 50.180um 5.920um
+box 48.110um 2.160um 48.450um 5.920um
 paint psubdiff
-box 48.310um 1.905um 50.050um 2.075um
+box 46.580um 1.905um 48.320um 2.075um
 paint psc
-box 48.310um 1.905um 50.050um 2.075um
+box 46.580um 1.905um 48.320um 2.075um
 paint mcon
-box 48.310um 6.005um 50.050um 6.175um
+box 46.580um 6.005um 48.320um 6.175um
 paint psc
-box 48.310um 6.005um 50.050um 6.175um
+box 46.580um 6.005um 48.320um 6.175um
 paint mcon
-box 49.925um 2.360um 50.095um 5.720um
+box 48.195um 2.360um 48.365um 5.720um
 paint psc
-box 49.925um 2.360um 50.095um 5.720um
+box 48.195um 2.360um 48.365um 5.720um
 paint mcon
-box 47.810um 1.860um 50.140um 2.120um
+box 46.080um 1.860um 48.410um 2.120um
 paint locali
-box 47.810um 5.960um 50.140um 6.220um
+box 46.080um 5.960um 48.410um 6.220um
 paint locali
-box 47.810um 2.120um 48.070um 5.960um
+box 46.080um 2.120um 46.340um 5.960um
 paint locali
-box 49.880um 2.120um 50.140um 5.960um
+box 48.150um 2.120um 48.410um 5.960um
 paint locali
-box 47.795um 1.845um 50.155um 2.135um
+box 46.065um 1.845um 48.425um 2.135um
 paint metal1
-box 47.795um 5.945um 50.155um 6.235um
+box 46.065um 5.945um 48.425um 6.235um
 paint metal1
-box 47.795um 2.135um 48.085um 5.945um
+box 46.065um 2.135um 46.355um 5.945um
 paint metal1
-box 49.865um 2.135um 50.155um 5.945um
+box 48.135um 2.135um 48.425um 5.945um
 paint metal1
-box 50.680um 4.420um 51.410um 4.840um
+box 48.950um 4.420um 49.680um 4.840um
 paint ndiff
-box 50.680um 5.090um 51.410um 5.420um
+box 48.950um 5.090um 49.680um 5.420um
 paint metal2
-box 50.680um 2.660um 51.410um 2.990um
+box 48.950um 2.660um 49.680um 2.990um
 paint metal2
-box 50.680um 3.840um 51.410um 4.170um
+box 48.950um 3.840um 49.680um 4.170um
 paint metal1
-box 50.740um 4.480um 50.910um 4.780um
+box 49.010um 4.480um 49.180um 4.780um
 paint ndc
-box 50.740um 4.400um 50.910um 4.860um
+box 49.010um 4.400um 49.180um 4.860um
 paint locali
-box 50.740um 4.480um 50.910um 4.780um
+box 49.010um 4.480um 49.180um 4.780um
 paint mcon
-box 50.710um 3.840um 50.940um 4.840um
+box 48.980um 3.840um 49.210um 4.840um
 paint metal1
-box 51.180um 4.480um 51.350um 4.780um
+box 49.450um 4.480um 49.620um 4.780um
 paint ndc
-box 51.180um 4.400um 51.350um 4.860um
+box 49.450um 4.400um 49.620um 4.860um
 paint locali
-box 51.180um 4.480um 51.350um 4.780um
+box 49.450um 4.480um 49.620um 4.780um
 paint mcon
-box 51.150um 4.420um 51.380um 5.255um
+box 49.420um 4.420um 49.650um 5.255um
 paint metal1
-box 51.135um 5.125um 51.395um 5.385um
+box 49.405um 5.125um 49.665um 5.385um
 paint via1
-box 51.135um 5.095um 51.395um 5.415um
+box 49.405um 5.095um 49.665um 5.415um
 paint metal1
-box 50.970um 3.590um 51.120um 4.970um
+box 49.240um 3.590um 49.390um 4.970um
 paint poly
-box 50.790um 3.240um 51.120um 3.590um
+box 49.060um 3.240um 49.390um 3.590um
 paint poly
-box 50.870um 3.330um 51.040um 3.500um
+box 49.140um 3.330um 49.310um 3.500um
 paint pc
-box 50.790um 3.330um 51.120um 3.500um
+box 49.060um 3.330um 49.390um 3.500um
 paint locali
-box 50.870um 3.330um 51.040um 3.500um
+box 49.140um 3.330um 49.310um 3.500um
 paint mcon
-box 50.810um 3.300um 51.100um 3.530um
+box 49.080um 3.300um 49.370um 3.530um
 paint metal1
-box 50.825um 2.825um 51.085um 3.530um
+box 49.095um 2.825um 49.355um 3.530um
 paint metal1
-box 50.825um 2.695um 51.085um 2.955um
+box 49.095um 2.695um 49.355um 2.955um
 paint via1
-box 50.825um 2.665um 51.085um 2.985um
+box 49.095um 2.665um 49.355um 2.985um
 paint metal1
-box 49.840um 1.820um 52.250um 2.160um
+box 48.110um 1.820um 50.520um 2.160um
 paint psubdiff
-box 49.840um 5.920um 52.250um 6.260um
+box 48.110um 5.920um 50.520um 6.260um
 paint psubdiff
-box 49.840um 2.160um 50.180um 5.920um
+box 48.110um 2.160um 48.450um 5.920um
 paint psubdiff
-box 51.910um 2.160um 52.250um 5.920um
+box 50.180um 2.160um 50.520um 5.920um
 paint psubdiff
-box 50.380um 1.905um 52.120um 2.075um
+box 48.650um 1.905um 50.390um 2.075um
 paint psc
-box 50.380um 1.905um 52.120um 2.075um
+box 48.650um 1.905um 50.390um 2.075um
 paint mcon
-box 50.380um 6.005um 52.120um 6.175um
+box 48.650um 6.005um 50.390um 6.175um
 paint psc
-box 50.380um 6.005um 52.120um 6.175um
+box 48.650um 6.005um 50.390um 6.175um
 paint mcon
-box 51.995um 2.360um 52.165um 5.720um
+box 50.265um 2.360um 50.435um 5.720um
 paint psc
-box 51.995um 2.360um 52.165um 5.720um
+box 50.265um 2.360um 50.435um 5.720um
 paint mcon
-box 49.880um 1.860um 52.210um 2.120um
+box 48.150um 1.860um 50.480um 2.120um
 paint locali
-box 49.880um 5.960um 52.210um 6.220um
+box 48.150um 5.960um 50.480um 6.220um
 paint locali
-box 49.880um 2.120um 50.140um 5.960um
+box 48.150um 2.120um 48.410um 5.960um
 paint locali
-box 51.950um 2.120um 52.210um 5.960um
+box 50.220um 2.120um 50.480um 5.960um
 paint locali
-box 49.865um 1.845um 52.225um 2.135um
+box 48.135um 1.845um 50.495um 2.135um
 paint metal1
-box 49.865um 5.945um 52.225um 6.235um
+box 48.135um 5.945um 50.495um 6.235um
 paint metal1
-box 49.865um 2.135um 50.155um 5.945um
+box 48.135um 2.135um 48.425um 5.945um
 paint metal1
-box 51.935um 2.135um 52.225um 5.945um
+box 50.205um 2.135um 50.495um 5.945um
 paint metal1
-box 42.290um 3.315um 42.690um 3.715um
+box 40.790um 3.315um 41.190um 3.715um
 paint metal2
-box 42.350um 3.375um 42.630um 3.655um
+box 40.850um 3.375um 41.130um 3.655um
 paint via2
-box 42.290um 3.315um 42.690um 3.715um
+box 40.790um 3.315um 41.190um 3.715um
 paint metal3
-box 42.290um 3.315um 42.690um 5.465um
+box 40.790um 3.315um 41.190um 5.465um
 paint metal3
-box 42.330um 5.105um 42.650um 5.425um
+box 40.830um 5.105um 41.150um 5.425um
 paint via3
-box 46.540um 5.055um 46.940um 5.455um
+box 44.810um 5.055um 45.210um 5.455um
 paint metal2
-box 46.600um 5.115um 46.880um 5.395um
+box 44.870um 5.115um 45.150um 5.395um
 paint via2
-box 46.540um 5.055um 46.940um 5.455um
+box 44.810um 5.055um 45.210um 5.455um
 paint metal3
-box 46.540um 4.935um 46.940um 5.585um
+box 44.810um 4.935um 45.210um 5.585um
 paint metal3
-box 46.580um 5.105um 46.900um 5.425um
+box 44.850um 5.105um 45.170um 5.425um
 paint via3
-box 48.610um 5.055um 49.010um 5.455um
+box 46.880um 5.055um 47.280um 5.455um
 paint metal2
-box 48.670um 5.115um 48.950um 5.395um
+box 46.940um 5.115um 47.220um 5.395um
 paint via2
-box 48.610um 5.055um 49.010um 5.455um
+box 46.880um 5.055um 47.280um 5.455um
 paint metal3
-box 48.610um 4.935um 49.010um 5.585um
+box 46.880um 4.935um 47.280um 5.585um
 paint metal3
-box 48.650um 5.105um 48.970um 5.425um
+box 46.920um 5.105um 47.240um 5.425um
 paint via3
-box 50.680um 5.055um 51.080um 5.455um
+box 48.950um 5.055um 49.350um 5.455um
 paint metal2
-box 50.740um 5.115um 51.020um 5.395um
+box 49.010um 5.115um 49.290um 5.395um
 paint via2
-box 50.680um 5.055um 51.080um 5.455um
+box 48.950um 5.055um 49.350um 5.455um
 paint metal3
-box 50.680um 4.935um 51.080um 5.585um
+box 48.950um 4.935um 49.350um 5.585um
 paint metal3
-box 50.720um 5.105um 51.040um 5.425um
+box 48.990um 5.105um 49.310um 5.425um
 paint via3
-box 42.290um 5.065um 51.080um 5.465um
+box 40.790um 5.065um 49.350um 5.465um
 paint metal4
-box 34.740um 3.895um 35.140um 4.295um
+box 33.440um 3.895um 33.840um 4.295um
 paint metal2
-box 34.800um 3.955um 35.080um 4.235um
+box 33.500um 3.955um 33.780um 4.235um
 paint via2
-box 34.740um 3.895um 35.140um 4.295um
+box 33.440um 3.895um 33.840um 4.295um
 paint metal3
-box 34.740um 3.725um 35.140um 4.375um
+box 33.440um 3.725um 33.840um 4.375um
 paint metal3
-box 34.780um 3.845um 35.100um 4.165um
+box 33.480um 3.845um 33.800um 4.165um
 paint via3
-box 46.540um 3.805um 46.940um 4.205um
+box 44.810um 3.805um 45.210um 4.205um
 paint metal1
-box 46.610um 3.875um 46.870um 4.135um
+box 44.880um 3.875um 45.140um 4.135um
 paint via1
-box 46.540um 3.805um 46.940um 4.205um
+box 44.810um 3.805um 45.210um 4.205um
 paint metal2
-box 46.600um 3.865um 46.880um 4.145um
+box 44.870um 3.865um 45.150um 4.145um
 paint via2
-box 46.540um 3.805um 46.940um 4.205um
+box 44.810um 3.805um 45.210um 4.205um
 paint metal3
-box 46.540um 3.680um 46.940um 4.330um
+box 44.810um 3.680um 45.210um 4.330um
 paint metal3
-box 46.580um 3.845um 46.900um 4.165um
+box 44.850um 3.845um 45.170um 4.165um
 paint via3
-box 34.740um 3.805um 46.940um 4.205um
+box 33.440um 3.805um 45.210um 4.205um
 paint metal4
-box 35.790um 4.475um 36.190um 4.875um
+box 34.490um 4.475um 34.890um 4.875um
 paint metal2
-box 35.850um 4.535um 36.130um 4.815um
+box 34.550um 4.535um 34.830um 4.815um
 paint via2
-box 35.790um 4.475um 36.190um 4.875um
+box 34.490um 4.475um 34.890um 4.875um
 paint metal3
-box 35.790um 3.105um 36.190um 4.875um
+box 34.490um 3.105um 34.890um 4.875um
 paint metal3
-box 35.830um 3.145um 36.150um 3.465um
+box 34.530um 3.145um 34.850um 3.465um
 paint via3
-box 48.610um 3.805um 49.010um 4.205um
+box 46.880um 3.805um 47.280um 4.205um
 paint metal1
-box 48.680um 3.875um 48.940um 4.135um
+box 46.950um 3.875um 47.210um 4.135um
 paint via1
-box 48.610um 3.805um 49.010um 4.205um
+box 46.880um 3.805um 47.280um 4.205um
 paint metal2
-box 48.670um 3.865um 48.950um 4.145um
+box 46.940um 3.865um 47.220um 4.145um
 paint via2
-box 48.610um 3.805um 49.010um 4.205um
+box 46.880um 3.805um 47.280um 4.205um
 paint metal3
-box 48.610um 3.105um 49.010um 4.205um
+box 46.880um 3.105um 47.280um 4.205um
 paint metal3
-box 48.650um 3.145um 48.970um 3.465um
+box 46.920um 3.145um 47.240um 3.465um
 paint via3
-box 35.790um 3.105um 49.010um 3.505um
+box 34.490um 3.105um 47.280um 3.505um
 paint metal4
-box 36.840um 5.055um 37.240um 5.455um
+box 35.540um 5.055um 35.940um 5.455um
 paint metal2
-box 36.900um 5.115um 37.180um 5.395um
+box 35.600um 5.115um 35.880um 5.395um
 paint via2
-box 36.840um 5.055um 37.240um 5.455um
+box 35.540um 5.055um 35.940um 5.455um
 paint metal3
-box 36.840um 2.405um 37.240um 5.455um
+box 35.540um 2.405um 35.940um 5.455um
 paint metal3
-box 36.880um 2.445um 37.200um 2.765um
+box 35.580um 2.445um 35.900um 2.765um
 paint via3
-box 50.680um 3.805um 51.080um 4.205um
+box 48.950um 3.805um 49.350um 4.205um
 paint metal1
-box 50.750um 3.875um 51.010um 4.135um
+box 49.020um 3.875um 49.280um 4.135um
 paint via1
-box 50.680um 3.805um 51.080um 4.205um
+box 48.950um 3.805um 49.350um 4.205um
 paint metal2
-box 50.740um 3.865um 51.020um 4.145um
+box 49.010um 3.865um 49.290um 4.145um
 paint via2
-box 50.680um 3.805um 51.080um 4.205um
+box 48.950um 3.805um 49.350um 4.205um
 paint metal3
-box 50.680um 2.405um 51.080um 4.205um
+box 48.950um 2.405um 49.350um 4.205um
 paint metal3
-box 50.720um 2.445um 51.040um 2.765um
+box 48.990um 2.445um 49.310um 2.765um
 paint via3
-box 36.840um 2.405um 51.080um 2.805um
+box 35.540um 2.405um 49.350um 2.805um
 paint metal4
-box 0.840um 0.840um 45.200um 1.170um
+box 0.840um 0.840um 43.470um 1.170um
 label NBIAS c metal2
 port make 1
 port NBIAS class input
 port NBIAS use signal
-box 0.840um 3.350um 45.200um 3.680um
+box 0.840um 3.350um 43.470um 3.680um
 label LEGS c metal2
 port make 2
 port LEGS class inout
 port LEGS use signal
-box 46.540um 2.660um 47.270um 2.990um
+box 44.810um 2.660um 45.540um 2.990um
 label TRIM0 c metal2
 port make 3
 port TRIM0 class input
 port TRIM0 use signal
-box 48.610um 2.660um 49.340um 2.990um
+box 46.880um 2.660um 47.610um 2.990um
 label TRIM1 c metal2
 port make 4
 port TRIM1 class input
 port TRIM1 use signal
-box 50.680um 2.660um 51.410um 2.990um
+box 48.950um 2.660um 49.680um 2.990um
 label TRIM2 c metal2
 port make 5
 port TRIM2 class input
 port TRIM2 use signal
-box 0.025um 0.025um 46.015um 0.315um
+box 0.025um 0.025um 44.285um 0.315um
 label VSS c metal1
 port make 6
 port VSS class inout

@@ -39,13 +39,13 @@ def edited(tmp_path: Path, changes: dict) -> Path:
 def test_betaref_takes_the_committed_sizes():
     print("betaref schematic against the committed sizing")
     devices = sizes_of(blocks.betaref_schematic())
-    assert devices["MP1"][:3] == ("1", "2", "1")
-    assert devices["MP2"][:3] == ("1", "2", "4")
-    assert devices["MN1"][:3] == devices["MN2"][:3] == ("0.5", "2", "19")
+    assert devices["MP1"][:3] == ("2", "4", "1")
+    assert devices["MP2"][:3] == ("2", "4", "4")
+    assert devices["MN1"][:3] == devices["MN2"][:3] == ("0.5", "2", "17")
     assert devices["MS"][:3] == ("0.42", "4", "1")
     resistors = [name for name in devices if name.startswith("R")]
     assert len(resistors) == 3
-    assert {devices[name][1] for name in resistors} == {"6.205"}
+    assert {devices[name][1] for name in resistors} == {"6.21"}
 
 
 def test_betaref_follows_an_edited_sizing(tmp_path, monkeypatch):
@@ -118,12 +118,12 @@ def test_betaref_layout_ports_and_inner_names():
 def test_betaref_layout_draws_the_sized_devices(tmp_path, monkeypatch):
     print("drawing betaref from the committed and an edited sizing")
     # Each pfet cell and each nfet mirror has one dummy at each end.
-    assert gates(blocks.betaref_layout()) == {("pdiff", 2000): 1 + 4 + 2 * 2, ("ndiff", 2000): 2 * 19 + 2 * 2,
+    assert gates(blocks.betaref_layout()) == {("pdiff", 4000): 1 + 4 + 2 * 2, ("ndiff", 2000): 2 * 17 + 2 * 2,
                                               ("ndiff", 4000): 1}
     changes = {("reference", "ratio"): 8, ("reference", "startup_length"): 6.0, ("tail", "reference_diode"): 11,
                ("tail", "unit_length"): 1.0}
     monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
-    assert gates(blocks.betaref_layout()) == {("pdiff", 2000): 1 + 8 + 2 * 2, ("ndiff", 1000): 2 * 11 + 2 * 2,
+    assert gates(blocks.betaref_layout()) == {("pdiff", 4000): 1 + 8 + 2 * 2, ("ndiff", 1000): 2 * 11 + 2 * 2,
                                               ("ndiff", 6000): 1}
 
 
@@ -415,8 +415,8 @@ def test_trimlegs_layout_draws_the_schematic_devices(tmp_path, monkeypatch):
     units = sum(int(devices[name][2]) for name in ("MB", "ML0", "ML1", "ML2"))
     assert {devices[name][:3] for name in ("MS0", "MS1", "MS2")} == {("0.42", "0.15", "1")}
 
-    # count 17 units and a dummy at each end, and one finger for each switch
-    assert units == 17
+    # count 16 units and a dummy at each end, and one finger for each switch
+    assert units == 16
     assert gate_sizes(blocks.trimlegs_layout()) == {("ndiff", 500, 2000): units + 2, ("ndiff", 420, 150): 3}
     changes = {("tail", "base_legs"): 8, ("tail", "leg0"): 3, ("tail", "leg2"): 5, ("tail", "unit_length"): 1.0}
     monkeypatch.setattr(blocks, "SIZED", edited(tmp_path, changes))
@@ -499,9 +499,9 @@ def test_outbuf_draws_the_sized_devices():
 def test_cfix_draws_the_sized_plates(tmp_path, monkeypatch):
     print("drawing cfix from the committed and an edited sizing")
     layout = blocks.cfix_layout()
-    assert plates(layout) == [(4185, 4185), (10945, 10945), (10945, 10945)]
+    assert plates(layout) == [(4225, 4225), (10960, 10960), (10960, 10960)]
     # each node's port on the top plate over its own MIM
-    for port, side in (("N1", 4185), ("N2", 10945), ("N3", 10945)):
+    for port, side in (("N1", 4225), ("N2", 10960), ("N3", 10960)):
         rect = next(pin.rect for pin in layout.ports if pin.name == port)
         assert rect.layer == "metal4"
         assert any(plate.layer == "mimcap" and plate.width == side and plate.x0 < rect.x0 and rect.x1 < plate.x1

@@ -294,3 +294,23 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
     assert "run this bench under signoff" in capsys.readouterr().err
+
+
+# a sample whose ring never runs
+
+def test_out_held_high_is_stuck():
+    assert bench.stuck({"v(out)": [1.8] * 50}, 0.9)
+
+
+def test_out_that_crosses_once_is_stuck():
+    assert bench.stuck({"v(out)": [0.0] * 10 + [1.8] * 10}, 0.9)
+
+
+def test_out_that_crosses_twice_runs():
+    assert not bench.stuck({"v(out)": [0.0] * 10 + [1.8] * 10 + [0.0] * 10}, 0.9)
+
+
+def test_scan_deck_starts_from_the_nominal_operating_point():
+    text = bench.bench_deck([".include header.spice"], ["VDD", "VSS"], 5, 1.8, [(0.0, 63)], 1e-6, "title")
+    assert ilro.NODESET in text.splitlines()
+    assert ilro.NODESET.split()[1] == "v(xdut.ref_pg)=0.56"

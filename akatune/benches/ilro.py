@@ -180,6 +180,12 @@ def free_running_deck(includes: list, ports: list, trim: int, vdd: float, holds:
 # start of the extracted ilro at ff settles on a point with n2 at twice the
 # supply, from which the transient never leaves.
 OPTIONS = ".option reltol=1e-3 noopiter"
+
+# The operating point starts from the nominal one at tt. Under sign-off's
+# ngspice settings, gmin stepping from nothing drove mismatch sample 14 at tt
+# out of the resistor model's range ("out of range for ^").
+NODESET = (".nodeset v(xdut.ref_pg)=0.56 v(xdut.nbias)=0.56 v(xdut.ref_rs)=1.66 v(xdut.pbias)=0.63 "
+           "v(xdut.nb)=0.72 v(xdut.n1)=0.9 v(xdut.n2)=0.9 v(xdut.n3)=0.9")
 STEP = 2e-9
 
 
@@ -188,6 +194,7 @@ def deck(title: str, includes: list, body: list, control: list) -> str:
         f"* {title}",
         *includes,
         OPTIONS,
+        NODESET,
         *body,
         ".control",
         "set num_threads=1",

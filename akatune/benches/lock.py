@@ -1,15 +1,12 @@
 """Lock bench of the ilro"""
 
-# Runtime on the merged extraction, each run on one core of this machine while
-# other jobs shared it ('signoff sim signoff/akatune.toml lock --corner tt
-# --samples 8 -j 2' and '--corner ss,ff --samples 0 -j 2'): 194, 192 and 192 s
-# at tt, ss and ff, each a 45.8 us free-running sweep and a 93.8, 92.6 and
-# 96.7 us locked sweep, and 80 to 114 s for the samples at tt, 96 s on
-# average. The widest, sample 8, ran 85.4 us (a 5.8 us scan and a 79.6 us
-# sweep over 33 codes) in 101 s. The 40 samples then need about 3,900 s of
-# processor time, 32 min with sign-off held to 2 cores. The bench with two
-# ngspice runs at a 1 ns gear step took 331 s at tt and 132 to 202 s for
-# samples 1 to 5 in the same conditions.
+# Runtime on the merged extraction with the 3 and 7 segment strings, on one
+# core of this machine for each run while other jobs shared it: 90 to 102 s at
+# tt, ss and ff ('signoff sim signoff/akatune.toml tune supply lock --corner
+# tt,ss,ff --samples 0 -j 4'), and 47 min of processor time for the 40 samples
+# at tt ('lock --corner tt --samples 40 -j 6', 8 min 22 s on 6 cores), about
+# 70 s for each sample. With the 10 segment strings the bench took 194 s at tt
+# and 96 s for each sample in the same conditions.
 
 from __future__ import annotations
 
@@ -118,12 +115,17 @@ def is_sample() -> bool:
 
 # Deck and commands
 
-def bench_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str) -> str:
-    """The ilro with REF held after its kick and the scan's codes, whose control block runs the scan."""
+def bench_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, stop: float, title: str,
+               guess: bool = True) -> str:
+    """The ilro with REF held after its kick and the scan's codes, whose control block runs the scan.
+
+    With guess, the operating point starts from the nominal one at tt.
+    """
     body = [ilro.instance(ports), *ilro.bench_sources(vdd),
             *ilro.bit_sources("code", steps, vdd), *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
     control = [f"save {' '.join(SAVED)}", f"tran {STEP:.3g} {stop:.6g}", f"wrdata {SCAN_WAVEFORM} v(out)"]
-    return "\n".join([f"* {title}", *includes, OPTIONS, *body, ".control", "set num_threads=1",
+    return "\n".join([f"* {title}", *includes, OPTIONS, *([ilro.NODESET] if guess else []), *body,
+                      ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
 
 
@@ -149,6 +151,12 @@ def scan_holds(codes: list, hold: float) -> list:
         holds.append((code, begin, begin + length, discard))
         begin += length
     return holds
+
+
+def stuck(waveform: dict, threshold: float) -> bool:
+    """OUT crosses the threshold fewer than twice over the whole run."""
+    above = np.asarray(waveform["v(out)"]) > threshold
+    return int(np.count_nonzero(above[1:] != above[:-1])) < 2
 
 
 def scan_frequencies(waveform: dict, holds: list, threshold: float) -> dict:
@@ -321,11 +329,33 @@ def run(sample: bool) -> dict:
           f"trim {trim}, free-running scan of codes {codes[0]} to {codes[-1]} over {scan_stop * 1e6:.1f} us",
           flush=True)
     steps = [(0.0, ilro.CODES - 1)] + [(begin, code) for code, begin, _, _ in scanned]
-    (folder / f"{DECK}.sp").write_text(bench_deck(includes, ports, trim, vdd, steps, scan_stop,
-                                                  f"ilro lock bench at {corner}, trim {trim}"))
-    with ilro.Pipe(folder, DECK, TIMEOUT) as pipe:
-        pipe.run([f"source {DECK}.sp"], "the free-running scan")
+    # Under sign-off's ngspice settings the operating point of some mismatch
+    # samples runs the resistor model out of range ("out of range for ^") from
+    # the nominal guess, and of others from none, so the scan tries both.
+    pipe = None
+    for guess in (True, False):
+        name = DECK if guess else f"{DECK}_unguessed"
+        (folder / f"{name}.sp").write_text(bench_deck(includes, ports, trim, vdd, steps, scan_stop,
+                                                      f"ilro lock bench at {corner}, trim {trim}", guess))
+        candidate = ilro.Pipe(folder, name, TIMEOUT)
+        try:
+            candidate.run([f"source {name}.sp"], "the free-running scan")
+        except ilro.BenchError as error:
+            if not guess:
+                raise
+            print(f"note: {str(error).splitlines()[-1]}; the scan runs again with no guess at the operating point",
+                  flush=True)
+            continue
+        pipe = candidate
+        break
+    with pipe:
         waveform = lock.read_trace(folder / SCAN_WAVEFORM, ("v(out)",))
+
+        # A mismatch sample whose ring never runs locks no code.
+        if sample and stuck(waveform, threshold):
+            print("note: OUT never crosses half the supply in the free-running scan, so no code can lock",
+                  flush=True)
+            return {"monotonic": 0.0, "locked_count": 0.0, "scan_us": scan_stop * 1e6}
         frequencies = scan_frequencies(waveform, scanned, threshold)
         write_free(folder / FREE_FILE, frequencies)
 

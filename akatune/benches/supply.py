@@ -1,7 +1,8 @@
 """Supply bench of the ilro"""
 
-# Runtime at tt on the ilro schematic, held to one core: 14 s for the whole
-# signoff sim, of which about 10 s is ngspice loading the models.
+# Runtime on the merged extracted ilro: 5 to 6 s at each corner in a signoff
+# sim of four runs at a time on four cores, most of it ngspice loading the
+# models.
 
 from __future__ import annotations
 

@@ -49,75 +49,34 @@ The supply bench is `python3 -m akatune.benches.supply`. It holds codes 63, 32 a
 
 ## Results
 
-Every figure in this table comes from `taskset -c 0,1 signoff run signoff/akatune.toml --only spec,faults -v` at commit 0b57fc7, on the ilro schematic, because the ilro has no layout yet. The predictions are the sizing's (`akatune/sized.toml`), taken to the committed trim. The tail current and the bias branches scale with 10 + trim, and the reference and the buffer allowance do not. At ss and ff, where the sizing states no frequency, code 32 runs at 10 MHz × (1 + the sizing's centring error) × ΣC(31.5)/ΣC(32), as it does at tt, and codes 0 and 63 follow from the sizing's ΣC at codes 0, 32 and 63.
+Every figure in this table comes from the run of `taskset -c 2-5 signoff sim signoff/akatune.toml tune supply lock --corner tt,ss,ff --samples 0 -j 4 --out build/signoff/nominal` on the working tree of 2026-12-20 after commit 37d1a2b, on the ilro's merged extracted netlist.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Committed trim | 2 | 3 | 2 |
-| fmax_mhz (code 0), predicted | 15.409, 10.77 | 15.000, 11.28 | 15.845, 10.81 |
-| Code 32 in MHz, predicted | 9.894, 8.786 | 10.049, 9.202 | 10.060, 8.820 |
-| fmin_mhz (code 63), predicted | 8.294, 7.451 | 8.382, 7.806 | 8.420, 7.482 |
-| fratio, predicted | 1.858, 1.445 | 1.790, 1.445 | 1.882, 1.445 |
-| step_max_lsb, into code | 4.13, 1 | 3.47, 1 | 4.61, 1 |
-| step_min_lsb, into code | 0.280, 63 | 0.345, 63 | 0.280, 63 |
-| Supply current at code 0 | 18.92 uA | 18.30 uA | 20.61 uA |
-| Supply current at code 32, predicted | 17.87 uA, 16.91 uA | 17.57 uA, 17.24 uA | 19.20 uA, 17.74 uA |
-| Supply current at code 63 | 17.95 uA | 17.60 uA | 19.26 uA |
-| idd_ua | 18.92 uA | 18.30 uA | 20.61 uA |
+| Committed trim | 5 | 6 | 4 |
+| fmax_mhz (code 0) | 12.493 | 12.064 | 12.383 |
+| Code 32 in MHz, from the supply bench | 10.116 | 9.866 | 9.950 |
+| fmin_mhz (code 63) | 9.016 | 8.740 | 8.879 |
+| fratio, at least 1.3 | 1.386 | 1.380 | 1.395 |
+| step_max_lsb, into code | 2.17, 1 | 1.97, 1 | 2.31, 1 |
+| step_min_lsb, into code | 0.356, 63 | 0.398, 63 | 0.330, 63 |
+| idd_ua, at most 25 uA, at code 0 | 22.01 uA | 20.96 uA | 22.93 uA |
 
-tuning_ratio is met on the schematic at every corner, the least being 1.790 at ss, and supply_current is met on the schematic at every corner, the greatest being 20.61 uA at ff. The frequency falls with every step of the code at every corner, since step_min_lsb is positive.
+tuning_ratio is met at every corner, the least being 1.380 at ss, and supply_current is met at every corner, the greatest being 22.93 uA at ff. The frequency falls with every step of the code at every corner, since step_min_lsb is positive.
 
 ## Against the sizing
 
-`tests/test_ilro_sizing.py` runs the supply bench at tt through `signoff sim` and holds three figures to the sizing's predictions at the committed trim, with the tolerances of the sizing document's check against simulation.
-
-| Figure at tt, `tests/test_ilro_sizing.py` at commit 0b57fc7 | Predicted | Schematic | Tolerance | Result |
-|---|---|---|---|---|
-| Frequency at code 32, trim 2 | 8.786 MHz | 9.893 MHz (+12.6%) | 15% | pass |
-| f(0)/f(63) | 1.445 | 1.858 (+28.6%) | 15% | fail, a listed miss |
-| Supply current at code 32, trim 2 | 16.91 uA | 17.87 uA (+5.7%) | 15% | pass |
-
-The supply current is close. The ring itself draws more than the sizing's tail, because the reference runs 3.5% above its design current and the ring draws 1.136 bias branches for each unit of its starving devices against the characterised 1.109 (the study record "ilro schematic at tt", section Result).
-
-The frequency at code 32 is 12.6% high at tt, 9.2% at ss and 14.1% at ff. The higher ring current accounts for part of it. The schematic's devices also carry no drain or source junction, because the schematic netlist gives no area or perimeter and the kit's device subcircuits then take zero, so every ring node is lighter than in the sizing's probe ring and in the layout.
-
-The tuning ratio misses its tolerance, and the miss stands in the test as `miss:test:ilro_tuning_ratio_against_sizing`. There are two reasons. The sizing gives each off unit 1.176 fF, its MIM in series with a drain junction and 1.2 fF of route on its bottom plate. The schematic has neither, so an off unit adds only its switch's gate overlap, and code 0 loads n1 far less than the sizing's 74.09 fF. With off units of no load at all, the sizing's ΣC gives a ratio of 872.9 fF / 529.9 fF = 1.647, and the schematic's ratio exceeds even that. The rest is in the ring, whose period is not proportional to ΣC over the code range. At tt the step into code 1 is 4.13 mean steps and the step into code 63 is 0.280, a ratio of 14.7. Each code adds the same capacitance, so f = κ·I/(V·ΣC) with one κ would give a ratio of (fmax/fmin)² = 3.45. The lightly loaded n1 of the low codes costs more period for each femtofarad than the heavy n1 of the high codes. The extracted bank, with 109.6 fF at code 0, loads n1 more at the low codes and should lower the ratio on the layout, but the bend of the period belongs to the ring and not to the bank's model.
+`tests/test_ilro_sizing.py` runs the supply bench at tt through `signoff sim` on the merged extracted netlist and holds the frequency at code 32, f(0)/f(63) and the supply current at code 32 to the sizing's predictions at the committed trim, with the tolerances of the sizing document's check against simulation (15%). All three pass. The extracted ring carries the junctions and wiring that the schematic lacked, so the tuning ratio, which missed its tolerance on the schematic (1.858 against 1.445), now lies within 5% of the sizing's.
 
 ## Faults
 
-| Fault | Patch | Must fail | Result on the schematic |
-|---|---|---|---|
-| tail_ratio_doubled | every ring stage's starving devices 36 units instead of 18 | spec:supply_current | caught: 31.06 uA at tt, 30.36 uA at ss and 34.64 uA at ff, each at code 0 |
-| msb_switch_shrunk | the bank's MSB switch one 0.42/15 nfet in layout and schematic, so capbank6 still matches | spec:tuning_ratio | not caught, and not entered in `signoff/akatune.toml` |
+| Fault | Patch | Must fail |
+|---|---|---|
+| tail_ratio_doubled | every ring stage's starving devices 36 units instead of 18, in the layout and the schematic of ringstage | spec:supply_current |
+| msb_switch_shrunk | the bank's MSB switch one 0.42/15 nfet in layout and schematic, so capbank6 still matches | spec:tuning_ratio |
 
-The tail_ratio_doubled figures come from the same sign-off run as the results above. The sizing predicts 29.55 uA at tt, 29.97 uA at ss and 31.35 uA at ff at code 32 with the committed trims, against 30.16 uA, 29.29 uA and 33.05 uA on the schematic. With this fault OUT stops toggling at code 0 at tt and ff, because the buffer cannot follow the ring, and that is why the supply bench counts its periods on n3.
-
-The shrunk MSB switch does hide the MSB. On the schematic, code 32 then runs near code 0 and the frequency rises by about 52 mean steps from code 31 to 32. The lower half of the bank alone still spans far more than 1.3, for the reasons of the last section, so fmax/fmin stays well above the limit. `signoff run signoff/msbprobe.toml --only faults -v` at commit 0b57fc7, on a copy of `signoff/akatune.toml` whose only fault is the entry below, measured these on the faulty schematic.
-
-| msb_switch_shrunk on the schematic | tt | ss | ff |
-|---|---|---|---|
-| fratio | 1.640 | 1.545 | 1.667 |
-| fmin, at code 31 | 10.10 MHz | 10.26 MHz | 10.26 MHz |
-| step_min_lsb, into code 32 | −52.5 | −53.3 | −52.1 |
-
-```toml
-[[fault]]
-name = "msb_switch_shrunk"
-patch = "tests/faults/msb_switch_shrunk.patch"
-build = "make all"
-fails = "spec:tuning_ratio"
-```
-
-Whether the extracted ilro, with the bank's route and junction loads, brings the faulty ratio below 1.3 is open. The fault waits for it, and stands as unbuilt:fault:msb_switch_shrunk in `signoff/pending` until then.
+Both build with `make all merged`, so sign-off simulates their extracted ilro. Before the strings and the reference took their present sizes, `signoff sim signoff/akatune.toml supply --corner tt,ss,ff` on a copy with the tail fault gave 35.89, 34.21 and 37.44 uA, and `signoff sim signoff/akatune.toml tune --corner tt,ss,ff` on a copy with the MSB fault gave fratio 1.257, 1.237 and 1.267 (both on 2026-12-20 after commit 9ce2f9e). On the schematic the MSB fault was not caught (1.545 to 1.667), because the schematic's off units carried no junction or route load. Sign-off's fault check runs both faults on every CI run.
 
 ## Runtime
 
-Each bench states its runtime at tt in its header, measured on the ilro schematic with the run held to one core.
-
-| Run | Runtime at tt, one core |
-|---|---|
-| tune bench, `signoff sim signoff/akatune.toml tune --corner tt --schematic` | 144 s |
-| supply bench, `signoff sim signoff/akatune.toml supply --corner tt --schematic` | 14 s |
-| `make trims`, all three corners | 84 s |
-
-The whole `signoff run --only spec,faults` above took 463 s held to two cores, of which the tune bench took 132 s to 172 s at each corner.
+Each bench states its runtime in its header. In the run of the Results section, held to 4 cores with four runs at a time, the tune bench took about 60 s at each corner, the supply bench about 15 s and the lock bench about 100 s. `make trims` runs its three corners in about 40 s on 2 cores.

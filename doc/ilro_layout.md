@@ -49,12 +49,12 @@ Every part sits in an outer p-tap ring of its own, 0.3 um clear of the part and 
 | buf | outbuf | 113.430, 0.000 | 27.930 x 12.520 | 350 |
 | bias | biaschain | 113.430, 12.180 | 27.930 x 11.240 | 314 |
 | bank | capbank6, upside down | 0.000, 23.080 | 61.155 x 46.220 | 2827 |
-| fix | cfix | 60.815, 23.080 | 32.555 x 15.185 | 494 |
-| inject | resinject_sized | 93.030, 23.080 | 48.330 x 15.185 | 734 |
-| legs | trimlegs | 87.730, 37.925 | 53.630 x 7.540 | 404 |
-| fill_legs | empty ring | 60.815, 37.925 | 27.255 x 7.540 | 206 |
-| ref | betaref | 87.730, 45.125 | 53.630 x 24.175 | 1297 |
-| fill_ref | empty ring | 60.815, 45.125 | 27.255 x 24.175 | 659 |
+| fix | cfix | 60.815, 23.080 | 32.625 x 15.200 | 496 |
+| inject | resinject_sized | 93.100, 23.080 | 48.260 x 15.200 | 734 |
+| legs | trimlegs | 82.280, 37.940 | 59.080 x 7.540 | 445 |
+| fill_legs | empty ring | 60.815, 37.940 | 21.805 x 7.540 | 164 |
+| ref | betaref | 82.280, 45.140 | 59.080 x 24.160 | 1427 |
+| fill_ref | empty ring | 60.815, 45.140 | 21.805 x 24.160 | 527 |
 
 Sizes include each part's outer ring, and neighbouring parts overlap by the ring's width of 0.34 um. The cell is 141.36 um wide.
 
@@ -64,7 +64,7 @@ Each net leaves every port it joins on a via stack to metal3, runs on a metal3 v
 
 ## Area
 
-Sign-off reports 9,849 um2 for the ilro's bounding box, 141.36 um x 69.30 um, against the limit of 12,000 um2 (`signoff run signoff/akatune.toml --only drc,lvs,pex,lef` at commit 568e62b). The plan's target of 5,000 um2 cannot be met with these parts, which take 7,675 um2 on their own as sign-off measures the catalogue cells, with the ring stage counted three times. Of the remaining 2,174 um2, the two empty rings take 865 um2, and the outer ring of the injection string, stretched to fill its row beside the fixed loads, takes 583 um2 more than the string needs. The other outer rings and the room under the plates take the rest.
+Sign-off reports 9,849 um2 for the ilro's bounding box, 141.36 um x 69.30 um, against the limit of 12,000 um2 (`signoff run signoff/akatune.toml --only drc,lvs,pex,lef` on the working tree of 2026-12-20 after commit 568e62b, with the 2/4 um reference units). The plan's target of 5,000 um2 cannot be met with these parts, which take 7,785 um2 on their own as sign-off measures the catalogue cells, with the ring stage counted three times. Of the remaining 2,064 um2, the two empty rings take 691 um2, and the outer ring of the injection string, stretched to fill its row beside the fixed loads, takes about 580 um2 more than the string needs. The other outer rings and the room under the plates take the rest.
 
 ## Extracted node capacitance
 
