@@ -541,8 +541,8 @@ CATALOGUE_CELLS = {
                   "the plan's first injection resistor, 10 segments of 0.35 x 6.8 um res_xhigh_po "
                   "between two dummies, 499.4 kohm at tt"),
     "resinject_sized": (resinject_sized_layout, resinject_sized_schematic,
-                        "the oscillator's injection resistor as sized, 7 segments of 0.35 x 8.005 um "
-                        "res_xhigh_po between two dummies, 411.8 kohm at tt"),
+                        "the oscillator's injection resistor as sized, 7 segments of 0.35 x 8.015 um "
+                        "res_xhigh_po between two dummies, 412.3 kohm at tt"),
     "resladder": (resladder_layout, resladder_schematic,
                   "a tapped string, 4 segments of 0.69 x 2 um res_xhigh_po with taps T1 to T3 "
                   "between two dummies, 25.2 kohm at tt"),

@@ -73,7 +73,7 @@ def test_error_past_half_a_step_fails(error):
 
 
 def test_half_step_is_the_sizings():
-    assert trims.half_trim_step("ss") == pytest.approx(0.03571)
+    assert trims.half_trim_step("ss") == pytest.approx(0.03846)
     with pytest.raises(BenchError, match="half_trim_step_nokit"):
         trims.half_trim_step("nokit")
 

@@ -16,17 +16,17 @@ Every run is one ngspice transient on one thread, with the trapezoidal method, `
 
 `make trims` runs the ilro's merged extracted netlist (`build/merged/ilro.spice`, see the layout guide) at code 32 at tt, ss and ff, one ngspice run for each corner, stepping the trim from 0 to 7 inside it. The first trim is held 2.4 us and judged after 1.4 us, and every later trim is held 2.0 us and judged after 0.8 us, long enough for 6 whole periods at trim 0. The trim that puts code 32 nearest 10 MHz is written to `akatune/trims.toml`, which says that it is generated, and you commit it. No bench searches the trim, so a fault in the tail mirror is never trimmed away.
 
-`tests/test_trims.py` runs code 32 at each corner's committed trim and fails when it is off 10 MHz by half a trim step or more (3.571% at every corner, from the sizing). Rerun `make trims` after any change to the ilro's layout or netlist, and commit the table with the change.
+`tests/test_trims.py` runs code 32 at each corner's committed trim and fails when it is off 10 MHz by half a trim step or more (4.167% at tt and ff and 3.846% at ss, from the sizing). Rerun `make trims` after any change to the ilro's layout or netlist, and commit the table with the change.
 
-| Code 32, `make trims` at commit d57de60 | tt | ss | ff |
+| Code 32, `make trims` at commit aef213a | tt | ss | ff |
 |---|---|---|---|
 | Committed trim | 5 | 6 | 4 |
-| Frequency at that trim | 9.952 MHz | 9.787 MHz | 9.715 MHz |
-| Error against 10 MHz | −0.48% | −2.13% | −2.85% |
-| Trim 4, the sizing's trim | 9.380 MHz | 8.783 MHz | 9.715 MHz |
-| Sizing's trim and its error | 4, +2.76% | 4, −0.61% | 4, +3.20% |
+| Frequency at that trim | 10.112 MHz | 9.861 MHz | 9.959 MHz |
+| Error against 10 MHz | +1.12% | −1.39% | −0.41% |
+| The sizing's trim, and code 32 there | 3, 8.856 MHz | 4, 8.783 MHz | 3, 9.240 MHz |
+| The sizing's centring error at its trim | −2.05% | +0.69% | −0.10% |
 
-At trim 4 code 32 runs 6.2%, 12.2% and 2.8% below 10 MHz, so the extracted ilro takes trims one step, two steps and no step higher than the sizing. The schematic, whose devices carry no junctions and whose nodes carry no wiring, ran 13.3%, 6.4% and 17.0% above 10 MHz at trim 4 and took trims 2, 3 and 2 (`make trims` at commit 0b57fc7).
+At the sizing's trims code 32 runs 11.4%, 12.2% and 7.6% below 10 MHz, so the extracted ilro takes trims two steps higher than the sizing at every corner. The schematic, whose devices carry no junctions and whose nodes carry no wiring, ran well above 10 MHz at the sizing's trims and took trims 2, 3 and 2 (`make trims` at commit 0b57fc7, with the 1/2 um reference units of that commit).
 
 ## Tune bench
 

@@ -87,4 +87,4 @@ The study `benches/studies/ilro_extracted.py` runs the schematic netlist and the
 
 The extracted ring runs 17.3% slower at code 32, 33.4% slower at code 0 and 11.7% slower at code 63, so its tuning ratio falls from 1.84 to 1.39 against the specification's least of 1.3. The loss is largest at code 0, where n1 carries the least bank capacitance and the extracted netlist adds the most in proportion: 71 fF of wiring on n1 against its fixed plate of 37.58 fF, and the drain junctions of the bank's switches and of every device, which the schematic netlist leaves out because it gives no drain or source areas. The supply current rises by 1.7%.
 
-One trim step is 7.4% at mid trim, so the shift at code 32 is more than two trim steps, and the trims chosen on the schematic (2, 3 and 2 at tt, ss and ff, `make trims` at commit 0b57fc7) would leave code 32 more than half a trim step from 10 MHz. `make trims` now runs on the merged extracted netlist, and it chose 5, 6 and 4 (`akatune/trims.toml`), which put code 32 at −0.48%, −2.13% and −2.85% from 10 MHz against the half step of 3.571%.
+One trim step is 7.4% at mid trim, so the shift at code 32 is more than two trim steps, and the trims chosen on the schematic (2, 3 and 2 at tt, ss and ff, `make trims` at commit 0b57fc7) would leave code 32 more than half a trim step from 10 MHz. `make trims` now runs on the merged extracted netlist, and it chose 5, 6 and 4 (`akatune/trims.toml`), which put code 32 at +1.12%, −1.39% and −0.41% from 10 MHz against half steps of 4.167%, 3.846% and 4.167% (`make trims` at commit aef213a, with the 2/4 um reference units).
