@@ -51,7 +51,7 @@ EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
 EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
 
-.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted merged
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted merged datasheet
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -192,6 +192,15 @@ trims: $(MERGED) | $(PYTHON)
 
 print-cells:
 	@echo $(CELLS)
+
+# write the oscillator's datasheet and its plots from a sign-off run and the mismatch report
+DATASHEET_RUN ?= build/signoff/akatune
+DATASHEET_MC ?= doc/ilro_mc.csv
+DATASHEET_FLAGS ?=
+
+datasheet: | $(PYTHON)
+	$(PYTHON) -m akatune.datasheet --run $(DATASHEET_RUN) --mc $(DATASHEET_MC) --out doc/ilro_datasheet.md \
+		$(DATASHEET_FLAGS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

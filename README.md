@@ -58,6 +58,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 | `make signoff` | runs the sign-off only |
 | `make sizing` | sizes the oscillator from the specification and writes `akatune/sized.toml` (`doc/sizing.md`) |
 | `make trims` | runs the oscillator schematic free at code 32 at every trim and corner, and writes the trim nearest 10 MHz of each corner to `akatune/trims.toml` (`doc/ilro.md`) |
+| `make datasheet` | writes the oscillator's datasheet, `doc/ilro_datasheet.md`, and its plots beside it, from the sign-off run in `build/signoff/akatune` and the mismatch report `doc/ilro_mc.csv`. `DATASHEET_RUN` and `DATASHEET_MC` name other ones, and `DATASHEET_FLAGS` passes more options, such as a `--run-label` that names the commit of the run. It fails on a missing or garbled input and on a row of the limits file that the run lacks |
 | `make lock` | copies the locked specification from `../shared/lock` |
 | `make clean` | removes `build/` |
 
