@@ -46,6 +46,7 @@ MERGED := $(if $(and $(filter ilro,$(DRAWN)),$(filter build,$(BUILD))),$(BUILD)/
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 LEF := $(DRAWN:%=$(BUILD)/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
+OSDI := $(BUILD)/osdi/ilro_phase.osdi
 
 EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
@@ -55,7 +56,7 @@ EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice
+all: listed $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice $(OSDI)
 
 listed: $(GDS) $(LEF) $(SPICE)
 
@@ -121,6 +122,22 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 # merge the catalogue into one library of each view
 $(BUILD)/lib/akatune.gds $(BUILD)/lib/akatune.lef $(BUILD)/lib/akatune.spice &: $(GDS) $(LEF) $(SPICE)
 	$(PYTHON) -m akatune.merge --out $(BUILD)/lib $(SCHEMATIC_ONLY:%=--schematic-only %) $(CELLS)
+
+# compile the phase model with OpenVAF
+# OpenVAF reports its progress on the error stream as well, so its exit status
+# fails the model, and its warnings are made errors.
+$(OSDI): veriloga/ilro_phase.va veriloga/ilro_phase_table.vams
+	@mkdir -p $(BUILD)/osdi $(BUILD)/log
+	rm -f $@
+	@echo "openvaf: compiling ilro_phase"
+	@openvaf -E warnings -o $@ veriloga/ilro_phase.va < /dev/null > $(BUILD)/log/openvaf_ilro_phase.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ]; then \
+		cat $(BUILD)/log/openvaf_ilro_phase.log; \
+		echo "openvaf failed to compile ilro_phase (exit $$status), see $(BUILD)/log/openvaf_ilro_phase.log"; \
+		rm -f $@; exit 1; \
+	fi >&2
+	test -s $@
 
 # extract every drawn cell as sign-off does, in one run on two cores, and merge the extracted netlists
 $(EXTRACTED) &: $(GDS) $(SPICE)

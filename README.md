@@ -22,6 +22,7 @@ The build uses the sky130A PDK in `$PDK_ROOT` (default `/opt/pdk`) and these too
 | Magic 8.3 | drawing each cell, GDS and LEF |
 | xschem 3.4 | schematic netlists |
 | netgen, ngspice, KLayout | sign-off checks and benches |
+| OpenVAF | the Verilog-A phase model, compiled to `build/osdi/ilro_phase.osdi` (`doc/ilro_phase_model.md`) |
 | `signoff` | the project's sign-off |
 
 The project needs `signoff`, the machine's sign-off command. It runs the kit's DRC and LVS, extracts parasitics, runs the benches at every corner and compares the figures with the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items listed in `signoff/pending`, which CI prints.
