@@ -4,7 +4,7 @@ The phase model is a Verilog-A module, `ilro_phase` in `veriloga/ilro_phase.va`,
 
 dψ/dt = Δω(code) − ωL·sin ψ, with Δω(code) = 2π·(f_free(code) − (1 + c)·f_ref),
 
-where f_ref is 10 MHz and c is the fitted centre of the lock window. The output is ψ0 + ψ, so that it reads as the lock bench's phase, the lead of the centre of OUT's high half-cycle over REF's rising crossing. A code with |Δω| ≤ ωL settles at ψ = arcsin(Δω/ωL), and any other code keeps slipping by whole turns. The model is cheap, and 64 instances run 50 us in about 1 s of ngspice.
+where f_ref is 10 MHz and c is the fitted centre of the lock window. The output PHASE is the reference's phase plus ψ0 + ψ, so that with REF at 0 it reads as the lock bench's phase, the lead of the centre of OUT's high half-cycle over REF's rising crossing. A code with |Δω| ≤ ωL settles at ψ = arcsin(Δω/ωL), and any other code keeps slipping by whole turns. The model is cheap, and 64 instances run 50 us in about 1 s of ngspice.
 
 The window's centre sits a fraction of a percent above the reference because the lock bench measures the free-running frequencies with REF held at 0.9 V, so the model keeps the fit's centre c rather than comparing f_free with f_ref alone.
 
