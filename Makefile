@@ -51,7 +51,7 @@ EDGE_BUILD := build/edges
 EDGE_CELLS = $(shell python3 -m akatune edges)
 EDGE_ROWS = $(filter edge_npair% edge_ppair% edge_nmirror_cc% edge_pmirror_cc%,$(EDGE_CELLS))
 
-.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted merged
+.PHONY: all listed sources views test pytest signoff lock clean checks guardring edges print-cells sizing trims extracted merged mc
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -189,6 +189,25 @@ sizing: | $(PYTHON)
 # choose the trim of each corner on the clean oscillator's merged extracted netlist
 trims: $(MERGED) | $(PYTHON)
 	$(PYTHON) -m akatune.benches.trims --write
+
+# run the lock bench on the mismatch samples of the extracted ilro at tt, and report them
+# The run's time and its commit go in a file beside the samples' folder, because signoff empties that folder first.
+MC_JOBS ?= 2
+MC_SAMPLES := 200
+MC_OUT := $(BUILD)/mc
+MC_COMMAND := signoff sim $(SIGNOFF_CONFIG) lock --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_OUT)
+
+mc: $(MERGED) | $(PYTHON)
+	@mkdir -p $(BUILD)/log
+	@{ echo "command = $(MC_COMMAND)"; \
+	  echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+	  echo "jobs = $(MC_JOBS)"; \
+	  echo "cores = $$(nproc)"; \
+	  echo "started = $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } > $(BUILD)/log/mc_run.txt
+	OMP_NUM_THREADS=1 /usr/bin/time -f 'wall_s = %e\nuser_s = %U\nsystem_s = %S' -a -o $(BUILD)/log/mc_run.txt \
+		$(MC_COMMAND) < /dev/null
+	cp $(BUILD)/log/mc_run.txt $(MC_OUT)/run.txt
+	$(PYTHON) -m akatune.mcreport $(MC_OUT) --samples $(MC_SAMPLES) --doc doc
 
 print-cells:
 	@echo $(CELLS)
