@@ -191,7 +191,9 @@ trims: $(MERGED) | $(PYTHON)
 	$(PYTHON) -m akatune.benches.trims --write
 
 # run the lock bench on the mismatch samples of the extracted ilro at tt, and report them
-# The run's time and its commit go in a file beside the samples' folder, because signoff empties that folder first.
+# The run's time and commit go in a file outside the samples' folder, because signoff empties that folder first.
+# Signoff exits 1 when a row misses, and the report still reads the run, since it fails by itself on a sample
+# that printed no figures; time notes the exit status in the file.
 MC_JOBS ?= 2
 MC_SAMPLES := 200
 MC_OUT := $(BUILD)/mc
@@ -205,7 +207,7 @@ mc: $(MERGED) | $(PYTHON)
 	  echo "cores = $$(nproc)"; \
 	  echo "started = $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } > $(BUILD)/log/mc_run.txt
 	OMP_NUM_THREADS=1 /usr/bin/time -f 'wall_s = %e\nuser_s = %U\nsystem_s = %S' -a -o $(BUILD)/log/mc_run.txt \
-		$(MC_COMMAND) < /dev/null
+		$(MC_COMMAND) < /dev/null || echo "signoff sim exited with status $$?, so the report reads what it left"
 	cp $(BUILD)/log/mc_run.txt $(MC_OUT)/run.txt
 	$(PYTHON) -m akatune.mcreport $(MC_OUT) --samples $(MC_SAMPLES) --doc doc
 

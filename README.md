@@ -58,12 +58,14 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 | `make signoff` | runs the sign-off only |
 | `make sizing` | sizes the oscillator from the specification and writes `akatune/sized.toml` (`doc/sizing.md`) |
 | `make trims` | runs the oscillator schematic free at code 32 at every trim and corner, and writes the trim nearest 10 MHz of each corner to `akatune/trims.toml` (`doc/ilro.md`) |
+| `make mc` | runs the lock bench on 200 fixed-seed mismatch samples of the merged extracted ilro at tt, `MC_JOBS` samples at a time (default 2), and writes `doc/ilro_mc.md` and `doc/ilro_mc.csv` from them with `python -m akatune.mcreport build/mc`. It takes an estimated 1 h 43 min on 2 cores (`doc/ilro_mc.md`), so it is not part of `make test`. Set `MC_JOBS` to the cores you can give it |
 | `make lock` | copies the locked specification from `../shared/lock` |
 | `make clean` | removes `build/` |
 
 ## Documents
 
 - `doc/design_review.rst` is the project's review table, with the rules that the lock and bias benches follow.
+- `doc/ilro_mc.md` gives the lock bench's figures over 200 mismatch samples at tt, from the run of `make mc` that it names.
 - `doc/ilro.md` covers the oscillator free-running: the committed trims, the tune and supply benches, their figures at every corner against the sizing, and the two faults of the ring.
 - `benches/studies/` holds decks that were run once to settle a question, such as the reference drive. They use ideal sources and are not part of sign-off. Beside each deck, a record of the same name gives the command, the commit and the result of its run.
 - `signoff/pending` lists every part of the plan that is not built or not met yet, with its reason.
