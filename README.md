@@ -35,7 +35,7 @@ The project needs `signoff`, the machine's sign-off command. It runs the kit's D
 | bankswitch | D, G, VSS | the bank's MSB switch, 32 parallel 0.84/0.15 nfet_01v8 devices |
 | capbank6 | TOP, VSS, B0 to B5 | the 6-bit common-centroid switched MIM bank, 9 x 7 units in a ring of dummies (`doc/capbank.md`) |
 | betaref | VDD, NBIAS, VSS | the beta-multiplier reference of the oscillator, with its start-up device and bias testbench (`doc/betaref.md`) |
-| ilro | VDD, VSS, REF, OUT, CODE0 to CODE5, TRIM0 to TRIM2 | the injection-locked ring oscillator, a schematic in the catalogue; its layout is drawn by `akatune.blocks.ilro_layout` but is not yet the catalogue's view (`doc/ilro.md`, `doc/ilro_layout.md`) |
+| ilro | VDD, VSS, REF, OUT, CODE0 to CODE5, TRIM0 to TRIM2 | the injection-locked ring oscillator, drawn whole inside one p-tap ring; its benches simulate its merged extracted netlist (`doc/ilro.md`, `doc/ilro_layout.md`, `doc/ilro_datasheet.md`, `doc/ilro_phase_model.md`) |
 | mirrors, pairs, resistor strings, guard rings and abutments | | the primitive library (`doc/library.md`) |
 
 Every cell sits inside a p-tap guard ring that is strapped on metal1 and labelled VSS. You can list the catalogue with `python -m akatune cells`, and print the bit map of a common-centroid array with `python -m akatune map BITS COLUMNS ROWS`.
@@ -54,6 +54,7 @@ The GDS of a cell is the same, byte for byte, on every build. Magic's `gds dates
 |---|---|
 | `make views` | copies the built views over the committed ones |
 | `make extracted` | extracts every drawn cell into `build/extracted` and merges the extracted netlists |
+| `make merged` | extracts the ilro alone and merges its identical parallel devices into `build/merged/ilro.spice`, the netlist that its benches simulate |
 | `make pytest` | runs the tests only |
 | `make checks` | runs the project's own layout checks on the built GDS: one closed tap ring round every cell, the centroid of every weight of the bank and one plate on every site of its array and dummy ring, and the centroid of every device (the fingers on one drain and one gate net) of the common-centroid mirrors and pairs. Each GDS must hold one top cell, named like the file |
 | `make signoff` | runs the sign-off only |
