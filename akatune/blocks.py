@@ -664,8 +664,17 @@ def ilro_layout() -> Layout:
     places = ilro_floorplan()
     for part, x, y in places.values():
         cell.place(part, x, y)
+    # A node whose trunk cannot keep NODE_APART from the other nodes' trunks
+    # takes the least spacing. The drawn ilro keeps it on all three nodes, and
+    # the narrower bank of the shrunk-MSB fault leaves n2 no such trunk.
     for net in ILRO_ROUTES:
-        cell.route(net, NODE_APART if net in NODES else 0)
+        if net not in NODES:
+            cell.route(net)
+            continue
+        try:
+            cell.route(net, NODE_APART)
+        except LayoutError:
+            cell.route(net)
 
     # pins, then the wells' supply named on every part that has one
     cell.port("VDD", "stage1", "VDD", use="power")

@@ -489,7 +489,9 @@ def read_mc(path: Path, samples: int = SAMPLES) -> list:
     A sample that locks no code leaves its window empty or nan, and its span too when its ring never ran.
     """
     text = read_text(path, "the mismatch report")
-    records = [[field.strip() for field in fields] for fields in csv.reader(io.StringIO(text)) if fields]
+    # skip the generator's comment lines above the header
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    records = [[field.strip() for field in fields] for fields in csv.reader(io.StringIO("\n".join(lines))) if fields]
     if not records:
         raise DatasheetError(f"{path} is empty")
     header = records[0]
@@ -738,6 +740,9 @@ def parameters_section(found: list, limits: Limits, sources: Sources, pending: P
     for parameter in found:
         row = parameter.row
         typ = corner_cell(parameter, typical)
+        # a figure of no corner, such as the area, stands as the typical value
+        if parameter.other and typical not in parameter.at:
+            typ = shown_values(parameter.other, row.bars)
         description = row.about or f"{row.figure}" + (f" of {row.cell}" if row.cell else "")
         summary.append([f"`{row.name}`", description,
                         NOT_REQUIRED if row.minimum is None else f"{row.minimum:g}", typ,
