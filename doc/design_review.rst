@@ -279,13 +279,19 @@ covers it on the drawn ilro.
 CI on 2 cores
 ~~~~~~~~~~~~~
 
-The tune, supply and lock benches at tt, ss and ff took 2 min 37 s on 4
-cores (8 min of processor time) in ``signoff sim signoff/akatune.toml tune
-supply lock --corner tt,ss,ff --samples 0 -j 4`` on the working tree of
-2026-12-20 after commit 37d1a2b, and the 40 lock samples at tt took 8 min 22 s
-on 6 cores (47 min of processor time, with other jobs on the machine). Of the
-40 samples, 39 are monotonic: the ring of one sample never runs under
-sign-off's ngspice settings, so it locks no code and scores 0.
+``.ci/run`` on a clean clone of commit 8f8715b with an empty HOME and held to
+2 cores (``taskset -c 0,1``) ran 45 min 14 s, while other jobs used five of
+the machine's other six cores. pytest took 7 min 12 s. In ``signoff run``,
+DRC, LVS, extraction, LEF and the rebuilt views took under a minute each,
+the specification check 1,596 s (26.6 min, the 40 lock samples included,
+all ten rows met and phase_monotonic at 39 of 40), and the faults 498 s
+(8.3 min, 7 of 8). The eighth, msb_switch_shrunk, failed to build in that
+run, because its narrower bank left n2 no trunk 1.5 um from the other
+nodes. The node now takes the least spacing when it must, and the fault
+then builds and fails tuning_ratio at every corner (fratio 1.237, 1.222 and
+1.247 at tt, ss and ff). Because sign-off failed there, ``make edges`` did
+not run in that CI run, and the closing run is timed in the closing note of
+the issue.
 
 Rules for the lock and bias benches
 -----------------------------------
