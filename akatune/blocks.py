@@ -697,11 +697,11 @@ def ilro_layout() -> Layout:
 
 CATALOGUE_CELLS = {
     "betaref": (betaref_layout, betaref_schematic,
-                "the beta-multiplier reference: 1/2 um pfet units with K = 4, the degenerated device in a well "
-                "tied to its source, a 3-segment res_xhigh_po string, an nfet diode of 19 units of 0.5/2 um on "
+                "the beta-multiplier reference: 2/4 um pfet units with K = 4, the degenerated device in a well "
+                "tied to its source, a 3-segment res_xhigh_po string, an nfet diode of 17 units of 0.5/2 um on "
                 "NBIAS, and a start-up nfet diode from PG to NBIAS"),
     "trimlegs": (trimlegs_layout, trimlegs_schematic,
-                 "the trim legs on NBIAS: 10 nfet units of 0.5/2 um always on and legs of 1, 2 and 4 units, "
+                 "the trim legs on NBIAS: 9 nfet units of 0.5/2 um always on and legs of 1, 2 and 4 units, "
                  "interdigitated in one row with a dummy at each end, each leg reaching LEGS through a 0.42/0.15 "
                  "nfet switch gated by TRIM0 to TRIM2"),
     "biaschain": (biaschain_layout, biaschain_schematic,
@@ -712,8 +712,8 @@ CATALOGUE_CELLS = {
                   "(pfet 1/2 um on PBIAS, nfet 0.5/2 um on NB) in finger rows with dummies at the ends, "
                   "and a 0.84/0.15 pfet over a 0.42/0.15 nfet from IN to OUT"),
     "cfix": (cfix_layout, cfix_schematic,
-             "the fixed loads of the ring nodes: square cap_mim_m3_1 plates of 4.185 um (37.58 fF) on N1 and "
-             "10.945 um (246.1 fF) on N2 and N3, each bottom plate on VSS"),
+             "the fixed loads of the ring nodes: square cap_mim_m3_1 plates of 4.225 um (38.31 fF) on N1 and "
+             "10.96 um (246.9 fF) on N2 and N3, each bottom plate on VSS"),
     "outbuf": (outbuf_layout, outbuf_schematic,
                "the output buffer: a ring stage's inverter starved by one bias-diode unit on each side, from IN "
                "to MID, and a plain 0.42/1 inverter from MID to OUT"),

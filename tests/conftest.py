@@ -1,11 +1,13 @@
 """Shared test helpers"""
 
+import atexit
 import os
 import re
 import shutil
 import stat
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -72,3 +74,22 @@ for number, line in enumerate(sys.stdin):
 """)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def run_copy(source: Path, target: Path) -> Path:
+    """Copy a committed run folder, giving each command.txt the name command.log that signoff writes.
+
+    Run folders are committed with their bench logs as text files, because the
+    project never commits a .log file.
+    """
+    shutil.copytree(source, target)
+    for path in target.rglob("command.txt"):
+        path.rename(path.with_name("command.log"))
+    return target
+
+
+def shared_run_copy(source: Path, name: str) -> Path:
+    """One copy of a committed run folder for a whole test module, removed when the tests end."""
+    folder = Path(tempfile.mkdtemp(prefix=f"akatune_{name}_"))
+    atexit.register(shutil.rmtree, folder, True)
+    return run_copy(source, folder / "run")

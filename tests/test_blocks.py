@@ -598,3 +598,35 @@ def test_ilro_layout_takes_every_part_of_the_schematic(floorplan):
     parts = {part.name for part in blocks.ilro_parts()}
     placed = {name for name in floorplan if not name.startswith("fill_")}
     assert placed == parts
+
+
+def test_abouts_quote_the_committed_sizing():
+    print("catalogue descriptions of the oscillator's parts against the committed sizing")
+    reference = blocks.sized("reference", "unit_width", "unit_length")
+    tail = blocks.sized("tail", "reference_diode", "base_legs")
+    ring = blocks.sized("ring", "n1_fixed", "n1_fixed_side", "n2_n3_fixed", "n2_n3_fixed_side")
+    abouts = {name: about for name, (_, _, about) in blocks.CATALOGUE_CELLS.items()}
+    assert f"{reference['unit_width']:g}/{reference['unit_length']:g} um pfet units" in abouts["betaref"]
+    assert f"an nfet diode of {tail['reference_diode']:g} units" in abouts["betaref"]
+    assert f"{tail['base_legs']:g} nfet units of 0.5/2 um always on" in abouts["trimlegs"]
+    assert f"{ring['n1_fixed_side']:g} um ({ring['n1_fixed']:g} fF) on N1" in abouts["cfix"]
+    assert f"{ring['n2_n3_fixed_side']:g} um ({ring['n2_n3_fixed']:g} fF) on N2" in abouts["cfix"]
+
+
+def test_drawn_ilro_keeps_its_nodes_apart(monkeypatch):
+    print("routing the ilro, recording the spacing each net is routed with")
+    from akatune import compose
+
+    routed = []
+    original = compose.Composition.route
+
+    def route(self, net, apart=0):
+        result = original(self, net, apart)
+        routed.append((net, apart))
+        return result
+
+    monkeypatch.setattr(compose.Composition, "route", route)
+    blocks.ilro_layout()
+    nodes = [(net, apart) for net, apart in routed if net in blocks.NODES]
+    assert sorted(net for net, _ in nodes) == sorted(blocks.NODES)
+    assert all(apart == blocks.NODE_APART for _, apart in nodes)

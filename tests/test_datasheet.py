@@ -4,6 +4,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from conftest import run_copy
 
 from akatune import datasheet
 from akatune.datasheet import DatasheetError
@@ -16,8 +17,7 @@ PLACES = {"values": "spec/values.csv", "table": "spec/table.md", "command": "spe
 
 def case_run(tmp_path, *variants) -> Path:
     """Copy the case run, with each named variant file over the file it stands for."""
-    run = tmp_path / "run"
-    shutil.copytree(CASES / "run", run)
+    run = run_copy(CASES / "run", tmp_path / "run")
     for variant in variants:
         kind = variant.split("_")[0]
         print(f"case run with {variant} as {PLACES[kind]}")
@@ -128,7 +128,7 @@ def test_stretch_and_unmeasured_rows_say_so(tmp_path):
     ("values_garbled.csv", "values.csv:3: '22.O130011' is not a number"),
     ("values_short_row.csv", "values.csv:6: expected 5 fields"),
     ("table_other_limit.md", "row tuning_ratio of the run's table is judged 'at least 1.2'"),
-    ("command_mirrored.log", "(0.300 deg with the arcsine's sign reversed)"),
+    ("command_mirrored.txt", "(0.300 deg with the arcsine's sign reversed)"),
 ])
 def test_garbled_or_disagreeing_run_fails(tmp_path, capsys, variant, message):
     fails(tmp_path, capsys, message, case_run(tmp_path, variant))
@@ -177,8 +177,8 @@ def test_mc_statistics():
     assert spreads["locked_count"].count == 6 and spreads["locked_count"].greatest == 26
 
 
-def test_phase_fit_of_the_case_is_read_with_its_sign():
-    scan = datasheet.read_lock(CASES / "run", "tt")
+def test_phase_fit_of_the_case_is_read_with_its_sign(tmp_path):
+    scan = datasheet.read_lock(case_run(tmp_path), "tt")
     assert scan.codes == list(range(20, 31))
     assert scan.unlocked == [19, 31]
     assert scan.residual_deg == pytest.approx(0.3, abs=0.01)

@@ -235,7 +235,7 @@ def test_deck_runs_the_scan_on_the_signoff_files():
     steps = [(0.0, 63), (0.3e-6, 60), (2.3e-6, 48)]
     text = bench.bench_deck([".include header.spice", ".include ilro.spice"], PORTS, 5, 1.8, steps, 4e-6, "lock at tt")
     lines = text.splitlines()
-    assert lines[:4] == ["* lock at tt", ".include header.spice", ".include ilro.spice", bench.OPTIONS]
+    assert lines[:4] == ["* lock at tt", ".include header.spice", ".include ilro.spice", ilro.OPTIONS]
     assert next(line for line in lines if line.startswith("vref")).startswith("vref ref 0 pwl(0 0.9 ")
     assert f"tran {bench.STEP:.3g} 4e-06" in lines and "wrdata scan.txt v(out)" in lines
     assert "save out ref code0 code1 code2 code3 code4 code5" in lines

@@ -5,19 +5,18 @@ import shutil
 from pathlib import Path
 
 import pytest
+from conftest import run_copy, shared_run_copy
 
 from akatune import mcreport
 from akatune.mcreport import ReportError, Sample, build, main, spread
 
 CASES = Path(__file__).parent / "cases" / "mc"
-RUN = CASES / "run"
+RUN = shared_run_copy(CASES / "run", "mc_case")
 SAMPLES = 4
 
 
 def copy_run(tmp_path: Path) -> Path:
-    run = tmp_path / "run"
-    shutil.copytree(RUN, run)
-    return run
+    return run_copy(CASES / "run", tmp_path / "run")
 
 
 def sample_folder(run: Path, sample: int) -> Path:
@@ -217,13 +216,13 @@ def test_missing_sample_log_fails(tmp_path):
 
 def test_garbled_sample_log_fails(tmp_path):
     run = copy_run(tmp_path)
-    shutil.copy(CASES / "garbled_command.log", sample_folder(run, 2) / "command.log")
+    shutil.copy(CASES / "garbled_command.txt", sample_folder(run, 2) / "command.log")
     fails(run, tmp_path, "'98.2.5' is not a number")
 
 
 def test_sample_log_without_figures_fails(tmp_path):
     run = copy_run(tmp_path)
-    shutil.copy(CASES / "failed_command.log", sample_folder(run, 2) / "command.log")
+    shutil.copy(CASES / "failed_command.txt", sample_folder(run, 2) / "command.log")
     fails(run, tmp_path, "no monotonic, locked_count, scan_us printed")
 
 

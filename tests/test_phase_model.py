@@ -7,13 +7,14 @@ import subprocess
 
 import numpy as np
 import pytest
+from conftest import run_copy, shared_run_copy
 
 from akatune import phasemodel
 from akatune.measure import lock
 from akatune.phasemodel import PhaseModelError
 
 ROOT = phasemodel.ROOT
-RUN = ROOT / "tests" / "fixtures" / "signoff_nominal"
+RUN = shared_run_copy(ROOT / "tests" / "fixtures" / "signoff_nominal", "signoff_nominal")
 BENCH_LOG = RUN / "spec" / "lock" / "tt" / "command.log"
 FAULTS = ROOT / "tests" / "faults"
 

@@ -179,7 +179,7 @@ def free_running_deck(includes: list, ports: list, trim: int, vdd: float, holds:
 # The operating point is found by gmin stepping alone, because the plain Newton
 # start of the extracted ilro at ff settles on a point with n2 at twice the
 # supply, from which the transient never leaves.
-OPTIONS = ".option reltol=1e-3 noopiter"
+OPTIONS = ".option reltol=1e-3 method=trap noopiter"
 
 # The operating point starts from the nominal one at tt. Under sign-off's
 # ngspice settings, gmin stepping from nothing drove mismatch sample 14 at tt
@@ -189,12 +189,13 @@ NODESET = (".nodeset v(xdut.ref_pg)=0.56 v(xdut.nbias)=0.56 v(xdut.ref_rs)=1.66 
 STEP = 2e-9
 
 
-def deck(title: str, includes: list, body: list, control: list) -> str:
+def deck(title: str, includes: list, body: list, control: list, guess: bool = True) -> str:
+    """A deck of the bench's settings, whose operating point starts from NODESET with guess."""
     return "\n".join([
         f"* {title}",
         *includes,
         OPTIONS,
-        NODESET,
+        *([NODESET] if guess else []),
         *body,
         ".control",
         "set num_threads=1",

@@ -22,8 +22,9 @@ import numpy as np
 from ..measure import lock
 from . import ilro
 
-# Simulator settings. The step cap sets the run time, about 500 points a
-# microsecond at 2 ns against 1,000 at 1 ns. Free-running at code 32 at tt
+# Simulator settings, the free-running benches' own (ilro.OPTIONS and
+# ilro.STEP). The step cap sets the run time, about 500 points a microsecond
+# at 2 ns against 1,000 at 1 ns. Free-running at code 32 at tt
 # (benches/studies/lock_step.py), gear runs 0.07% slow at 1 ns and 0.47% slow
 # at 2 ns against gear at 0.5 ns, and trapezoidal integration 0.11% slow at
 # 2 ns. Gear's shift moves the lock window by about a code (locked 20 to 42
@@ -32,11 +33,7 @@ from . import ilro
 # settled code wanders by 0.021 to 0.044 deg with gear at 1 ns, 0.21 to 0.29
 # deg with gear at 2 ns and 0.001 to 0.25 deg with trap at 2 ns, which the
 # measurement's settled floor covers.
-# noopiter goes straight to gmin stepping for the operating point, because the
-# plain Newton start of mismatch sample 21 at tt drives the injection
-# resistor's model out of range, which ngspice reports as an error.
-OPTIONS = ".option reltol=1e-3 method=trap noopiter"
-STEP = 2e-9
+STEP = ilro.STEP
 
 # Free-running scan, codes stepped down after a short start at code 63, which
 # holds every bottom plate at ground when the ring leaves its operating point.
@@ -124,9 +121,7 @@ def bench_deck(includes: list, ports: list, trim: int, vdd: float, steps: list, 
     body = [ilro.instance(ports), *ilro.bench_sources(vdd),
             *ilro.bit_sources("code", steps, vdd), *ilro.bit_sources("trim", [(0.0, trim)], vdd)]
     control = [f"save {' '.join(SAVED)}", f"tran {STEP:.3g} {stop:.6g}", f"wrdata {SCAN_WAVEFORM} v(out)"]
-    return "\n".join([f"* {title}", *includes, OPTIONS, *([ilro.NODESET] if guess else []), *body,
-                      ".control", "set num_threads=1",
-                      "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
+    return ilro.deck(title, includes, body, control, guess)
 
 
 def sweep_commands(vdd: float, steps: list, stop: float) -> list:
