@@ -41,6 +41,17 @@ PHASE_SPAN_FIGURE = "lock.phase_span_deg"
 # thousandths of a degree, never by this much.
 FIT_TOLERANCE_DEG = 0.05
 
+# The trim away from 27 C, from runs outside sign-off on the merged extracted
+# ilro at commit 8f21a75 (2026-12-20). The lock bench, its free-running scan
+# widened to codes 63 to 0 and its header's temperature changed, held trim 5
+# at tt: code 32 was unlocked at 0 C (codes 5 to 23 locked) and at 40 C
+# (codes 34 to 63). The trim sweep of make trims at ss and 0 C put code 32
+# at 9.199 MHz at trim 7.
+TRIM_CHOSEN_AT_C = 27
+TRIM_UNLOCKED_AT_C = (0, 40)
+TRIM_SOURCE = "lock and trim runs outside sign-off at commit 8f21a75"
+OUT_OF_REACH = "At ss and 0 °C no trim centres code 32: trim 7 leaves it 8.0% below 10 MHz"
+
 FIGURE_SIZE = (6.0, 3.4)
 DPI = 100
 NOT_REQUIRED = "—"
@@ -695,6 +706,14 @@ def markdown_table(header: list, rows: list) -> list:
     return lines
 
 
+def trim_choice(limits: Limits) -> str:
+    """How a die gets its trim."""
+    supplies = sorted({corner.vdd for corner in limits.corners})
+    return (f"On a chip, choose the trim once for each die: with REF held at {supplies[-1] / 2:g} V and code "
+            f"{ilro.MID_CODE}, keep the trim that puts OUT nearest {lock.REFERENCE_HZ / 1e6:g} MHz. The committed "
+            f"trims are that choice at the simulated corners.")
+
+
 def pins_section(limits: Limits) -> list:
     supplies = sorted({corner.vdd for corner in limits.corners})
     vdd = f"{supplies[0]:g}" if len(supplies) == 1 else f"{supplies[0]:g} to {supplies[-1]:g}"
@@ -710,7 +729,8 @@ def pins_section(limits: Limits) -> list:
         [f"CODE0 to CODE{ilro.CODE_BITS - 1}", "digital", "input", "0", high,
          "the bank code, CODE0 the least significant bit, 0 V or VDD; the frequency falls as the code rises"],
         [f"TRIM0 to TRIM{ilro.TRIM_BITS - 1}", "digital", "input", "0", high,
-         "the trim, TRIM0 the least significant bit, 0 V or VDD; held at the committed trim of the corner"],
+         "the trim, TRIM0 the least significant bit, 0 V or VDD; held at the committed trim of the corner in "
+         f"every figure here. {trim_choice(limits)}"],
     ]
     return ["## Pins", "",
             *markdown_table(["Pin", "Type", "Direction", "Low (V)", "High (V)", "Drive"], rows), ""]
@@ -724,7 +744,19 @@ def conditions_section(limits: Limits, trims: dict, models: dict, sources: Sourc
         rows.append([corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", trims[corner.name],
                      f"`{models[corner.name]}`"])
     library = ilro.MODELS.as_posix()
+    temperatures = sorted({corner.temp for corner in limits.corners})
+    supplies = sorted({corner.vdd for corner in limits.corners})
+    if len(temperatures) == 1 and len(supplies) == 1:
+        holds = (f"Every figure holds at {temperatures[0]:g} °C and {supplies[0]:g} V, the only temperature and "
+                 f"supply characterised.")
+    else:
+        holds = "Every figure holds at the temperature and supply of its corner, the only ones characterised."
+    unlocked = " and at ".join(f"{value:g} °C" for value in TRIM_UNLOCKED_AT_C)
     return ["## Conditions", "",
+            f"{holds} The trim keeps code {ilro.MID_CODE} locked only near the temperature at which it was chosen: "
+            f"with the trim chosen at {TRIM_CHOSEN_AT_C:g} °C and then held, code {ilro.MID_CODE} fails to lock at "
+            f"{unlocked}, so choose the trim again when the temperature changes. {OUT_OF_REACH} ({TRIM_SOURCE}).",
+            "",
             f"Every parameter is measured at the corners of the limits file, each with the trim committed for it in "
             f"the trim table. The benches drive REF with the {lock.REFERENCE_HZ / 1e6:g} MHz sine for the lock "
             f"figures and hold it at half the supply for the free-running ones, and load OUT with "
@@ -872,8 +904,8 @@ def write_datasheet(arguments) -> dict:
         lines += [f"This datasheet is partial: the run has no line for {', '.join(partial)}.", ""]
     lines += ["The ilro is a digitally tuned, injection-locked ring oscillator in SKY130. Its 6-bit code sets the "
               "free-running frequency through a switched MIM bank, and its 3-bit trim centres code 32 on the "
-              f"reference at each corner. Locked to the {lock.REFERENCE_HZ / 1e6:g} MHz reference on REF, the code "
-              "sets the phase of OUT against REF.", "",
+              f"reference at each corner. {trim_choice(limits)} Locked to the {lock.REFERENCE_HZ / 1e6:g} MHz "
+              "reference on REF, the code sets the phase of OUT against REF.", "",
               *markdown_table(["Source", "Gives"], [
                   [sources.run_name, "the parameters, their status and the tuning and lock plots"],
                   [sources.mc_name, f"the statistics of {len(samples)} mismatch samples and the span histogram"],

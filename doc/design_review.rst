@@ -275,6 +275,13 @@ covers it on the drawn ilro.
      - Holds. Every simulation of the project uses libs.tech/combined.
      - tests/test_model_library.py, which fails on any deck or source that
        names the older library.
+   * - 13
+     - The documents fixed one trim per corner, set no temperature bound
+       and overstated the trim's reach.
+     - medium
+     - Holds. The datasheet and guides now give the trim rule for each
+       die, 27 °C only, and the reach.
+     - tests/test_datasheet.py
 
 CI on 2 cores
 ~~~~~~~~~~~~~

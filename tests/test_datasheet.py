@@ -73,6 +73,19 @@ def test_case_run_gives_a_datasheet_and_small_plots(tmp_path):
     assert "| tt | tt | 1.8 | 27 | 5 |" in text and "| ss | ss | 1.8 | 27 | 6 |" in text
 
 
+def test_trim_rule_and_temperature_stand_where_a_reader_looks(tmp_path):
+    text = write(tmp_path, case_run(tmp_path))
+    rule = ("On a chip, choose the trim once for each die: with REF held at 0.9 V and code 32, keep the trim that "
+            "puts OUT nearest 10 MHz. The committed trims are that choice at the simulated corners.")
+    opening = text.split("## Pins")[0]
+    trim_row = next(line for line in text.splitlines() if line.startswith("| TRIM0 to TRIM2 |"))
+    conditions = text.split("## Conditions")[1].split("\n## ")[0]
+    print(opening, trim_row, conditions, sep="\n")
+    assert rule in opening and rule in trim_row
+    assert "Every figure holds at 27 °C and 1.8 V, the only temperature and supply characterised." in conditions
+    assert "with the trim chosen at 27 °C and then held, code 32 fails to lock at 0 °C and at 40 °C" in conditions
+
+
 def test_corner_values_stand_under_their_corner(tmp_path):
     text = write(tmp_path, case_run(tmp_path))
     supply = table_row(text, "supply_current", "| Parameter | tt |")

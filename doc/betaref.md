@@ -29,7 +29,7 @@ VDD and VSS are labelled on metal1 and NBIAS on metal2. The inner nets PG (the p
 
 The reference has a second, stable state in which no current flows. The start-up device MS is one nfet_01v8 of 0.42/4 um, diode-connected from PG (drain and gate) to NBIAS (source), with its body on VSS. In the zero-current state PG sits a few hundred millivolts below VDD and NBIAS near 0 V, so MS conducts and lifts NBIAS, and MN1 then pulls PG down and turns the pfets on. Once the reference has started, PG sits within 41 mV of NBIAS at every corner, and the source of MS sits on NBIAS, 0.54 V to 0.59 V above its body. MS then carries under 2 fA, which the budget of the ilro can leave out. It steers current between the two branches and draws nothing from the supply of its own.
 
-With the supply ramped from 0 to 1.8 V over 10 us, the branch current stays below 0.035 uA until the end of the ramp at every corner. It builds up only once the supply holds at 1.8 V, and it settles between 11.2 us (ff) and 12.7 us (ss), 1.2 us to 2.7 us after the end of the ramp (Figures).
+With the supply ramped from 0 to 1.8 V over 10 us, the branch current stays below 0.035 uA until the end of the ramp at every corner. It builds up only once the supply holds at 1.8 V, and it settles between 11.2 us (ff) and 12.7 us (ss), 1.2 us to 2.7 us after the end of the ramp (Figures). These times hold at 27 °C. At −40 °C the reference takes longer than 20 us at tt and ss: the bias bench's deck, run outside sign-off at −40 °C for 300 us on the extracted cell at commit 8f21a75, settled after 26.2 us at tt and 36.0 us at ss, 25% and 26% below the design current.
 
 ## Layout
 

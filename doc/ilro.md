@@ -16,6 +16,8 @@ Every run is one ngspice transient on one thread, with the trapezoidal method, `
 
 `make trims` runs the ilro's merged extracted netlist (`build/merged/ilro.spice`, see the layout guide) at code 32 at tt, ss and ff, one ngspice run for each corner, stepping the trim from 0 to 7 inside it. The first trim is held 2.4 us and judged after 1.4 us, and every later trim is held 2.0 us and judged after 0.8 us, long enough for 6 whole periods at trim 0. The trim that puts code 32 nearest 10 MHz is written to `akatune/trims.toml`, which says that it is generated, and you commit it. No bench searches the trim, so a fault in the tail mirror is never trimmed away.
 
+On a chip, choose the trim once for each die: with REF held at 0.9 V and code 32, keep the trim that puts OUT nearest 10 MHz. The committed trims are that choice at the simulated corners.
+
 `tests/test_trims.py` runs code 32 at each corner's committed trim and fails when it is off 10 MHz by half a trim step or more (4.167% at tt and ff and 3.846% at ss, from the sizing). Rerun `make trims` after any change to the ilro's layout or netlist, and commit the table with the change.
 
 | Code 32, `make trims` at commit aef213a | tt | ss | ff |

@@ -78,7 +78,7 @@ R_hide = (VDD − Vth) / (2·I_d) = 51.95 kohm.
 
 The drawn MSB switch has 31.8 ohm, 1635 times less. The shrunk switch of the planned fault, one 0.42/15 nfet, has 144.7 kohm at tt, 165.9 kohm at ss and 127.7 kohm at ff, which is 2.8, 3.2 and 2.5 times more. A 0.42/20 nfet is not used, because the kit's ss model of it stops ngspice with "Pclm = -0.00432268 is not positive" (`test_longer_fault_switch_stops_ngspice_at_ss`).
 
-The tail is I = g·18·I_ref·(9 + t)/17, where t is the trim code and 17 is the number of units in the reference's nfet diode. Its 3-bit trim spans −28.0% to +28.0% of mid trim in steps of 8.0%. That range keeps every corner inside with the reference current up to 15% off its design value, as the specification's stretch row reference_spread allows. Each switched leg reaches the legs' drain through one 0.42/0.15 nfet switch. The largest leg carries 4/17 of the reference current, so the switch drops under a millivolt and the leg stays in saturation beside the base.
+The tail is I = g·18·I_ref·(9 + t)/17, where t is the trim code and 17 is the number of units in the reference's nfet diode. Its 3-bit trim spans −28.0% to +28.0% of mid trim in steps of 8.0%. That range covers a reference current 15% off its design value at the sizing's trims, as the specification's stretch row reference_spread allows. On the extracted ilro, whose trims sit two steps higher, trim 7 brings code 32 to 10 MHz only with the tail current at most about 12% low at tt and 4% low at ss (the committed trim table), so a die with a lower current cannot centre code 32. At the kit's hh corner (tt devices, high resistance and high capacitance) trim 7 leaves code 32 at 8.33 MHz, whereas at hl (high resistance, low capacitance) trim 6 brings it to 10.27 MHz (the trim sweep of `make trims`, run outside sign-off at those corners at commit 8f21a75). Each switched leg reaches the legs' drain through one 0.42/0.15 nfet switch. The largest leg carries 4/17 of the reference current, so the switch drops under a millivolt and the leg stays in saturation beside the base.
 
 | Trim, from `make sizing` | tt | ss | ff |
 |---|---|---|---|
