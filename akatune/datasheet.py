@@ -46,11 +46,12 @@ FIT_TOLERANCE_DEG = 0.05
 # widened to codes 63 to 0 and its header's temperature changed, held trim 5
 # at tt: code 32 was unlocked at 0 C (codes 5 to 23 locked) and at 40 C
 # (codes 34 to 63). The trim sweep of make trims at ss and 0 C put code 32
-# at 9.199 MHz at trim 7.
-TRIM_CHOSEN_AT_C = 27
-TRIM_UNLOCKED_AT_C = (0, 40)
-TRIM_SOURCE = "lock and trim runs outside sign-off at commit 8f21a75"
-OUT_OF_REACH = "At ss and 0 °C no trim centres code 32: trim 7 leaves it 8.0% below 10 MHz"
+# at 9.199 MHz at trim 7. The words state those runs, so nothing in them is
+# derived from the limits.
+TRIM_AWAY_FROM_27C = ("The trim keeps code 32 locked only near the temperature at which it was chosen: with the trim "
+                      "chosen at 27 °C and then held, code 32 fails to lock at 0 °C and at 40 °C, so choose the trim "
+                      "again when the temperature changes. At ss and 0 °C no trim centres code 32: trim 7 leaves it "
+                      "8.0% below 10 MHz (lock and trim runs outside sign-off at commit 8f21a75).")
 
 FIGURE_SIZE = (6.0, 3.4)
 DPI = 100
@@ -751,12 +752,8 @@ def conditions_section(limits: Limits, trims: dict, models: dict, sources: Sourc
                  f"supply characterised.")
     else:
         holds = "Every figure holds at the temperature and supply of its corner, the only ones characterised."
-    unlocked = " and at ".join(f"{value:g} °C" for value in TRIM_UNLOCKED_AT_C)
     return ["## Conditions", "",
-            f"{holds} The trim keeps code {ilro.MID_CODE} locked only near the temperature at which it was chosen: "
-            f"with the trim chosen at {TRIM_CHOSEN_AT_C:g} °C and then held, code {ilro.MID_CODE} fails to lock at "
-            f"{unlocked}, so choose the trim again when the temperature changes. {OUT_OF_REACH} ({TRIM_SOURCE}).",
-            "",
+            f"{holds} {TRIM_AWAY_FROM_27C}", "",
             f"Every parameter is measured at the corners of the limits file, each with the trim committed for it in "
             f"the trim table. The benches drive REF with the {lock.REFERENCE_HZ / 1e6:g} MHz sine for the lock "
             f"figures and hold it at half the supply for the free-running ones, and load OUT with "

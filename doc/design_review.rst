@@ -279,9 +279,9 @@ covers it on the drawn ilro.
      - The documents fixed one trim per corner, set no temperature bound
        and overstated the trim's reach.
      - medium
-     - Holds. The datasheet and guides now give the trim rule for each
-       die, 27 °C only, and the reach.
-     - tests/test_datasheet.py
+     - Holds. The datasheet and guides now give the rule for each die,
+       27 °C only, and the reach.
+     - tests/test_datasheet.py (datasheet only)
 
 CI on 2 cores
 ~~~~~~~~~~~~~
